@@ -1,0 +1,75 @@
+"""Lock figures of the closed loop: phase error per reference cycle, window means, supply power."""
+
+import numpy as np
+
+WINDOW = 25  # reference cycles a window
+WINDOWS = 4  # windows judged at the end of the run
+
+
+def phase_errors(reference, feedback, period):
+    """Feedback edge minus the nearest reference edge, one value for each reference edge.
+
+    A positive error means that the feedback edge lags. Reference edges with no feedback edge
+    within half a period (the start and end of the run) are dropped, and so are feedback edges
+    that pair with no reference edge.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if period <= 0:
+        raise ValueError("the reference period must be positive")
+    if reference.size < 2 or feedback.size < 2:
+        raise ValueError("too few edges to pair")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise ValueError("edge times must rise")
+    index = np.clip(np.searchsorted(feedback, reference), 1, feedback.size - 1)
+    nearest = np.where(np.abs(feedback[index - 1] - reference) <= np.abs(feedback[index] - reference), index - 1, index)
+    error = feedback[nearest] - reference
+    keep = np.abs(error) < period / 2
+    return reference[keep], error[keep]
+
+
+def window_means(errors, window=WINDOW, windows=WINDOWS):
+    """Means of the last `windows` windows of `window` reference cycles, oldest first."""
+    errors = np.asarray(errors, float)
+    if errors.size < window * windows:
+        raise ValueError(f"{errors.size} reference cycles, fewer than {window * windows}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a phase error is not a number")
+    return errors[errors.size - window * windows:].reshape(windows, window).mean(axis=1)
+
+
+def lock_error(errors, window=WINDOW, windows=WINDOWS):
+    """Largest departure of a window mean from the common mean of the last windows."""
+    means = window_means(errors, window, windows)
+    return float(np.max(np.abs(means - means.mean())))
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Power drawn from a supply over [start, stop], from the current of the source that feeds it.
+
+    ngspice gives a source's current as flowing into its positive node, so a supply that
+    delivers power shows a negative current.
+    """
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current need the same length, two samples or more")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"the window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise ValueError("fewer than two samples in the power window")
+    t, i = time[inside], current[inside]
+    power = -vdd * np.trapezoid(i, t) / (t[-1] - t[0])
+    if not np.isfinite(power) or power <= 0:
+        raise ValueError(f"the supply delivers no power ({power:g} W)")
+    return float(power)
+
+
+def settling(times, errors, final, band):
+    """First time after which the phase error stays within band of its final value, or None."""
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    outside = np.flatnonzero(np.abs(errors - final) > band)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == errors.size - 1:
+        return None
+    return float(times[outside[-1] + 1])

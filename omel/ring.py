@@ -1,0 +1,293 @@
+"""Tuning curves of vco_v2i and vco_ring, and the band figures taken from them."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import edges, spice
+
+VMID = 0.85
+WINDOW = (0.45, 1.25)
+BANDS = 32
+BITS = 5
+CURVE_POINTS = (0.45, 0.85, 1.25)
+COUNT_RESOLUTION = 0.004
+DRIFT = 0.01
+CLOCK_LOAD = "20f"  # each of clk and clkb
+
+# STEP AND LENGTH OF A RUN
+# Bounds on the frequency of a band over every corner, with margin. The fast bound sets the step
+# (50 steps a cycle), the slow bound the length, so every run is checked against both afterwards.
+FAST_HZ = 2.2e9
+SLOW_HZ = 0.8e9
+BANK_SPAN = 1.6  # band 31 runs this much slower than band 0, bounded
+MAX_STEP = 20e-12
+STEPS_PER_CYCLE = 50
+CYCLES = 12
+SKIP = 4  # cycles left for the bias and the open bank plates to settle
+MAX_EXTRAPOLATION = 0.3  # volts past the simulated curve that a window end may be placed
+
+
+class RingError(RuntimeError):
+    pass
+
+
+# DECKS
+def band_speed(band, top):
+    return top / (1 + BANK_SPAN * band / (BANDS - 1))
+
+
+def run_plan(band):
+    """Largest step and stop time for one band."""
+    step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * band_speed(band, FAST_HZ)))
+    stop = CYCLES / band_speed(band, SLOW_HZ)
+    return step, stop
+
+
+def bits(band):
+    if not 0 <= band < BANDS or band != int(band):
+        raise RingError(f"band {band} is not a code from 0 to {BANDS - 1}")
+    return [(band >> bit) & 1 for bit in range(BITS)]
+
+
+def deck(header, netlist, points):
+    """One ngspice deck that runs every (band, vtune) point in turn and writes its waveforms."""
+    lines = [
+        "vco_v2i, vco_ring and a loaded vco_buf over bands and control voltages",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        "",
+        "* SUPPLIES AND CONTROLS",
+        "vcore vdd_core 0 {vdd}",
+        "vbuf vdd_buf 0 {vdd}",
+        f"vtune vtune 0 {VMID}",
+    ]
+    lines += [f"eband{bit} band{bit} 0 vdd_core 0 0" for bit in range(BITS)]  # gain 1 sets the bit
+    lines += [
+        "",
+        "* OSCILLATOR AND LOAD",
+        "xv2i vdd_core 0 vtune vbn vbp vco_v2i",
+        "xring vdd_core 0 vbn vbp band4 band3 band2 band1 band0 osc vco_ring",
+        "xbuf vdd_buf 0 osc clk clkb vco_buf",
+        f"cclk clk 0 {CLOCK_LOAD}",
+        f"cclkb clkb 0 {CLOCK_LOAD}",
+        "",
+        "* A low start on one stage kicks the ring off its balance point.",
+        ".ic v(xring.ph1)=0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+    ]
+    for index, (band, vtune) in enumerate(points):
+        step, stop = run_plan(band)
+        lines += [f"alter eband{bit} gain = {on}" for bit, on in enumerate(bits(band))]
+        lines += [
+            f"alter vtune dc = {vtune:.4f}",
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            f"wrdata point{index} v(osc) i(vcore) v(vdd_core)",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# MEASUREMENT OF ONE WAVEFORM
+def measure_point(time, osc, current, supply, band, vtune):
+    """Frequency and core power of one run, from its settled cycles."""
+    level = 0.5 * (np.max(osc) + np.min(osc))
+    swing = np.max(osc) - np.min(osc)
+    if swing < 0.5:
+        raise RingError(f"band {band} at {vtune:.3f} V: osc swings {swing:.3f} V, not oscillating")
+    rising = edges.crossings(time, osc, level)
+    if rising.size < SKIP + 4:
+        raise RingError(f"band {band} at {vtune:.3f} V: {rising.size} rising edges, too few for a frequency")
+    hertz = edges.frequency(time, osc, level, skip=SKIP)
+    largest = np.max(np.diff(time[time >= rising[SKIP]]))
+    if largest * hertz > 1.0001 / STEPS_PER_CYCLE:
+        raise RingError(f"band {band} at {vtune:.3f} V: step {largest * 1e12:.1f} ps is over 1/{STEPS_PER_CYCLE} "
+                        f"of a {hertz / 1e6:.0f} MHz cycle")
+    start, end = rising[SKIP], rising[-1]
+    inside = (time >= start) & (time <= end)
+    power = -np.trapezoid(current[inside] * supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return hertz, power
+
+
+def simulate(header, netlist, folder, points, name="ring"):
+    """Frequency (Hz) and core power (W) of vco_v2i and vco_ring at every (band, vtune) point."""
+    points = [(band, float(vtune)) for band, vtune in points]
+    if not points:
+        raise RingError("no points to simulate")
+    folder = Path(folder)
+    for stale in folder.glob("point*"):  # a run that writes nothing must not leave an older waveform to read
+        stale.unlink()
+    spice.run(deck(header, netlist, points), folder, name)
+    results = {}
+    for index, (band, vtune) in enumerate(points):
+        time, (osc, current, supply) = spice.read_table(folder / f"point{index}", 3)
+        results[(band, vtune)] = measure_point(time, osc, current, supply, band, vtune)
+    return results
+
+
+def frequencies(header, netlist, folder, points, name="ring"):
+    """Frequency (Hz) at every (band, vtune) point, keyed by the point."""
+    return {point: hertz for point, (hertz, _) in simulate(header, netlist, folder, points, name).items()}
+
+
+# FIGURES OF A TUNING TABLE
+def check_table(volts, table):
+    """The table as arrays: one row per band, one column per control voltage, rising along each row."""
+    volts = np.asarray(volts, float)
+    table = np.asarray(table, float)
+    if volts.ndim != 1 or volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise RingError("control voltages must be two or more, rising")
+    if table.ndim != 2 or table.shape[1] != volts.size or table.shape[0] < 2:
+        raise RingError(f"a tuning table needs two or more bands of {volts.size} frequencies, not shape {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise RingError("a tuning table holds a missing, infinite or non-positive frequency")
+    if np.any(np.diff(table, axis=1) <= 0):
+        band = int(np.flatnonzero(np.any(np.diff(table, axis=1) <= 0, axis=1))[0])
+        raise RingError(f"band {band} does not rise with the control voltage")
+    return volts, table
+
+
+def band_overlaps(volts, table):
+    """Overlap of each band with the next (slower) one, in percent of the narrower band's span."""
+    volts, table = check_table(volts, table)
+    low, high = table[:, 0], table[:, -1]
+    span = high - low
+    return 100 * (high[1:] - low[:-1]) / np.minimum(span[:-1], span[1:])
+
+
+def smallest_overlap(volts, table):
+    overlaps = band_overlaps(volts, table)
+    worst = int(np.argmin(overlaps))
+    return float(overlaps[worst]), worst
+
+
+def curve_fit(volts, row):
+    """Quadratic through (or, with more points, nearest) a band's tuning curve."""
+    return np.polynomial.Polynomial.fit(volts, row, deg=min(2, len(volts) - 1))
+
+
+def frequency_at(volts, row, vtune):
+    return float(curve_fit(volts, row)(vtune))
+
+
+def kvco_per_v(volts, row, vtune=VMID):
+    """Kvco/f of one band at vtune, in 1/V."""
+    fit = curve_fit(volts, row)
+    return float(fit.deriv()(vtune) / fit(vtune))
+
+
+def voltage_for(volts, row, hertz):
+    """Control voltage at which a band's curve reaches hertz, extrapolated a little past its ends."""
+    fit = curve_fit(volts, row)
+    lowest, highest = volts[0] - MAX_EXTRAPOLATION, volts[-1] + MAX_EXTRAPOLATION
+    grid = np.linspace(lowest, highest, 401)
+    above = fit(grid) >= hertz
+    crossings = np.flatnonzero(~above[:-1] & above[1:])  # rising through hertz only
+    if crossings.size == 0:
+        raise RingError(f"the curve does not reach {hertz / 1e6:.2f} MHz within {lowest:.2f} to {highest:.2f} V")
+    roots = []
+    for index in crossings:
+        low, high = grid[index], grid[index + 1]
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if fit(middle) < hertz else (low, middle)
+        roots.append(0.5 * (low + high))
+    return float(min(roots, key=lambda root: abs(root - VMID)))
+
+
+def lock_windows(volts, table, vmid=VMID):
+    """Each band's lock window in volts: vmid +/- (half its larger step, count resolution, drift) in frequency."""
+    volts, table = check_table(volts, table)
+    centre = np.array([frequency_at(volts, row, vmid) for row in table])
+    windows = []
+    for band, row in enumerate(table):
+        steps = [abs(centre[other] / centre[band] - 1) for other in (band - 1, band + 1) if 0 <= other < len(table)]
+        half = max(steps) / 2 + COUNT_RESOLUTION + DRIFT
+        try:
+            windows.append((voltage_for(volts, row, centre[band] * (1 - half)),
+                            voltage_for(volts, row, centre[band] * (1 + half))))
+        except RingError as error:
+            raise RingError(f"band {band} lock window: {error}") from None
+    return windows
+
+
+def largest_step(volts, table, vmid=VMID):
+    """Largest frequency step between adjacent bands at vmid, as a fraction, and the faster band of it."""
+    volts, table = check_table(volts, table)
+    centre = np.array([frequency_at(volts, row, vmid) for row in table])
+    steps = centre[:-1] / centre[1:] - 1
+    worst = int(np.argmax(steps))
+    return float(steps[worst]), worst
+
+
+# BAND SEARCH
+def search_band(measure, target_hz, bits=BITS):
+    """The band kept by the search: successive approximation over the code, then one neighbour trial.
+
+    measure(band) gives the frequency at vmid; a higher code is a lower frequency. Every code that the
+    logic would try is measured once, in the logic's order."""
+    seen = {}
+
+    def at(band):
+        if band not in seen:
+            hertz = float(measure(band))
+            if not math.isfinite(hertz) or hertz <= 0:
+                raise RingError(f"band {band} measured {hertz} Hz")
+            seen[band] = hertz
+        return seen[band]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if at(trial) >= target_hz:
+            code = trial
+    neighbour = code + 1 if code + 1 < (1 << bits) else code - 1
+    candidates = sorted({code, neighbour})
+    return min(candidates, key=lambda band: (abs(at(band) - target_hz), band))
+
+
+def choose_band(header, netlist, folder, target_hz, vmid=VMID):
+    """Run the band search on transistors: each trial is its own simulation at vmid."""
+    folder = Path(folder)
+    return search_band(lambda band: frequencies(header, netlist, folder, [(band, vmid)], name=f"search_band{band}")[(band, vmid)],
+                       target_hz)
+
+
+# TUNING CURVES OF EVERY BAND
+def tuning_table(header, netlist, folder, volts=CURVE_POINTS, jobs=1):
+    """Frequencies of every band at every control voltage (Hz), and the core power (W) at every point."""
+    points = [(band, vtune) for band in range(BANDS) for vtune in volts]
+    shares = [points[index::jobs] for index in range(jobs)]
+    with ThreadPoolExecutor(jobs) as pool:
+        parts = list(pool.map(lambda index: simulate(header, netlist, Path(folder) / f"part{index}", shares[index]),
+                              range(jobs)))
+    results = {point: value for part in parts for point, value in part.items()}
+    table = np.array([[results[(band, vtune)][0] for vtune in volts] for band in range(BANDS)])
+    power = {point: watts for point, (_, watts) in results.items()}
+    return np.asarray(volts, float), table, power
+
+
+def plot_curves(volts, table, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=80)
+    fine = np.linspace(volts[0], volts[-1], 41)
+    for band, row in enumerate(table):
+        axes.plot(fine, curve_fit(volts, row)(fine) / 1e6, color=pyplot.cm.viridis(band / (len(table) - 1)), linewidth=0.8)
+        axes.plot(volts, row / 1e6, ".", color=pyplot.cm.viridis(band / (len(table) - 1)), markersize=3)
+    axes.axhspan(850, 1150, color="0.9", zorder=0)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("vco_ring bands 0 (top) to 31")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
