@@ -113,7 +113,7 @@ cp2 div_p2 0 5f
 cp3 div_p3 0 5f
 cext0 div_ext0 0 5f
 cext1 div_ext1 0 5f
-cmarker marker 0 7f                 $ line route and one cell input
+cmarker marker 0 10f                $ line route and one cell input (4.7 fF on p)
 
 * RATIO ON THE LINES
 bratio ratio 0 v=u(v(div_p0)-{vdd/2}) + 2*u(v(div_p1)-{vdd/2}) + 4*u(v(div_p2)-{vdd/2})
@@ -157,9 +157,14 @@ if mark_count < entries
 end
 let mark_order = sortorder((1 - mark_moving) * 1e9 + steps)
 
-* A pulse that passes a quarter of the supply and not three quarters is a runt.
-let low_rising = ((fb[1,points-1] gt 0.5 * half) - (fb[0,points-2] gt 0.5 * half)) gt 0.5
-let high_rising = ((fb[1,points-1] gt 1.5 * half) - (fb[0,points-2] gt 1.5 * half)) gt 0.5
+* A pulse that passes a quarter of the supply and not three quarters is a runt. The
+* count starts where the first fb_clk pulse falls, because from uic every node starts at
+* 0 V and the output can twitch before the precharged stages have charged.
+let fb_falling = (fb_above[0,points-2] - fb_above[1,points-1]) gt 0.5
+let fall_order = sortorder((1 - fb_falling) * 1e9 + steps)
+let started = steps ge fall_order[0]
+let low_rising = (((fb[1,points-1] gt 0.5 * half) - (fb[0,points-2] gt 0.5 * half)) gt 0.5) * started
+let high_rising = (((fb[1,points-1] gt 1.5 * half) - (fb[0,points-2] gt 1.5 * half)) gt 0.5) * started
 let fb_clk_runts = (mean(low_rising) - mean(high_rising)) * (points - 1)
 
 let clock = v(clk)
@@ -193,8 +198,8 @@ end
 * DIVISIONS
 * Division k runs from fb_clk edge k to k+1 at table entry k-1. Its cycle count is its
 * length in clock periods, since the clock source is exact. The fb_clk delay is taken
-* over the walk through 7 to 13, where the modulator works. At ratios 4 to 6 the launch
-* edge meets the previous read and the delay shifts by about 20 ps, a constant offset.
+* over the walk through 7 to 13, where the modulator works. At ratios 4 and 5 the launch
+* edge is also a read edge and the delay shifts by up to 3.3 ps, a constant offset.
 let count_errors = 0
 let transition_errors = 0
 let fixed_errors = 0

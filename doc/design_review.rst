@@ -121,7 +121,11 @@ Second review
      - high
      - Measure each band's drift at a fixed code over -40 to 105 C and 1.71 to 1.89 V, and
        size the window for it, or compensate the ring current.
-     - See the drift row of the ring bench below and its entry in ``signoff/pending``.
+     - Measured at tt on the schematic, at vmid, -40 to 105 C and 1.71 to 1.89 V: bands 0, 15
+       and 31 drift -241, -104 and -52 ppm/C, and about 60%/V with supply, so the ±5% supply
+       range alone moves the ring about 5% at a fixed band, against 2 to 3% of room in the
+       window. Band 0 misses the temperature range too. Still open (``band_hold_drift`` in
+       ``signoff/pending``): the ring's own supply sensitivity needs a regulated ring supply.
    * - S2
      - A 1% ratio step moves the mean phase error by about 1.1 ns, which cuts the 1.5 ns lead
        to 0.4 ns. The modulator then brings some feedback edges ahead of their reference
@@ -131,16 +135,18 @@ Second review
      - The monitor tristates only after two feedback periods in a row without a reference
        edge, with a capture that cannot lose two edges in one period. The down pulse is
        budgeted at about 25 ns, and pump_en must stay high through ratio_step.
-     - Not built yet: the rule stands in the logic's description and the case in
-       ``signoff/pending`` (``ref_monitor_two_periods``).
+     - Not built yet: the rule stands in the Control logic note (section Reference monitor)
+       and the case in ``signoff/pending`` (``ref_monitor_two_periods``).
    * - S3
      - Between ratios 7 and 8 the divider changes from two to three active cells. A bypassed
        cell that is still clocked is left halfway through its count, so the next division
        of 8 ends after 4 cycles, a 4.7 ns error each time a 7 occurs.
      - high
      - Each bypassed cell is held in its end-of-count state until it is used again.
-     - The divider bench counts the cycles of every division through all transitions among
-       7 to 10 and a sequence over 7 to 13, at 1150 MHz at ss with the control at its latest.
+     - The divider bench (project row ``divider_count``) counts the cycles of every division
+       through every ordered pair of 7 to 13 and fixed ratios 4 to 31, at 1150 MHz with the
+       control 2.6 ns after fb_clk, at every corner. Fixed: bypassed cells are held in their
+       end-of-count state.
    * - S4
      - Ratio commits that each move less than the loss-of-lock threshold keep the old band.
        Three steps from 8.5 to 9.25 at ss need vctrl near 1.65 V, far outside the pump's
@@ -148,8 +154,8 @@ Second review
      - high
      - A commit that takes the ratio more than 1% from the last searched value closes the
        gate and runs band search. That 1% is part of the lock window.
-     - Not built yet: the rule stands in the logic's description and the case in
-       ``signoff/pending`` (``band_search_on_commit``).
+     - Not built yet: the rule stands in the Control logic note (section Sequencer and band
+       search) and the case in ``signoff/pending`` (``band_search_on_commit``).
    * - S5
      - At n_frac 0x8000 the first accumulator alternates between 1 and 0x8001, so the phase
        error repeats +0.5, 0, -0.5, 0 oscillator periods (checked with ``omel/mash.py``). That

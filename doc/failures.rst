@@ -2,6 +2,89 @@ Design failures
 ===============
 
 Each failure met while building the blocks and closing the loop, with its cause and the fix.
+Every figure here is from a schematic run with estimated wire loads.
+
+Oscillator
+----------
+
+- **A fingered device aborted the run.** w=6 nf=8 stopped ngspice with a negative u0. The
+  kit's models pick their bin by total width and evaluate it at the finger width. Fix: nf only
+  where a finger is 7 um or wider (checked to 0.3% against single fingers at all corners), and
+  one wide finger elsewhere. The output buffer met the same trap with 1 um fingers (negative
+  Pclm and Drout at ss) and now uses 2 um fingers or wider.
+- **The first V-to-I railed.** Its pfet diode at L=0.5 had |Vt| near 1 V, so there was no
+  headroom. pfets longer than about 0.2 um jump to that threshold in this kit. Fix: L=0.15 for
+  every bias pfet.
+- **Band 0 lost the bottom of its lock window.** An nfet_01v8 tuning device stops conducting
+  below about 0.6 V, so the window fell to 0.40 V. Fix: a second, pfet tuning branch that
+  removes less current below about 1 V.
+- **A mirror added +1600 ppm/C of current drift.** The diode's Vsg moved with temperature.
+  Fix: the current source sinks straight from the vbp diode, with no mirror between.
+- **The bank's least step missed 5% at ss.** The 1 fF minimum wire load on each bottom plate
+  made the LSB about 8% light (5.03% step); the first trim overshot to 5.31%. Fix: the LSB
+  cap at 2.08 um, giving 4.98%.
+- **Open bottom plates creep.** With a bit off, its bottom plate floats, so band 0 rises about
+  0.3% over 400 ns and the ring bench reads it about 0.3% low. Not fixed yet; a bleed
+  resistor on each plate is the likely fix.
+
+Detector, pump and bias
+-----------------------
+
+- **icp x R1 moved with temperature.** The textbook beta multiplier (a delta-Vgs over R) gave
+  icp x R1 +16.5% at ss and -12% at ff, because its current times R rises with temperature.
+  Fix: one transistor's Vgs held across six R1-sized segments, with that device near its
+  zero-temperature-coefficient point, which holds icp x R1 within 1%.
+- **The bias loop oscillated.** With a 0.8 pF Miller capacitor across the sensing device, a
+  right-half-plane zero and a slow pbias node (about 1.4 pF of pfet gates) left no margin.
+  Fix: smaller mirror pfets and 3.2 pF from the sense node to vss (61 degrees or more).
+- **Mirror ratios came out several percent off.** Mirrors built from devices of different total
+  widths fall in different model bins. Fix: every current source of the pump and the bias is
+  built from repeated unit devices. Merging those units into one wide device each, tried later
+  to cut simulation time, gave 4% up/down mismatch in the loop (48.7 against 50.7 uA), so the
+  pump keeps its units.
+- **Pump match was 3.3% at ff at 1.25 V** with L=2 sinks. Fix: L=4 units and cascodes on the
+  down sink and the reference diode (1.3% or better).
+- **One input pair could not follow vctrl from 0.45 to 1.25 V,** because the pfets' threshold is
+  near 1 V. Fix: complementary nfet and pfet followers that share the dummy node, with a lifted
+  mirror on the nfet side.
+- **The reset delay spread 1.71 times from ss to ff** (316 to 541 ps) as a plain gate delay.
+  Fix: the delay sits on one pfet-driven rising edge into a pfet gate load, and the other edges
+  are fast. A stage starved from a fixed fraction of vdd reached 1.9 ns at ss, -40 C, and one
+  starved from a PTAT current did no better than plain gates.
+- **The preset took 9 to 11 us** through R1. Fix: a switch on C1's own node and an 18 kohm
+  divider, giving 2 to 2.7 us.
+
+Clock path
+----------
+
+- **The self-biased inverter did not restore 50% duty.** With 45% and 55% inputs it gave
+  47.6% and 51.5% at tt, 1 GHz, because it slices at the waveform's mean. Fix: a duty loop
+  that filters clk and clkb and trims the input bias.
+- **clk and clkb were 12 ps apart.** The divider's clock input sat on clk only, and the
+  quadrature spacing came out at 91.8 degrees. Fix: a dummy on clkb, a stronger cross-coupled
+  pair and a 10% wider inverter after the pass gate. The dummy was first sized for a 5 fF
+  divider input; the divider measures 21.5 fF, and the dummy now matches it.
+- **div2_latch was slow at ss.** With pull-ups only twice the nfet width, the swing fell to 91%
+  at 1.6 GHz. Fix: forward devices of 1.5 um n and 4.5 um p.
+- **The divide-by-two started stuck.** From a DC point both latches sat at the same level with
+  i equal to ib. Fix: benches set the outputs apart with .ic.
+- **The clock gate added 0.65% of duty.** Its rising edge was slow. Fix: a stronger pull-up in
+  the phase inverter before the NOR, and retuned output buffer ratios.
+
+Feedback divider
+----------------
+
+- **p was read late at ss.** 26 of 134 divisions miscounted, each where p0 fell. p passed two
+  minimum gates and a three-high pfet stack, needing 210 to 240 ps of setup where about 275 ps
+  was there. Fix: p through an inverter that gates an nfet branch of the evaluating stage.
+- **A stack toggled with no clock edge.** With the clock pfet at the supply end, charge sharing
+  flipped the toggle flop, dividing by 2 instead of 3 at 1.4 GHz. Fix: the clock pfet next to
+  the output node, here and in the window latch.
+- **The fb_clk delay followed the modulator.** The new p branch made the delay depend on the
+  previous word by 11 to 38 ps, a phase error that tracks the modulator. Fix: the branch
+  conducts only in the end-of-count window, on its own clock foot (spread now 2.6 ps).
+- **No operating point.** The solver found none for the clocked nodes, and one run spent over
+  19 CPU minutes in the fallback. Fix: the divider bench starts from zero with warm-up divisions.
 
 Logic and co-simulation
 -----------------------
@@ -25,6 +108,22 @@ Logic and co-simulation
   at the first time step; either model alone ran. Fix: the behavioural loop used a fixed-ratio
   XSPICE divider, and all the logic that acts in one transistor run must sit in one d_cosim
   instance.
+
+Closing the loop
+----------------
+
 - **The behavioural oscillator had no operating point.** Its phase integrator was a current
   into a capacitor, with no DC path. Fix: the current starts at time zero, and a large resistor
   holds the node at DC.
+- **The behavioural loop started 3% off frequency.** With the fixed divider at 10 and the
+  oscillator set for 10.3, the run showed a frequency step, not a phase step, and was still
+  settling after 3 us. Fix: none needed on transistors, where the lock voltage comes from the
+  ring measured at the same corner; the behavioural run only proved the bench.
+- **The first transistor lock run took 47 CPU minutes.** ngspice cuts trtol to 1 when XSPICE
+  devices are present, which doubled the time points and raised the rejected steps to a
+  quarter. Fix: xtrtol=7 keeps the default tolerance (2128 in place of 4214 time points over
+  40 ns, none rejected). Parallel unit devices of the pump and the bank switches are merged
+  into one device each, and KLU solves the matrix.
+- **Settling read from single cycles never settled.** The modulator swings the phase error by
+  about 1 ns from cycle to cycle, so no single cycle stays within 100 ps of the final mean.
+  Fix: settling and overshoot are read from a 10-cycle moving mean.

@@ -64,6 +64,15 @@ def mean_power(time, current, vdd, start, stop):
     return float(power)
 
 
+def moving_mean(errors, span):
+    """Mean of each run of `span` consecutive phase errors, which averages out the modulator's swing."""
+    errors = np.asarray(errors, float)
+    if span < 1 or errors.size < span:
+        raise ValueError(f"{errors.size} phase errors, fewer than the span of {span}")
+    sums = np.cumsum(np.concatenate(([0.0], errors)))
+    return (sums[span:] - sums[:-span]) / span
+
+
 def settling(times, errors, final, band):
     """First time after which the phase error stays within band of its final value, or None."""
     times, errors = np.asarray(times, float), np.asarray(errors, float)

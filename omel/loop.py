@@ -22,11 +22,12 @@ RELEASE_AFTER = 50e-9  # the first feedback edge after this opens the loop
 MAX_STEP = 19e-12  # 50 steps a cycle at 1030 MHz
 LOAD = "100f"  # each output
 SETTLE_BAND = 100e-12
+SMOOTHING = 10  # reference cycles in the moving mean that settling and overshoot are read from
 
 PARENTS = ("spice/div2_quad.spice", "spice/fb_divider.spice", "spice/omel_pll.spice")
 MODULATOR = ("rtl/mash11.sv", "benches/cosim/mash11_cosim.sv")
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_BUFFER = "sky130_fd_sc_hd__buf_2"
+KIT_BUFFER = "sky130_fd_sc_hd__buf_1"  # each divider pin is a few fF of gate
 DIVIDER_PINS = ("div_ext1", "div_ext0", "div_p3", "div_p2", "div_p1", "div_p0")  # wrapper output, MSB first
 
 
@@ -216,8 +217,8 @@ def reference_schedule(feedback, lead):
     return first, release
 
 
-def analyse(time, ref, feedback_wave, vctrl, current, corner, release):
-    """Lock figures of the run from its waveforms."""
+def analyse(time, ref, feedback_wave, vctrl, current, corner, release, placed):
+    """Lock figures of the run from its waveforms; placed is the mean phase error the reference was set to at release."""
     level = corner.vdd / 2
     reference = edges.crossings(time, ref, level)
     feedback = edges.crossings(time, feedback_wave, level)
@@ -227,16 +228,18 @@ def analyse(time, ref, feedback_wave, vctrl, current, corner, release):
     final = float(means.mean())
     stop = time[-1]
     start = stop - lock.WINDOW * lock.WINDOWS * PERIOD
-    step = float(errors[0] - final)
+    smooth = lock.moving_mean(errors, SMOOTHING)
+    smooth_times = times[SMOOTHING - 1:]
+    step = placed - final
     if step <= 0:
-        raise BenchError(f"the run starts {errors[0] * 1e12:.0f} ps from lock, not late")
-    overshoot = max(0.0, float(final - errors.min())) / step * 100
+        raise BenchError(f"the run starts {placed * 1e12:.0f} ps behind, not later than its lock at {final * 1e12:.0f} ps")
+    overshoot = max(0.0, float(final - smooth.min())) / step * 100
     cycle_vctrl = np.array([vctrl[(time >= a) & (time < b)].mean() for a, b in zip(reference[:-1], reference[1:])])
     tail = (time >= start)
     ripple = max(np.ptp(vctrl[(time >= a) & (time < b)]) for a, b in zip(reference[:-1], reference[1:]) if a >= start)
-    settled = lock.settling(times, errors, final, SETTLE_BAND)
+    settled = lock.settling(smooth_times, smooth, final, SETTLE_BAND)
     if settled is None:
-        print(f"note: the phase error is not within {SETTLE_BAND * 1e12:.0f} ps of its final mean by the end of the run")
+        print(f"note: the {SMOOTHING}-cycle mean phase error is not within {SETTLE_BAND * 1e12:.0f} ps of its final value by the end of the run")
     return {
         "lock_error_ps": lock.lock_error(errors) * 1e12,
         "lead_ps": final * 1e12,
@@ -246,7 +249,7 @@ def analyse(time, ref, feedback_wave, vctrl, current, corner, release):
         "vctrl_lock_v": float(vctrl[tail].mean()),
         "vctrl_ripple_mv": float(ripple) * 1e3,
         "power_mw": lock.mean_power(time, current, corner.vdd, start, stop) * 1e3,
-    }, (times, errors, means, reference[:-1], cycle_vctrl)
+    }, (times, errors, smooth_times, smooth, means, reference[:-1], cycle_vctrl)
 
 
 def plot(path, traces, figures, corner):
@@ -255,12 +258,13 @@ def plot(path, traces, figures, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    times, errors, means, cycle_times, cycle_vctrl = traces
+    times, errors, smooth_times, smooth, means, cycle_times, cycle_vctrl = traces
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    upper.plot(times * 1e6, errors * 1e9, ".", markersize=2, label="per reference cycle")
+    upper.plot(times * 1e6, errors * 1e9, ".", markersize=2, color="0.6", label="per reference cycle")
+    upper.plot(smooth_times * 1e6, smooth * 1e9, "-", linewidth=1, label=f"mean of {SMOOTHING} cycles")
     ends = times[-lock.WINDOW * lock.WINDOWS:].reshape(lock.WINDOWS, lock.WINDOW)
     for window, mean in zip(ends, means):
-        upper.plot(window[[0, -1]] * 1e6, [mean * 1e9] * 2, "r-", linewidth=2)
+        upper.plot(window[[0, -1]] * 1e6, [mean * 1e9] * 2, "r-", linewidth=2, label="window means" if window[0] == ends[0][0] else None)
     upper.set_ylabel("phase error (ns)")
     upper.set_title(f"Lock transient at {corner.name}: lock error {figures['lock_error_ps']:.1f} ps")
     upper.legend(loc="upper right", fontsize=8)
@@ -304,7 +308,7 @@ def main():
 
     run = spice.run(loop_deck(header, netlist, root, buffer, corner, band, vlock, RUN, (first, release)), folder, "lock")
     time, (ref, feedback_wave, vctrl, current) = spice.read_table(folder / "loop.dat", 4)
-    figures, traces = analyse(time, ref, feedback_wave, vctrl, current, corner, release)
+    figures, traces = analyse(time, ref, feedback_wave, vctrl, current, corner, release, lead + STEP)
     plot(folder / "lock_transient.png", traces, figures, corner)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

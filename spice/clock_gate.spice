@@ -1,122 +1,75 @@
 .subckt clock_gate vdd vss i q ib qb gate_en gi gq gib gqb
 
 * INPUT STAGES
-* Every phase pin sees the same two inverters, which keeps the divider's four outputs
-* equally loaded. The output path and the control clocks share no net.
+* Every phase pin drives the same two inverters and nothing else, so the divider sees
+* four equal loads whatever the latches hold. The output path shares no net with the control.
 xpath_ip path_n_i i vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ strong pull-up evens the gate's duty
 xpath_in path_n_i i vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one NOR input
 xclock_n_ip clock_n_i i vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2x nfet
-xclock_n_in clock_n_i i vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ control clock, small for input load
-xclock_ip clock_i clock_n_i vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2x nfet
-xclock_in clock_i clock_n_i vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ one latch, or the synchroniser clock at i
+xclock_n_in clock_n_i i vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ two latch gates, and the synchroniser at ib
 xpath_qp path_n_q q vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ strong pull-up evens the gate's duty
 xpath_qn path_n_q q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one NOR input
 xclock_n_qp clock_n_q q vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2x nfet
-xclock_n_qn clock_n_q q vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ control clock, small for input load
-xclock_qp clock_q clock_n_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2x nfet
-xclock_qn clock_q clock_n_q vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ one latch, or the synchroniser clock at i
+xclock_n_qn clock_n_q q vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ two latch gates, and the synchroniser at ib
 xpath_ibp path_n_ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ strong pull-up evens the gate's duty
 xpath_ibn path_n_ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one NOR input
 xclock_n_ibp clock_n_ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2x nfet
-xclock_n_ibn clock_n_ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ control clock, small for input load
-xclock_ibp clock_ib clock_n_ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2x nfet
-xclock_ibn clock_ib clock_n_ib vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ one latch, or the synchroniser clock at i
+xclock_n_ibn clock_n_ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ two latch gates, and the synchroniser at ib
 xpath_qbp path_n_qb qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ strong pull-up evens the gate's duty
 xpath_qbn path_n_qb qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one NOR input
 xclock_n_qbp clock_n_qb qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2x nfet
-xclock_n_qbn clock_n_qb qb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ control clock, small for input load
-xclock_qbp clock_qb clock_n_qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2x nfet
-xclock_qbn clock_qb clock_n_qb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ one latch, or the synchroniser clock at i
-
-* ENABLE INPUT
-xenable_inp enable_n gate_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xenable_inn enable_n gate_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one inverter load
-xenable_bufp enable_buf enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xenable_bufn enable_buf enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one pass gate load
-
-* SYNCHRONISER CLOCK
-* The flip-flops run two inverters behind the clock of latch i. Their new output then
-* arrives after latch i has closed, which keeps a hold race out of the first pulse.
-xsync_clock_np sync_clock_n clock_i vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2x nfet
-xsync_clock_nn sync_clock_n clock_i vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ two flip-flops
-xsync_clockp sync_clock sync_clock_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 2x nfet
-xsync_clockn sync_clock sync_clock_n vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ two flip-flops
+xclock_n_qbn clock_n_qb qb vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ two latch gates, and the synchroniser at ib
 
 * SYNCHRONISER ON I
-xsync1_master_pass_n sync1_master sync_clock_n enable_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xsync1_master_pass_p sync1_master sync_clock enable_buf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xsync1_master_invp sync1_master_n sync1_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xsync1_master_invn sync1_master_n sync1_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
-xsync1_master_keep_p1 sync1_master_keep_p sync1_master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync1_master_keep_p2 sync1_master sync_clock_n sync1_master_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync1_master_keep_n2 sync1_master sync_clock sync1_master_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync1_master_keep_n1 sync1_master_keep_n sync1_master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync1_slave_pass_n sync1_slave sync_clock sync1_master_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xsync1_slave_pass_p sync1_slave sync_clock_n sync1_master_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xsync1_slave_invp sync1_q sync1_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xsync1_slave_invn sync1_q sync1_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
-xsync1_slave_keep_p1 sync1_slave_keep_p sync1_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync1_slave_keep_p2 sync1_slave sync_clock sync1_slave_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync1_slave_keep_n2 sync1_slave sync_clock_n sync1_slave_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync1_slave_keep_n1 sync1_slave_keep_n sync1_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync2_master_pass_n sync2_master sync_clock_n sync1_q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xsync2_master_pass_p sync2_master sync_clock sync1_q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xsync2_master_invp sync2_master_n sync2_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xsync2_master_invn sync2_master_n sync2_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
-xsync2_master_keep_p1 sync2_master_keep_p sync2_master_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync2_master_keep_p2 sync2_master sync_clock_n sync2_master_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync2_master_keep_n2 sync2_master sync_clock sync2_master_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync2_master_keep_n1 sync2_master_keep_n sync2_master_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync2_slave_pass_n sync2_slave sync_clock sync2_master_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xsync2_slave_pass_p sync2_slave sync_clock_n sync2_master_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xsync2_slave_invp sync2_q sync2_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xsync2_slave_invn sync2_q sync2_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
-xsync2_slave_keep_p1 sync2_slave_keep_p sync2_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync2_slave_keep_p2 sync2_slave sync_clock sync2_slave_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync2_slave_keep_n2 sync2_slave sync_clock_n sync2_slave_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xsync2_slave_keep_n1 sync2_slave_keep_n sync2_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
+* Both flip-flops sample on the fall of clock_n_ib, just after i falls, so latch i is open
+* when the new value arrives and has half a period before it closes.
+* The last stages of sync1 and sync2 differ on purpose. While enabled, the nodes of sync2
+* stand still, and sync1 glitches only as the clock falls, when the input of sync2 is closed.
+xsync1_in_n sync1_stack_x gate_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, half a period to settle
+xsync1_in_clock sync1_x clock_n_ib sync1_stack_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light clock load
+xsync1_in_p sync1_x gate_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xsync1_eval_pre sync1_y clock_n_ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, discharge only
+xsync1_eval_p sync1_y sync1_x sync1_stack_y vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, fast enough at ss
+xsync1_eval_clock sync1_stack_y clock_n_ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, fast enough at ss
+xsync1_out_n sync1_qn sync1_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
+xsync1_out_p sync1_stack_q sync1_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x nfet
+xsync1_out_clock sync1_qn clock_n_ib sync1_stack_q vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x nfet
+xsync2_in_n sync2_stack_x sync1_qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, half a period to settle
+xsync2_in_clock sync2_x clock_n_ib sync2_stack_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light clock load
+xsync2_in_p sync2_x sync1_qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xsync2_eval_pre sync2_y clock_n_ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, discharge only
+xsync2_eval_p sync2_y sync2_x sync2_stack_y vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, fast enough at ss
+xsync2_eval_clock sync2_stack_y clock_n_ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, fast enough at ss
+xsync2_out_n sync2_q sync2_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
+xsync2_out_p sync2_q sync2_y sync2_stack_q vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x nfet
+xsync2_out_clock sync2_stack_q clock_n_ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, 2x nfet
 
 * RETIMING LATCHES
-* Each latch is open while its own phase is low and takes its data from the latch
-* of the phase before, so the enable steps on a quarter period at a time.
-xhold_i_pass_n hold_i clock_n_i sync2_q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xhold_i_pass_p hold_i clock_i sync2_q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xhold_i_invp hold_n_i hold_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xhold_i_invn hold_n_i hold_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one NOR input
-xhold_i_keep_p1 hold_i_keep_p hold_n_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_i_keep_p2 hold_i clock_n_i hold_i_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_i_keep_n2 hold_i clock_i hold_i_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_i_keep_n1 hold_i_keep_n hold_n_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_i_outp enable_i hold_n_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xhold_i_outn enable_i hold_n_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one pass gate load
-xhold_q_pass_n hold_q clock_n_q enable_i vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xhold_q_pass_p hold_q clock_q enable_i vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xhold_q_invp hold_n_q hold_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xhold_q_invn hold_n_q hold_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one NOR input
-xhold_q_keep_p1 hold_q_keep_p hold_n_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_q_keep_p2 hold_q clock_n_q hold_q_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_q_keep_n2 hold_q clock_q hold_q_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_q_keep_n1 hold_q_keep_n hold_n_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_q_outp enable_q hold_n_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xhold_q_outn enable_q hold_n_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one pass gate load
-xhold_ib_pass_n hold_ib clock_n_ib enable_q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xhold_ib_pass_p hold_ib clock_ib enable_q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xhold_ib_invp hold_n_ib hold_ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xhold_ib_invn hold_n_ib hold_ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one NOR input
-xhold_ib_keep_p1 hold_ib_keep_p hold_n_ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_ib_keep_p2 hold_ib clock_n_ib hold_ib_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_ib_keep_n2 hold_ib clock_ib hold_ib_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_ib_keep_n1 hold_ib_keep_n hold_n_ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_ib_outp enable_ib hold_n_ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xhold_ib_outn enable_ib hold_n_ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one pass gate load
-xhold_qb_pass_n hold_qb clock_n_qb enable_ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xhold_qb_pass_p hold_qb clock_qb enable_ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xhold_qb_invp hold_n_qb hold_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-xhold_qb_invn hold_n_qb hold_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one NOR input
-xhold_qb_keep_p1 hold_qb_keep_p hold_n_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_qb_keep_p2 hold_qb clock_n_qb hold_qb_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_qb_keep_n2 hold_qb clock_qb hold_qb_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
-xhold_qb_keep_n1 hold_qb_keep_n hold_n_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper only
+* Each latch is a transmission gate, open while its phase is low, and an inverter, so the
+* enable changes sense from latch to latch. The q and qb latches add an inverter, so every
+* NOR gets an active-low enable. Storage is dynamic and is refreshed every period.
+* Each pfet takes the clock of the opposite phase to keep the pins free of any load that
+* depends on the stored enable.
+xpass_i_n store_i clock_n_i sync2_q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+xpass_i_p store_i clock_n_ib sync2_q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+xlatch_ip hold_n_i store_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xlatch_in hold_n_i store_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one NOR and one gate
+xpass_q_n store_q clock_n_q hold_n_i vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+xpass_q_p store_q clock_n_qb hold_n_i vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+xlatch_qp enable_q store_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xlatch_qn enable_q store_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
+xhold_qp hold_n_q enable_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xhold_qn hold_n_q enable_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one NOR
+xpass_ib_n store_ib clock_n_ib enable_q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+xpass_ib_p store_ib clock_n_i enable_q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+xlatch_ibp hold_n_ib store_ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xlatch_ibn hold_n_ib store_ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one NOR and one gate
+xpass_qb_n store_qb clock_n_qb hold_n_ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+xpass_qb_p store_qb clock_n_q hold_n_ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one inverter
+xlatch_qbp enable_qb store_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xlatch_qbn enable_qb store_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
+xhold_qbp hold_n_qb enable_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xhold_qbn hold_n_qb enable_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one NOR
 
 * OUTPUT GATES
 * Each output is its phase AND its latch, built as a NOR of the inverted phase and the
@@ -140,56 +93,35 @@ xnor_qb_n_hold gqb hold_n_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 
 * ESTIMATED WIRE LOADS
 cw_path_n_i path_n_i vss 1f
-cw_clock_n_i clock_n_i vss 2.5f
-cw_clock_i clock_i vss 2.5f
+cw_clock_n_i clock_n_i vss 2f
 cw_path_n_q path_n_q vss 1f
-cw_clock_n_q clock_n_q vss 1.5f
-cw_clock_q clock_q vss 1.5f
+cw_clock_n_q clock_n_q vss 2f
 cw_path_n_ib path_n_ib vss 1f
-cw_clock_n_ib clock_n_ib vss 1.5f
-cw_clock_ib clock_ib vss 1.5f
+cw_clock_n_ib clock_n_ib vss 3f
 cw_path_n_qb path_n_qb vss 1f
-cw_clock_n_qb clock_n_qb vss 1.5f
-cw_clock_qb clock_qb vss 1.5f
-cw_enable_n enable_n vss 1f
-cw_enable_buf enable_buf vss 1f
-cw_sync_clock_n sync_clock_n vss 2f
-cw_sync_clock sync_clock vss 2f
-cw_sync1_master sync1_master vss 1f
-cw_sync1_master_n sync1_master_n vss 1f
-cw_sync1_slave sync1_slave vss 1f
-cw_sync1_q sync1_q vss 1f
-cw_sync1_master_keep_p sync1_master_keep_p vss 1f
-cw_sync1_master_keep_n sync1_master_keep_n vss 1f
-cw_sync1_slave_keep_p sync1_slave_keep_p vss 1f
-cw_sync1_slave_keep_n sync1_slave_keep_n vss 1f
-cw_sync2_master sync2_master vss 1f
-cw_sync2_master_n sync2_master_n vss 1f
-cw_sync2_slave sync2_slave vss 1f
+cw_clock_n_qb clock_n_qb vss 2f
+cw_sync1_x sync1_x vss 1f
+cw_sync1_y sync1_y vss 1f
+cw_sync1_qn sync1_qn vss 1f
+cw_sync1_stack_x sync1_stack_x vss 1f
+cw_sync1_stack_y sync1_stack_y vss 1f
+cw_sync1_stack_q sync1_stack_q vss 1f
+cw_sync2_x sync2_x vss 1f
+cw_sync2_y sync2_y vss 1f
 cw_sync2_q sync2_q vss 1f
-cw_sync2_master_keep_p sync2_master_keep_p vss 1f
-cw_sync2_master_keep_n sync2_master_keep_n vss 1f
-cw_sync2_slave_keep_p sync2_slave_keep_p vss 1f
-cw_sync2_slave_keep_n sync2_slave_keep_n vss 1f
-cw_hold_i hold_i vss 1f
+cw_sync2_stack_x sync2_stack_x vss 1f
+cw_sync2_stack_y sync2_stack_y vss 1f
+cw_sync2_stack_q sync2_stack_q vss 1f
+cw_store_i store_i vss 1f
 cw_hold_n_i hold_n_i vss 1f
-cw_hold_i_keep_p hold_i_keep_p vss 1f
-cw_hold_i_keep_n hold_i_keep_n vss 1f
-cw_enable_i enable_i vss 1f
-cw_hold_q hold_q vss 1f
-cw_hold_n_q hold_n_q vss 1f
-cw_hold_q_keep_p hold_q_keep_p vss 1f
-cw_hold_q_keep_n hold_q_keep_n vss 1f
+cw_store_q store_q vss 1f
 cw_enable_q enable_q vss 1f
-cw_hold_ib hold_ib vss 1f
+cw_hold_n_q hold_n_q vss 1f
+cw_store_ib store_ib vss 1f
 cw_hold_n_ib hold_n_ib vss 1f
-cw_hold_ib_keep_p hold_ib_keep_p vss 1f
-cw_hold_ib_keep_n hold_ib_keep_n vss 1f
-cw_enable_ib enable_ib vss 1f
-cw_hold_qb hold_qb vss 1f
+cw_store_qb store_qb vss 1f
+cw_enable_qb enable_qb vss 1f
 cw_hold_n_qb hold_n_qb vss 1f
-cw_hold_qb_keep_p hold_qb_keep_p vss 1f
-cw_hold_qb_keep_n hold_qb_keep_n vss 1f
 cw_stack_i stack_i vss 1f
 cw_gi gi vss 2f
 cw_stack_q stack_q vss 1f

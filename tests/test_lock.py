@@ -118,3 +118,14 @@ def test_crossings_refuse_garbled_input():
 def _square(frequency):
     time = np.linspace(0, 40 / frequency, 40 * 100 + 1)
     return time, np.where(np.sin(2 * np.pi * frequency * time + 0.1) > 0, 1.8, 0.0), 0.9
+
+
+def test_moving_mean_removes_a_repeating_swing():
+    swing = np.tile([0.5, 0.0, -0.5, 0.0], 10)
+    assert np.allclose(lock.moving_mean(swing + 2.0, 4), 2.0)
+    assert np.allclose(lock.moving_mean([1.0, 2.0, 3.0, 4.0], 2), [1.5, 2.5, 3.5])
+
+
+def test_moving_mean_refuses_a_short_input():
+    with pytest.raises(ValueError):
+        lock.moving_mean([1.0, 2.0], 3)
