@@ -2,7 +2,7 @@ PYTHON  ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all rtl test signoff check loop ring pending clean
+.PHONY: all rtl test signoff check loop loop85 ring pending clean
 
 all: rtl
 
@@ -32,9 +32,14 @@ pending:
 check: test signoff
 
 # MAIN RUNS
+# signoff sim exits 1 while a row of the bench is unmeasured (model_agreement), so the plot is
+# copied first and the status kept.
 loop:
-	signoff sim signoff/omel.toml loop --corner tt
-	cp build/signoff/omel.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png
+	signoff sim signoff/omel.toml loop --corner tt; status=$$?; \
+	cp build/signoff/omel.sim.loop/spec/loop/tt/lock_transient.png doc/lock_transient.png && exit $$status
+
+loop85:
+	OMEL_N_INT=8 OMEL_N_FRAC=32768 signoff sim signoff/omel.toml loop --corner tt --out build/signoff/omel.sim.loop85
 
 ring:
 	signoff sim signoff/omel.toml ring --corner tt

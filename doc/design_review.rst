@@ -82,8 +82,10 @@ First review
      - medium
      - Three pulse benches from the lock point, each at most 4.5 us and on its own core. The
        lock run takes 3 us, and every long bench prints its step count and CPU time.
-     - The loop bench prints ``lock_timepoints`` and ``lock_cpu_s`` at every corner. The pulse
-       benches are not built yet.
+     - The loop bench prints ``lock_timepoints`` and ``lock_cpu_s`` at every corner. On the
+       schematic the 3 us lock run takes about 162,000 steps and 28 to 31 CPU minutes at tt, ss
+       and ff, with three loop runs and other benches sharing the machine. The pulse benches
+       are not built yet.
    * - R8
      - A 1% ratio step down makes the feedback edge lead on about a quarter of the cycles near
        the peak, so a detector that needs a count of exactly 32 drops lock on a third to half
@@ -146,7 +148,9 @@ Second review
      - The divider bench (project row ``divider_count``) counts the cycles of every division
        through every ordered pair of 7 to 13 and fixed ratios 4 to 31, at 1150 MHz with the
        control 2.6 ns after fb_clk, at every corner. Fixed: bypassed cells are held in their
-       end-of-count state.
+       end-of-count state. The transistor loop at ratio 8.5 (``make loop85``, tt, schematic)
+       locks with a lock error of 43 ps, and its phase error per cycle shows only the two
+       levels of the modulator's tone, with no 4.7 ns jump.
    * - S4
      - Ratio commits that each move less than the loss-of-lock threshold keep the old band.
        Three steps from 8.5 to 9.25 at ss need vctrl near 1.65 V, far outside the pump's

@@ -40,8 +40,11 @@ Detector, pump and bias
 - **Mirror ratios came out several percent off.** Mirrors built from devices of different total
   widths fall in different model bins. Fix: every current source of the pump and the bias is
   built from repeated unit devices. Merging those units into one wide device each, tried later
-  to cut simulation time, gave 4% up/down mismatch in the loop (48.7 against 50.7 uA), so the
-  pump keeps its units.
+  to cut simulation time, gave 4% up/down mismatch in the loop (48.7 against 50.7 uA). Fix:
+  each group of units is one kit device with m set to the unit count (and mult, so that a
+  mismatch draw scales with the area). This copies the unit exactly, gives the same pump
+  currents to five digits as the repeated instances, and costs one evaluation in place of up
+  to twenty, which took the pump from 86 to 35 transistor evaluations.
 - **Pump match was 3.3% at ff at 1.25 V** with L=2 sinks. Fix: L=4 units and cascodes on the
   down sink and the reference diode (1.3% or better).
 - **One input pair could not follow vctrl from 0.45 to 1.25 V,** because the pfets' threshold is
@@ -51,6 +54,13 @@ Detector, pump and bias
   Fix: the delay sits on one pfet-driven rising edge into a pfet gate load, and the other edges
   are fast. A stage starved from a fixed fraction of vdd reached 1.9 ns at ss, -40 C, and one
   starved from a PTAT current did no better than plain gates.
+- **The first detector cost 75 transistors and carried an offset.** Its static flip-flops and
+  output keepers made dn 15 to 27 ps wider than up at zero error, so the width difference kept
+  the wrong sign at +5 ps, and the reset width reached 417 to 444 ps at ss, -40 C, 1.71 V.
+  Fix: dynamic flip-flops with a matched pass gate for each complementary output, the
+  detector's own rst folded into the gate that sees both outputs high, and the delay pfets
+  built as 1 um units with m. It has 29 transistor evaluations, widths of 266 to 382 ps at
+  the three corners and both crossings, an offset within 3.3 ps and crossings within 8.2 ps.
 - **The preset took 9 to 11 us** through R1. Fix: a switch on C1's own node and an 18 kohm
   divider, giving 2 to 2.7 us.
 
@@ -63,7 +73,8 @@ Clock path
 - **clk and clkb were 12 ps apart.** The divider's clock input sat on clk only, and the
   quadrature spacing came out at 91.8 degrees. Fix: a dummy on clkb, a stronger cross-coupled
   pair and a 10% wider inverter after the pass gate. The dummy was first sized for a 5 fF
-  divider input; the divider measures 21.5 fF, and the dummy now matches it.
+  divider input. The first divider measured 21.5 fF and the lean one 13 fF, and the dummy now
+  matches the lean one (16 fF with 3 fF of wire).
 - **div2_latch was slow at ss.** With pull-ups only twice the nfet width, the swing fell to 91%
   at 1.6 GHz. Fix: forward devices of 1.5 um n and 4.5 um p.
 - **The divide-by-two started stuck.** From a DC point both latches sat at the same level with
@@ -85,6 +96,17 @@ Feedback divider
   conducts only in the end-of-count window, on its own clock foot (spread now 2.6 ps).
 - **No operating point.** The solver found none for the clocked nodes, and one run spent over
   19 CPU minutes in the fallback. Fix: the divider bench starts from zero with warm-up divisions.
+- **The first divider cost too much simulation time.** At 55 transistors a cell it held 220 of
+  the loop's 600, and each kit transistor costs about 5 us a Newton iteration here. Fix: a
+  27-transistor cell that reads p in its first stage, shares one clock foot between the toggle
+  flop and the window latch, and drives the next cell's clock directly.
+- **The lean cell read p late.** Its first candidate read the control about 2.8 ns after
+  fb_clk at ss, because a falling p charged the first stage through three 2 um pfets in series.
+  Fix: a 3 um stack, a 6 um output pull-up and larger evaluating devices (fb_clk delay 347 ps).
+- **eoc undershot to -0.5 V at ff** through the channel of the pfet it gates, with the ck_out
+  pfet at the supply end of the stack. Fix: the eoc and p pfets at the supply end (-0.05 V).
+- **The fb_clk delay followed cell 2's bypass state** by about 2 ps, through Miller charge from
+  the eoc pull-up onto mod_out. Fix: that stage shrunk to 0.5 um (spread 1.5 ps at tt).
 
 Logic and co-simulation
 -----------------------
@@ -112,6 +134,11 @@ Logic and co-simulation
 Closing the loop
 ----------------
 
+The loop was first closed on behavioural blocks (oscillator, detector and pump, and a
+fixed-ratio divider) to prove the bench. The transistor blocks then went in together, with an
+ideal filter, and the kit filter went in last. The swap was therefore made in two steps, not
+one block at a time, and each block's own bench stood in for pinning a failure to one block.
+
 - **The behavioural oscillator had no operating point.** Its phase integrator was a current
   into a capacitor, with no DC path. Fix: the current starts at time zero, and a large resistor
   holds the node at DC.
@@ -122,8 +149,30 @@ Closing the loop
 - **The first transistor lock run took 47 CPU minutes.** ngspice cuts trtol to 1 when XSPICE
   devices are present, which doubled the time points and raised the rejected steps to a
   quarter. Fix: xtrtol=7 keeps the default tolerance (2128 in place of 4214 time points over
-  40 ns, none rejected). Parallel unit devices of the pump and the bank switches are merged
-  into one device each, and KLU solves the matrix.
+  40 ns, none rejected). The bank switches are merged into one device per bit, the pump's
+  units are kit devices with m, and KLU solves the matrix.
+- **The lock run stayed near 35 CPU minutes.** Every step is held at the 19 ps maximum, so the
+  3 us run has about 162,000 time points at 4.3 Newton iterations each, and 77% of the time
+  goes into loading the transistors. Neither a looser reltol, abstol and vntol nor the gear
+  method changed the iteration count, and a 40 ps maximum step saved only 18%. The cost
+  therefore follows the transistor count, and we cut it: the feedback divider from 220 to
+  112, the kit buffers from buf_2 to buf_1, and the pump from 86 to 35 evaluations.
+- **The loop bench ran out of time at ff.** Under ngbehavior=hsa, which the sign-off runs set,
+  the operating point of every deck with vco_buf failed all gmin and source steps at ff. The
+  buffer's input bias loop runs through its inverter chain and the duty integrator, and Newton
+  found no point for it. ngspice then fell back to a transient operating point of 5 to 7
+  minutes for each ring point, and the band search alone took most of the bench's 45 minutes.
+  Fix: the ring decks start two ring stages, the buffer's input and its duty integrator from
+  set levels near their operating point, and the loop deck starts the buffer's input low, so
+  its ff operating point converges by source stepping in seconds. A gmin of 1e-10 cured only
+  some points, and a low start on the input alone read the short ring runs 0.2% slow while the
+  integrator settled.
+- **The lock runs overshot by 26 to 34%, and ss did not settle by 3 us.** With the buffer's
+  input started low in the ring decks, the lock voltage came out 22 to 25 mV high, so the lock
+  run began with a frequency error as well as the phase step. Fix: the ring decks start near
+  the buffer's operating point, and a free run measures the ring inside the loop. The lock run
+  starts from the control voltage corrected by the measured Kvco, a correction of 0.02 to
+  0.08% in frequency now.
 - **Settling read from single cycles never settled.** The modulator swings the phase error by
   about 1 ns from cycle to cycle, so no single cycle stays within 100 ps of the final mean.
   Fix: settling and overshoot are read from a 10-cycle moving mean.

@@ -33,7 +33,8 @@ Sequencer and band search
 -------------------------
 
 After reset the sequencer waits for the bias, holds vctrl at vmid through the filter's preset
-and tristates the pump. Band search is a successive approximation over band[4:0] followed by
+and tristates the pump. pfd_rst must be high from power-up until the pump is enabled, because
+the detector's flip-flops are dynamic and have no defined state until rst clears them. Band search is a successive approximation over band[4:0] followed by
 one neighbour trial. Each trial waits 16 reference cycles and then counts feedback edges over
 256 reference cycles with the modulator running at the programmed ratio. The band whose count
 lies nearest the target is kept, the preset is released and the pump is enabled.

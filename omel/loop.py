@@ -13,7 +13,7 @@ from . import edges, lock, mash, ring, spice
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
-N_INT, N_FRAC = 10, 19661  # mean ratio 10.3, 1030 MHz
+N_INT, N_FRAC = 10, 19661  # mean ratio 10.3, 1030 MHz, unless OMEL_N_INT and OMEL_N_FRAC say otherwise
 VMID = 0.85
 STEP = 2e-9  # phase step at release, feedback late
 RUN = 3e-6
@@ -83,8 +83,18 @@ print i(vhold)
     currents = [float(value) for value in re.findall(rf"^i\(vhold\) = ({spice.NUMBER})", log, re.M)]
     if len(currents) != 3:
         raise BenchError(f"the pump deck printed {len(currents)} currents, not 3")
-    idle, rise, fall = currents
-    return {"icp_up_ua": (rise - idle) * 1e6, "icp_dn_ua": (idle - fall) * 1e6, "offset_ua": -idle * 1e6}
+    return pump_figures(*currents)
+
+
+def pump_figures(idle, rise, fall):
+    """Up, down and offset currents in uA from the current into vctrl with the pump idle, up and down.
+
+    A current into vctrl is positive, so the offset sink makes the idle current negative.
+    """
+    figures = {"icp_up_ua": (rise - idle) * 1e6, "icp_dn_ua": (idle - fall) * 1e6, "offset_ua": -idle * 1e6}
+    if any(value <= 0 for value in figures.values()):
+        raise BenchError(f"a pump current has the wrong sign: {figures}")
+    return figures
 
 
 def ring_lock_point(header, netlist, folder, target_hz):
@@ -101,13 +111,25 @@ def ring_lock_point(header, netlist, folder, target_hz):
 
 
 # MODULATOR
-def build_modulator(root, folder):
+def ratio_from_environment():
+    """Integer and fraction of the mean ratio: the bench's own, or OMEL_N_INT and OMEL_N_FRAC."""
+    try:
+        n_int = int(os.environ.get("OMEL_N_INT", N_INT))
+        n_frac = int(os.environ.get("OMEL_N_FRAC", N_FRAC))
+    except ValueError as error:
+        raise BenchError(f"the ratio is not a pair of integers: {error}") from None
+    if not 5 <= n_int <= 29 or not 0 <= n_frac < mash.MODULUS:  # the modulator adds -1 to +2
+        raise BenchError(f"ratio {n_int} + {n_frac}/{mash.MODULUS} is outside the divider's range")
+    return n_int, n_frac
+
+
+def build_modulator(root, folder, n_int, n_frac):
     """Compile the modulator and its co-simulation wrapper for Icarus, at the run's ratio."""
     sources = [root / name for name in MODULATOR]
     if missing := [str(path) for path in sources if not path.is_file()]:
         raise BenchError(f"missing {', '.join(missing)}")
     target = folder / "mash.vvp"
-    command = ["iverilog", "-g2012", "-o", str(target), f"-Pmash11_cosim.N_INT={N_INT}", f"-Pmash11_cosim.N_FRAC={N_FRAC}",
+    command = ["iverilog", "-g2012", "-o", str(target), f"-Pmash11_cosim.N_INT={n_int}", f"-Pmash11_cosim.N_FRAC={n_frac}",
                "-s", "mash11_cosim", *map(str, sources)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
@@ -184,21 +206,47 @@ adrive [{digital}] [{analog}] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p
 {buffers}
 
-* The ring and the divide-by-two start from set states, since their operating points are metastable.
+* The ring, the buffer's input and the divide-by-two start from set states, since their operating
+* points are metastable. Without the buffer's, the operating point at ff fell back to a transient
+* start of many minutes.
 .ic v(xpll.vctrl)={vlock:.4f} v(xpll.vtune)={vlock:.4f} v(xpll.xfilter.zero)={vlock:.4f}
-.ic v(xpll.osc)=0 v(xpll.i)=0 v(xpll.ib)={vdd}
+.ic v(xpll.osc)=0 v(xpll.xring.ph1)={vdd} v(xpll.xbuf.a)=0 v(xpll.i)=0 v(xpll.ib)={vdd}
 * XSPICE devices make ngspice cut trtol to 1, which doubles the time points; xtrtol keeps the default.
 .options method=trap xtrtol=7 klu
-.save v(ref) v(fb_clk) v(xpll.vctrl) i(vdd)
+.save v(ref) v(fb_clk) v(xpll.vctrl) i(vdd) v(xpll.osc)
 .tran 5p {stop:.6e} 0 {MAX_STEP:.3e}
 .control
 set num_threads=1
 run
-wrdata loop.dat v(ref) v(fb_clk) v(xpll.vctrl) i(vdd)
+wrdata loop.dat v(ref) v(fb_clk) v(xpll.vctrl) i(vdd) v(xpll.osc)
 rusage all
 .endc
 .end
 """
+
+
+def oscillator_hz(time, osc, level):
+    """Mean frequency of the ring over the free run's rising edges after RELEASE_AFTER."""
+    rising = edges.crossings(time, osc, level)
+    rising = rising[rising > RELEASE_AFTER]
+    if rising.size < 20:
+        raise BenchError(f"the free run gave {rising.size} oscillator edges after {RELEASE_AFTER * 1e9:.0f} ns, too few")
+    return (rising.size - 1) / (rising[-1] - rising[0])
+
+
+def start_voltage(vlock, kvco_hz_per_v, measured_hz, target_hz):
+    """Control voltage that moves the free-running loop from measured_hz to target_hz.
+
+    The ring bench drives fixed loads from an ideal supply, so the whole loop runs a few tenths
+    of a percent away from it at the same control voltage.
+    """
+    if kvco_hz_per_v <= 0 or measured_hz <= 0 or target_hz <= 0:
+        raise BenchError(f"no start voltage from Kvco {kvco_hz_per_v:.4g} Hz/V and {measured_hz:.4g} Hz")
+    correction = (target_hz - measured_hz) / kvco_hz_per_v
+    if abs(correction) > 0.1:
+        raise BenchError(f"the loop runs {(measured_hz / target_hz - 1) * 100:+.2f}% from the ring bench, "
+                         f"{correction * 1e3:+.0f} mV of control, too far to trust either")
+    return vlock + correction
 
 
 def reference_schedule(feedback, lead):
@@ -283,12 +331,14 @@ def main():
     header, netlist = spice.signoff_files()
     folder = spice.run_folder()
     corner = Corner.from_environment()
-    target = REFERENCE_HZ * (N_INT + N_FRAC / mash.MODULUS)
+    n_int, n_frac = ratio_from_environment()
+    target = REFERENCE_HZ * (n_int + n_frac / mash.MODULUS)
 
     # BLOCKS AT THIS CORNER
     band, vlock, kvco, gain = ring_lock_point(header, netlist, folder / "ring", target)
     pump = pump_currents(header, netlist, folder, corner, vlock)
     lead = pump["offset_ua"] / pump["icp_up_ua"] * PERIOD
+    print(f"ratio = {target / REFERENCE_HZ:.4f}")
     print(f"band = {band}")
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
@@ -300,14 +350,22 @@ def main():
     for name in PARENTS:
         if not (root / name).is_file():
             raise BenchError(f"missing {name}")
-    build_modulator(root, folder)
+    build_modulator(root, folder, n_int, n_frac)
     buffer = kit_buffer(folder)
     spice.run(loop_deck(header, netlist, root, buffer, corner, band, vlock, PRE_RUN, None), folder, "free")
-    time, (ref, feedback_wave, vctrl, current) = spice.read_table(folder / "loop.dat", 4)
+    time, (ref, feedback_wave, vctrl, current, osc) = spice.read_table(folder / "loop.dat", 5)
+    measured = oscillator_hz(time, osc, corner.vdd / 2)
+    vstart = start_voltage(vlock, kvco, measured, target)
+    print(f"free_error_pct = {(measured / target - 1) * 100:.3f}")
+    print(f"vstart_v = {vstart:.4f}")
+
+    # The second free run starts at the corrected voltage and places the reference.
+    spice.run(loop_deck(header, netlist, root, buffer, corner, band, vstart, PRE_RUN, None), folder, "start")
+    time, (ref, feedback_wave, vctrl, current, osc) = spice.read_table(folder / "loop.dat", 5)
     first, release = reference_schedule(edges.crossings(time, feedback_wave, corner.vdd / 2), lead + STEP)
 
-    run = spice.run(loop_deck(header, netlist, root, buffer, corner, band, vlock, RUN, (first, release)), folder, "lock")
-    time, (ref, feedback_wave, vctrl, current) = spice.read_table(folder / "loop.dat", 4)
+    run = spice.run(loop_deck(header, netlist, root, buffer, corner, band, vstart, RUN, (first, release)), folder, "lock")
+    time, (ref, feedback_wave, vctrl, current, osc) = spice.read_table(folder / "loop.dat", 5)
     figures, traces = analyse(time, ref, feedback_wave, vctrl, current, corner, release, lead + STEP)
     plot(folder / "lock_transient.png", traces, figures, corner)
     for name, value in figures.items():

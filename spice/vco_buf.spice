@@ -44,7 +44,7 @@ xk_n clk n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=
 xkb_p clkb p2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2x nfet
 xkb_n clkb p2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ same as clk driver
 * clkb carries a dummy for the divider's TSPC input and the longer clk wire, to keep both outputs equally loaded.
-xdummy clkb vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 24.5 fF, the divider clock input (21.5 fF measured) plus 3 fF of extra clk wire
+xdummy clkb vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 16 fF, the divider clock input (13 fF measured) plus 3 fF of extra clk wire
 
 * DUTY SENSE FILTERS
 * The loop compares the averages of clk and clkb. It makes their high times equal but cannot see a delay

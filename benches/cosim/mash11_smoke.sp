@@ -49,11 +49,11 @@ aoutput [d_ext1 d_ext0 d_p3 d_p2 d_p1 d_p0] [ext1 ext0 p3 p2 p1 p0] output_bridg
 + t_rise={t_slew} t_fall={t_slew}
 
 * DIVIDER INPUT LOAD
-* Gate of one tspc23 control input and 30 um of route on each line.
-cp0 p0 0 5f
-cp1 p1 0 5f
-cp2 p2 0 5f
-cp3 p3 0 5f
+* Gate of one tspc23 control input (4.7 fF) and 30 um of route on each line.
+cp0 p0 0 8f
+cp1 p1 0 8f
+cp2 p2 0 8f
+cp3 p3 0 8f
 cext0 ext0 0 5f
 cext1 ext1 0 5f
 

@@ -26,8 +26,47 @@ mismatch cannot fold quantisation noise into the band.
 Each figure names the run that made it and what it was simulated from. Nothing here is from
 an extracted layout yet: no block is drawn.
 
-| figure | limit | value | run | from |
-|---|---|---|---|---|
+Runs named "loop", "ring" and "divider" are `signoff sim signoff/omel.toml BENCH --corner C`
+on the sources of this commit (`make loop` and `make ring` at tt). The loop runs start from
+the ring's measured lock point, corrected by a free run, with a 2 ns phase step and the
+modulator in d_cosim at a mean ratio of 10.3. They searched the band with the ring deck's
+previous start (a gmin of 1e-10 in place of set levels in the buffer), which gives the same
+frequencies within 0.05%. The three ran at once with other benches on the machine's eight
+cores, and their CPU times include that sharing. Limits marked (plan) are budgets of the
+architecture, not rows of the specification.
+
+| figure | limit | tt | ss | ff | run | from |
+|---|---|---|---|---|---|---|
+| lock error (`lock_typical`, `lock`) | 100 ps | 34.8 ps | 49.4 ps | 27.0 ps | loop | schematic |
+| power in lock, four outputs into 100 fF | 70 mW | 5.46 mW | 4.55 mW | 6.50 mW | loop | schematic |
+| settling of the 10-cycle mean to within 100 ps | | 1.64 us | 1.89 us | 1.40 us | loop | schematic |
+| overshoot of the 10-cycle mean | | 16% | 22% | 14% | loop | schematic |
+| vctrl in lock, ripple of its cycle means | 0.45 to 1.25 V (plan) | 0.739 V, 72 mV | 0.769 V, 55 mV | 0.837 V, 96 mV | loop | schematic |
+| band chosen, Kvco at the lock point | | 8, 146 MHz/V (0.142/V) | 2, 141 MHz/V (0.137/V) | 17, 142 MHz/V (0.138/V) | loop | schematic |
+| icp up / down, offset | 50 uA, 7.5 uA at tt (plan) | 50.1 / 50.4 uA, 7.80 uA | 41.9 / 42.1 uA, 6.51 uA | 60.0 / 60.4 uA, 9.45 uA | loop | schematic |
+| lock run: time points, CPU time on one thread | 30 min (plan) | 161,928, 28.6 min | 161,926, 28.1 min | 167,548, 31.2 min | loop | schematic |
+| lowest oscillator frequency (`vco_low`) | 850 MHz | 554.4 MHz | 406.0 MHz | 734.8 MHz | ring | schematic |
+| highest oscillator frequency (`vco_high`) | 1150 MHz | 1496.3 MHz | 1194.9 MHz | 1824.3 MHz | ring | schematic |
+| smallest band overlap (`band_overlap`) | 10% | 54.6% | 50.3% | 57.9% | ring | schematic |
+| largest band step | 5% (plan) | 4.40% | 4.99% | 4.02% | ring | schematic |
+| miscounted divisions of 134 (`divider_count`) | 0 | 0 | 0 | 0 | divider | schematic |
+
+At a mean ratio of 8.5 (`make loop85`, tt, schematic, run before the bench corrected its
+start voltage from the free run) the loop locks with a lock error of 43.1 ps, with the
+modulator moving the divider between ratios 7 and 10.
+
+The lock error is the largest departure of any of the last four 25-cycle window means of the
+phase error from their common mean. Settling, overshoot and ripple are read from the lock
+transient and are not rows of the specification. No figure here is random jitter: the runs
+are noiseless transients. Every other row of the specification is open and stands in
+`signoff/pending` with its reason.
+
+![Lock transient at tt](doc/lock_transient.png)
+
+![Tuning curves at tt](doc/tuning_curves.png)
+
+The plots are generated: `make loop` writes the lock transient and `make ring` the tuning
+curves.
 
 ## Using it
 
@@ -40,7 +79,8 @@ make loop                                     # the closed loop at typical: prin
 ```
 
 `make loop` needs the virtual environment that `.ci/run` makes. `make ring` runs the ring
-bench at typical and writes `doc/tuning_curves.png`.
+bench at typical and writes `doc/tuning_curves.png`. `make loop85` runs the same loop bench at
+typical at a mean ratio of 8.5, where the modulator moves the divider between ratios 7 and 10.
 
 The test command is `make check`. It runs the project's own tests (`pytest`, with a cocotb
 bench of the modulator on Icarus) and then `signoff run` on every configuration in `signoff/`.
