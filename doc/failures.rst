@@ -164,9 +164,12 @@ one block at a time, and each block's own bench stood in for pinning a failure t
   minutes for each ring point, and the band search alone took most of the bench's 45 minutes.
   Fix: the ring decks start two ring stages, the buffer's input and its duty integrator from
   set levels near their operating point, and the loop deck starts the buffer's input low, so
-  its ff operating point converges by source stepping in seconds. A gmin of 1e-10 cured only
+  its ff operating point converged by source stepping in seconds. A gmin of 1e-10 cured only
   some points, and a low start on the input alone read the short ring runs 0.2% slow while the
-  integrator settled.
+  integrator settled. This is not yet robust for the whole loop at ff: source stepping
+  converged at a start of 0.8397 V and failed at 0.8398 V, and neither set levels near the
+  buffer's operating point nor a gmin of 1e-10 helped there. The loop deck now limits the
+  transient fallback to 2 ns, so such a run fails in minutes, and the ff lock stays open.
 - **The lock runs overshot by 26 to 34%, and ss did not settle by 3 us.** With the buffer's
   input started low in the ring decks, the lock voltage came out 22 to 25 mV high, so the lock
   run began with a frequency error as well as the phase step. Fix: the ring decks start near

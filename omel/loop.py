@@ -217,6 +217,9 @@ adrive [{digital}] [{analog}] logic_out
 .tran 5p {stop:.6e} 0 {MAX_STEP:.3e}
 .control
 set num_threads=1
+* When gmin and source stepping both fail, the transient start is kept to 2 ns of 10 ps steps,
+* so a deck without an operating point fails in minutes rather than running past the time-out.
+optran 1 1 1 10p 2n 0
 run
 wrdata loop.dat v(ref) v(fb_clk) v(xpll.vctrl) i(vdd) v(xpll.osc)
 rusage all

@@ -51,6 +51,10 @@ architecture, not rows of the specification.
 | largest band step | 5% (plan) | 4.40% | 4.99% | 4.02% | ring | schematic |
 | miscounted divisions of 134 (`divider_count`) | 0 | 0 | 0 | 0 | divider | schematic |
 
+The ff figures come from the one ff run whose operating point converged. At ff the whole
+loop's operating point is found only at some start voltages, so the `lock` row stays open
+at ff and stands in `signoff/pending`.
+
 At a mean ratio of 8.5 (`make loop85`, tt, schematic, run before the bench corrected its
 start voltage from the free run) the loop locks with a lock error of 43.1 ps, with the
 modulator moving the divider between ratios 7 and 10.
