@@ -2,7 +2,7 @@
 
 * arm and set_b are dynamic nodes, refreshed every reference cycle. They have no defined state at power-up,
 * so rst must be high until the supply is up.
-* Loop pfets are 1 um units repeated with m: the kit's models spread least over the corners in that width bin.
+* Most pfets are 1 um units repeated with m: the kit's models spread least over the corners in that width bin.
 
 * REF FLIP-FLOP
 xref_arm_p1 ref_arm_s reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ re-arms in the clock low time only, minimum will do
