@@ -1,0 +1,22 @@
+// Reset for one clock domain, asserted at once and released on the clock.
+`timescale 1ns / 1ps
+
+module reset_sync (
+    input  logic clk,
+    input  logic rst_n,           // asynchronous, from the pin
+    output logic rst_n_out
+);
+
+    logic stage;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stage     <= 1'b0;
+            rst_n_out <= 1'b0;
+        end else begin
+            stage     <= 1'b1;
+            rst_n_out <= stage;
+        end
+    end
+
+endmodule
