@@ -8,7 +8,7 @@ from omel import ring, spice  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Tuning curves of every band of vco_v2i and vco_ring with a loaded vco_buf.")
+    parser = argparse.ArgumentParser(description="Tuning curves of every band of the oscillator core with a loaded vco_buf.")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes run side by side, one thread each")
     arguments = parser.parse_args()
 
@@ -17,6 +17,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     volts, table, power = ring.tuning_table(header, netlist, folder / "ring", jobs=max(1, arguments.jobs))
 
+    # BAND FIGURES
     overlap, band = ring.smallest_overlap(volts, table)
     step, faster = ring.largest_step(volts, table)
     windows = ring.lock_windows(volts, table)
@@ -26,10 +27,21 @@ def main():
     print(f"overlap_worst_band = {band}")
     print(f"step_max_pct = {step * 100:.3f}")
     print(f"step_worst_band = {faster}")
+
+    # LOCK WINDOWS AND GAIN
+    gains = []
     for band, ((low, high), row) in enumerate(zip(windows, table)):
+        lowest, highest = ring.kvco_range(volts, row, low, high)
+        gains.append((lowest, highest))
         print(f"band{band}_win_lo_v = {low:.4f}")
         print(f"band{band}_win_hi_v = {high:.4f}")
         print(f"band{band}_kvco_per_v = {ring.kvco_per_v(volts, row):.4f}")
+        print(f"band{band}_kvco_min_per_v = {lowest:.4f}")
+        print(f"band{band}_kvco_max_per_v = {highest:.4f}")
+    print(f"kvco_min_per_v = {min(low for low, _ in gains):.4f}")
+    print(f"kvco_max_per_v = {max(high for _, high in gains):.4f}")
+    print(f"win_lo_min_v = {min(low for low, _ in windows):.4f}")
+    print(f"win_hi_max_v = {max(high for _, high in windows):.4f}")
     print(f"core_power_mw = {max(power.values()) * 1e3:.3f}")
     outside = [band for band, (low, high) in enumerate(windows) if low < ring.WINDOW[0] or high > ring.WINDOW[1]]
     print(f"bands_outside_window = {len(outside)}")

@@ -12,17 +12,22 @@ VMID = 0.85
 WINDOW = (0.45, 1.25)
 BANDS = 32
 BITS = 5
-CURVE_POINTS = (0.45, 0.85, 1.25)
-COUNT_RESOLUTION = 0.004
-DRIFT = 0.01
+CURVE_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
+COUNT_RESOLUTION = 0.0048  # 256-cycle count, each end moved up to one oscillator period by the modulator
+COMMIT = 0.011  # ratio commit kept without a new band search
+DRIFT = 0.02  # band drift over supply and temperature
 CLOCK_LOAD = "20f"  # each of clk and clkb
+PUMP_LOAD = "w=4 l=4 m=4 mult=4"  # the pump's input diode, four 2.5 uA units
+THERMOMETER_TC = 0.01  # per kelvin, referred to 27 C
+TEMPERATURE_TOLERANCE = 0.5
 
 # STEP AND LENGTH OF A RUN
 # Bounds on the frequency of a band over every corner, with margin. The fast bound sets the step
 # (50 steps a cycle), the slow bound the length, so every run is checked against both afterwards.
 FAST_HZ = 2.2e9
 SLOW_HZ = 0.8e9
-BANK_SPAN = 1.6  # band 31 runs this much slower than band 0, bounded
+FAST_SPAN = 1.1  # band 31 runs at least this much slower than band 0
+SLOW_SPAN = 1.6  # and at most this much
 MAX_STEP = 20e-12
 STEPS_PER_CYCLE = 50
 CYCLES = 12
@@ -35,14 +40,14 @@ class RingError(RuntimeError):
 
 
 # DECKS
-def band_speed(band, top):
-    return top / (1 + BANK_SPAN * band / (BANDS - 1))
+def band_speed(band, top, span):
+    return top / (1 + span * band / (BANDS - 1))
 
 
 def run_plan(band):
     """Largest step and stop time for one band."""
-    step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * band_speed(band, FAST_HZ)))
-    stop = CYCLES / band_speed(band, SLOW_HZ)
+    step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * band_speed(band, FAST_HZ, FAST_SPAN)))
+    stop = CYCLES / band_speed(band, SLOW_HZ, SLOW_SPAN)
     return step, stop
 
 
@@ -52,50 +57,87 @@ def bits(band):
     return [(band >> bit) & 1 for bit in range(BITS)]
 
 
-def deck(header, netlist, points):
-    """One ngspice deck that runs every (band, vtune) point in turn and writes its waveforms."""
+def core_lines(supply="vdd_core", buffer_supply="vdd_buf", vtune="vtune", enable=None, bands=None):
+    """SPICE lines of the oscillator core: bias_ref, vco_v2i, vco_ring and vco_buf with its loads.
+
+    The ring's output is osc and the buffer's clk and clkb, each loaded as the divider loads it. The pump's
+    input diode loads ibias_pump. enable defaults to the core supply; bands default to band4 ... band0.
+    """
+    bands = bands or [f"band{bit}" for bit in reversed(range(BITS))]
+    if len(bands) != BITS:
+        raise RingError(f"the band bus needs {BITS} nets, not {len(bands)}")
+    return [
+        f"xbias {supply} 0 {enable or supply} ibias_pump ibias_vco bias_ref",
+        f"xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 {PUMP_LOAD}",
+        f"xv2i {supply} 0 {vtune} ibias_vco vbn vbp vco_v2i",
+        f"xring {supply} 0 vbn vbp {' '.join(bands)} osc vco_ring",
+        f"xbuf {buffer_supply} 0 osc clk clkb vco_buf",
+        f"cclk clk 0 {CLOCK_LOAD}",
+        f"cclkb clkb 0 {CLOCK_LOAD}",
+        "cw_ibias_vco ibias_vco 0 8f",
+        "cw_ibias_pump ibias_pump 0 5f",
+    ]
+
+
+def deck(header, netlist, points, supply=None, temperature=None):
+    """One ngspice deck that runs every (band, vtune) point in turn and writes its waveforms.
+
+    supply and temperature, when given, override the corner's. A resistor with a known coefficient is
+    written out with every point, so the temperature that each run used can be read back.
+    """
+    level = "{vdd}" if supply is None else f"{supply:.4f}"
+    buffer_in, integrator = ("{0.57 * vdd}", "{0.38 * vdd}") if supply is None else (f"{0.57 * supply:.4f}", f"{0.38 * supply:.4f}")
     lines = [
-        "vco_v2i, vco_ring and a loaded vco_buf over bands and control voltages",
+        "bias_ref, vco_v2i, vco_ring and a loaded vco_buf over bands and control voltages",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
         "",
         "* SUPPLIES AND CONTROLS",
-        "vcore vdd_core 0 {vdd}",
-        "vbuf vdd_buf 0 {vdd}",
+        f"vcore vdd_core 0 {level}",
+        f"vbuf vdd_buf 0 {level}",
         f"vtune vtune 0 {VMID}",
     ]
     lines += [f"eband{bit} band{bit} 0 vdd_core 0 0" for bit in range(BITS)]  # gain 1 sets the bit
+    lines += ["", "* OSCILLATOR AND LOADS", *core_lines()]
     lines += [
         "",
-        "* OSCILLATOR AND LOAD",
-        "xv2i vdd_core 0 vtune vbn vbp vco_v2i",
-        "xring vdd_core 0 vbn vbp band4 band3 band2 band1 band0 osc vco_ring",
-        "xbuf vdd_buf 0 osc clk clkb vco_buf",
-        f"cclk clk 0 {CLOCK_LOAD}",
-        f"cclkb clkb 0 {CLOCK_LOAD}",
+        "* THERMOMETER",
+        f".model rthermo r(tc1={THERMOMETER_TC} tnom=27)",
+        "rthermo thermo 0 rthermo r=1k",
+        "ithermo 0 thermo 1m",
         "",
         "* Two stages start from set levels, so the ring leaves its balance point at once. The",
         "* buffer's input and duty integrator start near their own operating point, since under",
         "* ngbehavior=hsa ngspice finds none for the buffer's bias loop at ff and falls back to a",
         "* transient start of 5 to 10 minutes a point. A gmin of 1e-10 cured only some points,",
         "* and a low start on the input read 0.2% slow while the integrator settled.",
-        ".ic v(xring.ph1)=0 v(xring.ph2)={vdd} v(xbuf.a)={0.57 * vdd} v(xbuf.ctl)={0.38 * vdd}",
+        f".ic v(xring.ph1)=0 v(xring.ph2)={level} v(xbuf.a)={buffer_in} v(xbuf.ctl)={integrator}",
         "",
         ".control",
         "set num_threads=1",
         "option method=trap",
     ]
+    if temperature is not None:
+        lines.append(f"option temp={temperature:g}")  # after the header's .temp, so this one holds
     for index, (band, vtune) in enumerate(points):
         step, stop = run_plan(band)
         lines += [f"alter eband{bit} gain = {on}" for bit, on in enumerate(bits(band))]
         lines += [
             f"alter vtune dc = {vtune:.4f}",
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-            f"wrdata point{index} v(osc) i(vcore) v(vdd_core)",
+            f"wrdata point{index} v(osc) i(vcore) v(vdd_core) v(thermo)",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def thermometer_celsius(volts):
+    """Temperature from the thermometer resistor's voltage at 1 mA."""
+    reading = float(np.mean(volts))
+    if not math.isfinite(reading) or reading <= 0:
+        raise RingError(f"the thermometer read {reading} V")
+    return 27 + (reading - 1) / THERMOMETER_TC
 
 
 # MEASUREMENT OF ONE WAVEFORM
@@ -119,20 +161,33 @@ def measure_point(time, osc, current, supply, band, vtune):
     return hertz, power
 
 
-def simulate(header, netlist, folder, points, name="ring"):
-    """Frequency (Hz) and core power (W) of vco_v2i and vco_ring at every (band, vtune) point."""
+def run_points(header, netlist, folder, points, name="ring", supply=None, temperature=None):
+    """Frequency (Hz), core power (W) and the temperature that ngspice used (C) at every (band, vtune) point.
+
+    With a temperature given, a run that used another one is an error."""
     points = [(band, float(vtune)) for band, vtune in points]
     if not points:
         raise RingError("no points to simulate")
     folder = Path(folder)
     for stale in folder.glob("point*"):  # a run that writes nothing must not leave an older waveform to read
         stale.unlink()
-    spice.run(deck(header, netlist, points), folder, name)
+    spice.run(deck(header, netlist, points, supply, temperature), folder, name)
     results = {}
     for index, (band, vtune) in enumerate(points):
-        time, (osc, current, supply) = spice.read_table(folder / f"point{index}", 3)
-        results[(band, vtune)] = measure_point(time, osc, current, supply, band, vtune)
+        time, (osc, current, level, thermo) = spice.read_table(folder / f"point{index}", 4)
+        celsius = thermometer_celsius(thermo)
+        if temperature is not None and abs(celsius - temperature) > TEMPERATURE_TOLERANCE:
+            raise RingError(f"band {band} at {vtune:.3f} V ran at {celsius:.2f} C, not {temperature:g} C")
+        if supply is not None and abs(float(np.mean(level)) - supply) > 1e-3:
+            raise RingError(f"band {band} at {vtune:.3f} V ran from {np.mean(level):.4f} V, not {supply:g} V")
+        results[(band, vtune)] = (*measure_point(time, osc, current, level, band, vtune), celsius)
     return results
+
+
+def simulate(header, netlist, folder, points, name="ring", supply=None, temperature=None):
+    """Frequency (Hz) and core power (W) at every (band, vtune) point."""
+    found = run_points(header, netlist, folder, points, name, supply, temperature)
+    return {point: (hertz, watts) for point, (hertz, watts, _) in found.items()}
 
 
 def frequencies(header, netlist, folder, points, name="ring"):
@@ -141,14 +196,14 @@ def frequencies(header, netlist, folder, points, name="ring"):
 
 
 # FIGURES OF A TUNING TABLE
-def check_table(volts, table):
-    """The table as arrays: one row per band, one column per control voltage, rising along each row."""
+def check_table(volts, table, least=2):
+    """The table as arrays: one row per band (least or more), one column per control voltage, rising along each row."""
     volts = np.asarray(volts, float)
     table = np.asarray(table, float)
     if volts.ndim != 1 or volts.size < 2 or np.any(np.diff(volts) <= 0):
         raise RingError("control voltages must be two or more, rising")
-    if table.ndim != 2 or table.shape[1] != volts.size or table.shape[0] < 2:
-        raise RingError(f"a tuning table needs two or more bands of {volts.size} frequencies, not shape {table.shape}")
+    if table.ndim != 2 or table.shape[1] != volts.size or table.shape[0] < least:
+        raise RingError(f"a tuning table needs {least} or more bands of {volts.size} frequencies, not shape {table.shape}")
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise RingError("a tuning table holds a missing, infinite or non-positive frequency")
     if np.any(np.diff(table, axis=1) <= 0):
@@ -172,8 +227,8 @@ def smallest_overlap(volts, table):
 
 
 def curve_fit(volts, row):
-    """Quadratic through (or, with more points, nearest) a band's tuning curve."""
-    return np.polynomial.Polynomial.fit(volts, row, deg=min(2, len(volts) - 1))
+    """Quadratic through three points of a band's tuning curve, or the nearest cubic through more."""
+    return np.polynomial.Polynomial.fit(volts, row, deg=min(2 if len(volts) <= 3 else 3, len(volts) - 1))
 
 
 def frequency_at(volts, row, vtune):
@@ -205,20 +260,37 @@ def voltage_for(volts, row, hertz):
     return float(min(roots, key=lambda root: abs(root - VMID)))
 
 
+def half_steps(volts, table, vmid=VMID):
+    """Half of each band's larger step to a neighbour at vmid, as a fraction of its own frequency."""
+    volts, table = check_table(volts, table)
+    centre = np.array([frequency_at(volts, row, vmid) for row in table])
+    return np.array([max(abs(centre[other] / centre[band] - 1) for other in (band - 1, band + 1) if 0 <= other < len(table)) / 2
+                     for band in range(len(table))])
+
+
 def lock_windows(volts, table, vmid=VMID):
-    """Each band's lock window in volts: vmid +/- (half its larger step, count resolution, drift) in frequency."""
+    """Each band's lock window in volts: vmid +/- (half its larger step, count, commit and drift) in frequency."""
     volts, table = check_table(volts, table)
     centre = np.array([frequency_at(volts, row, vmid) for row in table])
     windows = []
-    for band, row in enumerate(table):
-        steps = [abs(centre[other] / centre[band] - 1) for other in (band - 1, band + 1) if 0 <= other < len(table)]
-        half = max(steps) / 2 + COUNT_RESOLUTION + DRIFT
+    for band, (row, step) in enumerate(zip(table, half_steps(volts, table, vmid))):
+        half = step + COUNT_RESOLUTION + COMMIT + DRIFT
         try:
             windows.append((voltage_for(volts, row, centre[band] * (1 - half)),
                             voltage_for(volts, row, centre[band] * (1 + half))))
         except RingError as error:
             raise RingError(f"band {band} lock window: {error}") from None
     return windows
+
+
+def kvco_range(volts, row, low, high, samples=41):
+    """Lowest and highest Kvco/f (1/V) of one band between two control voltages."""
+    if not low < high:
+        raise RingError(f"an empty range of control voltage, {low:.3f} to {high:.3f} V")
+    fit = curve_fit(volts, row)
+    grid = np.linspace(low, high, samples)
+    gain = fit.deriv()(grid) / fit(grid)
+    return float(gain.min()), float(gain.max())
 
 
 def largest_step(volts, table, vmid=VMID):

@@ -1,31 +1,33 @@
-.subckt vco_v2i vdd vss vtune vbn vbp
+.subckt vco_v2i vdd vss vtune ibias vbn vbp
 
-* TUNING BRANCHES
-* The nfet branch adds current above about 0.6 V and the pfet branch takes away less of it
-* below about 1 V, so the gain holds over the whole window without a low-Vt device.
-xtunen vbp vtune sn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 33 fF on vtune
-xrtunen sn vss vss sky130_fd_pr__res_high_po w=1 l=110 $ half of Kvco/f near 0.13 per volt
-xtunep vbp vtune sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Lmin keeps |Vt| low, 5 fF on vtune
-xrtunep vdd sp vss sky130_fd_pr__res_high_po w=1 l=110 $ matches the nfet branch gain
+* RING CURRENT REFERENCE
+* The ring's source copies this diode. Its cascode holds the diode's drain about 1.3 V above vss, near the
+* ring's own vr, so both units see the same drain voltage and the ratio holds over the supply range.
+xdiode diode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ one unit of the ring source
+xdiode_cas vbp vss diode vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the diode's drain near the ring's own vr
+xfixed_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes ibias_vco, 10 uA
+xfixed vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 mult=6 $ six units, 60 uA of the diode's 65 uA at vmid
 
-* FIXED BRANCH
-* The reference runs in weak inversion, so its current falls with temperature and holds the
-* ring frequency within about 3% from -40 to 105 C.
-xrfeed vdd gx vss sky130_fd_pr__res_high_po w=1 l=960 $ a few uA keep xref in weak inversion
-xref gx gy vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ weak inversion for a falling Vgs
-xfix vbp gx gy vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ wide, saturates under vbp at -40 C and 1.71 V
-xrfix gy vss vss sky130_fd_pr__res_high_po w=1 l=8.7 $ sets band 0 near 1440 MHz at vmid at tt
+* TUNING
+* Weak inversion keeps the transconductor conducting down to the bottom of the window, and L=1 has the lower
+* threshold in this kit. Its drain folds through a pfet mirror, because vtune - Vgs reaches above vbp.
+xtune fold vtune tune_s vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ 0.33 to 0.47 pF on vtune, which C3 of the filter must allow for
+xrtune tune_s vss vss sky130_fd_pr__res_high_po w=1 l=287 $ 95 kohm, Kvco/f near 0.18 per volt
+xfold_in fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vsg leaves xtune 0.15 V at vtune 1.25 V, 1.71 V
+xfold_out sink fold vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x Lmin, output resistance for a small supply term
+xsink_in sink sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for matching
+xsink vbp sink vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ doubles the folded current
 
-* MIRRORS
-xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/16 of the ring pfet starve
-xpm vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same current into the nfet side
-xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/16 of the ring nfet starve
+* STARVE BIAS
+xstarve_src vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ one unit of the ring source
+xstarve vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/48 of a stage's starve device, so it starves lightly
 
 * ESTIMATED WIRE LOADS
-cw_sn sn vss 1f
-cw_sp sp vss 1f
-cw_gx gx vss 1f
-cw_gy gy vss 1f
+cw_ibias ibias vss 1f
+cw_tune_s tune_s vss 2f
+cw_fold fold vss 2f
+cw_sink sink vss 1f
 cw_vbn vbn vss 3f
 cw_vbp vbp vss 3f
+cw_diode diode vss 1f
 .ends vco_v2i

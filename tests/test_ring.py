@@ -39,29 +39,61 @@ def test_kvco_of_a_straight_band():
     assert ring.kvco_per_v(VOLTS, line(1000.0, 0.25)) == pytest.approx(0.25)
 
 
+TERMS = 0.0048 + 0.011 + 0.02  # count, commit and drift
+
+
+def test_window_terms():
+    assert (ring.COUNT_RESOLUTION, ring.COMMIT, ring.DRIFT) == (0.0048, 0.011, 0.02)
+
+
 def test_lock_window_takes_the_larger_step_on_either_side():
     table = np.array([line(1000.0), line(960.0), line(930.0)])
     windows = ring.lock_windows(VOLTS, table)
-    top = 0.04 / 2 + 0.004 + 0.01  # band 0 has only the step down to 960
-    middle = (1000 / 960 - 1) / 2 + 0.004 + 0.01  # upper step is the larger
-    bottom = (960 / 930 - 1) / 2 + 0.004 + 0.01  # band 2 has only its step up
+    top = 0.04 / 2 + TERMS  # band 0 has only the step down to 960
+    middle = (1000 / 960 - 1) / 2 + TERMS  # upper step is the larger
+    bottom = (960 / 930 - 1) / 2 + TERMS  # band 2 has only its step up
     for (low, high), half in zip(windows, (top, middle, bottom)):
         assert low == pytest.approx(ring.VMID - half / 0.125)
         assert high == pytest.approx(ring.VMID + half / 0.125)
     flipped = np.array([line(1000.0), line(975.0), line(930.0)])
     low, high = ring.lock_windows(VOLTS, flipped)[1]
-    half = (1 - 930 / 975) / 2 + 0.004 + 0.01  # now the lower step is the larger
+    half = (1 - 930 / 975) / 2 + TERMS  # now the lower step is the larger
     assert (low, high) == (pytest.approx(ring.VMID - half / 0.125), pytest.approx(ring.VMID + half / 0.125))
 
 
 def test_lock_window_of_a_curved_band():
-    curve = 1000.0 * (1 + 0.1 * (VOLTS - ring.VMID) + 0.05 * (VOLTS - ring.VMID) ** 2)
+    curve = 1000.0 * (1 + 0.18 * (VOLTS - ring.VMID) + 0.05 * (VOLTS - ring.VMID) ** 2)
     table = np.array([curve, curve * 0.97])
     low, high = ring.lock_windows(VOLTS, table)[0]
-    half = 0.03 / 2 + 0.004 + 0.01
+    half = 0.03 / 2 + TERMS
     for end, sign in ((low, -1), (high, 1)):
         offset = end - ring.VMID
-        assert 0.1 * offset + 0.05 * offset**2 == pytest.approx(sign * half)
+        assert 0.18 * offset + 0.05 * offset**2 == pytest.approx(sign * half)
+
+
+def test_half_steps_take_the_larger_neighbour():
+    table = np.array([line(1000.0), line(960.0), line(930.0)])
+    assert ring.half_steps(VOLTS, table) == pytest.approx([0.02, (1000 / 960 - 1) / 2, (960 / 930 - 1) / 2])
+
+
+def test_kvco_range_of_a_straight_band():
+    row = line(1000.0, 0.18)
+    lowest, highest = ring.kvco_range(VOLTS, row, 0.5, 1.2)
+    assert lowest == pytest.approx(0.18 / (1 + 0.18 * 0.35))  # the top end, where f is highest
+    assert highest == pytest.approx(0.18 / (1 - 0.18 * 0.35))
+
+
+def test_kvco_range_on_a_falling_gain():
+    curve = 1000.0 * (1 + 0.2 * (VOLTS - ring.VMID) - 0.1 * (VOLTS - ring.VMID) ** 2)
+    lowest, highest = ring.kvco_range(VOLTS, curve, 0.5, 1.2)
+    top = (0.2 - 0.2 * 0.35) / (1 + 0.2 * 0.35 - 0.1 * 0.35**2)
+    bottom = (0.2 + 0.2 * 0.35) / (1 - 0.2 * 0.35 - 0.1 * 0.35**2)
+    assert (lowest, highest) == (pytest.approx(top), pytest.approx(bottom))
+
+
+def test_kvco_range_empty_fails():
+    with pytest.raises(ring.RingError):
+        ring.kvco_range(VOLTS, line(1000.0), 1.0, 1.0)
 
 
 def test_largest_step_in_either_order():
@@ -129,6 +161,50 @@ def test_band_code_out_of_range_fails(band):
 def test_band_bits_are_binary_lsb_first():
     assert ring.bits(0) == [0, 0, 0, 0, 0]
     assert ring.bits(19) == [1, 1, 0, 0, 1]
+
+
+# DECKS
+def test_core_lines_name_every_block_and_load():
+    text = "\n".join(ring.core_lines())
+    for needed in ("bias_ref", "vco_v2i", "vco_ring", "vco_buf", "cclk clk 0", "cclkb clkb 0", "xpump_load ibias_pump"):
+        assert needed in text
+    assert "xring vdd_core 0 vbn vbp band4 band3 band2 band1 band0 osc vco_ring" in text
+    assert "xbias vdd_core 0 vdd_core ibias_pump" in text
+    assert "xbias vdd 0 bias_en ibias_pump" in "\n".join(ring.core_lines(supply="vdd", enable="bias_en"))
+
+
+def test_core_lines_with_a_short_band_bus_fail():
+    with pytest.raises(ring.RingError):
+        ring.core_lines(bands=["b4", "b3"])
+
+
+def test_deck_overrides_supply_and_temperature():
+    text = ring.deck("header.spice", "cells.spice", [(3, 0.5)], supply=1.71, temperature=-40)
+    assert "vcore vdd_core 0 1.7100" in text and "{vdd}" not in text
+    control = text.split(".control")[1]
+    assert "option temp=-40" in control and control.index("option temp=-40") < control.index("tran")
+    assert "v(thermo)" in control
+    plain = ring.deck("header.spice", "cells.spice", [(3, 0.5)])
+    assert "vcore vdd_core 0 {vdd}" in plain and "option temp" not in plain
+
+
+def test_run_plan_covers_the_fastest_and_slowest_band():
+    step, stop = ring.run_plan(0)
+    assert step <= 1 / (50 * 2.2e9) and stop >= 12 / 2.2e9
+    step, stop = ring.run_plan(31)
+    assert step <= 1 / (50 * 2.2e9 / 2.1) and stop * 0.8e9 / 2.6 >= 12
+
+
+# THERMOMETER
+@pytest.mark.parametrize("volts, celsius", [(1.0, 27.0), (0.33, -40.0), (1.78, 105.0)])
+def test_thermometer_known_answers(volts, celsius):
+    assert ring.thermometer_celsius(np.full(5, volts)) == pytest.approx(celsius)
+
+
+@pytest.mark.parametrize("volts", [0.0, -0.2, np.nan])
+def test_thermometer_garbled_fails(volts):
+    with pytest.raises(ring.RingError):
+        ring.thermometer_celsius(np.full(3, volts))
 
 
 # ONE WAVEFORM
