@@ -2,8 +2,8 @@
 
 * MASTER AND SLAVE
 * Crossed feedback from slave to master makes the pair toggle.
-* A simulation that starts both latches from the same DC point can stay there with i equal to ib.
-* Benches set i, ib, q and qb apart with .ic.
+* The forward paths alone would keep a state with i equal to ib, since each half cycle copies
+* i to ib and ib to i. The latches' unequal keepers break it within a few clock cycles.
 xmaster vdd vss qb q clk clkb i ib div2_latch
 xslave vdd vss i ib clkb clk q qb div2_latch
 

@@ -1,0 +1,55 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from omel import quadrature_start as start, spice  # noqa: E402
+
+FREQUENCIES = (850e6, 1150e6)
+LEVELS = {1: "high", 0: "low"}  # i and ib start at this rail, q and qb at the other
+# The gate opens only after bias start, preset and band search, over 20 us after enable. The
+# row holds the divider to 1 us. A short run shows most starts, and a case that is not in
+# order by its end is run again over the whole microsecond.
+SHORT_S = 40e-9
+HOLD_S = 1e-6
+
+
+def case(header, netlist, folder, f_osc, level, supply):
+    name = f"start_{f_osc / 1e6:.0f}_{LEVELS[level]}"
+    for stop in (SHORT_S, HOLD_S + start.HELD_PERIODS * 2 / f_osc):
+        run = spice.run(start.deck(header, netlist, f_osc, level, stop, name), folder, name)
+        time, waves = spice.read_table(folder / name, 4)
+        try:
+            return name, start.order_time(time, dict(zip(start.PHASES, waves)), supply, f_osc), run
+        except start.StartError as error:
+            if stop > SHORT_S:
+                raise
+            print(f"{name}: {error}; running {HOLD_S * 1e6:.0f} us")
+
+
+def main():
+    header, netlist = spice.signoff_files()
+    folder = spice.run_folder()
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not supply > 0:
+        raise start.StartError("$SIGNOFF_VDD is not set")
+
+    times = {}
+    for f_osc in FREQUENCIES:
+        for level in LEVELS:
+            name, at, run = case(header, netlist, folder, f_osc, level, supply)
+            times[name] = at
+            print(f"{name}_ns = {at * 1e9:.3f}")
+            print(f"{name}_timepoints = {run.timepoints}")
+    name, latest = start.worst(times)
+    print(f"start_ns = {latest * 1e9:.3f}")
+    print(f"latest case: {name}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (start.StartError, spice.SimulationError, ValueError, OSError) as error:
+        print(f"div2_start bench: {error}", file=sys.stderr)
+        sys.exit(1)
