@@ -1,0 +1,408 @@
+"""Block figures that the loop model takes, each measured on transistors at the corner."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from . import edges, loop, model, ring, spice
+
+REFERENCE_HZ = 100e6
+PERIOD = 1 / REFERENCE_HZ
+RATIO = 10.3  # the loop bench's lock point
+SMALL_CURRENT = 2.5e-6  # A, forced each way through R1 and R3
+AC_POINTS = np.geomspace(100, 100e6, 61)
+FIT_TOLERANCE = 0.05  # the pump loads vctrl with a little more than a capacitance near 5 MHz (3% at tt)
+PRESET_STOP = 12e-6
+PRESET_STARTS = (0.45, 1.25)  # V on every filter node when preset rises
+EDGE = 100e-12
+TABLE_VOLTS = tuple(np.round(np.linspace(0.45, 1.25, 9), 3))  # the ring's gain bends within the window, so nine points
+ROUTE_LOADS = {  # routes of omel_pll on the nets the decks use
+    "vctrl": "5f", "vtune": "3f", "up": "2f", "upb": "2f", "dn": "2f", "dnb": "2f", "ref": "10f", "fb": "15f",
+}
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temperature: float
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        except (KeyError, ValueError) as error:
+            raise BlockError(f"the corner is not given: {error}") from None
+
+
+# INSTANCES BY PORT NAME
+def ports(netlist, cell):
+    """Port names of a subcircuit in the netlist, in order."""
+    lines = Path(netlist).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                words += following[1:].split()
+            names = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                names.append(word)
+            return names
+    raise BlockError(f"{netlist} holds no subcircuit {cell}")
+
+
+def instance(name, netlist, cell, **nodes):
+    """An instance line that connects each port by name; a port left unconnected is an error."""
+    names = ports(netlist, cell)
+    if missing := [port for port in names if port not in nodes]:
+        raise BlockError(f"{cell} has ports {', '.join(missing)} that the deck does not connect")
+    return f"{name} {' '.join(nodes[port] for port in names)} {cell}"
+
+
+def v2i(netlist, vtune, suffix="", bias=True):
+    """The V-to-I on vtune. When it takes a bias input it is fed from ibias_vco, and from a bias_ref of
+    its own where the deck has none."""
+    lines = []
+    if "ibias" in ports(netlist, "vco_v2i") and not bias:
+        lines.append(instance(f"xbias_vco{suffix}", netlist, "bias_ref", vdd="vdd", vss="0", en="vdd",
+                              ibias_pump=f"ibias_spare{suffix}", ibias_vco=f"ibias_vco{suffix}"))
+    lines.append(instance(f"xv2i{suffix}", netlist, "vco_v2i", vdd="vdd", vss="0", vtune=vtune, vbn=f"vbn{suffix}",
+                          vbp=f"vbp{suffix}", ibias=f"ibias_vco{suffix}"))
+    return "\n".join(lines)
+
+
+def bias_and_pump(netlist, enable):
+    return "\n".join([
+        instance("xbias", netlist, "bias_ref", vdd="vdd", vss="0", en="vdd", ibias_pump="ibias_pump", ibias_vco="ibias_vco"),
+        instance("xpump", netlist, "charge_pump", vdd="vdd", vss="0", up="up", upb="upb", dn="dn", dnb="dnb", en=enable,
+                 ibias="ibias_pump", vctrl="vctrl"),
+    ])
+
+
+def route_loads(*nets):
+    return "\n".join(f"cw_{net} {net} 0 {ROUTE_LOADS[net]}" for net in nets)
+
+
+# FILTER AND LEAKAGE
+def filter_deck(header, netlist, corner, vctrl):
+    vdd = corner.vdd
+    return f"""loop filter with its pump, bias and V-to-I at {corner.name}, vctrl {vctrl:.4f} V
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+vpreset preset 0 0
+ven en 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+{bias_and_pump(netlist, "en")}
+{instance("xfilter", netlist, "loop_filter", vdd="vdd", vss="0", vctrl="vctrl", vtune="vtune", preset="preset")}
+{v2i(netlist, "vtune")}
+* route loads of the top level
+{route_loads("vctrl", "vtune")}
+vhold vctrl 0 dc {vctrl:.4f} ac 1
+izero 0 xfilter.zero dc 0
+itune 0 vtune dc 0
+.control
+set num_threads=1
+op
+alter izero dc = {SMALL_CURRENT}
+op
+let zero_plus = v(xfilter.zero) - v(vctrl)
+print zero_plus
+alter izero dc = {-SMALL_CURRENT}
+op
+let zero_minus = v(xfilter.zero) - v(vctrl)
+print zero_minus
+alter izero dc = 0
+alter itune dc = {SMALL_CURRENT}
+op
+let tune_plus = v(vtune) - v(vctrl)
+print tune_plus
+alter itune dc = {-SMALL_CURRENT}
+op
+let tune_minus = v(vtune) - v(vctrl)
+print tune_minus
+alter itune dc = 0
+ac dec 10 {AC_POINTS[0]:g} {AC_POINTS[-1]:g}
+wrdata filter_ac.dat i(vhold) v(vtune)
+alter ven dc = 0
+op
+let leak = i(vhold)
+print leak
+.endc
+.end
+"""
+
+
+def fit_filter(hertz, admittance, tune, r1, r3):
+    """C1, C2, C3 and the pump's output conductance from the admittance at vctrl and vtune/vctrl.
+
+    R1 and R3 are known from DC. The R3 branch is taken out with the measured vtune, then
+    Y = G0 + sC2 + sC1 / (1 + sR1C1) is fitted. Returns (c1, c2, c3, g0, misfit).
+    """
+    hertz, admittance, tune = (np.asarray(value) for value in (hertz, admittance, tune))
+    if hertz.size < 10 or admittance.shape != hertz.shape or tune.shape != hertz.shape:
+        raise BlockError("the filter's AC run has too few or mismatched points")
+    if not (np.all(np.isfinite(admittance)) and np.all(np.isfinite(tune))):
+        raise BlockError("the filter's AC run holds a value that is not a number")
+    omega = 2 * np.pi * hertz
+
+    # THIRD POLE
+    middle = (hertz >= 1e5) & (hertz <= 3e7)
+    if middle.sum() < 3:
+        raise BlockError("the filter's AC run does not cover 100 kHz to 30 MHz")
+    c3 = float(np.median((1 / tune[middle]).imag / (omega[middle] * r3)))
+    if not c3 > 0:
+        raise BlockError(f"C3 came out {c3:.3g} F")
+
+    # ZERO AND RIPPLE CAPACITORS
+    rest = admittance - (1 - tune) / r3
+
+    def residual(values):
+        g0, c2, c1 = values * scale
+        fitted = g0 + 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r1 * c1)
+        error = (fitted - rest) / np.abs(rest)
+        return np.concatenate((error.real, error.imag))
+
+    low = rest[0].imag / omega[0]
+    high = rest[-1].imag / omega[-1]
+    scale = np.array([1e-7, max(high, 1e-15), max(low, 1e-13)])
+    fit = optimize.least_squares(residual, [1.0, 1.0, 1.0], bounds=([-10, 0, 0], [10, 10, 10]), x_scale="jac")
+    g0, c2, c1 = fit.x * scale
+    misfit = float(np.max(np.abs(residual(fit.x))))
+    if misfit > FIT_TOLERANCE or not (c1 > 0 and c2 > 0):
+        raise BlockError(f"the filter fit misses the measured admittance by {misfit:.1%} (C1 {c1:.3g}, C2 {c2:.3g} F)")
+    return float(c1), float(c2), c3, float(g0), misfit
+
+
+@dataclass
+class FilterFigures:
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+    conductance: float  # S, the pump's output conductance at vctrl
+    misfit: float
+    leak: float  # A into vctrl with the pump tristated and the preset off
+
+
+def filter_figures(header, netlist, folder, corner, vctrl):
+    names = ("zero_plus", "zero_minus", "tune_plus", "tune_minus", "leak")
+    figures = spice.run(filter_deck(header, netlist, corner, vctrl), folder, "filter", expect=names).values
+    r1 = (figures["zero_plus"] - figures["zero_minus"]) / (2 * SMALL_CURRENT)
+    r3 = (figures["tune_plus"] - figures["tune_minus"]) / (2 * SMALL_CURRENT)
+    if not (r1 > 0 and r3 > 0):
+        raise BlockError(f"R1 {r1:.4g} and R3 {r3:.4g} ohm must be positive")
+    data = np.loadtxt(spice_file(folder, "filter_ac.dat"), ndmin=2)
+    if data.shape[1] != 6:
+        raise BlockError(f"filter_ac.dat holds {data.shape[1]} columns, not 6")
+    hertz = data[:, 0]
+    admittance = -(data[:, 1] + 1j * data[:, 2])  # the source's current flows out of the network
+    c1, c2, c3, g0, misfit = fit_filter(hertz, admittance, data[:, 4] + 1j * data[:, 5], r1, r3)
+    return FilterFigures(r1, c1, c2, r3, c3, g0, misfit, figures["leak"])
+
+
+def spice_file(folder, name):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise BlockError(f"{path} was not written")
+    return path
+
+
+# DETECTOR
+def pfd_deck(header, netlist, corner, vctrl, lag):
+    vdd = corner.vdd
+    first = 3e-9
+    return f"""pfd with real edges and the pump as its load at {corner.name}, feedback {lag * 1e12:.0f} ps late
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+vref_source ref_source 0 pulse(0 {vdd} {first:.4e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})
+rref ref_source ref_in 50
+vfb_source fb_source 0 pulse(0 {vdd} {first + lag:.4e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})
+rfb fb_source fb_in 50
+{instance("xref", netlist, "ref_buffer", vdd="vdd", vss="0", **{"in": "ref_in"}, out="ref")}
+{instance("xfb", netlist, "ref_buffer", vdd="vdd", vss="0", **{"in": "fb_in"}, out="fb")}
+vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+{instance("xpfd", netlist, "pfd", vdd="vdd", vss="0", ref="ref", fb="fb", rst="rst", up="up", upb="upb", dn="dn", dnb="dnb")}
+{bias_and_pump(netlist, "vdd")}
+vhold vctrl 0 {vctrl:.4f}
+* route loads of the top level
+{route_loads("up", "upb", "dn", "dnb", "ref", "fb")}
+.control
+set num_threads=1
+option method=trap
+tran 2p {first + 6 * PERIOD:.4e} 0 5p
+wrdata pfd.dat v(up) v(dn)
+.endc
+.end
+"""
+
+
+def pulse_widths(time, value, level, skip=1):
+    """Width of each whole high pulse after the first `skip` ones."""
+    rises = edges.crossings(time, value, level, rising=True)
+    falls = edges.crossings(time, value, level, rising=False)
+    widths = []
+    for rise in rises[skip:]:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    if len(widths) < 3:
+        raise BlockError(f"only {len(widths)} whole pulses after the first {skip}")
+    return np.array(widths)
+
+
+def detector_widths(time, up, dn, level, lag):
+    """Reset width (the dn pulse, with the feedback `lag` late) and the up pulse width.
+
+    Every dn pulse must have the same width, and the up pulse must exceed it by about the lag."""
+    down = pulse_widths(time, dn, level)
+    rise = pulse_widths(time, up, level)
+    width, up_width = float(np.mean(down)), float(np.mean(rise))
+    if np.ptp(down) > 0.05 * width or not 0 < width < PERIOD / 4:
+        raise BlockError(f"the dn pulses are {np.min(down) * 1e12:.0f} to {np.max(down) * 1e12:.0f} ps, not one reset width")
+    if abs(up_width - width - lag) > 0.2 * lag:
+        raise BlockError(f"the up pulse ({up_width * 1e12:.0f} ps) is not the dn pulse ({width * 1e12:.0f} ps) plus the lag")
+    return width, up_width
+
+
+def reset_width(header, netlist, folder, corner, vctrl, lag=1.5e-9):
+    """Time both detector outputs stay high after the later edge, and the up pulse width, in lock."""
+    spice.run(pfd_deck(header, netlist, corner, vctrl, lag), folder, "pfd")
+    time, (up, dn) = spice.read_table(spice_file(folder, "pfd.dat"), 2)
+    return detector_widths(time, up, dn, corner.vdd / 2, lag)
+
+
+# PRESET
+def preset_deck(header, netlist, corner):
+    vdd = corner.vdd
+    lines = [
+        f"loop filter preset from {' and '.join(f'{start} V' for start in PRESET_STARTS)} at {corner.name}",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd}",
+        f"vpreset_source preset_source 0 pwl(0 0 1n 0 {1e-9 + EDGE:.4e} {vdd})",
+        "rpreset preset_source preset 50",
+    ]
+    for index, start in enumerate(PRESET_STARTS):
+        lines += [
+            instance(f"xfilter{index}", netlist, "loop_filter", vdd="vdd", vss="0", vctrl=f"vctrl{index}", vtune=f"vtune{index}",
+                     preset="preset"),
+            v2i(netlist, f"vtune{index}", suffix=str(index), bias=False),
+            f"cw_vctrl{index} vctrl{index} 0 {ROUTE_LOADS['vctrl']}",
+            f"cw_vtune{index} vtune{index} 0 {ROUTE_LOADS['vtune']}",
+            f".ic v(vctrl{index})={start} v(xfilter{index}.zero)={start} v(vtune{index})={start}",
+        ]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"tran 1n {PRESET_STOP:.3e} 0 10n",
+        "wrdata preset.dat " + " ".join(f"v(xfilter{index}.zero) v(xfilter{index}.vmid)" for index in range(len(PRESET_STARTS))),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def decay_time(time, value, final, start=1e-9):
+    """Time constant of value's approach to final after start, fitted between 70% and 5% of the first departure."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    after = time >= start
+    departure = np.abs(value[after] - final)
+    if departure.size < 3 or departure[0] <= 0:
+        raise BlockError("the preset run has no departure to fit")
+    inside = (departure < 0.7 * departure[0]) & (departure > 0.05 * departure[0])
+    if inside.sum() < 5:
+        raise BlockError("the preset run does not settle within its length")
+    slope = np.polyfit(time[after][inside], np.log(departure[inside]), 1)[0]
+    if not slope < 0:
+        raise BlockError("the preset does not pull the node towards its final value")
+    return float(-1 / slope)
+
+
+def preset_figures(header, netlist, folder, corner):
+    """The preset's time constant (the slower start) and vmid at its end."""
+    spice.run(preset_deck(header, netlist, corner), folder, "preset")
+    time, columns = spice.read_table(spice_file(folder, "preset.dat"), 2 * len(PRESET_STARTS))
+    constants, finals = [], []
+    for index in range(len(PRESET_STARTS)):
+        zero, vmid = columns[2 * index], columns[2 * index + 1]
+        final = float(vmid[-1])
+        if abs(zero[-1] - final) > 2e-3:
+            raise BlockError(f"the zero node ends {1e3 * (zero[-1] - final):.1f} mV from vmid after {PRESET_STOP * 1e6:.0f} us")
+        constants.append(decay_time(time, zero, final))
+        finals.append(final)
+    return max(constants), float(np.mean(finals))
+
+
+# ALL BLOCKS
+@dataclass
+class Blocks:
+    parameters: model.LoopParameters
+    point: model.LockPoint  # at RATIO, as the loop bench chooses it
+    pump: dict  # uA figures of omel.loop.pump_figures
+    filter: FilterFigures
+    up_width: float  # s, the up pulse with the feedback 1.5 ns late
+
+
+def measure(header, netlist, folder, corner, ratio=RATIO, jobs=1):
+    """Every figure the loop model takes, from the corner's transistors; none is reused from another run."""
+    folder = Path(folder)
+    volts, table, _ = ring.tuning_table(header, netlist, folder / "ring", volts=TABLE_VOLTS, jobs=jobs)
+
+    # Lock point as band search finds it, from the table's values at vmid
+    target = ratio * REFERENCE_HZ
+    curves = [model.band_curve(volts, row) for row in table]
+    band = ring.search_band(lambda code: float(curves[code](ring.VMID)), target)
+    try:
+        vlock = model.voltage_for(curves[band], target, ring.VMID)
+    except model.ModelError as error:
+        raise BlockError(f"band {band}: {error}") from None
+    if not ring.WINDOW[0] <= vlock <= ring.WINDOW[1]:
+        raise BlockError(f"band {band} needs {vlock:.3f} V for {target / 1e6:.1f} MHz, outside the control window")
+    parameters, pump, filtered, up_width = loop_figures(header, netlist, folder, corner, volts, table, tuple(range(ring.BANDS)), vlock)
+    point = model.LockPoint(ratio, band, vlock, target, float(parameters.gain(band, vlock)))
+    return Blocks(parameters, point, pump, filtered, up_width)
+
+
+def measure_band(header, netlist, folder, corner, band, vlock):
+    """The loop model's figures with the tuning table of one band only, for a run that stays in that band."""
+    folder = Path(folder)
+    points = [(band, vtune) for vtune in TABLE_VOLTS]
+    found = ring.frequencies(header, netlist, folder / "ring", points, name="band")
+    table = [[found[point] for point in points]]
+    parameters, _, _, _ = loop_figures(header, netlist, folder, corner, TABLE_VOLTS, table, (band,), vlock)
+    return parameters
+
+
+def loop_figures(header, netlist, folder, corner, volts, table, bands, vlock):
+    """Pump, filter, detector and preset figures at the lock voltage, and the model's parameters with the table."""
+    pump = loop.pump_currents(header, netlist, folder, loop.Corner(corner.name, corner.vdd), vlock)
+    filtered = filter_figures(header, netlist, folder, corner, vlock)
+    width, up_width = reset_width(header, netlist, folder, corner, vlock)
+    tau, vmid = preset_figures(header, netlist, folder, corner)
+    parameters = model.LoopParameters(
+        corner=corner.name, vdd=corner.vdd, temperature=corner.temperature,
+        icp_up=pump["icp_up_ua"] * 1e-6, icp_dn=pump["icp_dn_ua"] * 1e-6, offset=pump["offset_ua"] * 1e-6,
+        leak=filtered.leak, reset_width=width,
+        r1=filtered.r1, c1=filtered.c1, c2=filtered.c2, r3=filtered.r3, c3=filtered.c3,
+        preset_tau=tau, volts=tuple(volts), table=tuple(map(tuple, table)), vmid=vmid, reference_hz=REFERENCE_HZ,
+        bands=tuple(bands))
+    return parameters, pump, filtered, up_width
