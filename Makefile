@@ -2,20 +2,32 @@ PYTHON  ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all rtl test signoff check loop loop85 ring pending clean
+.PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start
 
 all: rtl
 
 # LOGIC
-rtl: build/rtl/mash11.vvp build/rtl/synth.log
+# TOP, SOURCES and SYNTH may be set on the command line to put another design through the
+# same checks (the tests do, with planted faults).
+TOP     = omel_ctrl
+SOURCES = $(RTL)
+SYNTH   = build/rtl/synth.log
 
-build/rtl/mash11.vvp: $(RTL)
-	mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $(RTL)
+rtl: build/rtl/omel_ctrl.vvp $(SYNTH)
 
-build/rtl/synth.log: $(RTL)
+build/rtl/omel_ctrl.vvp: $(RTL)
 	mkdir -p $(@D)
-	yosys -q -l $@ -p "read_slang $(RTL); synth -top mash11; check -assert; stat"
+	iverilog -g2012 -Wall -s omel_ctrl -o $@ $(RTL)
+
+# Undriven nets are looked for before synthesis, because read_slang ties an undriven
+# variable to x and synthesis then folds it away. The x that case statements leave in
+# multiplexers is removed first, so only such a tie-off is left to find.
+$(SYNTH): $(SOURCES)
+	mkdir -p $(@D)
+	yosys -q -l $@.part -p "read_slang $(SOURCES); hierarchy -top $(TOP); flatten; opt_expr -mux_undef; opt_clean; \
+		setundef -undriven -anyseq; opt_clean; select -assert-none t:\$$anyseq; \
+		design -reset; read_slang $(SOURCES); synth -top $(TOP); check -assert -nolatches; tee -o $(SYNTH).stat stat"
+	mv $@.part $@
 
 # TESTS
 test: rtl
@@ -44,6 +56,42 @@ loop85:
 ring:
 	signoff sim signoff/omel.toml ring --corner tt
 	cp build/signoff/omel.sim.ring/spec/ring/tt/tuning_curves.png doc/tuning_curves.png
+
+# NOISE ESTIMATE
+# No row judges the estimate on its own (the model bench uses it), so it runs from a configuration
+# written under build/ that holds only this bench. NOISE_MHZ picks the lock point.
+NOISE_CORNER ?= ss
+NOISE_MHZ    ?= 1030
+NOISE_CELLS  := "bias_ref", "charge_pump", "loop_filter", "vco_v2i", "vco_ring", "vco_buf"
+
+noise:
+	mkdir -p build
+	printf '%s\n' 'include = "signoff/omel.limits.toml"' '[library]' 'cells = [$(NOISE_CELLS)]' \
+		'schematic = "spice/{cell}.spice"' '[[bench]]' 'name = "noise"' \
+		'command = "$(PYTHON) benches/noise.py"' 'cell = [$(NOISE_CELLS)]' > build/noise.toml
+	OMEL_NOISE_TARGET_MHZ=$(NOISE_MHZ) signoff sim build/noise.toml noise --corner $(NOISE_CORNER) \
+		--out build/signoff/noise.$(NOISE_CORNER).$(NOISE_MHZ)
+
+# The spur row is judged at the slow corner, so the plot is made there.
+pump:
+	signoff sim signoff/omel.toml pump --corner ss
+	cp build/signoff/omel.sim.pump/spec/pump/ss/pump_ripple.png doc/pump_ripple.png
+
+# LOOP MODEL
+# The model bench writes the parameters at every corner; the committed set is the typical one.
+nominal:
+	signoff sim signoff/omel.toml model --corner tt; status=$$?; \
+	cp build/signoff/omel.sim.model/spec/model/tt/nominal_tt.json omel/nominal_tt.json && exit $$status
+
+phase_noise:
+	signoff sim signoff/omel.toml model --corner ss; status=$$?; \
+	cp build/signoff/omel.sim.model/spec/model/ss/phase_noise.png doc/phase_noise.png && exit $$status
+
+band_hold:
+	signoff sim signoff/omel.toml band_hold --corner tt,ss,ff
+
+bias_start:
+	signoff sim signoff/omel.toml bias_start --corner tt,ss,ff
 
 clean:
 	rm -rf build

@@ -23,9 +23,38 @@ Oscillator
 - **The bank's least step missed 5% at ss.** The 1 fF minimum wire load on each bottom plate
   made the LSB about 8% light (5.03% step); the first trim overshot to 5.31%. Fix: the LSB
   cap at 2.08 um, giving 4.98%.
-- **Open bottom plates creep.** With a bit off, its bottom plate floats, so band 0 rises about
-  0.3% over 400 ns and the ring bench reads it about 0.3% low. Not fixed yet; a bleed
-  resistor on each plate is the likely fix.
+- **Open bottom plates crept.** With a bit off, its bottom plate floated, so band 0 rose about
+  0.3% over 400 ns and the ring bench read it about 0.3% low. Fix: a long pfet (w=0.42 l=4)
+  holds each off plate at the ring supply. Holding the plates at vdd instead let them swing
+  above the supply into the hold's junction, and an L=20 hold loaded the off caps through its
+  gate (band 0 fell from 1360 to 1148 MHz).
+- **The lightly starved ring followed the supply even at a fixed bias.** With 100 uA into the
+  first V-to-I's diode, the ring rose 12% from 1.71 to 1.89 V and 26% from -40 to 105 C
+  (tt), because the starve devices sat in triode. Fix: the three stages share one supply
+  node, vr, fed from one current source.
+- **The first shared-supply source sat in triode.** With L=0.5 and vr at 1.41 V, the ring
+  current rose 10% over the supply. L=2 units would have put about 37 pF on vbp, a pole near
+  3.4 MHz in the tuning path. Fix: wider inverters to lower vr, and w=32 l=1 source units
+  (about 5 pF on vbp).
+- **The mirror's drain voltages differed.** The V-to-I's diode sat at its Vsg (about 1.25 V)
+  while the ring's source had 0.36 V across it, so the ring current rose 1.6 to 1.9% over the
+  supply. Fix: a cascode holds the diode's drain near vr (0.2% over the supply).
+- **An Lmin fold mirror gave a supply-dependent gain** of 2 to 3 at ff, and 8% more ring
+  current over the supply. A cascode biased from the fold's own output latched at 0.23 of the
+  intended current at -40 C. Fix: an L=0.3 fold that carries only the tuning current.
+- **The tuning transconductor had a dead zone** at the bottom of the window (Kvco/f 0.152 at
+  0.5 V, tt, with w=60). Fix: w=180 l=1, giving 0.165, at the cost of 0.33 to 0.47 pF on vtune.
+- **A band's temperature slope depends on the band.** At a fixed ring current band 0 moves
+  -0.6 to +1% and band 31 +3 to +4.6% over -40 to 105 C, so no common current slope centres
+  both, and 3.4% (tt, ss) to 4.3% (ff) of drift remains at a fixed control voltage against
+  the plan's 2%. The band_hold row, which judges the whole lock window, is met at every
+  corner.
+- **The ring bench's time step was too coarse at ff.** One assumed bank span put band 16's
+  speed bound at 1210 MHz while it ran at 1228 MHz. Fix: separate fast and slow span bounds.
+- **The band-holding ring raised the oscillator's bias noise.** The ring's 1.2 mA is a 1:19
+  copy of a 65 uA reference built from several small devices, so that reference's relative
+  noise reaches the ring whole. The bias term came to -76.3 dBc/Hz at 1 MHz at 850 MHz at ss
+  against -87.4 for the previous V-to-I (noise estimate, schematic).
 
 Detector, pump and bias
 -----------------------
@@ -34,6 +63,24 @@ Detector, pump and bias
   icp x R1 +16.5% at ss and -12% at ff, because its current times R rises with temperature.
   Fix: one transistor's Vgs held across six R1-sized segments, with that device near its
   zero-temperature-coefficient point, which holds icp x R1 within 1%.
+- **The beta multiplier's current rises 69% from -40 to 105 C,** which the ring cannot take.
+  Fix: the pump alone is biased by the beta multiplier. The oscillator takes its current
+  from a Vgs-over-R loop that the multiplier starts (-7.4% over temperature at tt), with a
+  cascode on its output, since an L=1 output pfet alone added 0.8% in every band over the
+  supply. ibias_pump x R1 now spreads +21.3% at ss and -17.5% at ff, wider than the earlier
+  textbook multiplier's +16.5/-12%; the loop model's phase margin row judges that spread.
+- **The offset ran above its share of icp.** The offset units sat directly on vctrl, while
+  the reference diode and the down units sit behind cascodes, and L=4 units still follow their
+  drain voltage. At 50 uA the offset was 15.3 to 15.7% of icp over 0.45 to 1.25 V at tt. Fix:
+  a cascode on the offset units, giving 15.06 to 15.17% at tt, ss, ff and both crossings.
+- **More pfet units on the up node lengthened the lock lead.** With twenty pfet units the pump
+  locked at a 1.79 ns lead at tt; ten units of twice the current gave 1.70 ns. The lead grows
+  with the drain area on the up source's node. It still exceeds offset/icp x 10 ns by about
+  0.19 ns.
+- **The first spur measurement removed drift and took other frequencies for it.** A ramp
+  through the first and last cycle means pulled a 200 uV fundamental down to 84 uV when a
+  1030 MHz or 50 MHz ripple was added. Fix: a plain Fourier amplitude over whole cycles, and a
+  check that the remaining drift moves it by under 1%.
 - **The bias loop oscillated.** With a 0.8 pF Miller capacitor across the sensing device, a
   right-half-plane zero and a slow pbias node (about 1.4 pF of pfet gates) left no margin.
   Fix: smaller mirror pfets and 3.2 pF from the sense node to vss (61 degrees or more).
@@ -77,8 +124,16 @@ Clock path
   matches the lean one (16 fF with 3 fF of wire).
 - **div2_latch was slow at ss.** With pull-ups only twice the nfet width, the swing fell to 91%
   at 1.6 GHz. Fix: forward devices of 1.5 um n and 4.5 um p.
-- **The divide-by-two started stuck.** From a DC point both latches sat at the same level with
-  i equal to ib. Fix: benches set the outputs apart with .ic.
+- **The divide-by-two kept a start with i equal to ib.** Each half cycle the forward paths
+  copy i to ib and ib to i, so a state with i = ib and q = qb is kept. Started there with the
+  clocks at 1150 MHz (tt), the outputs never toggled in 40 ns without mismatch, nor in two of
+  three mismatch samples, and one sample was still out of order after 1 us. The minimum
+  keepers pulled i and ib only to about 0.9 V before the other latch restored them. Fix: the
+  qb keeper of each latch at twice the width of the q keeper. Over 20 samples at 850 and
+  1150 MHz from both start levels the order is right by 1.31 ns at tt, 2.02 ns at ss and
+  1.11 ns at ff, and the worst q-to-qb departure from half a period fell from 2.45 to 1.79 ps.
+  A 2x nfet-only keeper moved i and ib by up to 2.9 ps, and widening the q keeper's clocked
+  pair as well overcorrected to -2.5 and -5.0 ps.
 - **The clock gate added 0.65% of duty.** Its rising edge was slow. Fix: a stronger pull-up in
   the phase inverter before the NOR, and retuned output buffer ratios.
 
@@ -107,6 +162,14 @@ Feedback divider
   pfet at the supply end of the stack. Fix: the eoc and p pfets at the supply end (-0.05 V).
 - **The fb_clk delay followed cell 2's bypass state** by about 2 ps, through Miller charge from
   the eoc pull-up onto mod_out. Fix: that stage shrunk to 0.5 um (spread 1.5 ps at tt).
+- **The divider was counted at 1150 MHz only.** Band search runs band 0 at vmid up to
+  1431 MHz at tt and 1743 MHz at ff, and the control window reaches 1496 and 1824 MHz. At ff,
+  5% above that point (1915 MHz), a control word arriving 2.0 ns after fb_clk was read one
+  division late in 59 of 134 divisions, and at 1.87 ns in 29. The divider reads its word
+  about 4 oscillator cycles after fb_clk, less the first stage's setup. Fix: the divider bench
+  finds the fastest ring point at its corner and counts 5% above it as well as at 1150 MHz,
+  with the word 3 oscillator cycles after fb_clk or at the logic's path delay where later.
+  The cells themselves miss nothing there.
 
 Logic and co-simulation
 -----------------------
@@ -130,6 +193,21 @@ Logic and co-simulation
   at the first time step; either model alone ran. Fix: the behavioural loop used a fixed-ratio
   XSPICE divider, and all the logic that acts in one transistor run must sit in one d_cosim
   instance.
+- **read_slang hides undriven nets.** A used variable with no driver reaches Yosys tied to x,
+  synthesis folds it away, and ``check -assert`` passes. An incomplete ``always_comb`` arrives
+  as a combinational loop, not as a latch. Fix: before synthesis the rtl target removes the x
+  from case-statement multiplexers (``opt_expr -mux_undef``) and fails on any x tie-off that is
+  left; after synthesis it runs ``check -assert -nolatches``. Four planted inputs must each fail.
+- **The co-simulation wrapper could not load an enum state.** Assigning the sequencer's enum
+  through the hierarchy needs a cast, and vvp stopped with "$cast() is not defined". Fix: the
+  state is a 3-bit vector with named constants.
+- **The 1% step cases at loop gain 2 ran the model away.** The bench swapped in a plant with
+  new parameters while the detector's up output was on, and the new plant started idle, so
+  the next feedback edge latched down for a whole reference period. Fix: the swap waits until
+  just after a feedback edge's reset, and a case stops if the ring passes 4 GHz.
+- **A relock that should fail locked anyway.** The model's control voltage has no rail, so a
+  ring moved 15% during a reference loss relocked on the old band. Fix: that case also weakens
+  the pump to 0.02 of nominal during the loss.
 
 Closing the loop
 ----------------
@@ -179,3 +257,45 @@ one block at a time, and each block's own bench stood in for pinning a failure t
 - **Settling read from single cycles never settled.** The modulator swings the phase error by
   about 1 ns from cycle to cycle, so no single cycle stays within 100 ps of the final mean.
   Fix: settling and overshoot are read from a 10-cycle moving mean.
+
+Loop model
+----------
+
+- **A parabola through three points misread the gain.** With the tuning table at 0.45, 0.85
+  and 1.25 V the tt lock point read 129 MHz/V where a local fit gives 146. Fix: nine voltages
+  and a cubic spline (144.9 MHz/V at 0.748 V).
+- **scipy's quad tolerance swamped the jitter integrals.** Its default absolute bound
+  (1.5e-8) is larger than these phase variances. It gave 111.5 fs for the 112 fs case. Fix:
+  each integrand is divided by its own magnitude so the bound is relative, and the infinite
+  tail is mapped onto (0, 1].
+- **An ngspice let vector vanished after the next op.** Fix: each figure is printed straight
+  after its own op.
+- **The filter is not quite five elements.** The pump's followers load vctrl with a little
+  more than a capacitance between 1 and 10 MHz. The fitted network misses the measured
+  admittance by 1.5 to 3.2%, while vtune per ampere stays within 2.4% and 1 degree up to
+  100 MHz. The fit accepts up to 5%.
+- **The latched down pulse lands on C2 first.** In the model at tt with the first loop's pump
+  (50 uA, 31 ns), vtune dips about 0.3 V for tens of ns before R1 shares the charge with C1;
+  what remains is -19 to -35 mV over the corners.
+- **With the first loop's pump the phase margin at ss was 54.0 degrees.** The crossover was
+  1.63 MHz. The pump at 25 uA (21 uA at ss) brings it to 0.88 MHz and 64.9 degrees.
+
+Noise estimate
+--------------
+
+- **The bias slopes read zero.** One port map served both the V-to-I and the ring, so the
+  ring's vbn and vbp landed on the V-to-I's side of the offset sources and every run gave the
+  same frequency. Fix: the ring has its own map (1.26 and -2.07 GHz/V at ss).
+- **The kick run failed its step check at tt and ff.** The step was planned from the 50-step
+  frequency, which read 0.04% slow. Fix: the kick run plans its step 2% finer.
+- **Threshold shifts were below print resolution.** ``echo`` prints six digits, so a device's
+  current change rounded to zero and the signs of 7 of 21 devices were lost. Fix: ``let`` and
+  ``print`` with ``numdgt=12``.
+- **Pump noise doubled when states were averaged without signs.** Bias-chain noise moves the
+  up source and the offset sink together, and the lead sets their net charge to zero.
+  Averaging the idle and up densities gave 7.9 pA/rtHz at ss, adding amplitudes with their
+  signs 3.2 pA/rtHz.
+- **The V-to-I, not the ring, set the oscillator's noise.** With the first V-to-I, at ss and
+  850 MHz, the ring gave -101.8 dBc/Hz at 1 MHz and the bias -87.4 dBc/Hz, from the 3/0.3 um
+  vbn diode's flicker mirrored 1:16 into all three stages together and the weak-inversion
+  reference branch.

@@ -82,3 +82,53 @@ def settling(times, errors, final, band):
     if outside[-1] == errors.size - 1:
         return None
     return float(times[outside[-1] + 1])
+
+
+def division_lengths(oscillator, feedback):
+    """Oscillator rising edges in each interval between consecutive feedback edges.
+
+    The edge that ends a division comes a fixed delay before the feedback edge that it makes, so
+    counting the edges in (f[k], f[k+1]] gives the length of the division between them. Intervals
+    that the oscillator edges do not cover give -1.
+    """
+    oscillator, feedback = np.asarray(oscillator, float), np.asarray(feedback, float)
+    if feedback.size < 2 or oscillator.size < 2:
+        raise ValueError("too few edges to count divisions")
+    if np.any(np.diff(oscillator) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise ValueError("edge times must rise")
+    counts = np.diff(np.searchsorted(oscillator, feedback, side="right"))
+    covered = (feedback[:-1] >= oscillator[0]) & (feedback[1:] <= oscillator[-1])
+    return np.where(covered, counts, -1)
+
+
+def align(lengths, ratios, first=0, offsets=range(-2, 5)):
+    """Offset at which lengths[i] best matches ratios[i + offset] for i from first, and the mismatches there.
+
+    Uncounted divisions (-1) are left out, and the smallest offset wins a tie.
+    """
+    lengths, ratios = np.asarray(lengths, int), np.asarray(ratios, int)
+    best = None
+    for offset in offsets:
+        index = np.arange(max(first, -offset), lengths.size)
+        index = index[(index + offset < ratios.size) & (lengths[index] >= 0)]
+        if index.size == 0:
+            continue
+        mismatches = int(np.sum(lengths[index] != ratios[index + offset]))
+        if best is None or mismatches < best[1]:
+            best = (offset, mismatches, index.size)
+    if best is None:
+        raise ValueError(f"no counted division can be set against {ratios.size} ratios")
+    return best
+
+
+def correction_slope(errors, charges):
+    """Charge into the filter per second of phase error, fitted over the cycles (a current, in A).
+
+    A feedback edge that lags must pull the control voltage up, so a working loop gives a positive slope.
+    """
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if errors.shape != charges.shape or errors.size < 3:
+        raise ValueError("the fit needs three or more cycles of phase error and charge")
+    if np.ptp(errors) == 0:
+        raise ValueError("the phase error does not vary, so the fit has no slope")
+    return float(np.polyfit(errors, charges, 1)[0])

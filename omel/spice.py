@@ -2,7 +2,9 @@
 
 import os
 import re
+import signal
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,7 +12,9 @@ import numpy as np
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s|$)", re.M)
+NODE_VALUE = re.compile(rf"^([\w.#]+)\s*=\s*({NUMBER})\s*$", re.M)
 PROBLEM = re.compile(r"^(?:.*\berror\b.*|.*\bfailed\b.*|.*\bno such vector\b.*|.*timestep too small.*)$", re.I | re.M)
+POLL_S = 1.0  # how often a watched run's marker file is looked for
 
 
 class SimulationError(RuntimeError):
@@ -23,6 +27,8 @@ class Run:
     values: dict = field(default_factory=dict)
     cpu_s: float = float("nan")
     timepoints: int = 0
+    iterations: int = 0
+    load_s: float = float("nan")
 
 
 def signoff_files():
@@ -43,6 +49,27 @@ def run_folder():
     return Path(path)
 
 
+def parse(log, folder, name, returncode, expect=()):
+    """Figures and run statistics of a finished ngspice log; any error or missing figure raises."""
+    problems = [line for line in PROBLEM.findall(log) if "warning" not in line.lower()]
+    if returncode != 0 or problems:
+        first = problems[0] if problems else f"exit code {returncode}"
+        raise SimulationError(f"{Path(folder) / name}.sp: {first.strip()}")
+    values = {key.lower(): float(number) for key, number in VALUE.findall(log)}
+    if missing := [key for key in expect if key.lower() not in values]:
+        raise SimulationError(f"{Path(folder) / name}.sp printed no {', '.join(missing)}")
+
+    def last(pattern, kind):
+        found = re.findall(pattern, log)
+        return kind(found[-1]) if found else kind("nan" if kind is float else 0)
+
+    return Run(log, values,
+               cpu_s=last(rf"Total analysis time \(seconds\) = ({NUMBER})", float),
+               timepoints=last(r"Transient timepoints = (\d+)", int),
+               iterations=last(r"Transient iterations = (\d+)", int),
+               load_s=last(rf"Transient load time = ({NUMBER})", float))
+
+
 def run(deck, folder, name, expect=()):
     """Run one deck in batch mode and return its printed figures; any error or missing figure raises."""
     folder = Path(folder)
@@ -51,16 +78,67 @@ def run(deck, folder, name, expect=()):
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    problems = [line for line in PROBLEM.findall(log) if "warning" not in line.lower()]
-    if done.returncode != 0 or problems:
-        first = problems[0] if problems else f"exit code {done.returncode}"
-        raise SimulationError(f"{folder / name}.sp: {first.strip()}")
-    values = {key.lower(): float(number) for key, number in VALUE.findall(log)}
-    if missing := [key for key in expect if key.lower() not in values]:
-        raise SimulationError(f"{folder / name}.sp printed no {', '.join(missing)}")
-    cpu = re.findall(rf"Total analysis time \(seconds\) = ({NUMBER})", log)
-    points = re.findall(r"Transient timepoints = (\d+)", log)
-    return Run(log, values, float(cpu[-1]) if cpu else float("nan"), int(points[-1]) if points else 0)
+    return parse(log, folder, name, done.returncode, expect)
+
+
+def run_watched(deck, folder, name, marker, decide, until=None):
+    """Run a deck that writes `marker` part of the way through, and let decide(text) stop it there.
+
+    decide gets the marker file's text once it is complete and returns True to let the run go on.
+    When decide says no and `until` names a second marker that the deck writes later, the run goes on
+    until that marker is complete and is stopped there. Returns the finished Run, or None when stopped.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    flags = [folder / marker, *([folder / until] if until else [])]
+    for flag in flags:
+        flag.unlink(missing_ok=True)
+
+    def complete(flag):
+        return flag.is_file() and flag.read_text().rstrip().endswith("end")
+
+    with open(folder / f"{name}.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT,
+                                   text=True)
+        decided = going = None
+        while process.poll() is None:
+            if decided is None and complete(flags[0]):
+                decided = True
+                going = decide(flags[0].read_text())
+                if not going and not until:
+                    break
+            if decided and not going and complete(flags[-1]):
+                break
+            time.sleep(POLL_S)
+        if process.poll() is None:
+            process.send_signal(signal.SIGTERM)
+            process.wait()
+            return None
+    log = (folder / f"{name}.log").read_text()
+    if decided is None:
+        if not complete(flags[0]):
+            raise SimulationError(f"{folder / name}.sp ended without writing {marker}")
+        going = decide(flags[0].read_text())
+    if not going:
+        if until and not complete(flags[-1]):
+            raise SimulationError(f"{folder / name}.sp ended without writing {until}")
+        return None
+    return parse(log, folder, name, process.returncode)
+
+
+def watched_figures(text):
+    """CPU seconds and time points that a watched run wrote into its marker file."""
+    cpu = re.search(rf"Total analysis time \(seconds\) = ({NUMBER})", text)
+    points = re.search(rf"points = ({NUMBER})", text)
+    if not cpu or not points:
+        raise SimulationError("the marker holds no CPU time or time points")
+    return {"cpu_s": float(cpu[1]), "timepoints": int(float(points[1]))}
+
+
+def node_values(log):
+    """Every node voltage that `print all` wrote after an operating point, by name."""
+    return {name.lower(): float(value) for name, value in NODE_VALUE.findall(log)}
 
 
 def read_table(path, columns):

@@ -9,7 +9,7 @@ xpump vdd vss up upb dn dnb pump_en ibias_pump vctrl charge_pump
 xfilter vdd vss vctrl vtune preset loop_filter
 
 * OSCILLATOR
-xv2i vdd vss vtune vbn vbp vco_v2i
+xv2i vdd vss vtune ibias_vco vbn vbp vco_v2i
 xring vdd vss vbn vbp band4 band3 band2 band1 band0 osc vco_ring
 xbuf vdd vss osc clk clkb vco_buf
 
@@ -33,7 +33,7 @@ cw_upb upb vss 2f
 cw_dn dn vss 2f
 cw_dnb dnb vss 2f
 cw_ibias_pump ibias_pump vss 5f
-cw_ibias_vco ibias_vco vss 1f
+cw_ibias_vco ibias_vco vss 8f
 cw_vctrl vctrl vss 5f
 cw_vtune vtune vss 3f
 cw_vbn vbn vss 2f

@@ -129,3 +129,53 @@ def test_moving_mean_removes_a_repeating_swing():
 def test_moving_mean_refuses_a_short_input():
     with pytest.raises(ValueError):
         lock.moving_mean([1.0, 2.0], 3)
+
+
+def test_division_lengths_count_each_division():
+    oscillator = 1e-9 * np.arange(1, 200)
+    ends = np.cumsum([10, 11, 9, 10, 12, 7, 13])
+    feedback = 1e-9 * ends + 0.35e-9  # each feedback edge follows the edge that ends its division
+    lengths = lock.division_lengths(oscillator, feedback)
+    assert list(lengths) == [11, 9, 10, 12, 7, 13]
+
+
+def test_division_lengths_mark_uncovered_divisions_and_refuse_garbled_edges():
+    oscillator = 1e-9 * np.arange(20, 200)
+    feedback = 1e-9 * np.array([5, 15, 25, 35]) + 0.35e-9
+    assert list(lock.division_lengths(oscillator, feedback)) == [-1, -1, 10]
+    with pytest.raises(ValueError):
+        lock.division_lengths(oscillator[::-1], feedback)
+    with pytest.raises(ValueError):
+        lock.division_lengths(oscillator, feedback[:1])
+
+
+def test_alignment_finds_the_offset_and_counts_misses():
+    ratios = np.array([10, 11, 9, 10, 12, 7, 13, 10, 9, 11])
+    assert lock.align(ratios[2:8], ratios) == (2, 0, 6)
+    assert lock.align(np.concatenate(([-1], ratios[:5])), ratios) == (-1, 0, 5)
+    damaged = ratios[1:7].copy()
+    damaged[3] = 8
+    assert lock.align(damaged, ratios)[:2] == (1, 1)
+
+
+def test_alignment_skips_the_start_and_refuses_nothing_to_align():
+    ratios = np.array([10, 11, 9, 10, 12, 7, 13, 10])
+    lengths = ratios.copy()
+    lengths[0] = 4  # the first division after a start from set levels
+    assert lock.align(lengths, ratios, first=1) == (0, 0, 7)
+    with pytest.raises(ValueError):
+        lock.align(np.full(5, -1), ratios)
+
+
+def test_correction_slope_of_a_known_pump():
+    errors = 1.5e-9 + 1e-9 * np.sin(np.arange(10))
+    charges = 50e-6 * errors - 7.5e-6 * 10e-9
+    assert lock.correction_slope(errors, charges) == pytest.approx(50e-6, rel=1e-6)
+    assert lock.correction_slope(errors, -charges) == pytest.approx(-50e-6, rel=1e-6)
+
+
+def test_correction_slope_refuses_too_little():
+    with pytest.raises(ValueError):
+        lock.correction_slope([1e-9, 2e-9], [1e-15, 2e-15])
+    with pytest.raises(ValueError):
+        lock.correction_slope(np.full(5, 1e-9), np.arange(5.0))
