@@ -21,7 +21,8 @@ def main():
     header, netlist = spice.signoff_files()
     folder = spice.run_folder()
     corner = noise.Corner.from_environment()
-    band, vlock, kvco, _ = loop.ring_lock_point(header, netlist, folder / "lock_point", arguments.target_mhz * 1e6)
+    point = loop.ring_lock_point(header, netlist, folder / "lock_point", arguments.target_mhz * 1e6)
+    band, vlock = point.band, point.vlock
     print(f"band = {band}")
     print(f"vlock_v = {vlock:.4f}")
 
