@@ -80,12 +80,12 @@ pump:
 # LOOP MODEL
 # The model bench writes the parameters at every corner; the committed set is the typical one.
 nominal:
-	signoff sim signoff/omel.toml model --corner tt; status=$$?; \
-	cp build/signoff/omel.sim.model/spec/model/tt/nominal_tt.json omel/nominal_tt.json && exit $$status
+	signoff sim signoff/omel.toml model --corner tt --out build/signoff/omel.sim.model.tt; status=$$?; \
+	cp build/signoff/omel.sim.model.tt/spec/model/tt/nominal_tt.json omel/nominal_tt.json && exit $$status
 
 phase_noise:
-	signoff sim signoff/omel.toml model --corner ss; status=$$?; \
-	cp build/signoff/omel.sim.model/spec/model/ss/phase_noise.png doc/phase_noise.png && exit $$status
+	signoff sim signoff/omel.toml model --corner ss --out build/signoff/omel.sim.model.ss; status=$$?; \
+	cp build/signoff/omel.sim.model.ss/spec/model/ss/phase_noise.png doc/phase_noise.png && exit $$status
 
 band_hold:
 	signoff sim signoff/omel.toml band_hold --corner tt,ss,ff

@@ -244,10 +244,27 @@ one block at a time, and each block's own bench stood in for pinning a failure t
   set levels near their operating point, and the loop deck starts the buffer's input low, so
   its ff operating point converged by source stepping in seconds. A gmin of 1e-10 cured only
   some points, and a low start on the input alone read the short ring runs 0.2% slow while the
-  integrator settled. This is not yet robust for the whole loop at ff: source stepping
-  converged at a start of 0.8397 V and failed at 0.8398 V, and neither set levels near the
-  buffer's operating point nor a gmin of 1e-10 helped there. The loop deck now limits the
-  transient fallback to 2 ns, so such a run fails in minutes, and the ff lock stays open.
+  integrator settled. This was not robust for the whole loop at ff: source stepping
+  converged at a start of 0.8397 V and failed at 0.8398 V. The next two notes give the fix.
+- **No start voltage gave the whole loop an operating point at ff.** Fix: every loop run starts
+  with uic. The static blocks (bias, pump, filter, V-to-I) take their node voltages from an
+  operating point of those blocks alone with vctrl held at the start voltage, two ring stages
+  and the divide-by-two start from set levels, and the buffer's slow nodes start from the
+  free run. A sweep of five start voltages up to 30 mV above the lock point started every time.
+- **Supply nodes started at 0 V under uic.** The logic supply, the reset source and the
+  controls' buffers began the run unpowered. Fix: they get initial conditions too.
+- **The co-simulated logic drove 0 at t = 0.** d_cosim gives 0 on every output until its first
+  delay has passed, which dropped bias_en and pfd_rst at the start. Fix: each control passes
+  a transparent XSPICE latch that holds its preset level for the first nanosecond.
+- **A 1 ps bridge delay stopped the run.** With the co-simulation's delays at 1 ps, ngspice
+  stopped with a time step behind an accepted event. Fix: the bridges carry the routed logic's
+  estimated delays (200 ps clock insertion, 400 ps clock to Q), stated in the deck.
+- **The lock run does not fit 30 CPU minutes on the new blocks.** With omel_ctrl in d_cosim and
+  the held bank plates the rate fell, and the run projected 36 minutes at tt from its first
+  0.3 us. Fix: the split that the specification allows. The run decides at 0.3 us from its
+  own step rate; a split run goes on to 1.5 us on transistors for the lead and power, then
+  runs the settling on a behavioural oscillator and dividers fitted to their benches, and ten
+  reference cycles on transistors from the settled point, which count and correct.
 - **The lock runs overshot by 26 to 34%, and ss did not settle by 3 us.** With the buffer's
   input started low in the ring decks, the lock voltage came out 22 to 25 mV high, so the lock
   run began with a frequency error as well as the phase step. Fix: the ring decks start near
