@@ -173,8 +173,8 @@ def band_sources(band, vdd):
 
 
 def oscillator(cells, vdd, band, vtune, held=False):
-    """The oscillator core as the loop has it: V-to-I (with bias_ref and its pump load when the
-    V-to-I takes a reference current), the opened ring and vco_buf with its clock loads.
+    """The oscillator core as the loop has it: V-to-I (with bias_ref and the pump's input diode when
+    the V-to-I takes a reference current), the opened ring and vco_buf with its clock loads.
 
     Small sources sit between the V-to-I and the ring gates, to offset vbn and vbp. With held set,
     the buffer is left out and the ring's nodes are left for the caller to hold.
@@ -188,9 +188,10 @@ def oscillator(cells, vdd, band, vtune, held=False):
     nets.update({node: node for node in RING_NODES})
     lines = [ring_text, "", "* OSCILLATOR CORE", f"vtune vtune 0 dc {vtune:.6f} ac 1", *band_sources(band, vdd)]
     if "ibias" in v2i_ports:
+        # The pump's input diode alone loads ibias_pump, as in the ring bench. With the whole pump
+        # beside the buffer, no operating point is found at ff and the transient start takes minutes.
         lines += [instance("xbias", BIAS_CELL, need(cells, BIAS_CELL)[0], nets),
-                  instance("xpump", PUMP_CELL, need(cells, PUMP_CELL)[0], {**nets, "ibias": "ibias_pump"}),
-                  f"vpump_load vctrl_load 0 {vtune:.6f}"]
+                  f"xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 {ring.PUMP_LOAD}"]
     lines += [instance("xv2i", V2I_CELL, v2i_ports, nets),
               "voffset_vbn vbn vbn_v2i dc 0",
               "voffset_vbp vbp vbp_v2i dc 0"]
