@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had only the specification and the plan, and who worked
 concrete cases through it by hand and with small Python models. No circuit was simulated in
 that review. The plan was then fixed. A second reading found five more cases (S1 to S5), which
-were checked here with the shortest run that shows each.
+were checked here with the shortest run that shows each. A third round (T1 to T11) read the
+first transistor loop and the revised plan.
 
 The last column names the test or run that covers a finding. Where that test is not built yet,
 the finding's row in ``signoff/pending`` is named instead, and the finding stays open.
@@ -29,9 +30,8 @@ First review
      - icp 50 uA with a 7.5 uA offset, Kvco near 110 MHz/V, R1 15 kohm, C1 70 pF, C2 1.2 pF,
        third pole near 14 MHz. Loop gain stays within 0.75 to 1.25 of nominal and never above
        nominal at ss.
-     - The model's ``phase_margin`` row at every corner with the measured R, C, icp and Kvco.
-       Not built yet (``omel:spec:phase_margin``). The loop bench prints icp and Kvco at
-       each corner now.
+     - The model's ``phase_margin`` row at every corner, in every band at both gain ends of
+       its lock window, with the measured R, C, icp and Kvco. T8 later halved icp.
    * - R2
      - The modulator's noise through the loop is 10 to 11 ps at ratio 8.5, not 8 ps, and
        15 ps at 1.3 times the loop gain, so the first total of 15.9 ps missed the limit.
@@ -39,7 +39,8 @@ First review
      - Jitter budgeted at ratio 8.5 with 10.5 ps for the modulator and 10 ps for the
        oscillator (L(1 MHz) of -96 dBc/Hz at 850 MHz), bandwidth set at ss in the lowest band.
      - The model's ``jitter`` row at ss, and a unit test of the modulator noise against its
-       closed form. Not built yet (``omel:spec:jitter``); see also S5.
+       closed form (``tests/test_model.py``). See also S5 and T8. The row is not met: the
+       oscillator's bias path sets it (``omel:spec:jitter`` in ``signoff/pending``).
    * - R3
      - With 16 bands a band's lock window needed 0.25 to 1.45 V, outside the 0.45 to 1.25 V
        control window. Extraction adds fixed capacitance and shrinks the bank's ratio.
@@ -48,8 +49,8 @@ First review
        vmid plus or minus (half the larger step, 0.4% and 1% drift), Kvco/f of 0.11 per volt
        or more, successive approximation plus one neighbour trial.
      - The ring bench prints each band's lock-window ends at every corner (schematic now,
-       extracted once drawn). The band search case in cocotb is not built yet
-       (``omel:spec:logic_bench``).
+       extracted once drawn). The logic bench runs band search from start-up at ratios 8.5,
+       10.3 and 11.5 and a calibration that cannot succeed (row ``logic_bench``).
    * - R4
      - The quadrature shares were overspent. A 1.5% duty error of vco_buf alone is 2.7
        degrees, and its own mismatch had no share, so the total reached 5.6 to 5.8 degrees.
@@ -75,17 +76,15 @@ First review
        from fb_clk to the divider is constrained to 2.0 ns at the slow corner.
      - ``rtl/mash11.sv`` registers both outputs (tests/test_mash11.py). The divider bench
        changes the control at its latest time through ratios 7 to 13. The flow's slack on
-       the path is not built yet (``omel:spec:logic_setup``).
+       the path is not built yet (``omel:spec:logic_setup``, ``divider_control_delay``).
    * - R7
      - The sequences run as one deck would need 7 to 9 us of simulated time, 26 to 57
        minutes a corner, and were not budgeted.
      - medium
      - Three pulse benches from the lock point, each at most 4.5 us and on its own core. The
        lock run takes 3 us, and every long bench prints its step count and CPU time.
-     - The loop bench prints ``lock_timepoints`` and ``lock_cpu_s`` at every corner. On the
-       schematic the 3 us lock run takes about 162,000 steps and 28 to 31 CPU minutes at tt, ss
-       and ff, with three loop runs and other benches sharing the machine. The pulse benches
-       are not built yet.
+     - The loop bench prints its step count and CPU time at every corner, and decides on the
+       split from its own step rate (T11). The pulse benches are not built yet.
    * - R8
      - A 1% ratio step down makes the feedback edge lead on about a quarter of the cycles near
        the peak, so a detector that needs a count of exactly 32 drops lock on a third to half
@@ -93,16 +92,17 @@ First review
      - medium
      - Lock holds for counts of 31 to 33. Loss needs two windows in a row off by 2 or more,
        and is blanked for 2 us after a ratio commit.
-     - A cocotb case of 1% steps at ratios 8.5 and 11.5 over 50 seeds, and the
-       ``pulse_ratio_step`` row. Not built yet (``omel:spec:logic_bench``).
+     - The logic bench's 1% steps up and down at 8.5, 10.3 and 11.5, at loop gain 0.5 and 2,
+       over 50 seeds (row ``logic_bench``). The ``pulse_ratio_step`` row is not built yet.
    * - R9
      - On reference loss the down output stayed latched for 2 + 8 feedback cycles before the
        pump was tristated, pulling vctrl 58 to 94 mV low.
      - medium
      - While locked, the monitor tristates the pump and resets the detector at the first
        feedback period with no reference edge. The count of 8 only declares the loss.
-     - The model's relock run and the ref_loss bench. Not built yet
-       (``omel:spec:relock``, ``omel:spec:pulse_ref_loss``). S2 changes this rule.
+     - The model's ``relock`` row with the monitor's rules and the pump's leakage, and the
+       logic bench's reference losses of 1 us and 100 us. S2 changed the rule to two empty
+       periods. The ref_loss bench is not built yet (``omel:spec:pulse_ref_loss``).
 
 Second review
 -------------
@@ -123,11 +123,10 @@ Second review
      - high
      - Measure each band's drift at a fixed code over -40 to 105 C and 1.71 to 1.89 V, and
        size the window for it, or compensate the ring current.
-     - Measured at tt on the schematic, at vmid, -40 to 105 C and 1.71 to 1.89 V: bands 0, 15
-       and 31 drift -241, -104 and -52 ppm/C, and about 60%/V with supply, so the ±5% supply
-       range alone moves the ring about 5% at a fixed band, against 2 to 3% of room in the
-       window. Band 0 misses the temperature range too. Still open (``band_hold_drift`` in
-       ``signoff/pending``): the ring's own supply sensitivity needs a regulated ring supply.
+     - The first ring drifted -241 to -52 ppm/C and about 60%/V at a fixed band (tt,
+       schematic). Fixed with T1: the project row ``band_hold`` at tt, ss and ff, where every
+       band chosen at one corner of supply and temperature must still reach its lock window's
+       targets at every other within 0.45 to 1.25 V.
    * - S2
      - A 1% ratio step moves the mean phase error by about 1.1 ns, which cuts the 1.5 ns lead
        to 0.4 ns. The modulator then brings some feedback edges ahead of their reference
@@ -137,8 +136,11 @@ Second review
      - The monitor tristates only after two feedback periods in a row without a reference
        edge, with a capture that cannot lose two edges in one period. The down pulse is
        budgeted at about 25 ns, and pump_en must stay high through ratio_step.
-     - Not built yet: the rule stands in the Control logic note (section Reference monitor)
-       and the case in ``signoff/pending`` (``ref_monitor_two_periods``).
+     - Fixed in ``ref_monitor`` (two empty periods, and a Gray-coded capture of reference
+       edges). The logic bench's 1% steps, its single reference edge 1 ns late, and its
+       reference losses of 1 us and 100 us (row ``logic_bench``), and the planted fault
+       ``monitor_toggle_capture``. pump_en through the ratio_step bench is not built yet
+       (``omel:spec:pulse_ratio_step``).
    * - S3
      - Between ratios 7 and 8 the divider changes from two to three active cells. A bypassed
        cell that is still clocked is left halfway through its count, so the next division
@@ -146,8 +148,9 @@ Second review
      - high
      - Each bypassed cell is held in its end-of-count state until it is used again.
      - The divider bench (project row ``divider_count``) counts the cycles of every division
-       through every ordered pair of 7 to 13 and fixed ratios 4 to 31, at 1150 MHz with the
-       control 2.6 ns after fb_clk, at every corner. Fixed: bypassed cells are held in their
+       through every ordered pair of 7 to 13 and fixed ratios 4 to 31, at 1150 MHz and one band
+       step above the fastest point of any band at the corner (T4), with the control at its
+       latest time after fb_clk, at every corner. Fixed: bypassed cells are held in their
        end-of-count state. The transistor loop at ratio 8.5 (``make loop85``, tt, schematic)
        locks with a lock error of 43 ps, and its phase error per cycle shows only the two
        levels of the modulator's tone, with no 4.7 ns jump.
@@ -158,8 +161,9 @@ Second review
      - high
      - A commit that takes the ratio more than 1% from the last searched value closes the
        gate and runs band search. That 1% is part of the lock window.
-     - Not built yet: the rule stands in the Control logic note (section Sequencer and band
-       search) and the case in ``signoff/pending`` (``band_search_on_commit``).
+     - Fixed in ``sequencer`` with T10's threshold of 1.1%. The logic bench's three commits
+       8.5, 8.75, 9.0 and 9.25, where band search runs and lock returns within 15 us (row
+       ``logic_bench``).
    * - S5
      - At n_frac 0x8000 the first accumulator alternates between 1 and 0x8001, so the phase
        error repeats +0.5, 0, -0.5, 0 oscillator periods (checked with ``omel/mash.py``). That
@@ -169,4 +173,116 @@ Second review
      - high
      - The model's jitter row is judged as the worst over ratio 8.5, nearby ordinary
        fractions (n_frac 0x8A3D among them) and 11.5.
-     - Not built yet: the model's jitter row (``omel:spec:jitter``) carries this rule.
+     - The model's jitter row scans n_frac in steps of 1/256 from 8.5 to 11.5 (T8) and takes
+       the whole estimate at the worst fraction, at 8.5 and at 11.5. At ss the modulator's
+       worst fraction is 8.59375 (n_frac 0x9800).
+
+Third review
+------------
+
+T1 to T7 came from reading the first transistor loop's netlists, benches and waveforms. T8 to
+T11 came from a reader who had only the specification and the revised plan, and who checked
+its numbers with a small loop model and a bit-exact MASH 1-1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - At a fixed band and control voltage the first ring moved about 60%/V with supply and
+       -52 to -241 ppm/C, so the supply range alone moved it about 11% against a lock window
+       of 5.6%.
+     - high
+     - The V-to-I takes ibias_vco, whose Vgs-over-R loop falls with temperature as the ring
+       speeds up, and the three stages share one supply node fed from a pfet current source,
+       so the ring sets its own swing. Kvco/f is 0.16 to 0.20 per volt.
+     - The project row ``band_hold`` at tt, ss and ff. Met by 0.094, 0.092 and
+       0.022 V at tt, ss and ff (band_hold bench, schematic). At a fixed band and control
+       voltage the ring still moves 3.4 to 4.35% over both ranges together, against the plan's
+       2% (``band_drift`` in ``signoff/pending``).
+   * - T2
+     - bias_ref was a Vgs-over-R loop, where the specification names a beta multiplier with a
+       start-up leg.
+     - medium
+     - The pump's current comes from a beta multiplier with its start-up leg. The Vgs-over-R
+       loop stays for the oscillator's current, started by the multiplier, because the
+       multiplier's current rises about 70% over temperature.
+     - ``make bias_start`` (slow and fast supply ramps and a late enable) at every corner. The
+       model bench prints icp and icp x R1 at every corner, and its phase margin and jitter
+       rows judge the spread. icp is
+       25.15, 25.45 and 24.82 uA at tt, ss and ff (loop bench), and icp x R1 is 0.377 V at tt
+       and 0.452 V at ss (model bench).
+   * - T3
+     - An off bank bit's bottom plate floated, and band 0 crept 0.3% in 400 ns.
+     - medium
+     - A long, weak pfet holds every off plate at the ring's supply node.
+     - The ring bench at every corner, with the bands remeasured (``vco_low``, ``vco_high``,
+       ``band_overlap``).
+   * - T4
+     - Band search runs every band at vmid, beyond the 1150 MHz at which the divider was
+       counted.
+     - high
+     - The divider is counted at the fastest point of any band in the control window at each
+       corner, plus one band step (5%).
+     - The divider bench (row ``divider_count``) at tt, ss and ff. No division miscounts
+       at any corner (divider bench, schematic).
+   * - T5
+     - In div2_quad a state with i equal to ib is kept by the forward paths, and only the
+       minimum keepers break it.
+     - high
+     - The qb keeper is doubled, so the latch leaves the balanced state within a few cycles.
+     - The project row ``div2_start``: start from i = ib and q = qb with 20 mismatch samples at
+       every corner, and the time until the quadrature is right. The quadrature is right within 1.31, 2.02 and
+       1.11 ns at tt, ss and ff (div2_start bench, schematic).
+   * - T6
+     - At ff the whole-loop deck had no operating point that ngspice found reliably.
+     - high
+     - Every loop run starts with uic from the static blocks' own operating point and set
+       levels, and the lock run decides on the split from its step rate.
+     - ``lock`` at tt, ss and ff. Met at tt, ss and ff (27.6 ps at
+       ff, loop bench, schematic); five start voltages each started every time.
+   * - T7
+     - The loop bench co-simulated mash11 alone, while the monitor and lock detect also act in
+       lock.
+     - medium
+     - The loop bench co-simulates omel_ctrl, loaded in its locked state, through stated
+       bridge delays and a kit buffer on every analog control.
+     - ``lock`` at every corner; the ten transistor cycles of a split run count with
+       omel_ctrl in d_cosim.
+   * - T8
+     - icp of 50 uA at the measured gain put the crossover near 1.5 to 1.9 MHz, where the
+       modulator term alone was 14.3 ps.
+     - high
+     - icp 25 uA with a 15% offset, set from the measured Kvco. The modulator term is scanned
+       over n_frac in steps of 1/256 from 8.5 to 11.5.
+     - The model's ``jitter`` row at ss at the worst fraction, 8.5 and 11.5, and
+       ``tests/test_model.py`` at n_frac 0x8001 and 0x9800 with the plan's loop. Not met: 58.0 ps at ss, set by the
+       oscillator's bias path (``omel:spec:jitter`` in ``signoff/pending``).
+   * - T9
+     - band_hold as first written asked only for the frequency that vmid gives elsewhere, which
+       a 2% drift passes at 0.142/V.
+     - medium
+     - Targets are the lock window's ends at each choosing point, with half the measured step,
+       0.48% and 1.1%.
+     - ``band_hold``, and ``tests/test_band_hold.py``, where a ring with 2% drift at 0.142/V
+       fails.
+   * - T10
+     - A commit threshold of exactly 1% closes the gate on some 1% steps after rounding and not
+       on others.
+     - medium
+     - Band search runs again only when a commit moves the ratio more than 1.1% from the last
+       searched ratio.
+     - The logic bench's 1% steps up and down at 8.5, 10.3 and 11.5 at loop gain 0.5 and 2,
+       over 50 seeds, with band and gate_en held (row ``logic_bench``).
+   * - T11
+     - Twelve whole-loop runs of 4.5 us need at least 86 minutes on 8 cores.
+     - medium
+     - The lock run decides on the split at 0.3 us from its own step rate; the pulse benches
+       are capped at 2.5 us of transistor run.
+     - The loop bench prints its step count, CPU time and its decision at every corner; CI
+       prints its wall time at its end.

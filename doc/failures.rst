@@ -54,7 +54,16 @@ Oscillator
 - **The band-holding ring raised the oscillator's bias noise.** The ring's 1.2 mA is a 1:19
   copy of a 65 uA reference built from several small devices, so that reference's relative
   noise reaches the ring whole. The bias term came to -76.3 dBc/Hz at 1 MHz at 850 MHz at ss
-  against -87.4 for the previous V-to-I (noise estimate, schematic).
+  against -87.4 for the previous V-to-I (noise estimate, schematic), and the model's jitter at
+  ss to 58.0 ps. Not fixed yet. We tried splitting the ring current: the fixed part through a
+  28 kohm, 71 pF low pass of 2.2 us onto the ring's fixed sources, and the tuning current from
+  an lvt transconductor straight into its own pfet diode, whose gate drives 38 tune sources on
+  the ring's supply node. That brought the oscillator to -98.0 dBc/Hz at ss (noise estimate,
+  schematic) and kept the ring rows and Kvco/f of 0.166 to 0.194 per volt. But band 0 then
+  drifted 3.8% at 0.85 V between -40 C, 1.89 V and 105 C, 1.71 V at ff, against 3.2% before,
+  because the tuning current no longer rose as much with temperature, so band_hold missed at
+  ff by 0.028 V. The tuning path's pole also fell to 11.4 MHz at ss, -40 C and 0.45 V. That
+  version is therefore not in the design.
 
 Detector, pump and bias
 -----------------------

@@ -147,7 +147,7 @@ def main():
     corner = blocks.Corner.from_environment()
 
     # BLOCKS AT THIS CORNER
-    measured = blocks.measure(header, netlist, folder, corner)
+    measured = blocks.measure(header, netlist, folder, corner, jobs=2)
     parameters, point, filtered = measured.parameters, measured.point, measured.filter
     write_parameters(parameters, point, folder / f"nominal_{corner.name}.json")
     show("band", point.band)

@@ -23,54 +23,83 @@ mismatch cannot fold quantisation noise into the band.
 
 ## Results
 
-Each figure names the run that made it and what it was simulated from. Nothing here is from
-an extracted layout yet: no block is drawn.
+Every figure below is from the schematic with estimated wire loads; no block is drawn yet. Each
+names its run. "loop", "model", "pump" and "ring" are `signoff sim signoff/omel.toml BENCH
+--corner C` on this commit's circuits, run one bench a corner with up to eleven runs sharing the
+machine's eight cores, so CPU times include that sharing. The model runs at tt and ss were made
+before the noise decks loaded bias_ref with the pump's input units alone in place of the whole
+pump, which changes the bias noise slightly. The band_hold, divider and div2_start figures come
+from the same benches on the same ring, V-to-I and divider circuits. Limits marked (plan) are
+budgets of the architecture, not rows of the specification.
 
-Runs named "loop", "ring" and "divider" are `signoff sim signoff/omel.toml BENCH --corner C`
-on the sources of this commit (`make loop` and `make ring` at tt). The loop runs start from
-the ring's measured lock point, corrected by a free run, with a 2 ns phase step and the
-modulator in d_cosim at a mean ratio of 10.3. They searched the band with the ring deck's
-previous start (a gmin of 1e-10 in place of set levels in the buffer), which gives the same
-frequencies within 0.05%. The three ran at once with other benches on the machine's eight
-cores, and their CPU times include that sharing. Limits marked (plan) are budgets of the
-architecture, not rows of the specification.
+### Lock on transistors
 
-| figure | limit | tt | ss | ff | run | from |
-|---|---|---|---|---|---|---|
-| lock error (`lock_typical`, `lock`) | 100 ps | 34.8 ps | 49.4 ps | 27.0 ps | loop | schematic |
-| power in lock, four outputs into 100 fF | 70 mW | 5.46 mW | 4.55 mW | 6.50 mW | loop | schematic |
-| settling of the 10-cycle mean to within 100 ps | | 1.64 us | 1.89 us | 1.40 us | loop | schematic |
-| overshoot of the 10-cycle mean | | 16% | 22% | 14% | loop | schematic |
-| vctrl in lock, ripple of its cycle means | 0.45 to 1.25 V (plan) | 0.739 V, 72 mV | 0.769 V, 55 mV | 0.837 V, 96 mV | loop | schematic |
-| band chosen, Kvco at the lock point | | 8, 146 MHz/V (0.142/V) | 2, 141 MHz/V (0.137/V) | 17, 142 MHz/V (0.138/V) | loop | schematic |
-| icp up / down, offset | 50 uA, 7.5 uA at tt (plan) | 50.1 / 50.4 uA, 7.80 uA | 41.9 / 42.1 uA, 6.51 uA | 60.0 / 60.4 uA, 9.45 uA | loop | schematic |
-| lock run: time points, CPU time on one thread | 30 min (plan) | 161,928, 28.6 min | 161,926, 28.1 min | 167,548, 31.2 min | loop | schematic |
-| lowest oscillator frequency (`vco_low`) | 850 MHz | 554.4 MHz | 406.0 MHz | 734.8 MHz | ring | schematic |
-| highest oscillator frequency (`vco_high`) | 1150 MHz | 1496.3 MHz | 1194.9 MHz | 1824.3 MHz | ring | schematic |
-| smallest band overlap (`band_overlap`) | 10% | 54.6% | 50.3% | 57.9% | ring | schematic |
-| largest band step | 5% (plan) | 4.40% | 4.99% | 4.02% | ring | schematic |
-| miscounted divisions of 134 (`divider_count`) | 0 | 0 | 0 | 0 | divider | schematic |
+The loop bench starts the whole transistor loop from the lock point with a 2 ns phase step, the
+modulator at a mean ratio of 10.3 and omel_ctrl co-simulated in its locked state. Its first
+0.3 us projected more than 30 CPU minutes at every corner, so it took the split that the
+specification allows: the transistor run goes on to 1.5 us, the settling run follows with a
+behavioural oscillator and dividers fitted to their benches at the corner, and ten reference
+cycles then run on transistors from the settled point. The lock error comes from the settling
+run; the count and correction from the ten transistor cycles.
 
-The ff figures come from the one ff run whose operating point converged. At ff the whole
-loop's operating point is found only at some start voltages, so the `lock` row stays open
-at ff and stands in `signoff/pending`.
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lock error (`lock_typical`, `lock`) | 100 ps | 28.8 ps | 27.5 ps | 27.6 ps | loop, settling run |
+| model against transistors (`model_agreement`) | 20% | 10.8% | 14.8% | 13.4% | loop |
+| power in lock, four outputs into 100 fF (`power`) | 70 mW | 4.95 mW | 4.21 mW | 5.76 mW | loop, ten cycles |
+| miscounted divisions, correction of the ten cycles | | 0, +23.0 uA | 0, +20.9 uA | 0, +25.3 uA | loop, ten cycles |
+| settling of the 10-cycle mean to within 100 ps | | 1.45 us | 1.07 us | 1.59 us | loop, settling run |
+| lead in lock, vctrl in lock | 1.5 ns (plan) | 1.66 ns, 0.883 V | 1.69 ns, 0.738 V | 1.68 ns, 0.875 V | loop |
+| band chosen, Kvco at the lock point | | 10, 193 MHz/V (0.187/V) | 3, 191 MHz/V (0.185/V) | 21, 201 MHz/V (0.195/V) | loop |
+| icp up / down, offset | 25 uA, 15% (plan) | 25.2 / 25.3 uA, 3.81 uA | 25.5 / 25.6 uA, 3.85 uA | 24.8 / 25.0 uA, 3.76 uA | loop |
+| CPU minutes: transistor 1.5 us, settling, ten cycles | 30 (a run) | 24.0, 15.5, 6.3 | 23.0, 14.7, 6.6 | 32.5, 13.3, 6.1 | loop |
 
-At a mean ratio of 8.5 (`make loop85`, tt, schematic, run before the bench corrected its
-start voltage from the free run) the loop locks with a lock error of 43.1 ps, with the
-modulator moving the divider between ratios 7 and 10.
+### Loop model
 
-The lock error is the largest departure of any of the last four 25-cycle window means of the
-phase error from their common mean. Settling, overshoot and ripple are read from the lock
-transient and are not rows of the specification. No figure here is random jitter: the runs
-are noiseless transients. Every other row of the specification is open and stands in
-`signoff/pending` with its reason.
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 65.4 deg | 61.2 deg | see CI | model |
+| relock after a 100 us reference absence (`relock`) | 20 us | 2.93 us | 3.16 us | see CI | model |
+| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | 52.0 ps | 58.0 ps, not met | | model |
+| icp x R1 | | 0.377 V | 0.452 V | | model |
+
+The jitter figures are estimates from simulated sensitivities and device noise. At ss the worst
+fraction is 8.59375 (n_frac 0x9800), where the oscillator's bias path gives 57.0 ps, the
+modulator 10.2 ps, the ring's own devices 2.0 ps, the pump 1.9 ps, R1 0.6 ps and R3 0.9 ps.
+The bias path is a 1:19 copy of a 60 uA mirror chain, whose relative noise reaches the ring
+whole; `signoff/pending` gives the attempts so far.
+
+### Blocks
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lowest oscillator frequency (`vco_low`) | 850 MHz | 601.7 MHz | 462.6 MHz | 800.5 MHz | ring |
+| highest oscillator frequency (`vco_high`) | 1150 MHz | 1498.4 MHz | 1253 MHz | 1829 MHz | ring |
+| smallest band overlap (`band_overlap`) | 10% | 72.1% | 67.6% or more | 67.6% or more | ring |
+| largest band step | 5% (plan) | 4.37% | 4.97% | 4.97% or less | ring |
+| band held over 1.71 to 1.89 V and -40 to 105 C (`band_hold`) | margin 0 V or more | 0.094 V | 0.092 V | 0.022 V | band_hold |
+| reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.9 dBc, -67.9 dBc | | pump |
+| pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump |
+| miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider |
+| time until the quadrature is right from i = ib, 20 samples (`div2_start`) | | 1.31 ns | 2.02 ns | 1.11 ns | div2_start |
+| logic bench: checks, failures (`logic_bench`) | 0 failures | 370, 0 | | | logic |
+| outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic |
+
+"see CI" marks figures that the model bench prints at ff in CI's own run; this commit's ff model
+run had not finished when the table was written.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
+![Phase noise by source at ss](doc/phase_noise.png)
+
 ![Tuning curves at tt](doc/tuning_curves.png)
 
-The plots are generated: `make loop` writes the lock transient and `make ring` the tuning
-curves.
+![Pump ripple at ss](doc/pump_ripple.png)
+
+The plots are generated: `make loop` writes the settling run's lock transient at tt,
+`make phase_noise` the phase noise by source at ss, `make ring` the tuning curves at tt and
+`make pump` the pump's ripple at ss. Every other row of the specification is open and stands in
+`signoff/pending` with its reason.
 
 ## Using it
 
@@ -82,12 +111,22 @@ bash .ci/run                                  # installs the Python packages, bu
 make loop                                     # the closed loop at typical: prints the lock figures, writes doc/lock_transient.png
 ```
 
-`make loop` needs the virtual environment that `.ci/run` makes. `make ring` runs the ring
-bench at typical and writes `doc/tuning_curves.png`. `make loop85` runs the same loop bench at
-typical at a mean ratio of 8.5, where the modulator moves the divider between ratios 7 and 10.
+The test command is `make check`. It runs the project's own tests (`pytest`, with cocotb
+benches of the modulator and omel_ctrl on Icarus, after the RTL is built and synthesised in
+Yosys) and then `signoff run` on every configuration in `signoff/`. The other targets need the
+virtual environment that `.ci/run` makes, and each runs one bench:
 
-The test command is `make check`. It runs the project's own tests (`pytest`, with a cocotb
-bench of the modulator on Icarus) and then `signoff run` on every configuration in `signoff/`.
+| target | bench and corner |
+|---|---|
+| `make loop` | the whole loop at tt, with the plot of its lock transient |
+| `make loop85` | the same loop at a mean ratio of 8.5, where the divider moves between ratios 7 and 10 |
+| `make ring` | every band over the control window at tt, with the tuning curves |
+| `make band_hold` | a band held over supply and temperature, at tt, ss and ff |
+| `make bias_start` | bias_ref from slow and fast supply ramps and a late enable, at tt, ss and ff |
+| `make pump` | detector, pump and filter in lock at ss: spur, mismatch and leakage, with the ripple plot |
+| `make nominal` | the model bench at tt, which writes the loop parameters that the logic bench uses (`omel/nominal_tt.json`) |
+| `make phase_noise` | the model bench at ss, with the plot of phase noise by source |
+| `make noise` | the noise estimate alone at one lock point (`NOISE_CORNER`, `NOISE_MHZ`) |
 
 ## Sign-off
 
