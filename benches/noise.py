@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from omel import loop, noise, ring, spice  # noqa: E402
+from omel import blocks, loop, noise, ring, spice  # noqa: E402
 
 OFFSET_HZ = 1e6
 BUDGET_DBC = -96  # the architecture's oscillator share at 850 MHz at ss
@@ -20,7 +20,7 @@ def main():
 
     header, netlist = spice.signoff_files()
     folder = spice.run_folder()
-    corner = noise.Corner.from_environment()
+    corner = blocks.Corner.from_environment()
     point = loop.ring_lock_point(header, netlist, folder / "lock_point", arguments.target_mhz * 1e6)
     band, vlock = point.band, point.vlock
     print(f"band = {band}")
@@ -56,6 +56,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (noise.NoiseError, loop.BenchError, ring.RingError, spice.SimulationError, ValueError, OSError) as error:
+    except (noise.NoiseError, blocks.BlockError, loop.BenchError, ring.RingError, spice.SimulationError, ValueError, OSError) as error:
         print(f"noise bench: {error}", file=sys.stderr)
         sys.exit(1)

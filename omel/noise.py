@@ -1,7 +1,6 @@
 """Noise sources of the loop at its lock point, estimated from .noise and simulated sensitivities."""
 
 import math
-import os
 import resource
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -44,20 +43,6 @@ FLICKER_PARTS = ("1overf", "flicker")
 
 class NoiseError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-    temperature: float
-
-    @classmethod
-    def from_environment(cls):
-        try:
-            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-        except (KeyError, ValueError) as error:
-            raise NoiseError(f"the corner is not given: {error}") from None
 
 
 # SPECTRA
