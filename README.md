@@ -25,11 +25,12 @@ mismatch cannot fold quantisation noise into the band.
 
 Every figure below is from the schematic with estimated wire loads; no block is drawn yet. Each
 names its run. "loop", "model", "pump" and "ring" are `signoff sim signoff/omel.toml BENCH
---corner C` on this commit's circuits, run one bench a corner with up to eleven runs sharing the
+--corner C` on this commit's circuits, run one bench a corner with up to sixteen runs sharing the
 machine's eight cores, so CPU times include that sharing. The model runs at tt and ss were made
 before the noise decks loaded bias_ref with the pump's input units alone in place of the whole
-pump, which changes the bias noise slightly. The band_hold, divider and div2_start figures come
-from the same benches on the same ring, V-to-I and divider circuits. Limits marked (plan) are
+pump, which changes the bias noise slightly, and all three measured the ring's tuning table one
+run at a time. The divider and div2_start figures come from earlier runs of those benches on
+the same divider, buffer and ring circuits. Limits marked (plan) are
 budgets of the architecture, not rows of the specification.
 
 ### Lock on transistors
@@ -58,10 +59,10 @@ run; the count and correction from the ten transistor cycles.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 65.4 deg | 61.2 deg | see CI | model |
-| relock after a 100 us reference absence (`relock`) | 20 us | 2.93 us | 3.16 us | see CI | model |
+| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 65.4 deg | 61.2 deg | 66.1 deg | model |
+| relock after a 100 us reference absence (`relock`) | 20 us | 2.93 us | 3.16 us | 2.49 us | model |
 | integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | 52.0 ps | 58.0 ps, not met | | model |
-| icp x R1 | | 0.377 V | 0.452 V | | model |
+| icp x R1 | | 0.377 V | 0.452 V | 0.311 V | model |
 
 The jitter figures are estimates from simulated sensitivities and device noise. At ss the worst
 fraction is 8.59375 (n_frac 0x9800), where the oscillator's bias path gives 57.0 ps, the
@@ -74,9 +75,10 @@ whole; `signoff/pending` gives the attempts so far.
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | lowest oscillator frequency (`vco_low`) | 850 MHz | 601.7 MHz | 462.6 MHz | 800.5 MHz | ring |
-| highest oscillator frequency (`vco_high`) | 1150 MHz | 1498.4 MHz | 1253 MHz | 1829 MHz | ring |
-| smallest band overlap (`band_overlap`) | 10% | 72.1% | 67.6% or more | 67.6% or more | ring |
-| largest band step | 5% (plan) | 4.37% | 4.97% | 4.97% or less | ring |
+| highest oscillator frequency (`vco_high`) | 1150 MHz | 1498.4 MHz | 1253.3 MHz | 1828.8 MHz | ring |
+| smallest band overlap (`band_overlap`) | 10% | 72.1% | 67.6% | 75.6% | ring |
+| largest band step | 5% (plan) | 4.37% | 4.97% | 3.83% | ring |
+| Kvco/f over every band's lock window | 0.16 to 0.20 per volt (plan) | 0.169 to 0.194 | 0.168 to 0.188 | 0.162 to 0.2005 | ring |
 | band held over 1.71 to 1.89 V and -40 to 105 C (`band_hold`) | margin 0 V or more | 0.094 V | 0.092 V | 0.022 V | band_hold |
 | reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.9 dBc, -67.9 dBc | | pump |
 | pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump |
@@ -84,9 +86,6 @@ whole; `signoff/pending` gives the attempts so far.
 | time until the quadrature is right from i = ib, 20 samples (`div2_start`) | | 1.31 ns | 2.02 ns | 1.11 ns | div2_start |
 | logic bench: checks, failures (`logic_bench`) | 0 failures | 370, 0 | | | logic |
 | outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic |
-
-"see CI" marks figures that the model bench prints at ff in CI's own run; this commit's ff model
-run had not finished when the table was written.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
