@@ -2,7 +2,7 @@ PYTHON  ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start
+.PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start layout layout_plot
 
 all: rtl
 
@@ -33,8 +33,30 @@ $(SYNTH): $(SOURCES)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+# LAYOUT
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco_ring.gds build/layout/vco_ring.spice
+
+build/layout/vco_ring.gds: layout/vco_ring.tcl
+	rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vco_ring.tcl > build/layout.log 2>&1 < /dev/null
+	test -s $@
+
+# Magic writes every finger as its own transistor, five times the devices of the schematic, so
+# the fingers are merged before the netlist is simulated. Magic's netlist is taken through a
+# configuration without the merged one, which does not exist yet.
+build/layout/vco_ring.spice: build/layout/vco_ring.gds layout/merge_fingers.py
+	printf '%s\n' 'include = "signoff/vco_ring.limits.toml"' '[library]' 'cells = ["vco_ring"]' \
+		'layout = "build/layout/vco_ring.gds"' 'schematic = "spice/{cell}.spice"' > build/layout/magic.toml
+	signoff extract build/layout/magic.toml vco_ring
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_ring.spice $@
+
+layout_plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/vco_ring.gds doc/vco_ring_layout.png
+
 # SIGN-OFF
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run -j 8 $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

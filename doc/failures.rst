@@ -12,7 +12,7 @@ Oscillator
   where a finger is 7 um or wider (checked to 0.3% against single fingers at all corners), and
   one wide finger elsewhere. The output buffer met the same trap with 1 um fingers (negative
   Pclm and Drout at ss) and now uses 2 um fingers or wider.
-- **The first V-to-I railed.** Its pfet diode at L=0.5 had |Vt| near 1 V, so there was no
+- **The first V-to-I railed.** Its pfet diode at L=0.5 had a threshold near -1 V, so there was no
   headroom. pfets longer than about 0.2 um jump to that threshold in this kit. Fix: L=0.15 for
   every bias pfet.
 - **Band 0 lost the bottom of its lock window.** An nfet_01v8 tuning device stops conducting

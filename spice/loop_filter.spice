@@ -46,7 +46,7 @@ xc1_trim zero vss sky130_fd_pr__cap_mim_m3_1 w=21.23 l=21.23 $ brings C1 to 70.0
 xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34 $ 1.2 pF, C1/C2 of 58
 
 * THIRD POLE
-xr3 vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=97.5 $ 22.7 kohm, pole near 12 MHz with C3 and the V-to-I gate
+xr3 vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=97.5 $ 22.7 kohm, pole at 14.6 MHz (tt) and 11.6 MHz (ss) with C3 and the V-to-I gate
 xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, since the V-to-I's gate adds 0.33 to 0.47 pF
 
 * PRESET
