@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while building the blocks and closing the loop, with its cause and the fix.
-Every figure here is from a schematic run with estimated wire loads.
+Every figure here is from a schematic run with estimated wire loads, except in the ring layout
+notes, whose figures come from the extracted ring.
 
 Oscillator
 ----------
@@ -64,6 +65,43 @@ Oscillator
   because the tuning current no longer rose as much with temperature, so band_hold missed at
   ff by 0.028 V. The tuning path's pole also fell to 11.4 MHz at ss, -40 C and 0.45 V. That
   version is therefore not in the design.
+
+Ring layout
+-----------
+
+The figures here come from the ring bench on Magic's extraction of layout/vco_ring.tcl (tt unless
+named).
+
+- **The generators drew broken devices.** The script set Magic's units to microns before it
+  called the kit's generators, which then drew every transistor shrunk (hundreds of poly,
+  diffusion and contact errors in both decks). Fix: the generators run in Magic's default
+  units and the script changes to microns only to place and paint.
+- **Lone gate contacts were under metal1's minimum area.** With contacts at both ends of the
+  fingers, the bottom ones had no wire (99 errors of met1.6). Fix: a bottom gate bar joined to
+  the top bar by a strap outside the guard ring.
+- **A bank riser sat 0.3 um below a bridge between two units.** Magic read that stub as
+  unrelated metal3 within 1.34 um of a MiM cap (capm.11). Fix: bridges between units run the
+  full height of the bottom plates. The larger units of the low bits later met the same rule
+  against the next bit's plate, and the last two columns moved right by 0.45 and 0.55 um.
+- **The schematic's wire loads failed LVS.** Ideal capacitors can't be drawn. Fix: the
+  estimated loads and the fixed load caps left the schematic, and the extraction supplies the
+  wiring.
+- **The drawn ring ran at 0.76 of its schematic.** f_high fell to 1133 MHz at tt. The three
+  stage nets ran 145 um side by side in metal4 at 0.3 um spacing (20 fF between each pair),
+  and each node carried about 90 fF of wiring. Fix: tracks 0.5 um wide on a 3 um pitch
+  (8 fF between stages), and xn at Lmin with half the width, which takes about 70 fF of gate
+  off every node. The ring gives 1487 and 1245 MHz at tt and ss.
+- **More source current was not the cure.** 26 source units in place of 19 raised f_high at ss
+  only to 1154 MHz and pulled Kvco/f down to 0.136 per volt, because the source neared triode.
+  Not kept.
+- **The bank's carries stepped 7.6% at ss.** Each off bit's bottom plate carries about 10 fF
+  of riser, switch and hold, which takes a larger share of a small bit, so the LSB weighed 0.6
+  of a bit4 unit. Fix: units of 2.55, 2.30, 2.14 and 2.07 um for bits 0 to 3 (2.05 um for bit
+  4). The largest step is now 4.08, 4.73 and 3.54% at tt, ss and ff.
+- **The extracted ring simulated four times slower.** Magic writes each finger as its own
+  transistor (220 transistors, 40 once merged). Fix: layout/merge_fingers.py
+  joins fingers with the same nets and size into one instance with m and mult, and signoff
+  simulates that netlist, which keeps all of Magic's capacitance.
 
 Detector, pump and bias
 -----------------------

@@ -1,10 +1,6 @@
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_ring.tcl
-# OMEL_LAYOUT_DIR names the folder for the cells and the GDS (default build/layout).
-
-set out [expr {[info exists env(OMEL_LAYOUT_DIR)] ? $env(OMEL_LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
+# Cells and GDS go to build/layout, under the folder Magic starts in.
+file mkdir build/layout
+cd build/layout
 
 units microns
 drc off
@@ -117,7 +113,7 @@ proc gate {device x} {
 }
 
 # PLAN
-# Heights of rails, rows, buses and tracks; the three stages are tiles of width TILE in a row.
+# Heights of rails, rows, buses and tracks. The three stages are tiles of width TILE in a row.
 set TILE 47.5
 set Y_SOURCE 5.0
 set VDD_RAIL {-1.5 -0.3}
@@ -152,7 +148,7 @@ foreach centre $TRACKS {
 # SUPPLY SOURCE
 # 19 units of the V-to-I's diode as one row of 76 fingers under the three stages.
 set source [mos pfet 8 1 76 [expr {1.5 * $TILE}] $Y_SOURCE bottom]
-set source_drains [bar $source 1 [expr {$Y_SOURCE + 3.75}]]
+bar $source 1 [expr {$Y_SOURCE + 3.75}]
 set source_sources [bar $source 0 [expr {$Y_SOURCE - 3.75}]]
 ties $source $source_sources [expr {$Y_SOURCE - 3.75}] [guard_bottom $source]
 rect metal1 [left $source] [lindex $VDD_RAIL 1] [right $source] [expr {[guard_bottom $source] + 0.1}]
@@ -267,7 +263,6 @@ for {set stage 0} {$stage < 3} {incr stage} {
 
         # bank riser from the switch through the hold to the bottom plates
         rect metal3 [expr {$bank - 0.15}] $sw_high [expr {$bank + 0.15}] [expr {$ARRAY_Y + 0.5}]
-        dict set riser_of $bit $bank
     }
 
     # holds share one nwell on vdd, and a local vdd rail joins their guard rings
