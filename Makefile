@@ -2,7 +2,7 @@ PYTHON  ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start
+.PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start quadrature quadrature_plot
 
 all: rtl
 
@@ -89,6 +89,18 @@ phase_noise:
 
 band_hold:
 	signoff sim signoff/omel.toml band_hold --corner tt,ss,ff
+
+# QUADRATURE OVER MISMATCH
+# The row's 20 samples at each corner, then the systematic and mismatch parts by corner and the
+# datasheet plot. QUADRATURE_OUT may name folders of earlier runs to plot them again.
+QUADRATURE_OUT ?= build/signoff/omel.sim.quadrature
+
+quadrature:
+	signoff sim -j 4 signoff/omel.toml quadrature --corner tt,ss,ff --out $(QUADRATURE_OUT); status=$$?; \
+	$(PYTHON) benches/quadrature_plot.py --png doc/quadrature_mismatch.png $(QUADRATURE_OUT) && exit $$status
+
+quadrature_plot:
+	$(PYTHON) benches/quadrature_plot.py --png doc/quadrature_mismatch.png $(QUADRATURE_OUT)
 
 bias_start:
 	signoff sim signoff/omel.toml bias_start --corner tt,ss,ff

@@ -1,0 +1,197 @@
+import numpy as np
+import pytest
+
+from omel import quadrature as quad
+
+SUPPLY = 1.8
+PERIOD = 2e-9  # output
+EDGE = 40e-12
+STEP = PERIOD / 800
+
+
+def square(time, rise, high, period=PERIOD):
+    """A clock whose edges, EDGE long, are centred on rise plus whole periods and high later."""
+    phase = np.mod(time - rise + EDGE / 2, period) - EDGE / 2
+    corners = [-EDGE / 2, EDGE / 2, high - EDGE / 2, high + EDGE / 2, period - EDGE / 2]
+    return SUPPLY * np.interp(phase, corners, [0, 1, 1, 0, 0])
+
+
+def phases(offsets=(0, 0, 0, 0), duties=(50, 50, 50, 50), cycles=12, order=quad.PHASES):
+    """The four outputs a quarter period apart plus offsets (degrees), with duties (percent)."""
+    time = np.arange(0, cycles * PERIOD, STEP)
+    waves = {}
+    for index, phase in enumerate(order):
+        rise = 0.1 * PERIOD + (index * 90 + offsets[index]) / 360 * PERIOD
+        waves[phase] = square(time, rise, duties[index] / 100 * PERIOD)
+    return time, waves
+
+
+# SPACING
+def test_ideal_quadrature():
+    time, waves = phases()
+    found = quad.spacing(time, waves, SUPPLY / 2, count=8)
+    assert found.period == pytest.approx(PERIOD, rel=1e-6)
+    assert list(found.rising.values()) == pytest.approx([90] * 4, abs=1e-3)
+    assert list(found.falling.values()) == pytest.approx([90] * 4, abs=1e-3)
+    assert list(found.duty.values()) == pytest.approx([50] * 4, abs=1e-3)
+    assert found.error[0] == pytest.approx(0, abs=1e-3)
+
+
+def test_known_spacing_and_duty():
+    time, waves = phases(offsets=(0, 3, -1, 2), duties=(48, 50, 51, 49.5))
+    found = quad.spacing(time, waves, SUPPLY / 2, count=8)
+    assert list(found.rising.values()) == pytest.approx([93, 86, 93, 88], abs=1e-3)
+    # a falling edge moves by the duty error: 3.6 degrees for each percent
+    falls = [90 * index + offset + 3.6 * (duty - 50) for index, (offset, duty) in enumerate(zip((0, 3, -1, 2), (48, 50, 51, 49.5)))]
+    expected = [falls[1] - falls[0], falls[2] - falls[1], falls[3] - falls[2], 360 + falls[0] - falls[3]]
+    assert list(found.falling.values()) == pytest.approx(expected, abs=1e-3)
+    assert list(found.duty.values()) == pytest.approx([48, 50, 51, 49.5], abs=1e-3)
+    assert found.error == (pytest.approx(expected[0] - 90, abs=1e-3), ("fall", "clk_0", "clk_90"))
+
+
+@pytest.mark.parametrize("offsets,worst", [((0, 3, 1, 0), ("clk_0", "clk_90")), ((0, 0, 1, -2), ("clk_180", "clk_270"))])
+def test_worst_pair_in_either_order(offsets, worst):
+    time, waves = phases(offsets=offsets)
+    error, (_, first, second) = quad.spacing(time, waves, SUPPLY / 2, count=8).error
+    assert (first, second) == worst
+    assert error == pytest.approx(3, abs=1e-3)
+
+
+def test_swapped_phases_read_far_from_90():
+    time, waves = phases(order=("clk_0", "clk_270", "clk_180", "clk_90"))
+    assert quad.spacing(time, waves, SUPPLY / 2, count=8).error[0] == pytest.approx(180, abs=1e-3)
+
+
+def test_a_phase_at_another_rate_fails():
+    time, waves = phases()
+    waves["clk_180"] = square(time, 0.6 * PERIOD, PERIOD / 4, period=PERIOD / 2)
+    with pytest.raises(quad.QuadratureError):
+        quad.spacing(time, waves, SUPPLY / 2, count=8)
+
+
+def test_missing_edges_fail():
+    time, waves = phases()
+    waves["clk_90"] = np.where(time > 5 * PERIOD, 0.0, waves["clk_90"])
+    with pytest.raises(quad.QuadratureError):
+        quad.spacing(time, waves, SUPPLY / 2, count=8)
+    time, waves = phases(cycles=5)
+    with pytest.raises(quad.QuadratureError):
+        quad.spacing(time, waves, SUPPLY / 2, count=8)
+
+
+def test_garbled_input_fails():
+    time, waves = phases()
+    del waves["clk_270"]
+    with pytest.raises(quad.QuadratureError):
+        quad.spacing(time, waves, SUPPLY / 2, count=8)
+    time, waves = phases()
+    waves["clk_180"] = waves["clk_180"].copy()
+    waves["clk_180"][100] = np.nan
+    with pytest.raises(quad.QuadratureError):
+        quad.spacing(time, waves, SUPPLY / 2, count=8)
+    time, waves = phases()
+    waves["clk_0"] = waves["clk_0"][:-1]
+    with pytest.raises(quad.QuadratureError):
+        quad.spacing(time, waves, SUPPLY / 2, count=8)
+
+
+# DUTY AND AVERAGE
+def test_duty_and_average_of_a_known_clock():
+    time = np.arange(0, 20 * PERIOD, STEP)
+    wave = square(time, 0.3 * PERIOD, 0.3 * PERIOD)
+    assert quad.duty(time, wave, SUPPLY / 2, 10, "clk") == pytest.approx(30, abs=1e-3)
+    start, stop = quad.window(time, wave, SUPPLY / 2, 10, "clk")
+    assert stop - start == pytest.approx(10 * PERIOD, rel=1e-6)
+    assert quad.average(time, wave, start, stop) == pytest.approx(0.3 * SUPPLY, rel=1e-4)
+    with pytest.raises(quad.QuadratureError):
+        quad.duty(time, wave, SUPPLY / 2, 25, "clk")
+    with pytest.raises(quad.QuadratureError):
+        quad.average(time, wave, start, 30 * PERIOD)
+
+
+def test_a_stuck_clock_has_no_duty():
+    time = np.arange(0, 20 * PERIOD, STEP)
+    with pytest.raises(quad.QuadratureError):
+        quad.duty(time, np.full(time.shape, SUPPLY), SUPPLY / 2, 4, "clk")
+
+
+# OPERATING POINT
+def test_integrator_offset_of_a_linear_integrator():
+    def current(difference):
+        return 20e-6 * (difference - 0.7e-3)
+
+    step = quad.OFFSET_STEP
+    assert quad.integrator_offset(current(step), current(-step)) == pytest.approx(0.7e-3, rel=1e-9)
+    assert quad.integrator_offset(-current(step), -current(-step)) == pytest.approx(0.7e-3, rel=1e-9)
+    with pytest.raises(quad.QuadratureError):
+        quad.integrator_offset(1e-7, 1e-7)
+    with pytest.raises(quad.QuadratureError):
+        quad.integrator_offset(float("nan"), 1e-7)
+
+
+def test_secant_finds_the_root_of_a_line():
+    assert quad.secant([(0.5, 0.01)], 0.0, -0.5) == pytest.approx(0.52)
+    assert quad.secant([(0.5, 0.01), (0.52, 0.002)], 0.0, -0.5) == pytest.approx(0.525)
+    with pytest.raises(quad.QuadratureError):
+        quad.secant([], 0.0, -0.5)
+
+
+def test_frequency_guess_follows_the_inverse_line():
+    measured = {code: 1 / (0.7e-9 + 0.012e-9 * code) for code in (16, 8)}
+    assert quad.frequency_guess(measured, 4) == pytest.approx(1 / (0.7e-9 + 0.048e-9))
+    assert quad.frequency_guess({}, 4) is None
+    single = quad.frequency_guess({16: 840e6}, 0)
+    assert single == pytest.approx(840e6 * (1 + quad.SPAN_GUESS * 16 / 31))
+
+
+# DECKS
+def test_instances_follow_the_simulated_port_order(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco_buf clkb clk osc vss vdd\n.ends vco_buf\n")
+    lines = quad.by_name(["xbuf vdd_buf 0 osc clk clkb vco_buf", "cclk clk 0 20f"], netlist)
+    assert lines == ["xbuf clkb clk osc 0 vdd_buf vco_buf", "cclk clk 0 20f"]
+    netlist.write_text(".subckt vco_buf vdd vss osc clk\n.ends vco_buf\n")
+    with pytest.raises(quad.QuadratureError):
+        quad.by_name(["xbuf vdd_buf 0 osc clk clkb vco_buf"], netlist)
+
+
+# SAMPLES
+def sample_log(error, shift=0.0):
+    lines = [f"error_deg = {error}"]
+    lines += [f"{name} = {shift + index * 0.01}" for index, name in enumerate(quad.ERROR_FIGURES)]
+    lines += [f"{name} = {50 + shift}" for name in quad.DUTY_FIGURES]
+    return "\n".join(lines) + "\n"
+
+
+def test_samples_and_their_statistics(tmp_path):
+    for number, error in enumerate((1.0, 2.0, 3.0), start=1):
+        folder = tmp_path / quad.SAMPLE_FOLDER / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(sample_log(error, shift=error - 2))
+    samples = quad.read_samples(tmp_path)
+    assert [sample["error_deg"] for sample in samples["tt"]] == [1.0, 2.0, 3.0]
+    row = quad.summary(samples)["tt"]
+    assert row["error_mean_deg"] == pytest.approx(2.0)
+    assert row["error_3sigma_deg"] == pytest.approx(5.0)
+    assert row["mismatch_3sigma_deg"] == pytest.approx(3.0)
+    assert row["systematic_deg"] == pytest.approx((len(quad.ERROR_FIGURES) - 1) * 0.01)
+
+
+def test_a_sample_without_its_figures_fails(tmp_path):
+    folder = tmp_path / quad.SAMPLE_FOLDER / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("quadrature bench: band 5: no operating point\n")
+    with pytest.raises(quad.QuadratureError):
+        quad.read_samples(tmp_path)
+    with pytest.raises(quad.QuadratureError):
+        quad.read_samples(tmp_path / "elsewhere")
+
+
+def test_row_values_are_read_from_values_csv(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        'row,where,value,unit,netlist\nquadrature,"tt, 3sigma of 20 samples",-0.5,deg,schematic\n'
+        'quadrature,"tt, 3sigma of 20 samples",4.2,deg,schematic\nring,tt,1,MHz,schematic\n')
+    assert quad.read_row(tmp_path) == {"tt, 3sigma of 20 samples": [-0.5, 4.2]}
+    with pytest.raises(quad.QuadratureError):
+        quad.read_row(tmp_path / "elsewhere")

@@ -70,6 +70,51 @@ modulator 10.2 ps, the ring's own devices 2.0 ps, the pump 1.9 ps, R1 0.6 ps and
 The bias path is a 1:19 copy of a 60 uA mirror chain, whose relative noise reaches the ring
 whole; `signoff/pending` gives the attempts so far.
 
+### Quadrature over mismatch
+
+The quadrature bench runs the ring bench's oscillator core (bias_ref, vco_v2i, vco_ring and
+vco_buf) into div2_quad, with the divider's first tspc23 cell on clk, the clock_gate held open
+and four out_buffer instances into 100 fF. Each of the row's 20 mismatch samples finds its own
+lowest and highest bands with the logic's band search on the ring alone at vmid (for 850 and
+1150 MHz), sets vtune near those frequencies, and measures the four outputs over six output
+cycles at 200 steps an oscillator cycle. Its figure is the largest departure of adjacent phases
+from 90 degrees, on rising and falling edges, over both bands. The row judges the mean plus
+3 sigma of that figure.
+
+vco_buf's duty loop rings for over 400 ns after any start, far longer than a sample can run.
+The bench therefore holds the loop's integrator output (ctl) with a source at the loop's own
+equilibrium. Short runs at 100 steps a cycle find it: two operating points give the
+integrator's offset, a transient gives the averages of clk and clkb, and a secant on ctl makes
+the two agree within 1.5 mV. The measured run checks that balance again (`residual_*_mv`, within
+2.5 mV, about 0.12 degree of spacing).
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| largest departure from 90 deg, mean + 3 sigma of 20 samples (`quadrature`) | 5 deg | 4.37 deg | 7.53 deg, not met | not run | quadrature |
+| the same, mean of the samples | | 2.30 deg | 4.23 deg |  | quadrature |
+| largest systematic part (mean signed departure of one pair) | 1.3 + 0.8 deg (plan) | -1.27 deg (575 MHz, falling, clk_90 to clk_180) | -2.70 deg (575 MHz, falling, clk_90 to clk_180) |  | quadrature |
+| largest 3 sigma of one pair | 2.5 deg (plan) | 3.21 deg (575 MHz, falling, clk_180 to clk_270) | 5.12 deg (575 MHz, falling, clk_180 to clk_270) |  | quadrature |
+| output duty, means over the phases (3 sigma up to) | | 48.7 to 49.6% (0.9%) | 49.2 to 50.7% (1.3%) |  | quadrature |
+| vco_buf clk duty, mean (3 sigma), 425 and 575 MHz | 50 +/- 0.7% (plan) | 50.00% (0.23%), 50.04% (0.30%) | 49.96% (0.34%), 49.96% (0.44%) |  | quadrature |
+| ring osc duty at mid-swing, 425 and 575 MHz | | 50.61%, 50.49% | 50.86%, 50.73% |  | quadrature |
+| bands, oscillator frequency | | 16 to 19 at 845.7 to 850.5 MHz, 5 to 8 at 1133.5 to 1141.9 MHz | 8 to 10 at 841.8 to 850.4 MHz, 0 to 2 at 1136.6 to 1152.3 MHz |  | quadrature |
+| CPU minutes a sample | | 2.3 to 3.5 | 2.3 to 3.2 |  | quadrature |
+
+The figures come from `signoff sim -j 4 signoff/omel.toml quadrature --corner C` with the
+row's 20 samples, four at a time on a machine that other benches shared. The tt run was made
+before the held runs' settling went from 5 to 10 oscillator cycles and their tolerances from 1
+and 2 mV to 1.5 and 2.5 mV. These change only how the equilibrium is reached, and the measured
+runs are the same. The ff run did not finish (see
+`signoff/pending`).
+
+At ss the row is missed. vco_buf keeps its duty within its share, so the miss lies in the
+divider, gates and output buffers. The q and qb outputs lead i and ib by about 2.5 degrees
+(1.0 degree at tt), against 0.8 degree for crossing and latch skew, and the largest 3 sigma of one
+pair is twice the 2.5 degrees given to mismatch. At ss the high band (bands 0 to 2) still drifts
+0.24 to 0.45 degree across its six measured cycles, so those figures read about 0.2 degree low.
+
+![Quadrature over mismatch](doc/quadrature_mismatch.png)
+
 ### Blocks
 
 | figure | limit | tt | ss | ff | run |
@@ -97,7 +142,7 @@ whole; `signoff/pending` gives the attempts so far.
 
 The plots are generated: `make loop` writes the settling run's lock transient at tt,
 `make phase_noise` the phase noise by source at ss, `make ring` the tuning curves at tt and
-`make pump` the pump's ripple at ss. Every other row of the specification is open and stands in
+`make pump` the pump's ripple at ss, and `make quadrature` the spacing and duty over mismatch. Every other row of the specification is open and stands in
 `signoff/pending` with its reason.
 
 ## Using it
@@ -126,6 +171,7 @@ virtual environment that `.ci/run` makes, and each runs one bench:
 | `make nominal` | the model bench at tt, which writes the loop parameters that the logic bench uses (`omel/nominal_tt.json`) |
 | `make phase_noise` | the model bench at ss, with the plot of phase noise by source |
 | `make noise` | the noise estimate alone at one lock point (`NOISE_CORNER`, `NOISE_MHZ`) |
+| `make quadrature` | the quadrature row's 20 samples at tt, ss and ff, with the systematic and mismatch parts and their plot |
 
 ## Sign-off
 
