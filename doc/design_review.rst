@@ -48,8 +48,9 @@ First review
      - 32 bands with steps of 5% or less, bank sized for 2.45:1 with wire loads, lock window
        vmid plus or minus (half the larger step, 0.4% and 1% drift), Kvco/f of 0.11 per volt
        or more, successive approximation plus one neighbour trial.
-     - The ring bench prints each band's lock-window ends at every corner (schematic now,
-       extracted once drawn). The logic bench runs band search from start-up at ratios 8.5,
+     - The ring bench prints each band's lock-window ends at every corner on the extracted
+       ring: 0.53 to 1.15 V at tt, 0.50 to 1.18 V at ss and 0.55 to 1.12 V at ff, with the
+       largest step 4.08, 4.73 and 3.54%. The logic bench runs band search from start-up at ratios 8.5,
        10.3 and 11.5 and a calibration that cannot succeed (row ``logic_bench``).
    * - R4
      - The quadrature shares were overspent. A 1.5% duty error of vco_buf alone is 2.7

@@ -290,8 +290,11 @@ def kick_response(unkicked, kicked, plan, period, width, charge, level):
         raise NoiseError("a kick of no charge tells nothing")
     before = edge_times(*unkicked, level)
     after = edge_times(*kicked, level)
-    if len(before) != len(after) or len(before) < 6:
+    # A kick can move the run's last edge past its end, so one edge more on either side is dropped.
+    count = min(len(before), len(after))
+    if abs(len(before) - len(after)) > 1 or count < 6:
         raise NoiseError(f"the kicked run has {len(after)} node edges and the unkicked one {len(before)}")
+    before, after = before[:count], after[:count]
     base = np.array([moment for moment, _, _ in before])
     shift = np.array([moment for moment, _, _ in after]) - base
     if [key[1:] for key in before] != [key[1:] for key in after] or np.max(np.abs(shift)) > period / 4:

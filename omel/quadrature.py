@@ -26,8 +26,8 @@ SPAN_GUESS = 1.35  # band 31 slower than band 0, between the ring plan's bounds
 
 # OPERATING POINT
 # The duty integrator of vco_buf rings for over 400 ns from a start 0.2 V off, which no
-# sample can afford at 200 steps a cycle. Every run holds its output (ctl) and filter nodes
-# (lpk, lpkb) with sources instead, at the loop's own equilibrium: two operating points give
+# sample can afford at 100 steps a cycle. Every run holds its output (ctl) and filter nodes
+# (lpk, lpkb) with sources instead, at the loop's own equilibrium: a step of lpk in the first run gives
 # the integrator's offset, a transient gives the clk and clkb averages at that ctl, and a
 # secant moves ctl until the two agree. The measured run prints what is left of the difference.
 TRIAL_STEPS = 100  # a cycle, in the held runs
@@ -42,10 +42,10 @@ CONTROL_GUESS = 0.28  # ctl as a share of vdd for the first run; samples at tt s
 CONTROL_SLOPE_GUESS = -0.7  # V of clk minus clkb average per V of ctl
 FREQUENCY_TOLERANCE = 0.005
 BALANCE_TOLERANCE = 1.5e-3  # V of clk minus clkb average against the offset, about 0.08 degrees
-MEASURED_TOLERANCE = 2.5e-3  # the same at 200 steps a cycle, where the held runs' 100 steps leave up to 1 mV more
+MEASURED_TOLERANCE = 2.5e-3  # the same in the measured run, which settles over fewer cycles
 
 # MEASUREMENT
-STEPS_PER_CYCLE = 200  # oscillator cycle
+STEPS_PER_CYCLE = 100  # oscillator cycle; 200 doubled a sample's time (4 CPU minutes) to fit 60 samples in CI
 SETTLE_CYCLES = 8  # oscillator cycles, for the gate to open and the start to pass
 MEASURE_CYCLES = 6  # output cycles
 SLOW_NODES = ("xring.vr", "vbn", "vbp", "xbuf.a")  # settle over 20 to 30 ns from the operating point
@@ -130,25 +130,41 @@ def header_lines(title, header, netlist):
 
 
 def start_line(values):
-    """The ring starts from set levels on two stages, so it leaves its balance point at once."""
-    initial = {"xring.ph1": "0", "xring.ph2": "{vdd}", "xbuf.a": "{0.57 * vdd}", **values}
+    """The ring starts from set levels on two stages, so it leaves its balance point at once.
+
+    The divider's latches start in one state of their sequence. Left free, they made ngspice fall
+    back to a transient operating point at ff (27,000 iterations)."""
+    initial = {"xring.ph1": "0", "xring.ph2": "{vdd}", "xbuf.a": "{0.57 * vdd}",
+               "i": "{vdd}", "q": "0", "ib": "0", "qb": "{vdd}", **values}
     return ".ic " + " ".join(f"v({node})={value if isinstance(value, str) else f'{value:.5f}'}" for node, value in initial.items())
 
 
 def deck(header, netlist, band, point, steps, settle, cycles, outputs, name, offset=True):
     """The circuit with the duty loop held at point.control, run for settle and then cycles oscillator cycles.
 
-    With offset, two operating points either side of balance give the integrator's offset first."""
+    With offset, the run also gives the integrator's current either side of balance, for its offset."""
     step = 1 / (steps * point.hertz)
     start = settle / point.hertz
     stop = (settle + cycles + 2) / point.hertz
+    # The integrator's offset comes from its current into the held ctl with lpk a step above lpkb
+    # over the first half of the window and a step below over the second. lpk feeds nothing but
+    # the integrator's input pair, so clk and clkb do not see the step. Operating points served
+    # at first, but at ff ngspice fell back to a transient operating point for every one.
+    middle = (start + stop) / 2
+    edge = 0.02 / point.hertz
+    if offset:
+        plus, minus = point.common + OFFSET_STEP, point.common - OFFSET_STEP
+        lpk = (f"vhold_lpk xbuf.lpk 0 pwl(0 {plus:.5f} {middle - edge:.6g} {plus:.5f} "
+               f"{middle + edge:.6g} {minus:.5f})")
+    else:
+        lpk = f"vhold_lpk xbuf.lpk 0 {point.common:.5f}"
     lines = header_lines(f"quadrature of the loaded output phases, band {band} at {point.vtune:.4f} V, duty loop held "
                          f"at ctl {point.control:.4f} V", header, netlist)
     lines += [*circuit(netlist, band, point.vtune), ""]
     lines += [
         "* DUTY LOOP HELD",
         f"vhold_ctl xbuf.ctl 0 {point.control:.5f}",
-        f"vhold_lpk xbuf.lpk 0 {point.common:.5f}",
+        lpk,
         f"vhold_lpkb xbuf.lpkb 0 {point.common:.5f}",
         "",
         start_line(point.start),
@@ -156,21 +172,18 @@ def deck(header, netlist, band, point, steps, settle, cycles, outputs, name, off
         ".control",
         "set num_threads=1",
         "option method=trap",
+        # At ff some samples' operating points found no way out of source stepping at ngspice's
+        # default of 10 steps and fell back to a transient start that never finished.
+        "option gminsteps=100 srcsteps=100",
     ]
+    lines += [f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}"]
     if offset:
+        quarter = (stop - start) / 4
         lines += [
-            f"alter vhold_lpk dc = {point.common + OFFSET_STEP:.5f}",
-            "op",
-            "let integrator_plus = i(vhold_ctl)",
-            "print integrator_plus",
-            f"alter vhold_lpk dc = {point.common - OFFSET_STEP:.5f}",
-            "op",
-            "let integrator_minus = i(vhold_ctl)",
-            "print integrator_minus",
-            f"alter vhold_lpk dc = {point.common:.5f}",
+            f"meas tran integrator_plus avg i(vhold_ctl) from={start + quarter:.6g} to={middle - edge:.6g}",
+            f"meas tran integrator_minus avg i(vhold_ctl) from={middle + quarter:.6g} to={stop:.6g}",
         ]
     lines += [
-        f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}",
         "rusage all",
         f"wrdata {name} " + " ".join(f"v({node})" for node in outputs),
         ".endc",
@@ -500,7 +513,7 @@ class Result:
 
 
 def measured_run(header, netlist, folder, band, point, supply, history):
-    """The spacing at 200 steps a cycle; the equilibrium is checked again at this step and moved once if off."""
+    """The spacing over the measured cycles. The equilibrium is checked again in this run and moved once if off."""
     cycles = 2 * MEASURE_CYCLES + 2
     for attempt in range(2):
         held = held_run(header, netlist, folder, band, point, STEPS_PER_CYCLE, SETTLE_CYCLES, cycles, f"measured{attempt}",

@@ -62,6 +62,16 @@ def test_kick_response_scales_with_the_charge_given():
         assert value == pytest.approx(true_sensitivity(wanted) / 2, rel=0.02, abs=5e10)
 
 
+def test_kick_response_drops_an_edge_moved_past_the_end():
+    plan, time, phases, still, moved = kicked_pair()
+    last = noise.edge_times(time, still, VDD / 2)[-1][0]
+    cut = time < last - PERIOD / 20
+    found = noise.kick_response((time, still), (time[cut], [wave[cut] for wave in moved]), plan, PERIOD,
+                                noise.KICK_WIDTH * PERIOD, 1e-15, VDD / 2)
+    for (_, phase, value, _), wanted in zip(found, phases):
+        assert value == pytest.approx(true_sensitivity(wanted), rel=0.02, abs=5e10)
+
+
 def test_kick_response_refuses_runs_that_do_not_pair():
     plan, time, _, still, moved = kicked_pair()
     short = time < plan[-1][1]

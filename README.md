@@ -23,15 +23,37 @@ mismatch cannot fold quantisation noise into the band.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; no block is drawn yet. Each
-names its run. "loop", "model", "pump" and "ring" are `signoff sim signoff/omel.toml BENCH
---corner C` on this commit's circuits, run one bench a corner with up to sixteen runs sharing the
-machine's eight cores, so CPU times include that sharing. The model runs at tt and ss were made
-before the noise decks loaded bias_ref with the pump's input units alone in place of the whole
-pump, which changes the bias noise slightly, and all three measured the ring's tuning table one
-run at a time. The divider and div2_start figures come from earlier runs of those benches on
-the same divider, buffer and ring circuits. Limits marked (plan) are
-budgets of the architecture, not rows of the specification.
+The ring (vco_ring) is drawn, and every bench simulates it from its extracted layout: Magic's
+capacitance, with the parallel fingers that Magic writes one by one merged into one instance
+each. Every other block is its schematic with estimated wire loads. Each figure names its run,
+and "extracted ring" marks those that the drawn ring bears on. "loop", "model", "pump", "ring",
+"band_hold" and "quadrature" are `signoff sim signoff/omel.toml BENCH --corner C` on this
+commit's circuits, run one bench a corner with up to twenty ngspice runs sharing the machine's
+eight cores, so CPU times include that sharing. Limits marked (plan) are budgets of the
+architecture, not rows of the specification.
+
+### Ring layout
+
+`layout/vco_ring.tcl` draws the ring in Magic from the kit's device generators. The three stages
+are equal tiles in a row, each with its inverter, five band switches and holds, and its bank of
+31 MiM units on a grid above. The stage nets run as three 0.5 um metal4 tracks on a 3 um pitch
+across the whole row, so every stage drives the same wire, and the ring's current source is one
+row of 76 fingers under the tiles. `signoff run signoff/vco_ring.toml` signs the block off on
+its own.
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| DRC, KLayout deck and Magic's full rules | no error | no error | | | vco_ring.toml |
+| LVS | match | 135 devices and 10 ports match | | | vco_ring.toml |
+| area, wiring capacitance | | 11324 um2, 959 fF | | | vco_ring.toml |
+| smallest band overlap, drawn ring (`band_overlap_drawn`) | 10% | 73.5% | 68.0% | 77.5% | ring, extracted ring |
+| planted slip, a bank unit without its top-plate via (`bank_plate_open`) | caught | caught by LVS | | | vco_ring.toml faults |
+
+The drawn ring first ran at 0.76 of its schematic. Each stage node carried about 90 fF of wiring
+and the bank's low bits lost weight to their bottom-plate wiring. The tracks were spread, xn went
+to Lmin, and the low bits' units grew (`doc/failures.rst`, ring layout).
+
+![Drawn ring](doc/vco_ring_layout.png)
 
 ### Lock on transistors
 
@@ -45,15 +67,15 @@ run; the count and correction from the ten transistor cycles.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock error (`lock_typical`, `lock`) | 100 ps | 28.8 ps | 27.5 ps | 27.6 ps | loop, settling run |
-| model against transistors (`model_agreement`) | 20% | 10.8% | 14.8% | 13.4% | loop |
-| power in lock, four outputs into 100 fF (`power`) | 70 mW | 4.95 mW | 4.21 mW | 5.76 mW | loop, ten cycles |
-| miscounted divisions, correction of the ten cycles | | 0, +23.0 uA | 0, +20.9 uA | 0, +25.3 uA | loop, ten cycles |
-| settling of the 10-cycle mean to within 100 ps | | 1.45 us | 1.07 us | 1.59 us | loop, settling run |
-| lead in lock, vctrl in lock | 1.5 ns (plan) | 1.66 ns, 0.883 V | 1.69 ns, 0.738 V | 1.68 ns, 0.875 V | loop |
-| band chosen, Kvco at the lock point | | 10, 193 MHz/V (0.187/V) | 3, 191 MHz/V (0.185/V) | 21, 201 MHz/V (0.195/V) | loop |
-| icp up / down, offset | 25 uA, 15% (plan) | 25.2 / 25.3 uA, 3.81 uA | 25.5 / 25.6 uA, 3.85 uA | 24.8 / 25.0 uA, 3.76 uA | loop |
-| CPU minutes: transistor 1.5 us, settling, ten cycles | 30 (a run) | 24.0, 15.5, 6.3 | 23.0, 14.7, 6.6 | 32.5, 13.3, 6.1 | loop |
+| lock error (`lock_typical`, `lock`) | 100 ps | 28.7 ps | 28.2 ps | 27.4 ps | loop, settling run |
+| model against transistors (`model_agreement`) | 20% | 23.0%, not met | 24.8%, not met | 21.4%, not met | loop |
+| power in lock, four outputs into 100 fF (`power`) | 70 mW | 4.90 mW | 4.30 mW | 5.77 mW | loop, ten cycles |
+| miscounted divisions, correction of the ten cycles | | 0, +22.9 uA | 0, +21.0 uA | 0, +25.3 uA | loop, ten cycles |
+| settling of the 10-cycle mean to within 100 ps | | 1.41 us | 1.10 us | 1.59 us | loop, settling run |
+| lead in lock, vctrl in lock | 1.5 ns (plan) | 1.68 ns, 0.794 V | 1.63 ns, 0.943 V | 1.68 ns, 0.876 V | loop |
+| band chosen, Kvco at the lock point | | 8, 196 MHz/V (0.191/V) | 3, 187 MHz/V (0.182/V) | 19, 204 MHz/V (0.198/V) | loop |
+| icp up / down, offset | 25 uA, 15% (plan) | 25.2 / 25.3 uA, 3.81 uA | 25.4 / 25.6 uA, 3.85 uA | 24.8 / 25.0 uA, 3.76 uA | loop |
+| CPU minutes: transistor 1.5 us, settling, ten cycles | 30 (a run) | 36.4, 3.6, 2.5 | 36.5, 3.8, 1.8 | 37.1, 4.2, 3.6 | loop |
 
 ### Loop model
 
@@ -119,14 +141,14 @@ pair is twice the 2.5 degrees given to mismatch. At ss the high band (bands 0 to
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest oscillator frequency (`vco_low`) | 850 MHz | 601.7 MHz | 462.6 MHz | 800.5 MHz | ring |
-| highest oscillator frequency (`vco_high`) | 1150 MHz | 1498.4 MHz | 1253.3 MHz | 1828.8 MHz | ring |
-| smallest band overlap (`band_overlap`) | 10% | 72.1% | 67.6% | 75.6% | ring |
-| largest band step | 5% (plan) | 4.37% | 4.97% | 3.83% | ring |
-| Kvco/f over every band's lock window | 0.16 to 0.20 per volt (plan) | 0.169 to 0.194 | 0.168 to 0.188 | 0.162 to 0.2005 | ring |
+| lowest oscillator frequency (`vco_low`) | 850 MHz | 560.8 MHz | 430.4 MHz | 761.9 MHz | ring, extracted ring |
+| highest oscillator frequency (`vco_high`) | 1150 MHz | 1486.8 MHz | 1244.6 MHz | 1847.3 MHz | ring, extracted ring |
+| smallest band overlap (`band_overlap`, `band_overlap_drawn`) | 10% | 73.5% | 68.0% | 77.5% | ring, extracted ring |
+| largest band step | 5% (plan) | 4.08% | 4.73% | 3.54% | ring, extracted ring |
+| Kvco/f over every band's lock window | 0.16 to 0.20 per volt (plan) | 0.170 to 0.195 | 0.166 to 0.189 | 0.164 to 0.203 | ring, extracted ring |
 | band held over 1.71 to 1.89 V and -40 to 105 C (`band_hold`) | margin 0 V or more | 0.094 V | 0.092 V | 0.022 V | band_hold |
-| reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.9 dBc, -67.9 dBc | | pump |
-| pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump |
+| reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.4 dBc, -67.4 dBc | | pump, extracted ring |
+| pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump, extracted ring |
 | miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider |
 | time until the quadrature is right from i = ib, 20 samples (`div2_start`) | | 1.31 ns | 2.02 ns | 1.11 ns | div2_start |
 | logic bench: checks, failures (`logic_bench`) | 0 failures | 370, 0 | | | logic |
@@ -148,7 +170,8 @@ The plots are generated: `make loop` writes the settling run's lock transient at
 ## Using it
 
 Two commands do all the set-up on a fresh machine with the tools of the design kit image
-(ngspice 45, Icarus Verilog, Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`):
+(ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module in `$PYTHON_EXE`, the
+sky130A PDK under `$PDK_ROOT`, and `signoff`):
 
 ```
 bash .ci/run                                  # installs the Python packages, builds and passes the tests
@@ -157,7 +180,8 @@ make loop                                     # the closed loop at typical: prin
 
 The test command is `make check`. It runs the project's own tests (`pytest`, with cocotb
 benches of the modulator and omel_ctrl on Icarus, after the RTL is built and synthesised in
-Yosys) and then `signoff run` on every configuration in `signoff/`. The other targets need the
+Yosys), draws and extracts the ring (`make layout`), and then runs `signoff run` on every
+configuration in `signoff/`: `omel.toml` for the whole IP and `vco_ring.toml` for the drawn ring. The other targets need the
 virtual environment that `.ci/run` makes, and each runs one bench:
 
 | target | bench and corner |
@@ -172,6 +196,8 @@ virtual environment that `.ci/run` makes, and each runs one bench:
 | `make phase_noise` | the model bench at ss, with the plot of phase noise by source |
 | `make noise` | the noise estimate alone at one lock point (`NOISE_CORNER`, `NOISE_MHZ`) |
 | `make quadrature` | the quadrature row's 20 samples at tt, ss and ff, with the systematic and mismatch parts and their plot |
+| `make layout` | the ring drawn by Magic from `layout/vco_ring.tcl`, and its extracted netlist with the fingers merged |
+| `make layout_plot` | the plot of the drawn ring, `doc/vco_ring_layout.png` |
 
 ## Sign-off
 
@@ -180,12 +206,16 @@ repository. `signoff run signoff/omel.toml` judges every row of the specificatio
 typical, slow and fast corners; its last line is the verdict, and only SIGNOFF PASS is signed
 off. While rows stay open the verdict is SIGNOFF OPEN, and `signoff/pending` lists each open
 row with its reason. `make check` prints that list.
+`signoff run signoff/vco_ring.toml` signs off the drawn ring on its own: DRC in the kit's KLayout
+deck and Magic's full rules, LVS, extraction and `band_overlap_drawn` at tt, ss and ff, with the
+planted layout fault `bank_plate_open` that LVS must catch.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, with the reason for each size beside the device |
+| `layout/` | the Magic script that draws the ring, the finger merge of its extraction and the layout plot |
 | `rtl/` | synthesisable SystemVerilog |
 | `benches/` | ngspice benches and the scripts that run them, with the co-simulation wrapper |
 | `omel/` | measurement code of the benches and the modulator's reference model |
