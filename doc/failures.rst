@@ -184,6 +184,13 @@ Clock path
 - **The clock gate added 0.65% of duty.** Its rising edge was slow. Fix: a stronger pull-up in
   the phase inverter before the NOR, and retuned output buffer ratios.
 
+- **The quadrature bench never started at ff.** Two operating points that measured the duty
+  integrator's offset fell back to ngspice's transient operating point and did not finish in
+  over 6 minutes, and some samples' first transient did the same. Fix: the offset comes from a
+  step of lpk within the first held run's transient, the divider's latches start in one state
+  of their sequence, and source stepping may take 100 steps. One such sample's start went from
+  over 4 minutes to 34 s (extracted ring, ff).
+
 Feedback divider
 ----------------
 
@@ -359,6 +366,9 @@ Noise estimate
   up source and the offset sink together, and the lead sets their net charge to zero.
   Averaging the idle and up densities gave 7.9 pA/rtHz at ss, adding amplitudes with their
   signs 3.2 pA/rtHz.
+- **The kick run at ff had one edge more than the unkicked run.** A kick moved the run's last
+  edge past its end (1157 against 1156 edges, extracted ring). Fix: one unpaired edge at the
+  end is dropped, and the edges that remain must still pair.
 - **The V-to-I, not the ring, set the oscillator's noise.** With the first V-to-I, at ss and
   850 MHz, the ring gave -101.8 dBc/Hz at 1 MHz and the bias -87.4 dBc/Hz, from the 3/0.3 um
   vbn diode's flicker mirrored 1:16 into all three stages together and the weak-inversion

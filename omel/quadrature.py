@@ -172,9 +172,10 @@ def deck(header, netlist, band, point, steps, settle, cycles, outputs, name, off
         ".control",
         "set num_threads=1",
         "option method=trap",
-        # At ff some samples' operating points found no way out of source stepping at ngspice's
-        # default of 10 steps and fell back to a transient start that never finished.
-        "option gminsteps=100 srcsteps=100",
+        # At ff some samples' operating points failed source stepping at ngspice's default of 10
+        # steps and fell back to a transient start that never finished. More gmin steps are not
+        # set, since that selects the older gmin algorithm, which fails at tt.
+        "option srcsteps=100",
     ]
     lines += [f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}"]
     if offset:

@@ -99,16 +99,16 @@ vco_buf) into div2_quad, with the divider's first tspc23 cell on clk, the clock_
 and four out_buffer instances into 100 fF. Each of the row's 20 mismatch samples finds its own
 lowest and highest bands with the logic's band search on the ring alone at vmid (for 850 and
 1150 MHz), sets vtune near those frequencies, and measures the four outputs over six output
-cycles at 200 steps an oscillator cycle. Its figure is the largest departure of adjacent phases
+cycles at 100 steps an oscillator cycle. Its figure is the largest departure of adjacent phases
 from 90 degrees, on rising and falling edges, over both bands. The row judges the mean plus
 3 sigma of that figure.
 
 vco_buf's duty loop rings for over 400 ns after any start, far longer than a sample can run.
 The bench therefore holds the loop's integrator output (ctl) with a source at the loop's own
-equilibrium. Short runs at 100 steps a cycle find it: two operating points give the
-integrator's offset, a transient gives the averages of clk and clkb, and a secant on ctl makes
-the two agree within 1.5 mV. The measured run checks that balance again (`residual_*_mv`, within
-2.5 mV, about 0.12 degree of spacing).
+equilibrium. Short runs find it: in the first, lpk steps 5 mV either side of lpkb halfway
+through, and the integrator's current into the held ctl gives its offset. The runs' clk and
+clkb averages then move ctl by a secant until the two agree within 1.5 mV. The measured run
+checks that balance again (`residual_*_mv`, within 2.5 mV, about 0.12 degree of spacing).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
