@@ -132,11 +132,13 @@ def header_lines(title, header, netlist):
 def start_line(values):
     """The ring starts from set levels on two stages, so it leaves its balance point at once.
 
-    The divider's latches start in one state of their sequence. Left free, they made ngspice fall
-    back to a transient operating point at ff (27,000 iterations)."""
+    The divider's latches start in one state of their sequence, and the same levels are given as
+    nodesets. Without either, ngspice fell back to a transient operating point at ff that did not
+    finish in minutes."""
     initial = {"xring.ph1": "0", "xring.ph2": "{vdd}", "xbuf.a": "{0.57 * vdd}",
                "i": "{vdd}", "q": "0", "ib": "0", "qb": "{vdd}", **values}
-    return ".ic " + " ".join(f"v({node})={value if isinstance(value, str) else f'{value:.5f}'}" for node, value in initial.items())
+    levels = " ".join(f"v({node})={value if isinstance(value, str) else f'{value:.5f}'}" for node, value in initial.items())
+    return f".ic {levels}\n.nodeset {levels}"
 
 
 def deck(header, netlist, band, point, steps, settle, cycles, outputs, name, offset=True):

@@ -146,13 +146,15 @@ pair is twice the 2.5 degrees given to mismatch. At ss the high band (bands 0 to
 | smallest band overlap (`band_overlap`, `band_overlap_drawn`) | 10% | 73.5% | 68.0% | 77.5% | ring, extracted ring |
 | largest band step | 5% (plan) | 4.08% | 4.73% | 3.54% | ring, extracted ring |
 | Kvco/f over every band's lock window | 0.16 to 0.20 per volt (plan) | 0.170 to 0.195 | 0.166 to 0.189 | 0.164 to 0.203 | ring, extracted ring |
-| band held over 1.71 to 1.89 V and -40 to 105 C (`band_hold`) | margin 0 V or more | 0.094 V | 0.092 V | 0.022 V | band_hold |
+| band held over 1.71 to 1.89 V and -40 to 105 C (`band_hold`) | margin 0 V or more | 0.027 V | 0.004 V | 0.023 V | band_hold, extracted ring |
+| control voltage that the held band needs, lowest and highest | 0.45 to 1.25 V | 0.477, 1.199 V | 0.454, 1.233 V | 0.515, 1.227 V | band_hold, extracted ring |
+| drift at a fixed band and control voltage over supply and temperature | 2% (plan) | 4.6% | 5.0% | 4.0% | band_hold, extracted ring |
 | reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.4 dBc, -67.4 dBc | | pump, extracted ring |
 | pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump, extracted ring |
-| miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider |
-| time until the quadrature is right from i = ib, 20 samples (`div2_start`) | | 1.31 ns | 2.02 ns | 1.11 ns | div2_start |
-| logic bench: checks, failures (`logic_bench`) | 0 failures | 370, 0 | | | logic |
-| outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic |
+| miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider, extracted ring |
+| time until the quadrature is right from i = ib, 20 samples (`div2_start`) | | 1.31 ns | 2.02 ns | 1.11 ns | div2_start, an earlier run on the same divider (the bench has no ring) |
+| logic bench: checks, failures (`logic_bench`) | 0 failures | 370, 0 | | | logic, the last landing's CI run (the logic is unchanged) |
+| outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, the last landing's CI run (the logic is unchanged) |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
