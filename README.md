@@ -112,7 +112,7 @@ checks that balance again (`residual_*_mv`, within 2.5 mV, about 0.12 degree of 
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| largest departure from 90 deg, mean + 3 sigma of 20 samples (`quadrature`) | 5 deg | 4.37 deg | 7.53 deg, not met | not run | quadrature |
+| largest departure from 90 deg, mean + 3 sigma of 20 samples (`quadrature`) | 5 deg | 4.37 deg | 7.53 deg, not met | no operating point | quadrature, schematic ring |
 | the same, mean of the samples | | 2.30 deg | 4.23 deg |  | quadrature |
 | largest systematic part (mean signed departure of one pair) | 1.3 + 0.8 deg (plan) | -1.27 deg (575 MHz, falling, clk_90 to clk_180) | -2.70 deg (575 MHz, falling, clk_90 to clk_180) |  | quadrature |
 | largest 3 sigma of one pair | 2.5 deg (plan) | 3.21 deg (575 MHz, falling, clk_180 to clk_270) | 5.12 deg (575 MHz, falling, clk_180 to clk_270) |  | quadrature |
@@ -122,12 +122,12 @@ checks that balance again (`residual_*_mv`, within 2.5 mV, about 0.12 degree of 
 | bands, oscillator frequency | | 16 to 19 at 845.7 to 850.5 MHz, 5 to 8 at 1133.5 to 1141.9 MHz | 8 to 10 at 841.8 to 850.4 MHz, 0 to 2 at 1136.6 to 1152.3 MHz |  | quadrature |
 | CPU minutes a sample | | 2.3 to 3.5 | 2.3 to 3.2 |  | quadrature |
 
-The figures come from `signoff sim -j 4 signoff/omel.toml quadrature --corner C` with the
-row's 20 samples, four at a time on a machine that other benches shared. The tt run was made
-before the held runs' settling went from 5 to 10 oscillator cycles and their tolerances from 1
-and 2 mV to 1.5 and 2.5 mV. These change only how the equilibrium is reached, and the measured
-runs are the same. The ff run did not finish (see
-`signoff/pending`).
+The table comes from the first version of the bench on the schematic ring, with `signoff sim
+-j 4 signoff/omel.toml quadrature --corner C` and the row's 20 samples (200 steps a cycle, the
+integrator's offset from two operating points). On the extracted ring and this commit's bench,
+two samples at tt gave 2.72 and 2.13 deg (2.5 CPU minutes each); the 20-sample figures at tt and
+ss are those of the CI run of this commit. At ff the bench fails at once: under signoff's
+ngbehavior=hsa ngspice finds no operating point for the loaded divider chain (`signoff/pending`).
 
 At ss the row is missed. vco_buf keeps its duty within its share, so the miss lies in the
 divider, gates and output buffers. The q and qb outputs lead i and ib by about 2.5 degrees
