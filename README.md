@@ -81,14 +81,15 @@ run; the count and correction from the ten transistor cycles.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 65.4 deg | 61.2 deg | 66.1 deg | model |
-| relock after a 100 us reference absence (`relock`) | 20 us | 2.93 us | 3.16 us | 2.49 us | model |
-| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | 52.0 ps | 58.0 ps, not met | | model |
-| icp x R1 | | 0.377 V | 0.452 V | 0.311 V | model |
+| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 65.2 deg (band 31) | 61.5 deg (band 31) | CI run | model, extracted ring |
+| relock after a 100 us reference absence (`relock`) | 20 us | 2.92 us | 3.12 us | CI run | model, extracted ring |
+| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | 52.0 ps | 57.7 ps, not met | | model, extracted ring |
+| icp x R1 | | 0.377 V | 0.451 V | | model |
 
 The jitter figures are estimates from simulated sensitivities and device noise. At ss the worst
-fraction is 8.59375 (n_frac 0x9800), where the oscillator's bias path gives 57.0 ps, the
-modulator 10.2 ps, the ring's own devices 2.0 ps, the pump 1.9 ps, R1 0.6 ps and R3 0.9 ps.
+fraction is 8.65625, where the oscillator's bias path gives 56.6 ps, the modulator 10.5 ps, the
+ring's own devices 3.6 ps, the pump 1.9 ps, R1 0.7 ps and R3 0.9 ps. The model at ff was stopped
+for time in this session; its figures are those of the CI run of this commit.
 The bias path is a 1:19 copy of a 60 uA mirror chain, whose relative noise reaches the ring
 whole; `signoff/pending` gives the attempts so far.
 
