@@ -126,9 +126,11 @@ checks that balance again (`residual_*_mv`, within 2.5 mV, about 0.12 degree of 
 The table comes from the first version of the bench on the schematic ring, with `signoff sim
 -j 4 signoff/omel.toml quadrature --corner C` and the row's 20 samples (200 steps a cycle, the
 integrator's offset from two operating points). On the extracted ring and this commit's bench,
-two samples at tt gave 2.72 and 2.13 deg (2.5 CPU minutes each); the 20-sample figures at tt and
-ss are those of the CI run of this commit. At ff the bench fails at once: under signoff's
-ngbehavior=hsa ngspice finds no operating point for the loaded divider chain (`signoff/pending`).
+the clean-clone CI run of commit fabd69b gave 3.28 deg at tt (mean plus 3 sigma of 20 samples;
+mean 1.82 deg, samples 1.17 to 2.74 deg), which meets the row. signoff runs sampled rows at the
+typical corner only, so ss and ff are not judged. Run at ff, the bench fails at once: under
+signoff's ngbehavior=hsa ngspice finds no operating point for the loaded divider chain
+(`signoff/pending`, quadrature_corners).
 
 At ss the row is missed. vco_buf keeps its duty within its share, so the miss lies in the
 divider, gates and output buffers. The q and qb outputs lead i and ib by about 2.5 degrees
