@@ -126,7 +126,7 @@ checks that balance again (`residual_*_mv`, within 2.5 mV, about 0.12 degree of 
 The table comes from the first version of the bench on the schematic ring, with `signoff sim
 -j 4 signoff/omel.toml quadrature --corner C` and the row's 20 samples (200 steps a cycle, the
 integrator's offset from two operating points). On the extracted ring and this commit's bench,
-the clean-clone CI run of commit fabd69b gave 3.28 deg at tt (mean plus 3 sigma of 20 samples;
+the clean-clone CI run of commit fabd69b gave 3.27 deg at tt (mean plus 3 sigma of 20 samples;
 mean 1.82 deg, samples 1.17 to 2.74 deg), which meets the row. signoff runs sampled rows at the
 typical corner only, so ss and ff are not judged. Run at ff, the bench fails at once: under
 signoff's ngbehavior=hsa ngspice finds no operating point for the loaded divider chain
