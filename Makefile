@@ -128,5 +128,15 @@ quadrature_plot:
 bias_start:
 	signoff sim signoff/omel.toml bias_start --corner tt,ss,ff
 
+# DATASHEET
+# RUN is the folder of a whole sign-off run. Name its commit with COMMIT when it was not made
+# from this checkout's HEAD.
+RUN    ?= build/signoff/omel
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN) --commit $(COMMIT)
+
 clean:
 	rm -rf build

@@ -23,6 +23,10 @@ mismatch cannot fold quantisation noise into the band.
 
 ## Results
 
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, registers and start-up
+sequence, and every row over the corners from one whole sign-off run. `make datasheet RUN=FOLDER
+COMMIT=HASH` writes it again from the folder of a run, and the file names its run at the top.
+
 The ring (vco_ring) is drawn, and every bench simulates it from its extracted layout: Magic's
 capacitance, with the parallel fingers that Magic writes one by one merged into one instance
 each. Every other block is its schematic with estimated wire loads. Each figure names its run,
@@ -194,6 +198,7 @@ virtual environment that `.ci/run` makes, and each runs one bench:
 | `make loop` | the whole loop at tt, with the plot of its lock transient |
 | `make loop85` | the same loop at a mean ratio of 8.5, where the divider moves between ratios 7 and 10 |
 | `make ring` | every band over the control window at tt, with the tuning curves |
+| `make datasheet` | `doc/datasheet.rst` and its plots from a whole sign-off run (`RUN`, `COMMIT`) |
 | `make band_hold` | a band held over supply and temperature, at tt, ss and ff |
 | `make bias_start` | bias_ref from slow and fast supply ramps and a late enable, at tt, ss and ff |
 | `make pump` | detector, pump and filter in lock at ss: spur, mismatch and leakage, with the ripple plot |
