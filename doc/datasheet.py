@@ -375,7 +375,7 @@ def figure_cell(values, corner, corners):
     low, high = min(value for _, value in entries), max(value for _, value in entries)
     places = {where for where, _ in entries}
     remark = places.pop().removeprefix(corner).lstrip(", ") if len(places) == 1 else f"{len(entries)} samples"
-    return f"{number(low)} to {number(high)} ({remark})"
+    return f"{number(low)} to {number(high)} ({remark or f'{len(entries)} values'})"
 
 
 def list_table(header, rows, widths=None):
@@ -868,15 +868,20 @@ def sequence_section(run, images):
 
 def open_section(run):
     lines = heading("Open items", "-")
-    lines += paragraph("These rows are not met or not measured in this run, with their reasons from the "
-                       "pending list:")
+    lines += paragraph("These rows stand on the pending list or are not met in this run. The reasons are the "
+                       "pending list's own.")
     for row in run.config.rows:
         reason = run.pending_reason(row)
-        if not reason:
+        status = run.status(row)
+        if not reason and status.startswith("met"):
             continue
-        values = run.values.get(row.name, [])
-        figures = "; ".join(f"{figure_cell(values, corner, run.config.corners)} at {corner}" for corner in row.corners)
-        lines.append(bullet(f"``{row.name}``, not met ({figures}): {reason}."))
+        figures = row_figures(run, row)
+        if reason:
+            lines.append(bullet(f"``{row.name}``, not met ({figures}): {reason}."))
+        elif row.stretch:
+            lines.append(bullet(f"``{row.name}``, {status} ({figures}): a stretch row, which gates nothing."))
+        else:
+            lines.append(bullet(f"``{row.name}``, {status} ({figures}): not on the pending list."))
     for key, reason in run.pending.items():
         parts = key.split(":")
         if len(parts) == 3 and parts[1] != "spec" and fnmatchcase(run.report["name"], parts[0]):
@@ -885,6 +890,17 @@ def open_section(run):
     lines += paragraph("Parts of the project that are not built yet or miss a budget of the plan:")
     lines += [bullet(f"``{key}``: {reason}.") for key, reason in run.pending.items() if ":" not in key]
     return lines + [""]
+
+
+def row_figures(run, row):
+    """The row's figures with their unit and corner, in a few words."""
+    values = run.values.get(row.name, [])
+    unit = run.table_row(row)["Unit"]
+    cells = [(figure_cell(values, corner, run.config.corners), corner) for corner in row.corners]
+    if all(cell == NOT_MEASURED for cell, _ in cells):
+        return NOT_MEASURED
+    return "; ".join(f"{cell} at {corner}" if cell == NOT_MEASURED or not unit else f"{cell} {unit} at {corner}"
+                     for cell, corner in cells)
 
 
 def integration_section():

@@ -83,7 +83,7 @@ def test_pending_row_is_not_met_with_its_reason(sheet, prose):
     jitter = row_named(sheet, "jitter")
     assert jitter[2:5] == ["", "57.69", ""]
     assert jitter[-2:] == ["model, extracted ring", "not met"]
-    assert "``jitter``, not met (57.69 at ss): 57.69 ps at ss against 15 ps, set by the oscillator's" in prose
+    assert "``jitter``, not met (57.69 ps at ss): 57.69 ps at ss against 15 ps, set by the oscillator's" in prose
     assert row_named(sheet, "jitter_stretch")[-1] == "not met, stretch"
     assert row_named(sheet, "pulse_enable")[-1] == "not met"
 
@@ -112,6 +112,32 @@ def test_sampled_range_in_either_order(order):
     assert datasheet.figure_cell(values, "tt", ["tt", "ss"]) == "1.214 to 1.305 (2 samples)"
     spread = [("tt, 3sigma of 20 samples", 3.27, "deg"), ("tt, 3sigma of 20 samples", 0.354, "deg")][::order]
     assert datasheet.figure_cell(spread, "tt", ["tt"]) == "0.354 to 3.27 (3sigma of 20 samples)"
+    repeated = [("tt", 2.5, "ps"), ("tt", 1.5, "ps")][::order]
+    assert datasheet.figure_cell(repeated, "tt", ["tt"]) == "1.5 to 2.5 (2 values)"
+
+
+def test_sequence_bench_in_the_run_gives_figures_and_plots(tmp_path):
+    run = copy_run(tmp_path)
+    corner = run / "spec" / "enable" / "tt"
+    corner.mkdir(parents=True)
+    (corner / "command.log").write_text("min_pulse_pct = 48.25\nnote: every edge counted\nedges = 412\n")
+    (corner / "outputs.png").write_bytes(b"\x89PNG\r\n\x1a\n")
+    with open(run / "spec" / "values.csv", "a") as handle:
+        handle.write("pulse_enable,tt,48.25,%,schematic\n")
+    out = tmp_path / "doc" / "datasheet.rst"
+    out.parent.mkdir()
+    result = generate(run, out)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert ["``pulse_enable``", "at least 40 %", "48.25", "not measured", "not measured", "extracted ring",
+            "not met"] in table_rows(text)
+    assert ["``edges``", "412", "not run", "not run"] in table_rows(text)
+    assert ".. image:: datasheet/enable_tt_outputs.png" in text
+    assert (out.parent / "datasheet" / "enable_tt_outputs.png").read_bytes() == b"\x89PNG\r\n\x1a\n"
+
+
+def test_stretch_row_missed_is_listed_as_gating_nothing(prose):
+    assert "``jitter_stretch``, not met, stretch (57.69 ps at ss): a stretch row, which gates nothing." in prose
 
 
 def test_zero_and_missing_differ():

@@ -25,6 +25,11 @@ command = "true"
 cell = ["bias_ref", "vco_ring", "vco_buf", "tspc23"]
 
 [[bench]]
+name = "enable"
+command = "true"
+cell = ["bias_ref", "vco_ring", "vco_buf", "tspc23"]
+
+[[bench]]
 name = "divider"
 command = "true"
 cell = ["tspc23"]
