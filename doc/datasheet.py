@@ -586,8 +586,9 @@ def run_section(run, commit):
         if not project:
             lines += paragraph(
                 "A blank cell is a corner at which the row is not set. A row on the pending list is not met, "
-                "whatever its figure. For a sampled row signoff gives the mean minus and plus 3 sigma over "
-                "its samples, and judges the end toward the limit.")
+                "whatever its figure. For a row judged on 3 sigma of its samples, signoff gives the mean minus "
+                "and plus 3 sigma and judges the end toward the limit. Other sampled rows give the range of "
+                "their samples.")
         else:
             lines += paragraph("These rows are the project's own, added to the specification's rows to "
                                "cover the plan's budgets.")
