@@ -39,12 +39,6 @@ def report(tag, result, vmid_hertz, ring_hertz):
 
 def main():
     started = time.time()
-    # At ff the loaded divider chain has no operating point that ngspice finds under signoff's
-    # ngbehavior=hsa: gmin and source stepping fail and the transient operating point runs on for
-    # the whole time-out. The corner fails at once instead, with that reason.
-    if os.environ.get("SIGNOFF_PROCESS") == "ff":
-        raise quad.QuadratureError("no operating point at ff: gmin and source stepping fail under ngbehavior=hsa "
-                                   "and the transient operating point does not finish (signoff/pending)")
     header, netlist = spice.signoff_files()
     folder = spice.run_folder()
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))

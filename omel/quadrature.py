@@ -49,6 +49,9 @@ STEPS_PER_CYCLE = 100  # oscillator cycle; 200 doubled a sample's time (4 CPU mi
 SETTLE_CYCLES = 8  # oscillator cycles, for the gate to open and the start to pass
 MEASURE_CYCLES = 6  # output cycles
 SLOW_NODES = ("xring.vr", "vbn", "vbp", "xbuf.a")  # settle over 20 to 30 ns from the operating point
+FREE_NODES = ("xbuf.a",)  # nodeset only
+KICK_CURRENT = "250u"
+KICK_WIDTH = "40p"
 
 
 class QuadratureError(RuntimeError):
@@ -130,15 +133,16 @@ def header_lines(title, header, netlist):
 
 
 def start_line(values):
-    """The ring starts from set levels on two stages, so it leaves its balance point at once.
+    """The divider's latches start in one state of their sequence, and the slow nodes at values.
 
-    The divider's latches start in one state of their sequence, and the same levels are given as
-    nodesets. Without either, ngspice fell back to a transient operating point at ff that did not
-    finish in minutes."""
-    initial = {"xring.ph1": "0", "xring.ph2": "{vdd}", "xbuf.a": "{0.57 * vdd}",
-               "i": "{vdd}", "q": "0", "ib": "0", "qb": "{vdd}", **values}
-    levels = " ".join(f"v({node})={value if isinstance(value, str) else f'{value:.5f}'}" for node, value in initial.items())
-    return f".ic {levels}\n.nodeset {levels}"
+    vco_buf's input gets a nodeset only. With it or the ring's stages forced, ngspice under
+    ngbehavior=hsa found no operating point at ff, and its transient operating point did not
+    finish in ten minutes."""
+    forced = {"i": "{vdd}", "q": "0", "ib": "0", "qb": "{vdd}"}
+    forced.update({node: f"{value:.5f}" for node, value in values.items() if node not in FREE_NODES})
+    hinted = {**forced, **{node: f"{value:.5f}" for node, value in values.items() if node in FREE_NODES}}
+    return "\n".join(f"{card} " + " ".join(f"v({node})={value}" for node, value in levels.items())
+                     for card, levels in ((".ic", forced), (".nodeset", hinted)))
 
 
 def deck(header, netlist, band, point, steps, settle, cycles, outputs, name, offset=True):
@@ -170,6 +174,8 @@ def deck(header, netlist, band, point, steps, settle, cycles, outputs, name, off
         f"vhold_lpkb xbuf.lpkb 0 {point.common:.5f}",
         "",
         start_line(point.start),
+        "* One 10 fC kick takes the ring off its balance point at once.",
+        f"ikick 0 xring.ph1 pulse(0 {KICK_CURRENT} 0 10p 10p {KICK_WIDTH} 1)",
         "",
         ".control",
         "set num_threads=1",
@@ -178,6 +184,9 @@ def deck(header, netlist, band, point, steps, settle, cycles, outputs, name, off
         # steps and fell back to a transient start that never finished. More gmin steps are not
         # set, since that selects the older gmin algorithm, which fails at tt.
         "option srcsteps=100",
+        # ngspice's own fallback is a 10 us transient at 100 ns steps, which never ended at ff.
+        # With these settings source stepping also converged there.
+        "optran 1 1 1 10p 3n 0",
     ]
     lines += [f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}"]
     if offset:
