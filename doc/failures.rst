@@ -190,6 +190,13 @@ Clock path
   step of lpk within the first held run's transient, the divider's latches start in one state
   of their sequence, and source stepping may take 100 steps. One such sample's start went from
   over 4 minutes to 34 s (extracted ring, ff).
+- **Under signoff's settings the quadrature bench still found no start at ff.** signoff runs
+  ngspice with ngbehavior=hsa, and there gmin and source stepping failed for every held run at
+  ff. The fallback is a transient of 10 us at 100 ns steps, which ran past the 10 minute time-out.
+  Forcing the ring's stages or vco_buf's input made it worse. Fix: only the latch outputs and the
+  slow bias nodes are forced, vco_buf's input gets a nodeset, a 10 fC current kick starts the
+  ring, and the transient start is bounded to 3 ns at 10 ps steps. With that, source stepping
+  converged at ff and a nominal sample took 3.1 CPU minutes (extracted ring, commit 8554d1a).
 
 Feedback divider
 ----------------
