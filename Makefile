@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(wildcard rtl/*.sv)
 
 .PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start \
-	layout layout_plot quadrature quadrature_plot
+	layout layout_plot quadrature quadrature_plot crossings
 
 all: rtl
 
@@ -127,6 +127,14 @@ quadrature_plot:
 
 bias_start:
 	signoff sim signoff/omel.toml bias_start --corner tt,ss,ff
+
+# CORNER CROSSINGS
+# Slow devices cold, fast devices hot at low supply, and each device corner with the other's
+# passives. The configuration lies outside signoff/*.toml, so make signoff and CI leave it out.
+CROSSINGS_JOBS ?= 2
+
+crossings:
+	$(PYTHON) benches/crossings.py --jobs $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build
