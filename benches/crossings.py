@@ -77,14 +77,16 @@ def order(benches, crossings):
 
 # RUNS
 def run_all(runs, cores):
-    """Start runs in order while their cores fit the budget; a run larger than the budget runs alone."""
+    """Start each run, in order, as soon as its cores fit the budget; a run larger than the budget runs alone."""
     waiting, going = list(runs), {}
     while waiting or going:
         while waiting:
-            need = BENCHES[waiting[0].bench].cores
-            if going and sum(BENCHES[run.bench].cores for run in going.values()) + need > cores:
+            used = sum(BENCHES[run.bench].cores for run in going.values())
+            fits = [run for run in waiting if not going or used + BENCHES[run.bench].cores <= cores]
+            if not fits:
                 break
-            run = waiting.pop(0)
+            run = fits[0]
+            waiting.remove(run)
             run.folder.parent.mkdir(parents=True, exist_ok=True)
             with open(OUT / f"{run.bench}.{run.crossing}.log", "w") as log:
                 process = subprocess.Popen(run.command(), stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -104,7 +106,8 @@ def run_all(runs, cores):
 
 
 def read(run):
-    logs = sorted((run.folder / "spec" / run.bench).glob(f"{run.crossing}*/run.log"))
+    folders = sorted((run.folder / "spec" / run.bench).glob(f"{run.crossing}*"))
+    logs = [folder / name for folder in folders for name in ("command.log", "run.log") if (folder / name).is_file()]
     text = "\n".join(log.read_text(errors="replace") for log in logs)
     found = dict(VALUE.findall(text))
     run.figures = {name: f"{float(found[name]):.4g}" for name in BENCHES[run.bench].figures if name in found}
