@@ -1,154 +1,10 @@
 import argparse
-import os
-import re
-import subprocess
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
-CONFIG = "signoff/crossings/omel_crossings.toml"
-OUT = Path("build/crossings")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-CROSSINGS = {
-    "ss_cold": "ss devices, 1.71 V, -40 C, R and C high",
-    "ff_hot": "ff devices, 1.71 V, 105 C, R and C low",
-    "ss_rc_low": "ss devices, 1.71 V, 105 C, R and C low",
-    "ff_rc_high": "ff devices, 1.89 V, -40 C, R and C high",
-}
-
-
-@dataclass
-class Bench:
-    blocks: str
-    figures: tuple
-    options: tuple = ()
-    cores: int = 1
-
-
-# The ring bench runs two ngspice processes side by side, so it takes both cores of the default budget.
-BENCHES = {
-    "ring": Bench("bias_ref, vco_v2i, vco_ring, vco_buf",
-                  ("f_low_mhz", "f_high_mhz", "overlap_pct", "step_max_pct", "kvco_min_per_v", "kvco_max_per_v",
-                   "win_lo_min_v", "win_hi_max_v", "bands_outside_window"), cores=2),
-    "divider": Bench("tspc23", ("ring_top_mhz", "clock_top_mhz", "control_top_ns", "count_errors_lock",
-                                "count_errors_top", "fb_clk_runts_top", "count_errors")),
-    "pump": Bench("ref_buffer, pfd, charge_pump, loop_filter",
-                  ("band", "vlock_v", "kvco_per_v", "icp_up_ua", "icp_dn_ua", "offset_pct", "mismatch_pct",
-                   "leak_low_na", "leak_high_na", "lead_ps", "spur_dbc")),
-    "div2_start": Bench("div2_latch, clock_gate", ("start_850_high_ns", "start_850_low_ns", "start_1150_high_ns",
-                                                    "start_1150_low_ns", "start_ns"), ("--samples", "0")),
-    "quadrature": Bench("out_buffer", ("band_low", "band_high", "osc_mhz_low", "osc_mhz_high", "error_deg"),
-                        ("--samples", "0")),
-    "bias_start": Bench("bias_ref", ("en_start_us", "fast_low_start_us", "fast_high_start_us", "start_max_us",
-                                     "pump_min_ua", "ibias_vco_ua", "ibias_r1_mv")),
-}
-
-# Most likely to fail first, so a short session still gets these.
-FIRST = [("divider", "ss_cold"), ("div2_start", "ss_cold"), ("ring", "ff_hot"), ("divider", "ff_hot"),
-         ("pump", "ss_rc_low"), ("pump", "ff_rc_high")]
-
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
-
-
-@dataclass
-class Run:
-    bench: str
-    crossing: str
-    exit_code: int = -1
-    cpu_min: float = float("nan")
-    figures: dict = field(default_factory=dict)
-    rows: list = field(default_factory=list)
-    error: str = ""
-
-    @property
-    def folder(self):
-        return OUT / f"{self.bench}.{self.crossing}"
-
-    def command(self):
-        return ["signoff", "sim", CONFIG, self.bench, "--corner", self.crossing, "--out", str(self.folder),
-                *BENCHES[self.bench].options]
-
-
-def order(benches, crossings):
-    chosen = [(bench, crossing) for bench, crossing in FIRST if bench in benches and crossing in crossings]
-    rest = [(bench, crossing) for crossing in crossings for bench in benches if (bench, crossing) not in chosen]
-    return [Run(bench, crossing) for bench, crossing in chosen + rest]
-
-
-# RUNS
-def run_all(runs, cores):
-    """Start each run, in order, as soon as its cores fit the budget; a run larger than the budget runs alone."""
-    waiting, going = list(runs), {}
-    while waiting or going:
-        while waiting:
-            used = sum(BENCHES[run.bench].cores for run in going.values())
-            fits = [run for run in waiting if not going or used + BENCHES[run.bench].cores <= cores]
-            if not fits:
-                break
-            run = fits[0]
-            waiting.remove(run)
-            run.folder.parent.mkdir(parents=True, exist_ok=True)
-            with open(OUT / f"{run.bench}.{run.crossing}.log", "w") as log:
-                process = subprocess.Popen(run.command(), stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-            going[process.pid] = run
-            print(f"started: {' '.join(run.command())}", flush=True)
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in going:
-            continue
-        run = going.pop(pid)
-        run.exit_code = os.waitstatus_to_exitcode(status)
-        run.cpu_min = (usage.ru_utime + usage.ru_stime) / 60
-        read(run)
-        state = "done" if run.exit_code == 0 else f"exit {run.exit_code}"
-        print(f"{run.bench} at {run.crossing}: {state}, {run.cpu_min:.1f} CPU minutes", flush=True)
-        if run.error:
-            print(f"  {run.error}", flush=True)
-
-
-def read(run):
-    folders = sorted((run.folder / "spec" / run.bench).glob(f"{run.crossing}*"))
-    logs = [folder / name for folder in folders for name in ("command.log", "run.log") if (folder / name).is_file()]
-    text = "\n".join(log.read_text(errors="replace") for log in logs)
-    found = dict(VALUE.findall(text))
-    run.figures = {name: f"{float(found[name]):.4g}" for name in BENCHES[run.bench].figures if name in found}
-    run.rows = rows(run.folder / "spec" / "table.md", run.crossing)
-    if run.exit_code != 0 or not logs:
-        said = (OUT / f"{run.bench}.{run.crossing}.log").read_text(errors="replace")
-        lines = [line.strip() for line in said.splitlines() if line.strip()]
-        reasons = [line for line in lines if re.search(r"bench:|error|fail", line, re.I)]
-        run.error = (reasons or lines or ["no output"])[-1][:300]
-
-
-def rows(table, crossing):
-    """Row, limit, figure and status of each row that signoff judged at the crossing."""
-    if not table.is_file():
-        return []
-    found = []
-    for line in table.read_text().splitlines():
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) < 8 or cells[0] in ("Row", "") or set(cells[0]) <= {"-"}:
-            continue
-        name, limit, worst, unit, where, *_, status = cells
-        if crossing in where or not where:
-            found.append(f"{name} {worst} {unit} against {limit}: {status}".replace("  ", " "))
-    return found
-
-
-# TABLE
-def table(runs):
-    lines = ["| block | bench | crossing | figures | rows | CPU min |", "|---|---|---|---|---|---|"]
-    for run in runs:
-        figures = ", ".join(f"{name} {value}" for name, value in run.figures.items()) or "none"
-        if run.error:
-            figures += f"; failed: {run.error}"
-        judged = "; ".join(run.rows) or ("no row" if not has_row(run.bench) else "not judged")
-        lines.append(f"| {BENCHES[run.bench].blocks} | {run.bench} | {run.crossing} | {figures} | {judged} "
-                     f"| {run.cpu_min:.1f} |")
-    return "\n".join(lines) + "\n"
-
-
-def has_row(bench):
-    return bench in ("ring", "divider", "pump", "div2_start", "quadrature")
+from omel.crossings import BENCHES, CROSSINGS, OUT, order, run_all, table  # noqa: E402
 
 
 def main():
@@ -172,7 +28,7 @@ def main():
     print(text, end="")
     total = sum(run.cpu_min for run in runs)
     print(f"total: {total:.1f} CPU minutes in {len(runs)} runs; table in {OUT / 'table.md'}")
-    failed = [f"{run.bench} at {run.crossing}" for run in runs if run.exit_code != 0]
+    failed = [f"{run.bench} at {run.crossing}" for run in runs if run.failed]
     if failed:
         print(f"failed or missed a row: {', '.join(failed)}")
         sys.exit(1)

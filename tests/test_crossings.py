@@ -1,0 +1,37 @@
+from pathlib import Path
+
+from omel import crossings
+
+TABLE = Path(__file__).parent / "cases" / "crossings_table.md"
+
+
+def test_rows_are_named_and_kept_to_their_crossing():
+    assert crossings.rows(TABLE, "ss_cold") == ["ref_spur -65.58 dBc against at most -35: met on the schematic"]
+    assert crossings.rows(TABLE, "ff_hot") == ["vco_low 901.2 MHz against at most 850: FAIL"]
+    assert crossings.rows(TABLE, "ss") == []
+
+
+def test_a_missing_table_gives_no_rows(tmp_path):
+    assert crossings.rows(tmp_path / "table.md", "ss_cold") == []
+
+
+def test_likely_failures_run_first():
+    runs = crossings.order(list(crossings.BENCHES), list(crossings.CROSSINGS))
+    first = [(run.bench, run.crossing) for run in runs[:len(crossings.FIRST)]]
+    assert first == crossings.FIRST
+    assert len(runs) == len(crossings.BENCHES) * len(crossings.CROSSINGS)
+    assert len({(run.bench, run.crossing) for run in runs}) == len(runs)
+
+
+def test_a_run_without_figures_has_failed():
+    run = crossings.Run("divider", "ss_cold", exit_code=0)
+    assert run.failed
+    run.figures = {"count_errors": "0"}
+    assert not run.failed
+
+
+def test_a_sampled_row_is_marked_unjudged():
+    run = crossings.Run("div2_start", "ss_cold", exit_code=0, cpu_min=0.7, wall_min=1.0, figures={"start_ns": "2.509"})
+    line = crossings.table([run]).splitlines()[-1]
+    assert "div2_start: sampled row, not judged nominally" in line
+    assert "start_ns 2.509" in line
