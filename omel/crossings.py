@@ -125,11 +125,19 @@ def read(run):
     found = dict(VALUE.findall(text))
     run.figures = {name: f"{float(found[name]):.4g}" for name in BENCHES[run.bench].figures if name in found}
     run.rows = rows(run.folder / "spec" / "table.md", run.crossing)
-    if run.failed:
-        said = (OUT / f"{run.bench}.{run.crossing}.log").read_text(errors="replace")
-        lines = [line.strip() for line in said.splitlines() if line.strip()]
-        reasons = [line for line in lines if re.search(r"bench:|error|fail", line, re.I)]
-        run.error = (reasons or lines or ["no output"])[-1][:300]
+    missed = any(": missed" in row for row in run.rows)
+    if run.failed and not (missed and run.figures):
+        run.error = reason((OUT / f"{run.bench}.{run.crossing}.log").read_text(errors="replace"), run)
+
+
+def reason(said, run):
+    """The line of signoff's output that says why a run failed; its figure summary is left out."""
+    summary = f"{run.bench} {run.crossing}: "
+    lines = [line.strip() for line in said.splitlines() if line.strip()]
+    found = [line for line in lines if re.search(r"exited with|had not finished|bench: |error|failed", line, re.I)
+             and not (line.startswith(summary) and all(re.fullmatch(r"\w+=\S+", part)
+                                                       for part in line[len(summary):].split(", ")))]
+    return (found or lines or ["no output"])[-1][:300]
 
 
 def row_names(paths=SPECS):

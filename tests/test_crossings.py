@@ -35,3 +35,12 @@ def test_a_sampled_row_is_marked_unjudged():
     line = crossings.table([run]).splitlines()[-1]
     assert "div2_start: sampled row, not judged nominally" in line
     assert "start_ns 2.509" in line
+
+
+def test_the_reason_is_the_tool_line_not_the_figures():
+    run = crossings.Run("quadrature", "ss_cold")
+    said = ("quadrature ss_cold: search_runs=8, transition_errors=0\n"
+            "quadrature ss_cold: the command of bench quadrature had not finished after 10 minutes (patience = 3)\n"
+            "Not a sign-off. Schematic of out_buffer\n")
+    assert crossings.reason(said, run) == "quadrature ss_cold: the command of bench quadrature had not finished after 10 minutes (patience = 3)"
+    assert crossings.reason("", run) == "no output"
