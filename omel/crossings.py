@@ -99,7 +99,8 @@ def run_all(runs, cores):
             waiting.remove(run)
             run.folder.parent.mkdir(parents=True, exist_ok=True)
             with open(OUT / f"{run.bench}.{run.crossing}.log", "w") as log:
-                process = subprocess.Popen(run.command(), stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                process = subprocess.Popen(run.command(), stdout=log, stderr=subprocess.STDOUT,
+                                           stdin=subprocess.DEVNULL)
             run.wall_min = time.monotonic()
             going[process.pid] = run
             print(f"started: {' '.join(run.command())}", flush=True)

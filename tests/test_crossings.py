@@ -39,8 +39,7 @@ def test_a_sampled_row_is_marked_unjudged():
 
 def test_the_reason_is_the_tool_line_not_the_figures():
     run = crossings.Run("quadrature", "ss_cold")
-    said = ("quadrature ss_cold: search_runs=8, transition_errors=0\n"
-            "quadrature ss_cold: the command of bench quadrature had not finished after 10 minutes (patience = 3)\n"
-            "Not a sign-off. Schematic of out_buffer\n")
-    assert crossings.reason(said, run) == "quadrature ss_cold: the command of bench quadrature had not finished after 10 minutes (patience = 3)"
+    stopped = "quadrature ss_cold: the command of bench quadrature had not finished after 10 minutes (patience = 3)"
+    said = f"quadrature ss_cold: search_runs=8, transition_errors=0\n{stopped}\nNot a sign-off. Schematic of out_buffer\n"
+    assert crossings.reason(said, run) == stopped
     assert crossings.reason("", run) == "no output"
