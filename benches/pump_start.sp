@@ -1,15 +1,15 @@
 charge_pump bias from power-up, against its operating point, idle with vctrl held at vmid
 
-.param level={vdd} ramp=1n
+.param level={vdd} ramp=1n en_at=0
 
 * SUPPLY AND CONTROLS
-* The operating point takes the dc values; the transients ramp every source from 0 V. pump_en, upb
-* and dnb rise with the supply, so the pump is enabled and idle.
+* The operating point takes the dc values; the transients ramp every source from 0 V. upb and dnb
+* rise with the supply, so the pump is idle, and the enables rise with it or at en_at.
 vdd vdd 0 dc {level} pwl(0 0 {ramp} {level})
 vupb upb 0 dc {level} pwl(0 0 {ramp} {level})
 vdnb dnb 0 dc {level} pwl(0 0 {ramp} {level})
-ven pump_en 0 dc {level} pwl(0 0 {ramp} {level})
-vbias_en bias_en 0 dc {level} pwl(0 0 {ramp} {level})
+ven pump_en 0 dc {level} pwl(0 0 {en_at} 0 {en_at + ramp} {level})
+vbias_en bias_en 0 dc {level} pwl(0 0 {en_at} 0 {en_at + ramp} {level})
 vup up 0 0
 vdn dn 0 0
 vhold vctrl 0 0.85
@@ -35,7 +35,7 @@ print op_bias_ua op_offset_ua op_vcas_v
 set op_bias = "$&op_bias_ua"
 
 * POWER-UP
-* Every node starts at 0 V, and the pump's bias current from bias_ref is read 10 us after the ramp.
+* Every node starts at 0 V, and the pump's bias current from bias_ref is read 10 us after the ramp or enable.
 tran 2n 10.001u 0 2n uic
 meas tran fast_bias find i(vpump) at=10.001u
 meas tran fast_vcas_v find v(xpump.vcas) at=10.001u
@@ -48,13 +48,21 @@ meas tran slow_bias find i(vpump) at=20u
 meas tran slow_vcas_v find v(xpump.vcas) at=20u
 let slow_bias_ua = slow_bias * 1e6
 set slow = "$&slow_bias_ua"
+alterparam ramp=1n
+alterparam en_at=1u
+reset
+tran 2n 11u 0 2n uic
+meas tran late_bias find i(vpump) at=11u
+let late_bias_ua = late_bias * 1e6
+set late = "$&late_bias_ua"
 
 * FIGURES
 * The ratio is the smaller power-up bias current over the operating point's, near 1 when the pump starts.
-compose starts values ($fast) ($slow)
+compose starts values ($fast) ($slow) ($late)
 let start_ratio = vecmin(starts) / $op_bias
 echo "fast_bias_ua = $fast"
 echo "slow_bias_ua = $slow"
+echo "late_bias_ua = $late"
 print start_ratio
 .endc
 .end

@@ -44,7 +44,7 @@ BENCHES = {
                         ("--samples", "0"), sampled="quadrature"),
     "bias_start": Bench("bias_ref", ("en_start_us", "fast_low_start_us", "fast_high_start_us", "start_max_us",
                                      "pump_min_ua", "ibias_vco_ua", "ibias_r1_mv")),
-    "pump_start": Bench("bias_ref, charge_pump", ("op_bias_ua", "op_vcas_v", "fast_bias_ua", "slow_bias_ua",
+    "pump_start": Bench("bias_ref, charge_pump", ("op_bias_ua", "op_vcas_v", "fast_bias_ua", "slow_bias_ua", "late_bias_ua",
                                                   "fast_vcas_v", "start_ratio")),
 }
 
