@@ -373,3 +373,19 @@ Noise estimate
   850 MHz, the ring gave -101.8 dBc/Hz at 1 MHz and the bias -87.4 dBc/Hz, from the 3/0.3 um
   vbn diode's flicker mirrored 1:16 into all three stages together and the weak-inversion
   reference branch.
+
+Corner crossings
+----------------
+
+These come from the benches at the crossings of the corners' ranges (Corner crossings notes,
+extracted ring where the bench holds it). Neither is fixed yet.
+
+- **The divider miscounted with slow devices and low passives.** At ss devices, 105 C, 1.71 V and
+  low R and C, the ring reaches 1607.6 MHz, and at 1688 MHz with the control 2.0 ns after fb_clk
+  55 of 134 divisions were wrong. The likely cause is the control word arriving after the divider
+  reads it, about 4 oscillator cycles after fb_clk less its setup.
+- **The pump's cascode bias stays off after power-up.** Its pb and vcas nodes hold each other off
+  (vcas near 0.24 V), so ibias_pump rises to the supply and the pump carries almost no current.
+  Every corner and crossing shows it from 0 V ramps and a late enable. The pump and loop benches
+  start from an operating point and missed it. At ff with high R and C, a DC sweep of the idle
+  pump also lands in that state, which read as -30.1% of up/down mismatch.

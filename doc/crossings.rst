@@ -1,0 +1,266 @@
+Corner crossings
+================
+
+The three locked corners pair slow devices with heat and low supply, and fast devices with cold
+and high supply, each with the resistors and capacitors of its own side. The specification's ranges
+allow the other pairings too, so we ran each block's shortest bench once at four crossings of them.
+None of these runs is part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - devices
+     - supply
+     - temperature
+     - R and C
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.71 V
+     - 105 C
+     - low
+   * - ss_rc_low
+     - ss
+     - 1.71 V
+     - 105 C
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+
+How the runs are made
+---------------------
+
+``make crossings`` runs ``benches/crossings.py``, which calls ``signoff sim`` once for each bench
+and crossing on ``signoff/crossings/omel_crossings.toml``. That configuration includes
+``signoff/omel.toml`` whole, so it has the same cells, benches and rows, and adds the four crossings
+as corners. ``signoff validate`` accepts it, and ``--at`` was not needed. It sits outside
+``signoff/*.toml`` because ``make signoff`` runs every configuration there.
+
+Each row is judged by signoff at the crossing that ``--corner`` names, including the rows that the
+specification sets at one corner only (ref_spur). The div2_start and quadrature benches run with
+``--samples 0``, which leaves their sampled rows out, so their nominal figures are given here but
+not judged. The runner starts the most likely failures first (the divider and div2_start at
+ss_cold, the ring and divider at ff_hot, the pump with crossed passives) and keeps to two cores, with
+the ring bench counting as two. It writes ``build/crossings/table.md`` and prints the CPU minutes
+of each run.
+
+Every bench that holds the ring simulates its extraction (``build/layout/vco_ring.spice``, Magic's
+capacitance with the fingers merged). Every other block is its schematic with estimated wire loads,
+which is why signoff reports each row as judged "on the schematic".
+
+The runs
+--------
+
+- The six project benches: ``make crossings`` on commit aa2110c, 24 runs on two cores, 87.1 CPU
+  minutes in all. The runner has since gained row names, wall times and clearer failure lines, and
+  the pump_start bench. The benches and the four crossings are unchanged.
+- pump_start (added after the first run showed its case): ``.venv/bin/python benches/crossings.py
+  --bench pump_start`` on commit 4a2800e at the four crossings, and ``signoff sim
+  signoff/crossings/omel_crossings.toml pump_start --corner tt,ss,ff`` on the same commit, 0.1 CPU
+  minutes a run.
+- Two working runs by hand, named where they are used below.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 15 15 15 17
+
+   * - bench
+     - figure
+     - ss_cold
+     - ff_hot
+     - ss_rc_low
+     - ff_rc_high
+   * - ring
+     - lowest frequency (``vco_low``, at most 850 MHz)
+     - 415.8 MHz, met
+     - 768.6 MHz, met
+     - 725.1 MHz, met
+     - 447.0 MHz, met
+   * - ring
+     - highest frequency (``vco_high``, at least 1150 MHz)
+     - 1241.2 MHz, met
+     - 1776.0 MHz, met
+     - 1607.6 MHz, met
+     - 1396.9 MHz, met
+   * - ring
+     - smallest band overlap (``band_overlap``, at least 10%)
+     - 65.7%, met
+     - 76.3%, met
+     - 70.4%, met
+     - 68.6%, met
+   * - ring
+     - largest band step (plan 5%)
+     - 5.11%
+     - 3.33%
+     - 3.46%
+     - 5.39%
+   * - ring
+     - Kvco/f over the lock windows (plan 0.16 to 0.20 per volt)
+     - 0.120 to 0.203
+     - 0.156 to 0.176
+     - 0.108 to 0.148
+     - 0.179 to 0.224
+   * - ring
+     - lock windows, lowest and highest end (inside 0.45 to 1.25 V)
+     - 0.467, 1.163 V
+     - 0.528, 1.163 V
+     - 0.467, 1.256 V (3 bands outside)
+     - 0.528, 1.141 V
+   * - divider
+     - miscounted divisions (``divider_count``, 0)
+     - 0, met
+     - 0, met
+     - 55 of 134 at 1688 MHz, missed
+     - 0, met
+   * - divider
+     - top test clock, control after fb_clk
+     - 1303 MHz, 2.30 ns
+     - 1865 MHz, 1.61 ns
+     - 1688 MHz, 2.00 ns
+     - 1467 MHz, 2.05 ns
+   * - pump
+     - reference spur (``ref_spur``, at most -35 dBc)
+     - -65.6 dBc, met
+     - -53.8 dBc, met
+     - -55.7 dBc, met
+     - -64.4 dBc, met
+   * - pump
+     - icp up / down at the lock point, offset
+     - 15.4 / 15.6 uA, 15.2%
+     - 37.1 / 37.3 uA, 15.1%
+     - 37.0 / 37.2 uA, 15.1%
+     - 14.6 / 14.7 uA, 15.1%
+   * - pump
+     - worst up/down mismatch over 0.45 to 1.25 V (plan 3%)
+     - -1.53%
+     - -1.32%
+     - -1.42%
+     - -30.1% at 0.70 V (see below)
+   * - pump
+     - off leakage at 0.45 and 1.25 V (plan 1 nA)
+     - 0.4 pA, -2.0 pA
+     - 18.9 pA, -18.1 pA
+     - 17.2 pA, -15.2 pA
+     - 0.9 pA, -1.9 pA
+   * - pump
+     - band, Kvco/f at the 1030 MHz lock point, lead
+     - 2, 0.193/V, 1.78 ns
+     - 19, 0.172/V, 1.63 ns
+     - 15, 0.147/V, 1.67 ns
+     - 5, 0.214/V, 1.73 ns
+   * - div2_start
+     - latest start in order, nominal (row: 1000 ns over 20 samples, not judged)
+     - 2.51 ns
+     - 1.14 ns
+     - 1.29 ns
+     - 1.22 ns
+   * - quadrature
+     - largest departure from 90 deg, nominal (row: 5 deg at 3 sigma, not judged)
+     - no result, stopped at 10 min
+     - refused at ff
+     - 0.99 deg
+     - refused at ff
+   * - bias_start
+     - latest start of the pump bias (plan 2 us)
+     - 2.41 us
+     - 0.04 us
+     - 0.05 us
+     - 1.16 us
+   * - bias_start
+     - pump bias, smallest final value
+     - 6.08 uA
+     - 14.84 uA
+     - 14.82 uA
+     - 5.49 uA
+   * - bias_start
+     - ibias_pump x R1 (tt 148.9, ss 180.6, ff 122.9 mV)
+     - 104.9 mV
+     - 201.5 mV
+     - 197.0 mV
+     - 93.9 mV
+   * - pump_start
+     - pump bias current 10 us after power-up (largest of three starts), operating point
+     - 0.013 uA, 6.22 uA
+     - 0.018 uA, 14.90 uA
+     - 0.012 uA, 14.87 uA
+     - 0.009 uA, 5.87 uA
+   * - every bench
+     - CPU minutes: ring, divider, pump, div2_start, quadrature, bias_start
+     - 8.0, 10.4, 3.1, 0.7, 0.6 (see below), 0.1
+     - 8.9, 10.1, 2.4, 0.6, 0.1, 0.1
+     - 7.4, 7.9, 2.4, 0.6, 2.0, 0.1
+     - 8.0, 9.8, 3.0, 0.7, 0.1, 0.1
+
+The ibias_pump x R1 figures at tt, ss and ff come from ``signoff sim signoff/omel.toml bias_start
+--corner tt,ss,ff`` on commit f74d623 (schematic).
+
+Blocks that stop working or miss a row
+--------------------------------------
+
+- **The divider miscounts at ss_rc_low.** divider_count is missed with 55 of 134 divisions wrong at
+  1688 MHz, which is 5% above the ring's fastest point at this crossing (band 0 at 1.25 V,
+  1607.6 MHz). The control word comes 2.0 ns after fb_clk, the logic's path delay at ss, and the
+  misses spread over every ratio from 4 to 31. At 1150 MHz nothing is miscounted. Low R and C let
+  the ring run 29% faster than at ss (1244.6 MHz) while the divider's devices stay slow. The
+  divider reads its word about 4 oscillator cycles after fb_clk, less the first stage's setup,
+  which is under 2.4 ns at 1688 MHz, so the likely cause is the word arriving too late. This is
+  the failure that ``divider_control_delay`` in the pending list records at ff. We did not rerun
+  the crossing with an earlier word, so the cause is not confirmed.
+- **The pump's own bias does not start from power-up, at any corner.** The charge_pump's cascode
+  bias (pb, vcas) has a second operating state with no current. In it vcas sits near 0.24 V, the
+  input cascode is off and ibias_pump rises to the supply, so the pump carries almost no current.
+  pump_start ramps the supply from 0 V in 1 ns and in 10 us, and raises the enables 1 us after a
+  1 ns ramp. In every case the bias current 10 us later is under 1% of its operating point's
+  value, with vcas at 0.20 to 0.26 V against 0.78 to 0.96 V at the operating point. This holds at
+  the four crossings and at tt, ss and ff (at most 0.073 uA against 10.12 uA at tt). These runs
+  hold up and dn still, and vctrl at 0.85 V, and we did not try the detector switching the pump.
+  The pump bench and the loop bench both start from an operating point, and bias_start loads
+  bias_ref with diodes alone, which is why no earlier run showed this.
+- **The pump bench's mismatch at ff_rc_high is this same state.** At 0.70 V the DC sweep of the
+  idle pump lands in the zero-current bias state, so the offset reads 0.05 uA there and the
+  mismatch -30.1%. The other 16 points of the sweep give -0.4 to -1.1%. In a working run by hand
+  (the bench's current deck, idle, swept in 10 mV steps) 68 of 81 points at ff_rc_high read an
+  offset more than 0.05 uA away from the operating point's 2.215 uA, and none at ff.
+- **The quadrature bench finds no operating point at ss_cold.** The bench found its bands
+  (8 search runs and 1 tuning run) and then did not finish its first held run of the low band
+  within its 10 minutes, so signoff stopped it. A working run by hand of that deck's operating point
+  alone (``op`` in place of ``tran``, under ngbehavior=hsa) showed gmin and source stepping both
+  failing, and ngspice going on to its transient operating point. This is the failure that the
+  bench already has at ff, which it reports at once at both ff crossings. The 0.6 CPU minutes
+  counted for this run do not include the ngspice run that signoff stopped.
+- **bias_ref starts in 2.41 us at ss_cold,** after a 1 ns ramp to 1.89 V, against the plan's 2 us.
+  With the enable raised after the supply it takes 1.41 us. No row judges this.
+
+Plan figures missed
+-------------------
+
+These are budgets of the architecture, not rows of the specification.
+
+- The largest band step is 5.11% at ss_cold and 5.39% at ff_rc_high, against 5%.
+- Kvco/f over the lock windows falls to 0.120 per volt at ss_cold and 0.108 at ss_rc_low, and
+  rises to 0.224 at ff_rc_high, against 0.16 to 0.20.
+- At ss_rc_low the lock windows of bands 1, 2 and 8 reach 1.252 to 1.256 V, past the 1.25 V end
+  of the control window. This is the ring bench's window without drift. band_hold, which adds the
+  drift, was not run at the crossings.
+- The pump current at the lock point runs from 14.6 uA (ff_rc_high) to 37.3 uA (ff_hot), and
+  ibias_pump x R1 from 93.9 to 201.5 mV, against 122.9 to 180.6 mV at the locked corners. At
+  ff_hot and ss_rc_low icp x R1 is higher than at ss, where the plan puts the top of the loop
+  gain's spread. The model bench was not run at the crossings, so phase margin, relock and
+  jitter there are open.
+
+Not run at the crossings
+------------------------
+
+The model, loop and band_hold benches were not run, and the quadrature and div2_start rows over
+mismatch were not judged. The quadrature bench gave a figure only at ss_rc_low.

@@ -201,6 +201,7 @@ virtual environment that `.ci/run` makes, and each runs one bench:
 | `make phase_noise` | the model bench at ss, with the plot of phase noise by source |
 | `make noise` | the noise estimate alone at one lock point (`NOISE_CORNER`, `NOISE_MHZ`) |
 | `make quadrature` | the quadrature row's 20 samples at tt, ss and ff, with the systematic and mismatch parts and their plot |
+| `make crossings` | each block's shortest bench at the four crossings of the corners' ranges, outside CI, with a table of figures, rows and CPU minutes in `build/crossings/table.md` (Corner crossings notes) |
 | `make layout` | the ring drawn by Magic from `layout/vco_ring.tcl`, and its extracted netlist with the fingers merged |
 | `make layout_plot` | the plot of the drawn ring, `doc/vco_ring_layout.png` |
 
