@@ -48,7 +48,7 @@ BENCHES = {
                                                   "fast_vcas_v", "start_ratio")),
 }
 
-# Most likely to fail first, so a short session still gets these.
+# The likeliest failures run first, so a run cut short still has them.
 FIRST = [("divider", "ss_cold"), ("div2_start", "ss_cold"), ("ring", "ff_hot"), ("divider", "ff_hot"),
          ("pump", "ss_rc_low"), ("pump", "ff_rc_high")]
 
