@@ -184,9 +184,9 @@ def deck(header, netlist, band, point, steps, settle, cycles, outputs, name, off
         # steps and fell back to a transient start that never finished. More gmin steps are not
         # set, since that selects the older gmin algorithm, which fails at tt.
         "option srcsteps=100",
-        # ngspice's own fallback is a 10 us transient at 100 ns steps, which never ended at ff.
-        # With these settings source stepping also converged there.
-        "optran 1 1 1 10p 3n 0",
+        # ngspice falls back to a transient start at ff, where its own of 10 us at 100 ns steps never
+        # ended. 100 ns at 50 ps settles the bias nodes, which 3 ns left 5% fast in half the samples.
+        "optran 1 1 1 50p 100n 0",
     ]
     lines += [f"tran {step:.4g} {stop:.6g} {start:.6g} {step:.4g}"]
     if offset:
