@@ -195,8 +195,10 @@ Clock path
   ff. The fallback is a transient of 10 us at 100 ns steps, which ran past the 10 minute time-out.
   Forcing the ring's stages or vco_buf's input made it worse. Fix: only the latch outputs and the
   slow bias nodes are forced, vco_buf's input gets a nodeset, a 10 fC current kick starts the
-  ring, and the transient start is bounded to 3 ns at 10 ps steps. With that, source stepping
-  converged at ff and a nominal sample took 3.1 CPU minutes (extracted ring, commit 8554d1a).
+  ring, and the transient start is set to 100 ns at 50 ps steps. A first try of 3 ns left the
+  bias nodes unsettled, and 10 of 20 mismatch samples at ff ran 4 to 5% fast in their first held
+  run, or did not oscillate (extracted ring, commit 8554d1a). With 100 ns the same sample ran
+  within 1.2% of the ring alone.
 
 Feedback divider
 ----------------
