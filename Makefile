@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(wildcard rtl/*.sv)
 
 .PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start \
-	layout layout_plot quadrature quadrature_plot
+	layout layout_plot quadrature quadrature_plot flow
 
 all: rtl
 
@@ -29,6 +29,13 @@ $(SYNTH): $(SOURCES)
 		setundef -undriven -anyseq; opt_clean; select -assert-none t:\$$anyseq; \
 		design -reset; read_slang $(SOURCES); synth -top $(TOP); check -assert -nolatches; tee -o $(SYNTH).stat stat"
 	mv $@.part $@
+
+# STOCK FLOW
+# omel_ctrl through the stock OpenROAD flow on sky130hd in build/flow, then OpenSTA on the routed
+# design at ss, tt and ff. The routed control delays are committed, because the co-simulations
+# read them.
+flow:
+	$(PYTHON) benches/flow.py --folder build/flow --write omel/control_delays.json
 
 # TESTS
 test: rtl

@@ -79,8 +79,8 @@ First review
      - div_p and div_ext come straight from flip-flops, decoded one cycle ahead. The path
        from fb_clk to the divider is constrained to 2.0 ns at the slow corner.
      - ``rtl/mash11.sv`` registers both outputs (tests/test_mash11.py). The divider bench
-       changes the control at its latest time through ratios 7 to 13. The flow's slack on
-       the path is not built yet (``omel:spec:logic_setup``, ``divider_control_delay``).
+       changes the control at its latest time through ratios 7 to 13. The routed path takes
+       1.77 ns at the slow corner (Physical design of the control logic, Results).
    * - R7
      - The sequences run as one deck would need 7 to 9 us of simulated time, 26 to 57
        minutes a corner, and were not budgeted.

@@ -262,6 +262,16 @@ Logic and co-simulation
 - **A relock that should fail locked anyway.** The model's control voltage has no rail, so a
   ring moved 15% during a reference loss relocked on the old band. Fix: that case also weakens
   the pump to 0.02 of nominal during the loss.
+- **The modulator missed 7 ns after the clock tree.** In the stock flow the next-ratio adder
+  after the carry chain, its decode and the hold multiplexer took 8.6 ns at ss_100C_1v60 (routed
+  slack -1.71 ns). Fix: the codes of n_int - 1 to n_int + 2 come from n_int alone and the
+  carries only select one (worst routed setup slack at ss now 0.195 ns). Yosys's
+  ``equiv_induct`` proved the pins' sequence unchanged.
+- **The divider controls missed 2.0 ns from the fb_clk port** (2.00 to 2.43 ns at the slow
+  corner). A 0.8 ns tree, the kit's set flop for the bits that reset to 1 (1.1 to 1.3 ns from
+  clock to Q, against 0.8 ns for the reset flop) and a 0.25 ns port buffer did not fit. Fix: the
+  flops hold the code XOR its reset value, so all six are reset flops, and outputs have no port
+  buffer (routed 1.77 ns).
 
 Closing the loop
 ----------------

@@ -4,8 +4,9 @@ Control logic
 The control logic is ``omel_ctrl``, synthesisable SystemVerilog with two clocks: ref_clk
 (100 MHz) and fb_clk from the feedback divider (shortest period 7.8 ns). It starts the loop,
 chooses the band, detects lock and its loss, watches the reference, holds the registers and
-runs the modulator. Every output to an analog block leaves a flip-flop, or one gate of two
-flip-flops where the reference monitor must act while ref_clk is missing.
+runs the modulator. Every output to an analog block leaves a flip-flop through at most one
+gate: an inverter on three divider pins, or a gate of two flip-flops where the reference
+monitor must act while ref_clk is missing.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +92,7 @@ Ports
    * - div_p[3:0], div_ext[1:0]
      - out
      - fb_clk
-     - divider ratio, straight from the modulator's flip-flops
+     - divider ratio, from the modulator's flip-flops
    * - gate_en
      - out
      - both
@@ -327,8 +328,13 @@ of 65536 cycles from reset count exactly 65536 n_int + n_frac. Its output c runs
 so the ratio n_int + c swings from 7 to 13 for a mean of 8.5 to 11.5. The monitor's hold
 freezes the accumulators and the divider pins together.
 
-The next ratio is decoded one cycle ahead, so the divider pins come straight from flip-flops.
-The word set after fb_clk edge k sets the length of the division from edge k to edge k+1.
+The next ratio is decoded one cycle ahead, so the divider pins come from flip-flops. The word
+set after fb_clk edge k sets the length of the division from edge k to edge k+1. The codes of
+n_int - 1 to n_int + 2 are formed from n_int alone, and the two carries and the delayed second
+carry only select one of them. The flip-flops hold the code XOR its reset value (ratio 10), so
+every one of them is a reset flop and three pins leave through an inverter. Both changes came
+from the routed timing (Physical design of the control logic). Yosys's ``equiv_induct``
+proved the pins' sequence equal to that of the previous modulator.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edges
+from . import edges, flow
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -23,12 +23,9 @@ LOWEST, HIGHEST = 4, 31
 
 # CONTROL TIMING
 # The divider must take a control word that arrives 3 oscillator cycles after fb_clk, or
-# later where the logic is slower. Its fb_clk-to-divider path is constrained to 2.0 ns at the
-# flow's slow corner (ss, 100 C, 1.60 V). The kit's Liberty puts dfxtp_1, buf_1 and clkbuf_4
-# at 0.47 to 0.53 of that delay at tt and 0.30 to 0.36 at ff, so the same path takes at most
-# 1.07 and 0.73 ns there.
+# later where the logic is slower. The logic's fb_clk-to-divider path is the routed one
+# (flow.control_delays), constrained to 2.0 ns at the flow's slow corner (ss, 100 C, 1.60 V).
 CONTROL_CYCLES = 3
-LOGIC_PATH_S = {"ss": 2.0e-9, "tt": 1.07e-9, "ff": 0.73e-9}
 
 # CLOCK AND LINES
 CLOCK_EDGE = 100e-12
@@ -67,11 +64,13 @@ def ratio_of(levels):
 
 def control_time(f_clk, process):
     """Latest arrival of the control after fb_clk: 3 oscillator cycles, or the logic's path where later."""
-    if process not in LOGIC_PATH_S:
-        raise DividerError(f"no logic path delay for process {process!r}")
+    try:
+        logic = flow.control_delays(process).divider
+    except flow.FlowError as error:
+        raise DividerError(f"no logic path delay for process {process!r}: {error}") from None
     if not f_clk > 0:
         raise DividerError(f"clock frequency {f_clk} is not positive")
-    return max(CONTROL_CYCLES / f_clk, LOGIC_PATH_S[process])
+    return max(CONTROL_CYCLES / f_clk, logic)
 
 
 # DECK

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, edges, lock, mash, model, ring, spice
+from . import blocks, edges, flow, lock, mash, model, ring, spice
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
@@ -74,10 +74,8 @@ WRAPPER_MODULE = "omel_ctrl_cosim"
 LOGIC_INPUTS = ("rst_n", "ref", "fb_clk")  # MSB first, as d_cosim lists a vector
 LOGIC_OUTPUTS = ("bias_en", "pfd_rst", "pump_en", "preset", "gate_en", "band4", "band3", "band2", "band1", "band0",
                  "div_ext1", "div_ext0", "div_p3", "div_p2", "div_p1", "div_p0")
-# Bridge delays stand in for the routed logic (clock insertion, clock to Q, output slew) and are
-# estimates until it is routed.
-CLOCK_INSERTION = 200e-12
-CLOCK_TO_Q = 400e-12
+# Bridge delays stand in for the routed logic at the bench's corner (flow.control_delays): the input
+# bridges carry the fb_clk tree and d_cosim the rest of the path to the divider controls.
 LOGIC_EDGE = 100e-12
 LATCH_DELAY = 1e-12
 # d_cosim gives 0 on every output until its first delay has passed, which would drop bias_en and
@@ -387,12 +385,12 @@ crst_n rst_n 0 4f
 """
 
 
-def logic_chain(vdd, logic, bridged, inputs, outputs, pins, levels):
+def logic_chain(vdd, logic, bridged, inputs, outputs, pins, levels, delays):
     """Input bridges, the logic in d_cosim, the latches that hold each control's preset level at the start,
     output bridges and a kit buffer on every control.
 
     bridged are the analog nets that enter through bridges, inputs and outputs the d_cosim vectors
-    (MSB first), and pins the controls that reach the loop.
+    (MSB first), pins the controls that reach the loop, and delays the routed flow.ControlDelays.
     """
     latches = [f"ahold_{pin} {pin}_d hold_d NULL NULL {pin}_h NULL {'preset_high' if levels[pin] else 'preset_low'}"
                for pin in pins]
@@ -403,11 +401,11 @@ def logic_chain(vdd, logic, bridged, inputs, outputs, pins, levels):
     return "\n".join([
         "* One threshold on every input bridge, so no clock edge passes through X.",
         f"ainput [{' '.join(bridged)} hold_source] [{' '.join(f'{net}_d' for net in bridged)} hold_d] logic_in",
-        f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={CLOCK_INSERTION:.3e} "
-        f"fall_delay={CLOCK_INSERTION:.3e}",
+        f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={delays.insertion:.3e} "
+        f"fall_delay={delays.insertion:.3e}",
         f"vhold hold_source 0 pwl(0 0 {PRESET_HOLD:.3e} 0 {PRESET_HOLD + LOGIC_EDGE:.3e} {vdd})",
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"./{logic.name}\"] delay={CLOCK_TO_Q:.3e}",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"./{logic.name}\"] delay={delays.clock_to_output:.3e}",
         *latches,
         *models,
         f"aoutput [{' '.join(f'{pin}_h' for pin in pins)}] [{' '.join(f'{pin}_a' for pin in pins)}] logic_out",
@@ -438,7 +436,8 @@ def loop_deck(setup, vstart, stop, reference, logic, analog, settled=None, watch
     includes = "\n".join(f".include {setup.root / name}" for name in PARENTS)
     loads = "\n".join(f"cload_{phase} clk_{phase} 0 {LOAD}" for phase in (0, 90, 180, 270))
     chain = logic_chain(vdd, logic, LOGIC_INPUTS, [f"{name}_d" for name in LOGIC_INPUTS],
-                        [f"{name}_d" for name in LOGIC_OUTPUTS], LOGIC_OUTPUTS, control_levels(setup.band))
+                        [f"{name}_d" for name in LOGIC_OUTPUTS], LOGIC_OUTPUTS, control_levels(setup.band),
+                        flow.control_delays(setup.corner.name))
     probes = [*PROBES, *saves]
     watching = ""
     if watch:
@@ -766,7 +765,8 @@ def settling_deck(setup, vstart, stop, reference, logic, analog, curve):
         elif len(inside) == 2 and inside[1] in nets or len(inside) > 2 and inside[1] in instances:
             start[node] = value
     chain = logic_chain(vdd, logic, ("rst_n", "ref"), ("rst_n_d", "ref_d", "osc_d"),
-                        [*(f"{name}_d" for name in LOGIC_OUTPUTS), "fb_d"], pins, control_levels(setup.band))
+                        [*(f"{name}_d" for name in LOGIC_OUTPUTS), "fb_d"], pins, control_levels(setup.band),
+                        flow.control_delays(setup.corner.name))
     volts, hertz = curve
     return f"""omel settling run at {setup.corner.name}, band {setup.band}, start {vstart:.4f} V, behavioural oscillator and dividers
 .include {setup.header}
@@ -809,9 +809,10 @@ def run_settling(setup, vstart, stop, reference, release, curve, delay, name):
     """One run of detector, pump, filter and bias on transistors with the behavioural oscillator and dividers."""
     wrapper = setup.folder / "omel_settling.sv"
     wrapper.write_text(SETTLING_WRAPPER)
+    delays = flow.control_delays(setup.corner.name)
     logic = build_logic(setup, name, release, extra=[wrapper], top="omel_settling",
-                        parameters={"DELAY_PS": max(0, int(round((delay - CLOCK_TO_Q) * 1e12))),
-                                    "INSERTION_PS": int(round(CLOCK_INSERTION * 1e12))})
+                        parameters={"DELAY_PS": max(0, int(round((delay - delays.clock_to_output) * 1e12))),
+                                    "INSERTION_PS": int(round(delays.insertion * 1e12))})
     analog = analog_start(setup, vstart, f"{name}_static")
     return checked(spice.run(settling_deck(setup, vstart, stop, reference, logic, analog, curve), setup.folder, name), name)
 
@@ -1015,7 +1016,7 @@ def model_agreement(setup, data, label, release, vstart, start_hz):
     nodes = (parameters.lock_voltage(setup.band, start_hz),) * 3
     count = int((time[-1] - feedback[start]) / PERIOD * HEADROOM) + 20
     ratios = model.division_ratios(setup.n_int, setup.n_frac, start + 1 + offset, count)
-    detector_release = release + CLOCK_TO_Q + LOGIC_EDGE
+    detector_release = release + flow.control_delays(setup.corner.name).clock_to_output + LOGIC_EDGE
     model_times, model_errors = model.step_response(parameters, setup.band, nodes, feedback[start], detector_release,
                                                     reference, ratios)
     times, errors = lock.phase_errors(reference[reference > release], feedback, PERIOD)

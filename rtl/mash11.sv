@@ -13,6 +13,7 @@ module mash11 (
 
     // The divider runs at this ratio from reset until the first fb_clk edge.
     localparam logic [4:0] RESET_RATIO = 5'd10;
+    localparam logic [5:0] RESET_CODE = {RESET_RATIO[4], RESET_RATIO[4] | RESET_RATIO[3], RESET_RATIO[3:0]};
 
     logic [15:0] acc1, acc2;
     logic        carry2_q;
@@ -21,7 +22,9 @@ module mash11 (
     logic [16:0] partial_carry;
     logic [17:0] total;
     logic        carry2;
-    logic [4:0]  ratio;
+    logic [5:0]  candidate [4];   // codes of n_int - 1 to n_int + 2, stored form
+    logic [5:0]  code;
+    logic [5:0]  code_q;
 
     // FIRST ACCUMULATOR
     assign sum1 = {1'b0, acc1} + {1'b0, n_frac};
@@ -37,28 +40,45 @@ module mash11 (
     assign carry2        = total[17] | (total[16] & ~sum1[16]);
 
     // NEXT RATIO
-    // n_int + carry1 + carry2 - carry2_q, from -1 to 17 in five bits; the register
-    // block keeps n_int within 8 to 11, so the result never wraps.
-    assign ratio = {1'b0, n_int} + {3'b0, total[17:16]} - {4'b0, carry2_q};
+    // n_int + carry1 + carry2 - carry2_q runs from n_int - 1 to n_int + 2. The four codes
+    // come from n_int alone, so the carries only select one of them, where an adder after
+    // the carries missed 7 ns at the slow corner. The register block keeps n_int within
+    // 8 to 11, so no candidate wraps.
+    function automatic logic [5:0] stored(input logic [4:0] ratio);
+        return {ratio[4], ratio[4] | ratio[3], ratio[3:0]} ^ RESET_CODE;
+    endfunction
+
+    always_comb begin
+        for (int step = 0; step < 4; step++)
+            candidate[step] = stored({1'b0, n_int} + 5'(step) - 5'd1);
+        case ({total[17:16], carry2_q})
+            3'b001:         code = candidate[0];
+            3'b000, 3'b011: code = candidate[1];
+            3'b010, 3'b101: code = candidate[2];
+            default:        code = candidate[3];
+        endcase
+    end
 
     // STATE AND DIVIDER CONTROL
     // acc1 starts at 1 to break up short cycles on simple fractions. acc2 starts at 1
     // as well, which keeps carry2 low at the end of every 65536-cycle block, so each
     // block from reset counts exactly 65536 * n_int + n_frac.
+    // code_q holds the divider code XOR its reset value, so every divider flop resets to 0
+    // and none is the kit's set flop, which is 0.4 ns slower at the slow corner.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acc1     <= 16'd1;
             acc2     <= 16'd1;
             carry2_q <= 1'b0;
-            div_p    <= RESET_RATIO[3:0];
-            div_ext  <= {RESET_RATIO[4], RESET_RATIO[4] | RESET_RATIO[3]};
+            code_q   <= '0;
         end else if (!hold) begin
             acc1     <= sum1[15:0];
             acc2     <= total[15:0];
             carry2_q <= carry2;
-            div_p    <= ratio[3:0];
-            div_ext  <= {ratio[4], ratio[4] | ratio[3]};  // {N >= 16, N >= 8}
+            code_q   <= code;
         end
     end
+
+    assign {div_ext, div_p} = code_q ^ RESET_CODE;  // {N >= 16, N >= 8, N[3:0]}
 
 endmodule

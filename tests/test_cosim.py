@@ -2,7 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from omel import loop
+from omel import flow, loop
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,7 +27,7 @@ def test_controls_start_at_their_preset_levels_and_then_follow_the_logic(tmp_pat
     pins = ("div_ext1", "div_ext0", "div_p3", "div_p2", "div_p1", "div_p0")
     levels = loop.control_levels(8)
     chain = loop.logic_chain(1.8, target, ("rst_n", "fb_clk"), ("rst_n_d", "fb_clk_d"), [f"{pin}_d" for pin in pins], pins,
-                             levels)
+                             levels, flow.control_delays("tt"))
     loads = "\n".join(f"c{pin} {pin} 0 5f" for pin in pins)
     deck = f"""preset latches
 .subckt {loop.KIT_BUFFER} A VGND VNB VPB VPWR X

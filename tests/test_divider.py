@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from omel import divider
+from omel import divider, flow
 
 F_CLK = 1.0e9
 SUPPLY = 1.8
@@ -88,9 +88,10 @@ def test_control_time_three_cycles_at_lock_speed():
 
 
 def test_control_time_logic_path_where_later():
-    assert divider.control_time(1.6e9, "ss") == pytest.approx(2.0e-9)
-    assert divider.control_time(1.9e9, "ff") == pytest.approx(3 / 1.9e9)
-    assert divider.control_time(3.5e9, "tt") == pytest.approx(1.07e-9)
+    for process in ("ss", "tt", "ff"):
+        path = flow.control_delays(process).divider
+        assert divider.control_time(2 * divider.CONTROL_CYCLES / path, process) == pytest.approx(path)
+        assert divider.control_time(divider.CONTROL_CYCLES / (2 * path), process) == pytest.approx(2 * path)
 
 
 def test_control_time_unknown_process_fails():

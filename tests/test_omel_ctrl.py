@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import loop_cases  # noqa: E402
 import runner  # noqa: E402
+from omel import flow  # noqa: E402
 
 BUILD = ROOT / "build" / "logic" / "tests"
 COSIM = BUILD / "omel_ctrl_cosim.vvp"
@@ -77,6 +78,9 @@ def test_wrapper_starts_locked_and_releases_on_time():
     compile_wrapper(203000)
     deck = (ROOT / "benches" / "cosim" / "omel_ctrl_smoke.sp").read_text()
     local = BUILD / "omel_ctrl_smoke.sp"
+    delays = flow.control_delays("tt")
+    deck = deck.replace(".param t_insert=200p", f".param t_insert={delays.insertion:.4e}")
+    deck = deck.replace(".param t_clock_to_q=400p", f".param t_clock_to_q={delays.clock_to_output:.4e}")
     local.write_text(deck.replace("build/logic/omel_ctrl_cosim.vvp", str(COSIM.relative_to(ROOT)).lower()))
     done = subprocess.run(["ngspice", "-b", str(local)], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout[-2000:]

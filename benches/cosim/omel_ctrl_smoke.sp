@@ -21,7 +21,8 @@ omel_ctrl co-simulation smoke test
 .csparam step={step}
 
 * BRIDGE AND LOGIC DELAYS
-* Stand-ins for the routed figures: clock insertion, clock to Q, output slew.
+* Clock insertion, clock to output and output slew. The test replaces the first two with the
+* routed figures at tt from omel/control_delays.json.
 .param t_insert=200p
 .param t_clock_to_q=400p
 .param t_slew=100p

@@ -70,6 +70,7 @@ run; the count and correction from the ten transistor cycles.
 | lock error (`lock_typical`, `lock`) | 100 ps | 28.7 ps | 28.2 ps | 27.4 ps | loop, settling run |
 | model against transistors (`model_agreement`) | 20% | 23.0%, not met | 24.8%, not met | 21.4%, not met | loop |
 | power in lock, four outputs into 100 fF (`power`) | 70 mW | 4.90 mW | 4.30 mW | 5.77 mW | loop, ten cycles |
+| IP power, the loop's plus the routed logic's (goal `ip_power_mw`) | 70 mW | 12.97 mW | | | sum of the loop's figure above and flow's 8.07 mW |
 | miscounted divisions, correction of the ten cycles | | 0, +22.9 uA | 0, +21.0 uA | 0, +25.3 uA | loop, ten cycles |
 | settling of the 10-cycle mean to within 100 ps | | 1.41 us | 1.10 us | 1.59 us | loop, settling run |
 | lead in lock, vctrl in lock | 1.5 ns (plan) | 1.68 ns, 0.794 V | 1.63 ns, 0.943 V | 1.68 ns, 0.876 V | loop |
@@ -154,10 +155,14 @@ pair is twice the 2.5 degrees given to mismatch. At ss the high band (bands 0 to
 | drift at a fixed band and control voltage over supply and temperature | 2% (plan) | 4.6% | 5.0% | 4.0% | band_hold, extracted ring |
 | reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.4 dBc, -67.4 dBc | | pump, extracted ring |
 | pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump, extracted ring |
-| miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider, extracted ring |
+| miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider, extracted ring (tt rerun with the routed control delays) |
 | time until the quadrature is right from i = ib, 20 samples (`div2_start`) | | 1.31 ns | 2.02 ns | 1.11 ns | div2_start, an earlier run on the same divider (the bench has no ring) |
-| logic bench: checks, failures (`logic_bench`) | 0 failures | 370, 0 | | | logic, the last landing's CI run (the logic is unchanged) |
-| outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, the last landing's CI run (the logic is unchanged) |
+| logic bench: checks, failures (`logic_bench`) | 0 failures | 370, 0 | | | logic, this revision's run with the new modulator |
+| outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, this revision's run with the new modulator |
+| worst setup and hold slack of the routed logic, both flow corners (`logic_setup`, `logic_hold`) | 0 ns or more | 0.195, 0.163 ns | | | flow, this revision's `make flow` (ss_100C_1v60 and ff_n40C_1v95, 5% derate) |
+| routing violations (`logic_routing`) | 0 | 0 | | | flow, the same run |
+| routed logic power (`logic_power`) | 70 mW | 8.07 mW | | | flow, the same run (OpenSTA, activity in doc/flow.rst) |
+| fb_clk to the latest divider control, routed | 2.0 ns at ss | 0.95 ns | 1.77 ns | 0.64 ns | flow, the same run |
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -175,8 +180,9 @@ The plots are generated: `make loop` writes the settling run's lock transient at
 ## Using it
 
 Two commands do all the set-up on a fresh machine with the tools of the design kit image
-(ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module in `$PYTHON_EXE`, the
-sky130A PDK under `$PDK_ROOT`, and `signoff`):
+(ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE`, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`):
 
 ```
 bash .ci/run                                  # installs the Python packages, builds and passes the tests
@@ -203,6 +209,7 @@ virtual environment that `.ci/run` makes, and each runs one bench:
 | `make quadrature` | the quadrature row's 20 samples at tt, ss and ff, with the systematic and mismatch parts and their plot |
 | `make layout` | the ring drawn by Magic from `layout/vco_ring.tcl`, and its extracted netlist with the fingers merged |
 | `make layout_plot` | the plot of the drawn ring, `doc/vco_ring_layout.png` |
+| `make flow` | omel_ctrl through the stock OpenROAD flow on sky130hd and OpenSTA at ss, tt and ff, which writes `omel/control_delays.json` |
 
 ## Sign-off
 
@@ -222,6 +229,7 @@ planted layout fault `bank_plate_open` that LVS must catch.
 | `spice/` | one hand-written subcircuit a block, with the reason for each size beside the device |
 | `layout/` | the Magic script that draws the ring, the finger merge of its extraction and the layout plot |
 | `rtl/` | synthesisable SystemVerilog |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and routed timing script for omel_ctrl |
 | `benches/` | ngspice benches and the scripts that run them, with the co-simulation wrapper |
 | `omel/` | measurement code of the benches and the modulator's reference model |
 | `tests/` | the project's own tests |
