@@ -112,11 +112,12 @@ The power is OpenSTA's at tt with both clocks at 100 MHz, as in lock, and every 
 toggling in 10% of the cycles, carried through the logic. It is an estimate from activity, not
 from a simulation of the logic in lock.
 
-The divider controls meet their 2.0 ns with 0.23 ns to spare. The stock flow took 12 minutes
-and 19 CPU minutes on 2 cores with the machine's other cores busy. Synthesis, placement and the
-clock tree took under 1.5 minutes and routing the rest. The router's pin access took 2.3
-minutes before global routing and 2.5 minutes again before detailed routing (4 and 4.9 CPU
-minutes for 177 and 195 distinct cell placements), and detailed routing itself 3.5 minutes.
+The divider controls meet their 2.0 ns with 0.23 ns to spare. The flow and the three OpenSTA
+runs took 11 to 14 minutes (18 to 23 CPU minutes) on 2 cores over four runs with the machine's
+other cores busy. Synthesis, placement and the clock tree took about a minute and routing the
+rest. In the ``make flow`` run the router's pin access took 2.3 minutes before global routing
+and 2.5 minutes again before detailed routing (4 and 4.9 CPU minutes for 177 and 195 distinct
+cell placements), and detailed routing itself 3.5 minutes.
 
 Control delays for co-simulation
 --------------------------------
@@ -127,7 +128,7 @@ generator. ``flow.control_delays`` reads it for the co-simulations and the divid
 co-simulation has one input bridge for both clocks and one delay on every output, so the two
 add up to the fb_clk to divider path. The input bridge carries the fb_clk tree and d_cosim the
 rest. Controls from ref_clk therefore reach the loop earlier than routed, by up to 1.1 ns at ss
-(pfd_rst). The divider bench takes the same divider path as its latest control time where it is
+(pfd_rst, 2.86 ns routed). The divider bench takes the same divider path as its latest control time where it is
 later than 3 oscillator cycles.
 
 In the split of the lock run, the behavioural divider subtracts d_cosim's delay from the
