@@ -115,9 +115,9 @@ from a simulation of the logic in lock.
 The divider controls meet their 2.0 ns with 0.23 ns to spare. The flow and the three OpenSTA
 runs took 11 to 14 minutes (18 to 23 CPU minutes) on 2 cores over four runs with the machine's
 other cores busy. Synthesis, placement and the clock tree took about a minute and routing the
-rest. In the ``make flow`` run the router's pin access took 2.3 minutes before global routing
-and 2.5 minutes again before detailed routing (4 and 4.9 CPU minutes for 177 and 195 distinct
-cell placements), and detailed routing itself 3.5 minutes.
+rest. In the ``make flow`` run that wrote the committed delays, the router's pin access took
+2.2 minutes before global routing and 2.3 minutes again before detailed routing (4.2 and 4.5
+CPU minutes for 177 and 195 distinct cell placements), and detailed routing itself 3 minutes.
 
 Control delays for co-simulation
 --------------------------------
