@@ -563,8 +563,10 @@ def read_figures(text):
     return {name.lower(): float(value) for name, value in spice.VALUE.findall(text)}
 
 
-def read_samples(folder):
-    """Figures of every mismatch sample of the bench under a sign-off run folder, by corner and sample number."""
+def read_samples(folder, failed=None):
+    """Figures of every mismatch sample of the bench under a sign-off run folder, by corner and sample number.
+
+    A sample without its figures is an error, unless failed is a list, which then collects its log."""
     logs = sorted(Path(folder, SAMPLE_FOLDER).glob("*_sample_*/command.log"))
     if not logs:
         raise QuadratureError(f"{Path(folder, SAMPLE_FOLDER)} holds no sample logs")
@@ -573,7 +575,10 @@ def read_samples(folder):
         corner, _, number = log.parent.name.rpartition("_sample_")
         figures = read_figures(log.read_text())
         if missing := [name for name in ("error_deg", *ERROR_FIGURES, *DUTY_FIGURES) if name not in figures]:
-            raise QuadratureError(f"{log} lacks {', '.join(missing[:3])}{' and more' if len(missing) > 3 else ''}")
+            if failed is None:
+                raise QuadratureError(f"{log} lacks {', '.join(missing[:3])}{' and more' if len(missing) > 3 else ''}")
+            failed.append(log)
+            continue
         samples.setdefault(corner, {})[int(number)] = figures
     return {corner: [found[number] for number in sorted(found)] for corner, found in samples.items()}
 

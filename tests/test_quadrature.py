@@ -185,6 +185,9 @@ def test_a_sample_without_its_figures_fails(tmp_path):
         quad.read_samples(tmp_path)
     with pytest.raises(quad.QuadratureError):
         quad.read_samples(tmp_path / "elsewhere")
+    failed = []
+    assert quad.read_samples(tmp_path, failed) == {}
+    assert failed == [folder / "command.log"]
 
 
 def test_row_values_are_read_from_values_csv(tmp_path):
