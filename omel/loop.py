@@ -369,22 +369,54 @@ def ic_lines(start):
 
 
 # WHOLE LOOP
-def stimulus(vdd, reference):
-    """Supplies, and the reference and reset through 50 ohm; the reference's edges run from the start."""
+def stimulus(vdd, reference, gap=None):
+    """Supplies, and the reference and reset through 50 ohm; the reference's edges run from the start.
+
+    gap = (start, stop, level, end) stops the reference from start to stop, held at level (0 or 1),
+    and brings it back on the same grid of edges until end.
+    """
     delay = reference % PERIOD
     if delay < 1e-9:
         delay += PERIOD
+    if gap is None:
+        source = f"vsource source 0 pulse(0 {vdd} {delay:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})"
+    else:
+        points = reference_with_gap(vdd, delay, *gap)
+        lines = [" ".join(f"{moment:.6e} {value:g}" for moment, value in points[index:index + 4])
+                 for index in range(0, len(points), 4)]
+        source = "vsource source 0 pwl(\n+ " + "\n+ ".join(lines) + ")"
     return f"""* SUPPLIES
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 
 * REFERENCE AND RESET THROUGH 50 OHM
-vsource source 0 pulse(0 {vdd} {delay:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})
+{source}
 rsource source ref_clk 50
 vrst_n rst_source 0 {vdd}
 rrst_n rst_source rst_n 50
 crst_n rst_n 0 4f
 """
+
+
+def reference_with_gap(vdd, first, start, stop, level, end, edge=100e-12):
+    """PWL points of the reference with no rising edge from start to stop, held at level through the gap."""
+    if not first < start < stop < end or level not in (0, 1):
+        raise BenchError(f"a reference gap from {start:g} to {stop:g} s held at {level} does not fit a run "
+                         f"from {first:g} to {end:g} s")
+    rises = first + PERIOD * np.arange(int((end - first) / PERIOD) + 2)
+    before, after = rises[rises < start], rises[rises >= stop]
+    if before.size == 0 or after.size == 0:
+        raise BenchError("the reference gap leaves no edge before or after it")
+    points = [(0.0, 0.0)]
+    for rise in before:
+        points += [(rise, 0.0), (rise + edge, vdd)]
+        if level == 0 or rise != before[-1]:
+            points += [(rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + edge, 0.0)]
+    if level == 1:
+        points += [(after[0] - PERIOD / 2, vdd), (after[0] - PERIOD / 2 + edge, 0.0)]
+    for rise in after:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + edge, 0.0)]
+    return points
 
 
 def logic_chain(vdd, logic, bridged, inputs, outputs, pins, levels):
@@ -427,7 +459,7 @@ def control_start(setup, pins):
     return start
 
 
-def loop_deck(setup, vstart, stop, reference, logic, analog, settled=None, watch=False, saves=()):
+def loop_deck(setup, vstart, stop, reference, logic, analog, settled=None, watch=False, saves=(), gap=None):
     """The whole transistor loop with omel_ctrl in d_cosim, started from initial conditions.
 
     reference is the time of a first reference edge; the edges run from the start. Until the
@@ -467,7 +499,7 @@ def loop_deck(setup, vstart, stop, reference, logic, analog, settled=None, watch
 {includes}
 .include {setup.buffer}
 
-{stimulus(vdd, reference)}
+{stimulus(vdd, reference, gap)}
 xpll {" ".join(port if port != "vss" else "0" for port in ports)} omel_pll
 {loads}
 
@@ -491,11 +523,15 @@ rusage all
 """
 
 
-def run_loop(setup, vstart, stop, reference, release, name, settled=None, watch=None, saves=()):
-    """Build the logic and the deck for one transistor run, and run it; watch(text) may stop it."""
-    logic = build_logic(setup, name, release)
+def run_loop(setup, vstart, stop, reference, release, name, settled=None, watch=None, saves=(), parameters=None,
+             gap=None):
+    """Build the logic and the deck for one transistor run, and run it; watch(text) may stop it.
+
+    parameters go to the logic's wrapper (register writes), and gap stops the reference as stimulus() says.
+    """
+    logic = build_logic(setup, name, release, parameters=parameters)
     analog = analog_start(setup, vstart, f"{name}_static")
-    deck = loop_deck(setup, vstart, stop, reference, logic, analog, settled, watch is not None, saves)
+    deck = loop_deck(setup, vstart, stop, reference, logic, analog, settled, watch is not None, saves, gap)
     if watch is None:
         return checked(spice.run(deck, setup.folder, name), name)
     run = spice.run_watched(deck, setup.folder, name, "projection.txt", watch, until="step.txt")

@@ -8,7 +8,15 @@ module omel_ctrl_cosim #(
     parameter int N_INT      = 10,     // set with iverilog -P omel_ctrl_cosim.N_INT=...
     parameter int N_FRAC     = 19661,
     parameter int BAND       = 8,
-    parameter int RELEASE_PS = 0       // pfd_rst held high and pump_en low until then
+    parameter int RELEASE_PS = 0,      // pfd_rst held high and pump_en low until then
+    parameter int WRITE0_PS  = 0,      // register writes, 0 for none, in order of time
+    parameter int WRITE1_PS  = 0,
+    parameter int WRITE2_PS  = 0,
+    parameter int WRITE3_PS  = 0,
+    parameter int WRITE0     = 0,      // {reg_addr, reg_wdata}
+    parameter int WRITE1     = 0,
+    parameter int WRITE2     = 0,
+    parameter int WRITE3     = 0
 ) (
     input  logic [2:0]  in,            // {rst_n, ref_clk, fb_clk}
     output logic [15:0] out            // {bias_en, pfd_rst, pump_en, preset, gate_en, band, div_ext, div_p}
@@ -20,13 +28,16 @@ module omel_ctrl_cosim #(
     logic [1:0] div_ext;
     logic [15:0] reg_rdata;
     logic       released;
+    logic [1:0] reg_addr  = '0;
+    logic [15:0] reg_wdata = '0;
+    logic       reg_we    = 1'b0;
 
     omel_ctrl control (
         .ref_clk   (in[1]),
         .rst_n     (in[2]),
-        .reg_addr  (2'd0),
-        .reg_wdata (16'd0),
-        .reg_we    (1'b0),
+        .reg_addr,
+        .reg_wdata,
+        .reg_we,
         .reg_rdata,
         .lock,
         .fb_clk    (in[0]),
@@ -80,6 +91,30 @@ module omel_ctrl_cosim #(
             #(RELEASE_PS * 1.0e-3);
             released = 1'b1;
         end
+    end
+
+    // REGISTER WRITES
+    // A write is presented 1 ps after the first ref_clk edge at or after its time and held for
+    // one cycle, as a host in the ref_clk domain would drive it.
+    task automatic write_at(input int at_ps, input int word);
+        if (at_ps > 0) begin
+            if (at_ps * 1.0e-3 > $realtime)
+                #(at_ps * 1.0e-3 - $realtime);
+            @(posedge in[1]);
+            #0.001;
+            {reg_addr, reg_wdata} = 18'(word);
+            reg_we = 1'b1;
+            @(posedge in[1]);
+            #0.001;
+            reg_we = 1'b0;
+        end
+    endtask
+
+    initial begin
+        write_at(WRITE0_PS, WRITE0);
+        write_at(WRITE1_PS, WRITE1);
+        write_at(WRITE2_PS, WRITE2);
+        write_at(WRITE3_PS, WRITE3);
     end
 
 endmodule

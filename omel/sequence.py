@@ -1,0 +1,432 @@
+"""Output pulses of the whole transistor loop through output enable, a ratio step and a reference loss."""
+
+import argparse
+import dataclasses
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import edges, loop, mash, ring, spice
+
+OUTPUTS = ("clk_0", "clk_90", "clk_180", "clk_270")  # from i, q, ib, qb, in the order they must start and stop
+CONTROLS = ("gate_en", "pump_en")
+WAVES = (*(f"v({name})" for name in (*OUTPUTS, *CONTROLS)), "v(ref)", "v(fb_clk)", "v(xpll.vctrl)")
+MIN_PULSES = 20  # complete high and low times of each output, fewer cannot be judged
+
+# REGISTERS
+CTRL, N_INT, N_FRAC = 0, 1, 2
+ENABLE, OUT_EN = 1 << 0, 1 << 1
+WRITE_SLOTS = 4
+
+# SEQUENCES
+# Times count from the release, when the detector leaves reset and the pump is enabled.
+LEAD_IN = 0.1e-6
+ENABLE_HOLD = 0.1e-6  # out_en low
+ENABLE_TAIL = 0.1e-6
+RATIO_STEP = 0.01
+STEP_SPAN = 0.6e-6  # past the peak phase error of a 1% step, which comes 0.1 to 0.3 us after the commit
+LOSS_AT = 0.1e-6  # from the start of the run
+LOSS = 1e-6
+RETURN_SPAN = 0.3e-6  # the pump is released 5 feedback edges after the return
+JOBS = 2
+
+# RULES OF THE LOGIC
+# Feedback edges counted from the first one that latched down to pump_en falling, from the first
+# returning reference edge to pump_en rising, and from the first that latched down to gate_en falling.
+TRISTATE_EDGES = 2
+RELEASE_EDGES = 5
+LOSS_EDGES = 8
+
+
+@dataclass
+class Pulses:
+    begin: np.ndarray
+    width: np.ndarray
+    high: np.ndarray  # True for a high time
+
+
+@dataclass
+class Run:
+    name: str
+    time: np.ndarray
+    waves: dict
+    run: spice.Run
+    release: float
+    gap: tuple = None
+
+
+# PULSE MEASUREMENT
+def pulses(time, wave, level, start, stop):
+    """Every complete high and low time of a wave between start and stop, from its crossings of level."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or time.size < 2 or not np.all(np.isfinite(wave)) or not np.all(np.isfinite(time)):
+        raise ValueError("a wave needs finite samples, as many as its times")
+    if not start < stop:
+        raise ValueError(f"the window from {start:g} to {stop:g} s is empty")
+    rising = edges.crossings(time, wave, level)
+    falling = edges.crossings(time, wave, level, rising=False)
+    moments = np.concatenate([rising, falling])
+    order = np.argsort(moments, kind="stable")
+    moments, up = moments[order], np.concatenate([np.ones(rising.size, bool), np.zeros(falling.size, bool)])[order]
+    inside = (moments >= start) & (moments <= stop)
+    moments, up = moments[inside], up[inside]
+    if np.any(up[1:] == up[:-1]):
+        raise ValueError("rising and falling crossings do not alternate")
+    return Pulses(moments[:-1], np.diff(moments), up[:-1])
+
+
+def shortest(found, period, hold=None):
+    """Shortest high and low time in percent of period; a low time over hold (one period) is the gate's hold.
+
+    Returns (high_pct, low_pct, begin of the shortest, held low times).
+    """
+    if period <= 0:
+        raise ValueError("the period must be positive")
+    hold = period if hold is None else hold
+    held = ~found.high & (found.width > hold)
+    kept = ~held
+    if np.sum(kept & found.high) < MIN_PULSES // 2 or np.sum(kept & ~found.high) < MIN_PULSES // 2:
+        raise ValueError(f"{np.sum(kept)} high and low times outside the hold, fewer than {MIN_PULSES}")
+    high = found.width[kept & found.high]
+    low = found.width[kept & ~found.high]
+    candidates = np.flatnonzero(kept)
+    worst = candidates[np.argmin(found.width[kept])]
+    return high.min() / period * 100, low.min() / period * 100, found.begin[worst], int(np.sum(held))
+
+
+def pulse_figures(time, waves, level, period, start, stop):
+    """Shortest high and low time of every output in percent of the period, and where the shortest lies."""
+    figures, worst = {}, (np.inf, None, None)
+    holds = {}
+    for name in OUTPUTS:
+        try:
+            found = pulses(time, waves[name], level, start, stop)
+            high, low, moment, held = shortest(found, period)
+        except (KeyError, ValueError) as error:
+            raise loop.BenchError(f"{name}: {error}") from None
+        figures[f"{name}_min_high_pct"] = high
+        figures[f"{name}_min_low_pct"] = low
+        holds[name] = held
+        if min(high, low) < worst[0]:
+            worst = (min(high, low), name, moment)
+    figures["min_pulse_pct"] = worst[0]
+    return figures, worst, holds
+
+
+def holds_of(time, wave, level, period, start, stop):
+    """Last falling edge before and first rising edge after each low time of over one period.
+
+    A hold that runs to the end of the window has no rising edge (nan).
+    """
+    rising = edges.crossings(time, wave, level)
+    falling = edges.crossings(time, wave, level, rising=False)
+    rising, falling = rising[(rising >= start) & (rising <= stop)], falling[(falling >= start) & (falling <= stop)]
+    found = []
+    for fall in falling:
+        after = rising[rising > fall]
+        if after.size and after[0] - fall > period:
+            found.append((fall, after[0]))
+        elif not after.size and stop - fall > period:
+            found.append((fall, np.nan))
+    return found
+
+
+def phase_order(time, waves, level, period, start, stop):
+    """Edges of the four outputs where the gate stops and starts them, and how many are out of order.
+
+    At each stop the last falling edges, and at each start the first rising edges, must come in the
+    order of OUTPUTS, each within half a period of the one before.
+    """
+    holds = [holds_of(time, waves[name], level, period, start, stop) for name in OUTPUTS]
+    counts = {len(found) for found in holds}
+    if len(counts) != 1:
+        return [], 1
+    events, errors = [], 0
+    for index in range(counts.pop()):
+        for kind, column in (("stop", 0), ("start", 1)):
+            moments = np.array([found[index][column] for found in holds])
+            if np.all(np.isnan(moments)):
+                continue
+            steps = np.diff(moments)
+            good = bool(np.all(np.isfinite(moments)) and np.all(steps > 0) and np.all(steps < period / 2))
+            errors += not good
+            events.append((kind, moments, good))
+    return events, errors
+
+
+# RULES
+def stays(time, wave, level, start, stop, high=True):
+    """Time in s that a control spends on the wrong side of level between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.sum(inside) < 2:
+        raise loop.BenchError(f"no samples from {start:g} to {stop:g} s")
+    wrong = (wave < level) if high else (wave > level)
+    spans = np.diff(time[inside])
+    return float(np.sum(spans[wrong[inside][:-1]]))
+
+
+def edges_between(feedback, start, stop):
+    return int(np.sum((feedback > start) & (feedback <= stop)))
+
+
+def first_crossing(time, wave, level, after, rising):
+    found = edges.crossings(time, wave, level, rising=rising)
+    found = found[found > after]
+    return float(found[0]) if found.size else np.nan
+
+
+# BENCH
+def writes(schedule):
+    """Wrapper parameters for a list of (time in s, register, value) writes."""
+    if len(schedule) > WRITE_SLOTS:
+        raise loop.BenchError(f"{len(schedule)} register writes, the wrapper takes {WRITE_SLOTS}")
+    parameters = {}
+    for index, (moment, register, value) in enumerate(sorted(schedule)):
+        parameters[f"WRITE{index}_PS"] = int(round(moment * 1e12))
+        parameters[f"WRITE{index}"] = register << 16 | value
+    return parameters
+
+
+def stepped(n_int, n_frac, factor):
+    """Integer and fraction of the mean ratio times factor, rounded to the register's 16 bits."""
+    value = int(round((n_int + n_frac / mash.MODULUS) * factor * mash.MODULUS))
+    n_int, n_frac = divmod(value, mash.MODULUS)
+    if not mash.N_INT_RANGE[0] <= n_int <= mash.N_INT_RANGE[1]:
+        raise loop.BenchError(f"a ratio step leaves the register's range at {value / mash.MODULUS:.5f}")
+    return n_int, n_frac
+
+
+def commit(moment, old_int, n_int, n_frac):
+    """The writes that commit a ratio: N_INT first where the integer changes, then N_FRAC."""
+    found = [(moment, N_INT, n_int)] if n_int != old_int else []
+    return [*found, (moment + 20e-9 * bool(found), N_FRAC, n_frac)]
+
+
+def prepare(args):
+    """Blocks at the corner, the lock point and the free runs, as the loop bench starts its lock run."""
+    root = Path.cwd()
+    header, netlist = spice.signoff_files()
+    folder = spice.run_folder()
+    corner = loop.Corner.from_environment()
+    n_int, n_frac = loop.ratio_from_environment()
+    target = loop.REFERENCE_HZ * (n_int + n_frac / mash.MODULUS)
+    for name in loop.PARENTS:
+        if not (root / name).is_file():
+            raise loop.BenchError(f"missing {name}")
+    loop.logic_sources(root)
+
+    point = loop.ring_lock_point(header, netlist, folder / "ring", target)
+    pump = loop.pump_currents(header, netlist, folder, corner, point.vlock)
+    lead = pump["offset_ua"] / pump["icp_up_ua"] * loop.PERIOD
+    loop.report({"ratio": target / loop.REFERENCE_HZ, "band": point.band, "vlock_v": point.vlock, **pump})
+    buffer, inner = loop.kit_buffer(folder)
+    setup = loop.Setup(header, netlist, root, folder, buffer, corner, point.band, n_int, n_frac, inner)
+
+    slow = [f"v({node})" for node in loop.SLOW_NODES]
+    loop.run_loop(setup, point.vlock, loop.PRE_RUN, loop.FREE_REFERENCE, 2 * loop.PRE_RUN, "free", saves=slow)
+    time, waves = loop.read_waves(folder, [*loop.PROBES, *slow])
+    measured = loop.oscillator_hz(time, waves["v(xpll.osc)"], corner.vdd / 2)
+    settled = loop.settled_levels(time, waves)
+    vstart = loop.start_voltage(point.vlock, point.kvco_hz, measured, target)
+    loop.run_loop(setup, vstart, loop.PRE_RUN, loop.FREE_REFERENCE, 2 * loop.PRE_RUN, "start", settled)
+    time, waves = loop.read_waves(folder, loop.PROBES)
+    feedback = edges.crossings(time, waves["v(fb_clk)"], corner.vdd / 2)
+    first, release = loop.reference_schedule(feedback, lead)
+    loop.report({"vstart_v": vstart, "release_ns": release * 1e9, "lead_planned_ps": lead * 1e12})
+    return setup, vstart, settled, first, release, target
+
+
+def transistor_run(setup, vstart, settled, first, release, stop, name, schedule=(), gap=None):
+    """One whole-loop run from the lock point in its own folder, with its waves."""
+    own = dataclasses.replace(setup, folder=setup.folder / name)
+    own.folder.mkdir(parents=True, exist_ok=True)
+    run = loop.run_loop(own, vstart, stop, first, release, name, settled, saves=WAVES[:-3],
+                        parameters=writes(schedule), gap=gap)
+    time, waves = loop.read_waves(own.folder, [*loop.PROBES, *WAVES[:-3]])
+    if time[-1] < 0.999 * stop:
+        raise loop.BenchError(f"{name} stopped at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f}")
+    return Run(name, time, {key.removeprefix("v(").removesuffix(")"): value for key, value in waves.items()}, run,
+               release, gap)
+
+
+def run_figures(result, setup, period, extra_holds=0):
+    """Pulse figures of one run, with the notes on where the shortest lies and the order of the phases."""
+    level = setup.corner.vdd / 2
+    start, stop = result.release, result.time[-1]
+    figures, worst, holds = pulse_figures(result.time, result.waves, level, period, start, stop)
+    print(f"note: {result.name}: the shortest pulse is {worst[0]:.2f}% of the period on {worst[1]}, "
+          f"from {worst[2] * 1e6:.4f} us")
+    events, errors = phase_order(result.time, result.waves, level, period, start, stop)
+    for kind, moments, good in events:
+        spacing = ", ".join(f"{(moment - moments[0]) * 1e9:+.3f}" for moment in moments)
+        edge = "last falling" if kind == "stop" else "first rising"
+        print(f"note: {result.name}: the gate {kind}s the outputs at {np.nanmin(moments) * 1e6:.4f} us, "
+              f"{edge} edges of {', '.join(OUTPUTS)} at {spacing} ns{'' if good else ', out of order'}")
+    figures["gate_holds"] = max(holds.values())
+    figures["phase_order_errors"] = errors
+    figures["timepoints"] = result.run.timepoints
+    figures["cpu_min"] = result.run.cpu_s / 60
+    return figures
+
+
+def pump_rule(result, setup, spans):
+    """Time that pump_en spent low in spans where it must be high."""
+    level = setup.corner.vdd / 2
+    return sum(stays(result.time, result.waves["pump_en"], level, start, stop) for start, stop in spans)
+
+
+def enable(setup, vstart, settled, first, release, target):
+    off = release + LEAD_IN
+    on = off + ENABLE_HOLD
+    stop = on + ENABLE_TAIL
+    result = transistor_run(setup, vstart, settled, first, release, stop, "enable",
+                            [(off, CTRL, ENABLE), (on, CTRL, ENABLE | OUT_EN)])
+    figures = run_figures(result, setup, 2 / target)
+    figures["pump_en_low_ns"] = pump_rule(result, setup, [(release + 2e-9, stop)]) * 1e9
+    print("note: pump_en must stay high from the release to the end, because out_en acts on the gate alone")
+    return figures, [result]
+
+
+def ratio_step(setup, vstart, settled, first, release, target):
+    up_at = release + LEAD_IN
+    down_at = up_at + STEP_SPAN
+    stop = down_at + STEP_SPAN
+    up = stepped(setup.n_int, setup.n_frac, 1 + RATIO_STEP)
+    down = stepped(*up, 1 - RATIO_STEP)
+    schedule = [*commit(up_at, setup.n_int, *up), *commit(down_at, up[0], *down)]
+    result = transistor_run(setup, vstart, settled, first, release, stop, "ratio_step", schedule)
+    figures = run_figures(result, setup, 2 / target)
+    figures["pump_en_low_ns"] = pump_rule(result, setup, [(release + 2e-9, stop)]) * 1e9
+    figures["ratio_up"] = up[0] + up[1] / mash.MODULUS
+    figures["ratio_down"] = down[0] + down[1] / mash.MODULUS
+    print("note: pump_en must stay high from the release to the end, because a 1% step leaves at most single "
+          "empty feedback periods, and the gate must never close")
+    return figures, [result]
+
+
+def loss_rules(result, setup):
+    """Feedback edges from the first period that latched down to pump_en and gate_en falling, and from the
+    first returning reference edge to pump_en rising."""
+    level = setup.corner.vdd / 2
+    time, waves = result.time, result.waves
+    reference = edges.crossings(time, waves["ref"], level)
+    feedback = edges.crossings(time, waves["fb_clk"], level)
+    start, stop = result.gap[:2]
+    last = reference[reference < start]
+    back = reference[reference >= stop]
+    if last.size == 0 or back.size == 0:
+        raise loop.BenchError(f"{result.name}: no reference edge before or after the loss")
+    own = feedback[feedback > last[-1]]
+    if own.size < 2:
+        raise loop.BenchError(f"{result.name}: too few feedback edges after the last reference edge")
+    latched = own[1]  # the first feedback edge whose period held no reference edge
+    fall = first_crossing(time, waves["pump_en"], level, last[-1], rising=False)
+    gate = first_crossing(time, waves["gate_en"], level, last[-1], rising=False)
+    rise = first_crossing(time, waves["pump_en"], level, back[0], rising=True)
+    figures = {
+        "pump_en_fall_edges": edges_between(feedback, latched, fall) if np.isfinite(fall) else -1,
+        "gate_en_fall_edges": edges_between(feedback, latched, gate) if np.isfinite(gate) else -1,
+        "pump_en_rise_edges": edges_between(feedback, back[0], rise) if np.isfinite(rise) else -1,
+    }
+    high = [(result.release + 2e-9, latched)]
+    if np.isfinite(rise):
+        high.append((rise + 1e-9, time[-1]))
+    figures["pump_en_low_ns"] = pump_rule(result, setup, high) * 1e9
+    figures["pump_en_rule_breaks"] = int(figures["pump_en_fall_edges"] != TRISTATE_EDGES) \
+        + int(figures["pump_en_rise_edges"] != RELEASE_EDGES) + int(figures["pump_en_low_ns"] > 0)
+    return figures
+
+
+def ref_loss(setup, vstart, settled, first, release, target, jobs=JOBS):
+    start = LOSS_AT
+    if start < release + 20e-9:
+        raise loop.BenchError(f"the release at {release * 1e9:.0f} ns leaves no locked time before the loss")
+    stop = start + LOSS + RETURN_SPAN
+
+    def one(level):
+        name = f"ref_loss_{'high' if level else 'low'}"
+        return transistor_run(setup, vstart, settled, first, release, stop, name, gap=(start, start + LOSS, level, stop))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, (1, 0)))
+    figures = {}
+    for result in results:
+        tag = result.name.removeprefix("ref_loss_")
+        found = run_figures(result, setup, 2 / target)
+        found.update(loss_rules(result, setup))
+        figures.update({f"{tag}_{key}": value for key, value in found.items()})
+    figures["min_pulse_pct"] = min(figures["high_min_pulse_pct"], figures["low_min_pulse_pct"])
+    figures["phase_order_errors"] = figures["high_phase_order_errors"] + figures["low_phase_order_errors"]
+    figures["cpu_min"] = figures["high_cpu_min"] + figures["low_cpu_min"]
+    print(f"note: pump_en must fall at the {TRISTATE_EDGES}nd feedback edge after the first one that latched down, "
+          f"gate_en at the {LOSS_EDGES}th, and pump_en rise at the {RELEASE_EDGES}th after the first returning "
+          "reference edge; it must be high from the release to the loss and after its rise")
+    print(f"note: the gate reopens after relock, which needs four good lock windows and comes later than "
+          f"{RETURN_SPAN * 1e6:.1f} us after the return, so outputs are held from the loss to the end of each run")
+    return figures, results
+
+
+SEQUENCES = {"enable": enable, "ratio_step": ratio_step, "ref_loss": ref_loss}
+
+
+# PLOT
+def plot(path, sequence, results, setup, period):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    level = setup.corner.vdd / 2
+    figure, axes = plt.subplots(3, len(results), figsize=(6.4 * len(results) ** 0.5, 5.2), sharex="col", squeeze=False,
+                                gridspec_kw={"height_ratios": [2.2, 1, 1]})
+    for column, result in enumerate(results):
+        pulse_axis, control_axis, vctrl_axis = axes[:, column]
+        time = result.time * 1e6
+        for name in OUTPUTS:
+            found = pulses(result.time, result.waves[name], level, result.release, result.time[-1])
+            kept = found.width < period
+            pulse_axis.plot(found.begin[kept] * 1e6, found.width[kept] / period * 100, ".", markersize=1.5,
+                            label=name.replace("_", " "))
+        pulse_axis.set_ylabel("high, low time (%)")
+        pulse_axis.set_title(f"{result.name.replace('_', ' ')} at {setup.corner.name}", fontsize=9)
+        pulse_axis.legend(loc="lower right", fontsize=7, markerscale=5, ncol=4)
+        pulse_axis.grid(True, alpha=0.3)
+        for offset, name in enumerate(("gate_en", "pump_en")):
+            control_axis.plot(time, result.waves[name] / setup.corner.vdd + 1.3 * offset, linewidth=0.8)
+            control_axis.text(time[0], 1.3 * offset + 0.35, name.replace("_", " "), fontsize=7)
+        if result.gap:
+            control_axis.axvspan(result.gap[0] * 1e6, result.gap[1] * 1e6, color="0.85", label="no reference")
+            control_axis.legend(loc="upper right", fontsize=7)
+        control_axis.set_yticks([])
+        vctrl_axis.plot(time, result.waves["xpll.vctrl"], linewidth=0.8)
+        vctrl_axis.set_ylabel("vctrl (V)")
+        vctrl_axis.set_xlabel("time (us)")
+        vctrl_axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("sequence", choices=sorted(SEQUENCES))
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    args = parser.parse_args(argv)
+    setup, vstart, settled, first, release, target = prepare(args)
+    extra = {"jobs": args.jobs} if args.sequence == "ref_loss" else {}
+    figures, results = SEQUENCES[args.sequence](setup, vstart, settled, first, release, target, **extra)
+    period = 2 / target
+    plot(setup.folder / f"sequence_{args.sequence}.png", args.sequence, results, setup, period)
+    figures["period_ns"] = period * 1e9
+    loop.report(figures)
+
+
+def entry(argv=None):
+    try:
+        main(argv)
+    except (loop.BenchError, ring.RingError, spice.SimulationError, ValueError, OSError) as error:
+        print(f"sequence bench: {error}", file=sys.stderr)
+        sys.exit(1)
