@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(wildcard rtl/*.sv)
 
 .PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start \
-	layout layout_plot quadrature quadrature_plot
+	layout layout_plot quadrature quadrature_plot sequences $(SEQUENCE_TARGETS)
 
 all: rtl
 
@@ -124,6 +124,16 @@ quadrature:
 
 quadrature_plot:
 	$(PYTHON) benches/quadrature_plot.py --png doc/quadrature_mismatch.png $(QUADRATURE_OUT)
+
+# OUTPUT SEQUENCES
+# One target a bench at tt, which copies its plot to doc/; make -j3 sequences runs them side by side.
+SEQUENCE_TARGETS := sequence_enable sequence_ratio_step sequence_ref_loss
+
+sequences: $(SEQUENCE_TARGETS)
+
+$(SEQUENCE_TARGETS): sequence_%:
+	signoff sim signoff/omel.toml $* --corner tt --out build/signoff/omel.sim.$*; status=$$?; \
+	cp build/signoff/omel.sim.$*/spec/$*/tt/sequence_$*.png doc/sequence_$*.png && exit $$status
 
 bias_start:
 	signoff sim signoff/omel.toml bias_start --corner tt,ss,ff

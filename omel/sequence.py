@@ -20,6 +20,7 @@ MIN_PULSES = 20  # complete high and low times of each output, fewer cannot be j
 CTRL, N_INT, N_FRAC = 0, 1, 2
 ENABLE, OUT_EN = 1 << 0, 1 << 1
 WRITE_SLOTS = 4
+REGISTER_NAMES = {CTRL: "CTRL", N_INT: "N_INT", N_FRAC: "N_FRAC"}
 
 # SEQUENCES
 # Times count from the release, when the detector leaves reset and the pump is enabled.
@@ -34,11 +35,11 @@ RETURN_SPAN = 0.3e-6  # the pump is released 5 feedback edges after the return
 JOBS = 2
 
 # RULES OF THE LOGIC
-# Feedback edges counted from the first one that latched down to pump_en falling, from the first
-# returning reference edge to pump_en rising, and from the first that latched down to gate_en falling.
-TRISTATE_EDGES = 2
-RELEASE_EDGES = 5
-LOSS_EDGES = 8
+# The reference monitor's runs of feedback periods with and without a reference edge.
+TRISTATE_EMPTY = 2
+LOSS_EMPTY = 8
+RETURN_PRESENT = 4
+CONTROL_DELAY = 2e-9  # a feedback edge to its control at the pump or the gate, at most
 
 
 @dataclass
@@ -56,6 +57,7 @@ class Run:
     run: spice.Run
     release: float
     gap: tuple = None
+    schedule: tuple = ()
 
 
 # PULSE MEASUREMENT
@@ -168,10 +170,6 @@ def stays(time, wave, level, start, stop, high=True):
     return float(np.sum(spans[wrong[inside][:-1]]))
 
 
-def edges_between(feedback, start, stop):
-    return int(np.sum((feedback > start) & (feedback <= stop)))
-
-
 def first_crossing(time, wave, level, after, rising):
     found = edges.crossings(time, wave, level, rising=rising)
     found = found[found > after]
@@ -249,7 +247,7 @@ def transistor_run(setup, vstart, settled, first, release, stop, name, schedule=
     if time[-1] < 0.999 * stop:
         raise loop.BenchError(f"{name} stopped at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f}")
     return Run(name, time, {key.removeprefix("v(").removesuffix(")"): value for key, value in waves.items()}, run,
-               release, gap)
+               release, gap, tuple(schedule))
 
 
 def run_figures(result, setup, period, extra_holds=0):
@@ -265,7 +263,8 @@ def run_figures(result, setup, period, extra_holds=0):
         edge = "last falling" if kind == "stop" else "first rising"
         print(f"note: {result.name}: the gate {kind}s the outputs at {np.nanmin(moments) * 1e6:.4f} us, "
               f"{edge} edges of {', '.join(OUTPUTS)} at {spacing} ns{'' if good else ', out of order'}")
-    figures["gate_holds"] = max(holds.values())
+    figures["gate_holds"] = max(len(holds_of(result.time, result.waves[name], level, period, start, stop))
+                                for name in OUTPUTS)
     figures["phase_order_errors"] = errors
     figures["timepoints"] = result.run.timepoints
     figures["cpu_min"] = result.run.cpu_s / 60
@@ -285,8 +284,10 @@ def enable(setup, vstart, settled, first, release, target):
     result = transistor_run(setup, vstart, settled, first, release, stop, "enable",
                             [(off, CTRL, ENABLE), (on, CTRL, ENABLE | OUT_EN)])
     figures = run_figures(result, setup, 2 / target)
-    figures["pump_en_low_ns"] = pump_rule(result, setup, [(release + 2e-9, stop)]) * 1e9
-    print("note: pump_en must stay high from the release to the end, because out_en acts on the gate alone")
+    figures["pump_en_low_ns"] = pump_rule(result, setup, [(release + CONTROL_DELAY, stop)]) * 1e9
+    figures["rule_breaks"] = int(figures["pump_en_low_ns"] > 0) + int(figures["gate_holds"] != 1)
+    print("note: pump_en must stay high from the release to the end, because out_en acts on the gate alone, "
+          "and the gate must close and open once")
     return figures, [result]
 
 
@@ -299,7 +300,8 @@ def ratio_step(setup, vstart, settled, first, release, target):
     schedule = [*commit(up_at, setup.n_int, *up), *commit(down_at, up[0], *down)]
     result = transistor_run(setup, vstart, settled, first, release, stop, "ratio_step", schedule)
     figures = run_figures(result, setup, 2 / target)
-    figures["pump_en_low_ns"] = pump_rule(result, setup, [(release + 2e-9, stop)]) * 1e9
+    figures["pump_en_low_ns"] = pump_rule(result, setup, [(release + CONTROL_DELAY, stop)]) * 1e9
+    figures["rule_breaks"] = int(figures["pump_en_low_ns"] > 0) + figures["gate_holds"]
     figures["ratio_up"] = up[0] + up[1] / mash.MODULUS
     figures["ratio_down"] = down[0] + down[1] / mash.MODULUS
     print("note: pump_en must stay high from the release to the end, because a 1% step leaves at most single "
@@ -307,36 +309,57 @@ def ratio_step(setup, vstart, settled, first, release, target):
     return figures, [result]
 
 
+def monitor_actions(reference, feedback, start):
+    """Feedback edges at which the reference monitor tristates the pump, declares the loss and releases
+    the pump, the first of each after start, from the edges as the logic sees them.
+
+    A feedback period held a reference edge when one came between the two feedback edges before it,
+    because the capture flop is read a whole period after it was loaded.
+    """
+    empty, present, tristate = 0, RETURN_PRESENT, False
+    found = {"tristate": np.nan, "loss": np.nan, "release": np.nan}
+    for index in range(2, feedback.size):
+        seen = bool(np.any((reference > feedback[index - 2]) & (reference <= feedback[index - 1])))
+        moment = feedback[index]
+        if not seen and empty >= TRISTATE_EMPTY - 1 and not tristate:
+            tristate = True
+            if moment > start and np.isnan(found["tristate"]):
+                found["tristate"] = moment
+        elif seen and present >= RETURN_PRESENT - 1 and tristate:
+            tristate = False
+            if moment > start and np.isnan(found["release"]):
+                found["release"] = moment
+        if not seen and empty == LOSS_EMPTY - 1 and moment > start and np.isnan(found["loss"]):
+            found["loss"] = moment
+        empty, present = (0, min(present + 1, RETURN_PRESENT)) if seen else (min(empty + 1, LOSS_EMPTY), 0)
+    return found
+
+
 def loss_rules(result, setup):
-    """Feedback edges from the first period that latched down to pump_en and gate_en falling, and from the
-    first returning reference edge to pump_en rising."""
+    """Delays from the feedback edges at which the monitor must act to pump_en and gate_en, and the time
+    pump_en spent low where it must be high."""
     level = setup.corner.vdd / 2
     time, waves = result.time, result.waves
     reference = edges.crossings(time, waves["ref"], level)
     feedback = edges.crossings(time, waves["fb_clk"], level)
-    start, stop = result.gap[:2]
-    last = reference[reference < start]
-    back = reference[reference >= stop]
-    if last.size == 0 or back.size == 0:
-        raise loop.BenchError(f"{result.name}: no reference edge before or after the loss")
-    own = feedback[feedback > last[-1]]
-    if own.size < 2:
-        raise loop.BenchError(f"{result.name}: too few feedback edges after the last reference edge")
-    latched = own[1]  # the first feedback edge whose period held no reference edge
-    fall = first_crossing(time, waves["pump_en"], level, last[-1], rising=False)
-    gate = first_crossing(time, waves["gate_en"], level, last[-1], rising=False)
-    rise = first_crossing(time, waves["pump_en"], level, back[0], rising=True)
-    figures = {
-        "pump_en_fall_edges": edges_between(feedback, latched, fall) if np.isfinite(fall) else -1,
-        "gate_en_fall_edges": edges_between(feedback, latched, gate) if np.isfinite(gate) else -1,
-        "pump_en_rise_edges": edges_between(feedback, back[0], rise) if np.isfinite(rise) else -1,
+    actions = monitor_actions(reference, feedback, result.release)
+    if np.isnan(actions["tristate"]) or np.isnan(actions["loss"]) or np.isnan(actions["release"]):
+        raise loop.BenchError(f"{result.name}: the edges call for no tristate, loss or release ({actions})")
+    moments = {
+        "pump_en_fall": first_crossing(time, waves["pump_en"], level, result.release + CONTROL_DELAY, rising=False),
+        "gate_en_fall": first_crossing(time, waves["gate_en"], level, result.release, rising=False),
+        "pump_en_rise": first_crossing(time, waves["pump_en"], level, actions["tristate"], rising=True),
     }
-    high = [(result.release + 2e-9, latched)]
-    if np.isfinite(rise):
-        high.append((rise + 1e-9, time[-1]))
+    figures, breaks = {}, 0
+    for (name, moment), action in zip(moments.items(), ("tristate", "loss", "release")):
+        delay = moment - actions[action]
+        figures[f"{name}_ns"] = delay * 1e9
+        breaks += not 0 < delay < CONTROL_DELAY
+    high = [(result.release + CONTROL_DELAY, actions["tristate"])]
+    if np.isfinite(moments["pump_en_rise"]):
+        high.append((moments["pump_en_rise"] + 1e-9, time[-1]))
     figures["pump_en_low_ns"] = pump_rule(result, setup, high) * 1e9
-    figures["pump_en_rule_breaks"] = int(figures["pump_en_fall_edges"] != TRISTATE_EDGES) \
-        + int(figures["pump_en_rise_edges"] != RELEASE_EDGES) + int(figures["pump_en_low_ns"] > 0)
+    figures["rule_breaks"] = breaks + int(figures["pump_en_low_ns"] > 0)
     return figures
 
 
@@ -360,10 +383,12 @@ def ref_loss(setup, vstart, settled, first, release, target, jobs=JOBS):
         figures.update({f"{tag}_{key}": value for key, value in found.items()})
     figures["min_pulse_pct"] = min(figures["high_min_pulse_pct"], figures["low_min_pulse_pct"])
     figures["phase_order_errors"] = figures["high_phase_order_errors"] + figures["low_phase_order_errors"]
+    figures["rule_breaks"] = figures["high_rule_breaks"] + figures["low_rule_breaks"]
     figures["cpu_min"] = figures["high_cpu_min"] + figures["low_cpu_min"]
-    print(f"note: pump_en must fall at the {TRISTATE_EDGES}nd feedback edge after the first one that latched down, "
-          f"gate_en at the {LOSS_EDGES}th, and pump_en rise at the {RELEASE_EDGES}th after the first returning "
-          "reference edge; it must be high from the release to the loss and after its rise")
+    print(f"note: pump_en must fall after {TRISTATE_EMPTY} feedback periods in a row without a reference edge, "
+          f"gate_en after {LOSS_EMPTY}, and pump_en rise after {RETURN_PRESENT} with one; *_ns give each control's "
+          f"delay from that feedback edge, which must lie within 0 to {CONTROL_DELAY * 1e9:.0f} ns. pump_en must be "
+          "high from the release to the tristate and after its rise")
     print(f"note: the gate reopens after relock, which needs four good lock windows and comes later than "
           f"{RETURN_SPAN * 1e6:.1f} us after the return, so outputs are held from the loss to the end of each run")
     return figures, results
@@ -391,8 +416,9 @@ def plot(path, sequence, results, setup, period):
             pulse_axis.plot(found.begin[kept] * 1e6, found.width[kept] / period * 100, ".", markersize=1.5,
                             label=name.replace("_", " "))
         pulse_axis.set_ylabel("high, low time (%)")
-        pulse_axis.set_title(f"{result.name.replace('_', ' ')} at {setup.corner.name}", fontsize=9)
-        pulse_axis.legend(loc="lower right", fontsize=7, markerscale=5, ncol=4)
+        pulse_axis.set_title(f"{result.name.replace('_', ' ')} at {setup.corner.name}", fontsize=9, pad=16)
+        pulse_axis.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), fontsize=7, markerscale=5, ncol=4,
+                          frameon=False, borderaxespad=0.1)
         pulse_axis.grid(True, alpha=0.3)
         for offset, name in enumerate(("gate_en", "pump_en")):
             control_axis.plot(time, result.waves[name] / setup.corner.vdd + 1.3 * offset, linewidth=0.8)
@@ -400,6 +426,10 @@ def plot(path, sequence, results, setup, period):
         if result.gap:
             control_axis.axvspan(result.gap[0] * 1e6, result.gap[1] * 1e6, color="0.85", label="no reference")
             control_axis.legend(loc="upper right", fontsize=7)
+        for moment, register, value in result.schedule:
+            control_axis.axvline(moment * 1e6, color="0.5", linestyle=":", linewidth=0.8)
+            control_axis.text(moment * 1e6, 2.35, f" {REGISTER_NAMES[register]} {value:#06x}", fontsize=6, va="top")
+        control_axis.set_ylim(-0.2, 2.5)
         control_axis.set_yticks([])
         vctrl_axis.plot(time, result.waves["xpll.vctrl"], linewidth=0.8)
         vctrl_axis.set_ylabel("vctrl (V)")

@@ -165,3 +165,35 @@ def test_the_reference_stops_for_its_gap_at_the_held_level(level):
     assert np.all(wave[inside] == VDD * level)
     with pytest.raises(loop.BenchError):
         loop.reference_with_gap(VDD, 3e-9, 100e-9, 1100e-9, 2, 1400e-9)
+
+
+# REFERENCE MONITOR
+def monitor_edges(gap=(100e-9, 200e-9), feedback_period=10e-9, lag=1.5e-9):
+    reference = np.arange(0, 400e-9, 10e-9)
+    reference = reference[(reference < gap[0]) | (reference >= gap[1])]
+    feedback = np.arange(lag, 400e-9, feedback_period)
+    return reference, feedback
+
+
+def test_the_monitor_acts_at_the_edges_that_the_logic_note_gives():
+    # Last reference edge at 90 ns, first empty period ends at 101.5 ns, return at 200 ns.
+    actions = sequence.monitor_actions(*monitor_edges(), start=20e-9)
+    assert actions["tristate"] == pytest.approx(121.5e-9)
+    assert actions["loss"] == pytest.approx(181.5e-9)
+    assert actions["release"] == pytest.approx(241.5e-9)
+
+
+def test_an_empty_period_after_the_return_restarts_the_count():
+    reference, _ = monitor_edges()
+    # The feedback edge at 209.9 ns comes just before the reference edge at 210 ns, so the period
+    # that it ends is empty and four full periods end at 259.9 ns.
+    feedback = np.concatenate([np.arange(1.5e-9, 200e-9, 10e-9), [201.5e-9], np.arange(209.9e-9, 400e-9, 10e-9)])
+    actions = sequence.monitor_actions(reference, feedback, start=20e-9)
+    assert actions["release"] == pytest.approx(259.9e-9)
+
+
+def test_no_return_gives_no_release():
+    reference, feedback = monitor_edges(gap=(100e-9, 500e-9))
+    actions = sequence.monitor_actions(reference, feedback, start=20e-9)
+    assert actions["tristate"] == pytest.approx(121.5e-9)
+    assert np.isnan(actions["release"])
