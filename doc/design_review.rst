@@ -70,8 +70,10 @@ First review
      - high
      - The enable is synchronised on clk_0 and retimed phase by phase, each retime and latch
        within that phase's low time.
-     - A clock_gate bench at 425, 500 and 575 MHz at every corner, and the ``pulse_enable``
-       and ``pulse_ref_loss`` rows. Not built yet (``omel:spec:pulse_enable``).
+     - The ``pulse_enable`` and ``pulse_ref_loss`` rows (enable and ref_loss benches, whole
+       transistor loop at 515 MHz, tt, ss and ff), which also print the order of the phases'
+       last and first edges. The gate at 425 and 575 MHz is not run (``gate_frequency_range``
+       in ``signoff/pending``).
    * - R6
      - Nothing checked the divider's control timing. A combinational n_int + c path takes
        3.2 to 5 ns at ss against a 2.6 ns window, and a late bit turns 7 to 8 into 11.
@@ -88,7 +90,8 @@ First review
      - Three pulse benches from the lock point, each at most 4.5 us and on its own core. The
        lock run takes 3 us, and every long bench prints its step count and CPU time.
      - The loop bench prints its step count and CPU time at every corner, and decides on the
-       split from its own step rate (T11). The pulse benches are not built yet.
+       split from its own step rate (T11). The enable, ratio_step and ref_loss benches run
+       0.36, 1.36 and twice 1.4 us and print their step counts and CPU times.
    * - R8
      - A 1% ratio step down makes the feedback edge lead on about a quarter of the cycles near
        the peak, so a detector that needs a count of exactly 32 drops lock on a third to half
@@ -97,7 +100,8 @@ First review
      - Lock holds for counts of 31 to 33. Loss needs two windows in a row off by 2 or more,
        and is blanked for 2 us after a ratio commit.
      - The logic bench's 1% steps up and down at 8.5, 10.3 and 11.5, at loop gain 0.5 and 2,
-       over 50 seeds (row ``logic_bench``). The ``pulse_ratio_step`` row is not built yet.
+       over 50 seeds (row ``logic_bench``), and the ratio_step bench on transistors at tt, ss
+       and ff (row ``pulse_ratio_step``, with pump_en and the gate held).
    * - R9
      - On reference loss the down output stayed latched for 2 + 8 feedback cycles before the
        pump was tristated, pulling vctrl 58 to 94 mV low.
@@ -106,7 +110,8 @@ First review
        feedback period with no reference edge. The count of 8 only declares the loss.
      - The model's ``relock`` row with the monitor's rules and the pump's leakage, and the
        logic bench's reference losses of 1 us and 100 us. S2 changed the rule to two empty
-       periods. The ref_loss bench is not built yet (``omel:spec:pulse_ref_loss``).
+       periods. The ref_loss bench times pump_en and gate_en against the monitor's rules on
+       transistors (row ``pulse_ref_loss``).
 
 Second review
 -------------
@@ -143,8 +148,8 @@ Second review
      - Fixed in ``ref_monitor`` (two empty periods, and a Gray-coded capture of reference
        edges). The logic bench's 1% steps, its single reference edge 1 ns late, and its
        reference losses of 1 us and 100 us (row ``logic_bench``), and the planted fault
-       ``monitor_toggle_capture``. pump_en through the ratio_step bench is not built yet
-       (``omel:spec:pulse_ratio_step``).
+       ``monitor_toggle_capture``. The ratio_step bench holds pump_en high through 1% steps
+       up and down on transistors (row ``pulse_ratio_step``).
    * - S3
      - Between ratios 7 and 8 the divider changes from two to three active cells. A bypassed
        cell that is still clocked is left halfway through its count, so the next division

@@ -329,6 +329,18 @@ one block at a time, and each block's own bench stood in for pinning a failure t
   about 1 ns from cycle to cycle, so no single cycle stays within 100 ps of the final mean.
   Fix: settling and overshoot are read from a 10-cycle moving mean.
 
+Output sequences
+----------------
+
+- **pump_en came back two feedback edges late after a reference loss.** The first ref_loss
+  runs (tt) counted seven feedback edges from the first returning reference edge to pump_en
+  rising, where the monitor's table gives five. The monitor's hold freezes the modulator, so
+  the divider stays at one ratio (10 for a mean of 10.3) and fb_clk runs 2.5% fast through
+  the loss. After the return, one feedback edge came 75 ps before its reference edge, that
+  period held no edge and the run of four full periods started again. The logic was right.
+  Fix: the bench applies the monitor's rules to the run's own reference and feedback edges
+  and times each control from the feedback edge that calls for it.
+
 Loop model
 ----------
 

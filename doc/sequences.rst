@@ -1,0 +1,105 @@
+Output sequences
+================
+
+The four outputs pass through ``clock_gate``, which synchronises gate_en on clk_0 and retimes it
+phase by phase, so each output starts and stops in its own low phase and the phases start and
+stop in the order i, q, ib, qb (clk_0, clk_90, clk_180, clk_270). gate_en is the sequencer's
+gate (LOCKED and out_en) with the reference monitor's suspend term. Three sequences move it or
+the loop while the outputs run:
+
+- out_en written low and high again, which closes and opens the gate at an arbitrary moment;
+- a ratio commit of 1%, which keeps the band and the gate, so the outputs run on while the loop
+  follows the step;
+- a reference loss, where the monitor tristates the pump, freezes band and modulator and
+  closes the gate, and releases the pump when the reference returns.
+
+The specification asks that no output high or low time falls under 40% of the period through
+any of them, on transistors with the logic co-simulated.
+
+Testbenches
+-----------
+
+Each sequence has a command bench (``enable``, ``ratio_step``, ``ref_loss``) of the models
+configuration, run by ``benches/sequence.py``. A bench starts as the loop bench starts its lock
+run:
+
+- the ring bench finds the band and lock voltage at the corner, and a pump deck the pump
+  currents, which set the planned lead (offset over icp times 10 ns);
+- two free runs of 120 ns of the whole loop measure the ring inside the loop, correct the
+  start voltage and find the feedback edges;
+- the transistor run starts with uic from the static blocks' own operating point and the slow
+  nodes of the free run, with the reference placed at the planned lead, and omel_ctrl in
+  d_cosim with its locked state loaded. The release at the first feedback edge after 50 ns
+  enables the pump and the detector.
+
+Every run is the whole transistor loop (all twelve blocks, the ring from its extraction) with
+each output buffer into 100 fF. The bridge delays are those of the loop bench (200 ps clock
+insertion, 400 ps clock to Q, 100 ps edges), and a kit buffer drives every control. The wrapper
+takes up to four register writes as parameters, each presented 1 ps after the first ref_clk edge
+at or after its time and held for one cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - sequence, from the release
+     - run length
+   * - enable
+     - CTRL = 0x0001 (out_en low) after 0.1 us, CTRL = 0x0003 0.1 us later
+     - 0.36 us
+   * - ratio_step
+     - N_FRAC for 1% up after 0.1 us, then 1% down from there 0.6 us later (10.3 to 10.403 to
+       10.299 at the default ratio)
+     - 1.36 us
+   * - ref_loss
+     - no rising reference edge from 0.1 to 1.1 us of the run, the source held high in one run
+       and low in the other, then edges again on the same grid
+     - 1.4 us, two runs side by side
+
+The 0.6 us after each commit is past the peak of the phase error, which comes 0.1 to 0.3 us after
+the step at this loop's bandwidth. The ref_loss runs stop 0.3 us after the return. The gate
+reopens only after relock, four good lock windows of 32 reference cycles, which the logic bench
+puts 1.8 us after the return and which does not fit the 2.5 us cap of a transistor run. The
+outputs are therefore held from the loss to the end of each ref_loss run, and the opening of the
+gate is covered by the enable bench, where the same gate term rises.
+
+Measurement
+-----------
+
+High and low times are taken between mid-supply crossings of clk_0, clk_90, clk_180 and
+clk_270, linearly interpolated between time points, from the release to the end of the run.
+Only complete times count, so the partial time at each end is dropped. A low time longer than
+one output period is the gate's hold and is left out, because a held output is not a pulse and
+the hold is the longest low time in the run anyway. The figure ``min_pulse_pct`` is the shortest
+remaining time of any output as a share of the output period at the lock frequency (2 / (N x
+100 MHz) at the base ratio). The ratio_step bench therefore reads the faster half of its run
+against a period about 1% too long, which errs low.
+
+At each hold the bench prints the last falling edges before it and the first rising edges after
+it. They must come in the order clk_0, clk_90, clk_180, clk_270, each within half a period of
+the one before; ``phase_order_errors`` counts the holds that do not.
+
+pump_en is read at the pump's input and gate_en at the gate's, after their kit buffers:
+
+- enable and ratio_step: pump_en high from 2 ns after the release to the end, because out_en
+  acts on the gate alone and a 1% step leaves at most single empty feedback periods. The gate
+  must close and open once in enable and never close in ratio_step.
+- ref_loss: the reference monitor's rules of the Control logic note (section Reference
+  monitor) are applied to the reference and feedback edges of the run itself. A feedback
+  period held a reference edge when one came between the two feedback edges before it, since
+  the capture is read a period after it was loaded. pump_en must fall after two empty periods
+  in a row, gate_en after eight, and pump_en rise after four full periods. Each control must
+  follow the feedback edge that calls for it within 2 ns (``pump_en_fall_ns``,
+  ``gate_en_fall_ns``, ``pump_en_rise_ns``), and pump_en must be high from the release to the
+  tristate and after its rise.
+
+``rule_breaks`` counts what departs from these rules. It is printed and judged by no row.
+
+Each bench writes ``sequence_BENCH.png`` into its run folder: the high and low times of the four
+outputs against time, gate_en and pump_en, and vctrl. ``make sequences`` runs the three at tt and
+copies the plots to ``doc/``.
+
+Results
+-------
+
+RESULTS_TABLE
