@@ -33,8 +33,8 @@ run:
   enables the pump and the detector.
 
 Every run is the whole transistor loop (all twelve blocks, the ring from its extraction) with
-each output buffer into 100 fF. The bridge delays are those of the loop bench (200 ps clock
-insertion, 400 ps clock to Q, 100 ps edges), and a kit buffer drives every control. The wrapper
+each output buffer into 100 fF. The bridge delays are the loop bench's own, and a kit buffer
+drives every control. The wrapper
 takes up to four register writes as parameters, each presented 1 ps after the first ref_clk edge
 at or after its time and held for one cycle.
 
@@ -89,7 +89,8 @@ pump_en is read at the pump's input and gate_en at the gate's, after their kit b
   period held a reference edge when one came between the two feedback edges before it, since
   the capture is read a period after it was loaded. pump_en must fall after two empty periods
   in a row, gate_en after eight, and pump_en rise after four full periods. Each control must
-  follow the feedback edge that calls for it within 2 ns (``pump_en_fall_ns``,
+  follow the feedback edge that calls for it within the bridge and output delays plus 1 ns
+  (1.7 ns with the present delays; ``pump_en_fall_ns``,
   ``gate_en_fall_ns``, ``pump_en_rise_ns``), and pump_en must be high from the release to the
   tristate and after its rise.
 

@@ -39,7 +39,9 @@ JOBS = 2
 TRISTATE_EMPTY = 2
 LOSS_EMPTY = 8
 RETURN_PRESENT = 4
-CONTROL_DELAY = 2e-9  # a feedback edge to its control at the pump or the gate, at most
+# A feedback edge reaches its control at the pump or the gate through the bridges and the logic's
+# output delay, and the kit buffer adds under 0.2 ns; 1 ns on top covers that with margin.
+CONTROL_DELAY = loop.CLOCK_INSERTION + loop.CLOCK_TO_Q + loop.LOGIC_EDGE + 1e-9
 
 
 @dataclass
@@ -387,7 +389,7 @@ def ref_loss(setup, vstart, settled, first, release, target, jobs=JOBS):
     figures["cpu_min"] = figures["high_cpu_min"] + figures["low_cpu_min"]
     print(f"note: pump_en must fall after {TRISTATE_EMPTY} feedback periods in a row without a reference edge, "
           f"gate_en after {LOSS_EMPTY}, and pump_en rise after {RETURN_PRESENT} with one; *_ns give each control's "
-          f"delay from that feedback edge, which must lie within 0 to {CONTROL_DELAY * 1e9:.0f} ns. pump_en must be "
+          f"delay from that feedback edge, which must lie within 0 to {CONTROL_DELAY * 1e9:.1f} ns. pump_en must be "
           "high from the release to the tristate and after its rise")
     print(f"note: the gate reopens after relock, which needs four good lock windows and comes later than "
           f"{RETURN_SPAN * 1e6:.1f} us after the return, so outputs are held from the loss to the end of each run")
