@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edges, loop, mash, ring, spice
+from . import edges, lock, loop, mash, ring, spice
 
 OUTPUTS = ("clk_0", "clk_90", "clk_180", "clk_270")  # from i, q, ib, qb, in the order they must start and stop
 CONTROLS = ("gate_en", "pump_en")
@@ -304,6 +304,7 @@ def ratio_step(setup, vstart, settled, first, release, target):
     figures = run_figures(result, setup, 2 / target)
     figures["pump_en_low_ns"] = pump_rule(result, setup, [(release + CONTROL_DELAY, stop)]) * 1e9
     figures["rule_breaks"] = int(figures["pump_en_low_ns"] > 0) + figures["gate_holds"]
+    figures.update(phase_figures(result, setup))
     figures["ratio_up"] = up[0] + up[1] / mash.MODULUS
     figures["ratio_down"] = down[0] + down[1] / mash.MODULUS
     print("note: pump_en must stay high from the release to the end, because a 1% step leaves at most single "
@@ -335,6 +336,18 @@ def monitor_actions(reference, feedback, start):
             found["loss"] = moment
         empty, present = (0, min(present + 1, RETURN_PRESENT)) if seen else (min(empty + 1, LOSS_EMPTY), 0)
     return found
+
+
+def phase_figures(result, setup):
+    """Extremes of the phase error (feedback behind reference) by cycle and of its moving mean, after the release."""
+    level = setup.corner.vdd / 2
+    reference = edges.crossings(result.time, result.waves["ref"], level)
+    feedback = edges.crossings(result.time, result.waves["fb_clk"], level)
+    times, errors = lock.phase_errors(reference[reference > result.release], feedback, loop.PERIOD)
+    mean = lock.moving_mean(errors, loop.SMOOTHING)
+    peak = int(np.argmax(mean))
+    return {"phase_error_min_ns": errors.min() * 1e9, "phase_error_max_ns": errors.max() * 1e9,
+            "mean_phase_error_peak_ns": mean[peak] * 1e9, "mean_phase_error_peak_us": times[peak + loop.SMOOTHING - 1] * 1e6}
 
 
 def loss_rules(result, setup):
