@@ -34,9 +34,8 @@ run:
 
 Every run is the whole transistor loop (all twelve blocks, the ring from its extraction) with
 each output buffer into 100 fF. The bridge delays are the loop bench's own, and a kit buffer
-drives every control. The wrapper
-takes up to four register writes as parameters, each presented 1 ps after the first ref_clk edge
-at or after its time and held for one cycle.
+drives every control. The wrapper takes up to four register writes as parameters, each
+presented 1 ps after the first ref_clk edge at or after its time and held for one cycle.
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +55,8 @@ at or after its time and held for one cycle.
        and low in the other, then edges again on the same grid
      - 1.4 us, two runs side by side
 
-The 0.6 us after each commit is past the peak of the phase error, which comes 0.1 to 0.3 us after
-the step at this loop's bandwidth. The ref_loss runs stop 0.3 us after the return. The gate
+The 0.6 us after each commit is past the peak of the phase error (PEAK_TEXT). The ref_loss
+runs stop 0.3 us after the return. The gate
 reopens only after relock, four good lock windows of 32 reference cycles, which the logic bench
 puts 1.8 us after the return and which does not fit the 2.5 us cap of a transistor run. The
 outputs are therefore held from the loss to the end of each ref_loss run, and the opening of the
@@ -103,4 +102,78 @@ copies the plots to ``doc/``.
 Results
 -------
 
-RESULTS_TABLE
+The figures come from ``signoff sim signoff/omel.toml BENCH --corner C`` on the extracted ring
+with every other block as its schematic with estimated wire loads, at a mean ratio of 10.3
+(515 MHz out). Up to 14 ngspice runs shared the eight cores, and CPU minutes include that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - enable, ``min_pulse_pct`` (row ``pulse_enable``, at least 40%)
+     - 48.76%
+     - 49.31%
+     - 48.73%
+   * - ratio_step, ``min_pulse_pct`` (row ``pulse_ratio_step``)
+     - 48.23%
+     - 48.74%
+     - 48.11%
+   * - ref_loss, ``min_pulse_pct``, worse of held high and held low (row ``pulse_ref_loss``)
+     - 48.76%
+     - 49.31%
+     - 48.73%
+   * - last falling and first rising edges of clk_90, clk_180, clk_270 after clk_0
+     - +0.49, +0.97, +1.47 ns; +0.48, +0.97, +1.46 ns
+     - +0.50, +0.97, +1.47 ns; +0.48, +0.97, +1.45 ns
+     - +0.49, +0.97, +1.46 ns; +0.49, +0.97, +1.46 ns
+   * - ref_loss, pump_en fall, gate_en fall and pump_en rise after their feedback edges
+     - 0.77, 0.74, 0.76 ns
+     - 0.79, 0.74, 0.80 ns
+     - 0.75, 0.72, 0.75 ns
+   * - pump_en low where it must be high, phase order errors, rule breaks
+     - 0 ns, 0, 0
+     - 0 ns, 0, 0
+     - 0 ns, 0, 0
+   * - band, lock voltage
+     - 8, 0.777 V
+     - 3, 0.923 V
+     - 19, 0.866 V
+   * - steps and CPU minutes: enable
+     - 19,425, 5.4
+     - 19,444, 3.6
+     - 19,896, 3.9
+   * - ratio_step
+     - 73,231, 20.6
+     - 73,251, 15.5
+     - 75,746, 14.9
+   * - ref_loss, each of the two runs
+     - 74,078, 18.1 and 74,080, 18.0
+     - 74,074, 14.9 and 74,074, 14.7
+     - 74,427, 11.8 and 74,435, 11.8
+
+The edge spacings are for the enable bench. The ref_loss runs stop the outputs in the same
+order, with spacings within 25 ps of these.
+
+Every row is met at every corner with about 8 points of margin. The shortest time is always a
+high time of clk_180 or clk_270, a little short of half a period, and none of the sequences
+sets it:
+
+- enable and ref_loss find it in the first 20 ns after the release, at the start of the closed
+  loop, and not at the gate's edges. The gate stops and starts every output after a whole high
+  time.
+- ratio_step finds it where the ring runs fastest after the step up (0.60 to 0.76 us), and
+  the period of the base ratio reads that about 1% short.
+- In ref_loss the latched down pulse pulls vctrl down by about 0.23 V (tt) for some tens of ns
+  before the pump is tristated. The ring slows, and the pulses widen to 52.8% before the gate
+  closes.
+
+.. image:: sequence_enable.png
+
+.. image:: sequence_ratio_step.png
+
+.. image:: sequence_ref_loss.png
+
+The plots are the tt runs of ``make sequences``.

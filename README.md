@@ -27,9 +27,9 @@ The ring (vco_ring) is drawn, and every bench simulates it from its extracted la
 capacitance, with the parallel fingers that Magic writes one by one merged into one instance
 each. Every other block is its schematic with estimated wire loads. Each figure names its run,
 and "extracted ring" marks those that the drawn ring bears on. "loop", "model", "pump", "ring",
-"band_hold" and "quadrature" are `signoff sim signoff/omel.toml BENCH --corner C` on this
-commit's circuits, run one bench a corner with up to twenty ngspice runs sharing the machine's
-eight cores, so CPU times include that sharing. Limits marked (plan) are budgets of the
+"band_hold", "quadrature", "enable", "ratio_step" and "ref_loss" are `signoff sim
+signoff/omel.toml BENCH --corner C` on this commit's circuits, run one bench a corner with up to
+twenty ngspice runs sharing the machine's eight cores, so CPU times include that sharing. Limits marked (plan) are budgets of the
 architecture, not rows of the specification.
 
 ### Ring layout
@@ -140,6 +140,33 @@ pair is twice the 2.5 degrees given to mismatch. At ss the high band (bands 0 to
 
 ![Quadrature over mismatch](doc/quadrature_mismatch.png)
 
+### Output sequences
+
+The enable, ratio_step and ref_loss benches run the whole transistor loop from the corner's lock
+point with omel_ctrl co-simulated in its locked state, and register writes or a reference gap
+scheduled in the run. Each prints the shortest high or low time of the four outputs as a share
+of the output period, over the run while the outputs are enabled (a held low time is left out).
+The Output sequences note in `doc/` describes the sequences, the measurement and the rules for
+pump_en and the phase order.
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| shortest high or low time, out_en low and high (`pulse_enable`) | 40% | 48.76% | 49.31% | 48.73% | enable, extracted ring |
+| the same through 1% ratio steps up and down (`pulse_ratio_step`) | 40% | 48.23% | 48.74% | 48.11% | ratio_step, extracted ring |
+| the same through a 1 us reference loss, worse of held high and low (`pulse_ref_loss`) | 40% | 48.76% | 49.31% | 48.73% | ref_loss, extracted ring |
+| phase order errors, pump_en low where it must be high | 0 | 0, 0 ns | 0, 0 ns | 0, 0 ns | all three |
+| CPU minutes of the transistor runs | | 5.4, 20.6, 18.1 + 18.0 | 3.6, 15.5, 14.9 + 14.7 | 3.9, 14.9, 11.8 + 11.8 | enable, ratio_step, ref_loss |
+
+The ref_loss runs end 0.3 us after the return, before relock reopens the gate, because a
+transistor run is capped at 2.5 us; the gate's opening is run in the enable bench
+(`signoff/pending`, ref_loss_reopen).
+
+![Output enable at tt](doc/sequence_enable.png)
+
+![Ratio steps at tt](doc/sequence_ratio_step.png)
+
+![Reference loss at tt](doc/sequence_ref_loss.png)
+
 ### Blocks
 
 | figure | limit | tt | ss | ff | run |
@@ -169,7 +196,8 @@ pair is twice the 2.5 degrees given to mismatch. At ss the high band (bands 0 to
 
 The plots are generated: `make loop` writes the settling run's lock transient at tt,
 `make phase_noise` the phase noise by source at ss, `make ring` the tuning curves at tt and
-`make pump` the pump's ripple at ss, and `make quadrature` the spacing and duty over mismatch. Every other row of the specification is open and stands in
+`make pump` the pump's ripple at ss, `make quadrature` the spacing and duty over mismatch, and
+`make sequences` the three output sequences at tt. Every other row of the specification is open and stands in
 `signoff/pending` with its reason.
 
 ## Using it
@@ -201,6 +229,7 @@ virtual environment that `.ci/run` makes, and each runs one bench:
 | `make phase_noise` | the model bench at ss, with the plot of phase noise by source |
 | `make noise` | the noise estimate alone at one lock point (`NOISE_CORNER`, `NOISE_MHZ`) |
 | `make quadrature` | the quadrature row's 20 samples at tt, ss and ff, with the systematic and mismatch parts and their plot |
+| `make sequences` | the enable, ratio_step and ref_loss benches at tt, with their plots (`make -j3` runs them side by side) |
 | `make layout` | the ring drawn by Magic from `layout/vco_ring.tcl`, and its extracted netlist with the fingers merged |
 | `make layout_plot` | the plot of the drawn ring, `doc/vco_ring_layout.png` |
 
