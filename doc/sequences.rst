@@ -55,7 +55,9 @@ presented 1 ps after the first ref_clk edge at or after its time and held for on
        and low in the other, then edges again on the same grid
      - 1.4 us, two runs side by side
 
-The 0.6 us after each commit is past the peak of the phase error (PEAK_TEXT). The ref_loss
+The 0.6 us after each commit is past the peak of the phase error (at tt its 10-cycle mean peaks at 3.43 ns,
+0.36 us after the commit up, and single cycles stay within 0.61 to 3.89 ns, so no feedback
+edge came ahead of its reference). The ref_loss
 runs stop 0.3 us after the return. The gate
 reopens only after relock, four good lock windows of 32 reference cycles, which the logic bench
 puts 1.8 us after the return and which does not fit the 2.5 us cap of a transistor run. The
@@ -130,8 +132,8 @@ with every other block as its schematic with estimated wire loads, at a mean rat
      - +0.50, +0.97, +1.47 ns; +0.48, +0.97, +1.45 ns
      - +0.49, +0.97, +1.46 ns; +0.49, +0.97, +1.46 ns
    * - ref_loss, pump_en fall, gate_en fall and pump_en rise after their feedback edges
-     - 0.77, 0.74, 0.76 ns
-     - 0.79, 0.74, 0.80 ns
+     - 0.76 to 0.77, 0.73 to 0.74, 0.76 to 0.77 ns
+     - 0.78 to 0.79, 0.74 to 0.75, 0.80 ns
      - 0.75, 0.72, 0.75 ns
    * - pump_en low where it must be high, phase order errors, rule breaks
      - 0 ns, 0, 0
@@ -146,11 +148,11 @@ with every other block as its schematic with estimated wire loads, at a mean rat
      - 19,444, 3.6
      - 19,896, 3.9
    * - ratio_step
-     - 73,231, 20.6
+     - 73,231, 16.1
      - 73,251, 15.5
      - 75,746, 14.9
    * - ref_loss, each of the two runs
-     - 74,078, 18.1 and 74,080, 18.0
+     - 74,078, 15.5 and 74,080, 15.4
      - 74,074, 14.9 and 74,074, 14.7
      - 74,427, 11.8 and 74,435, 11.8
 

@@ -13,7 +13,7 @@ from . import edges, lock, loop, mash, ring, spice
 
 OUTPUTS = ("clk_0", "clk_90", "clk_180", "clk_270")  # from i, q, ib, qb, in the order they must start and stop
 CONTROLS = ("gate_en", "pump_en")
-WAVES = (*(f"v({name})" for name in (*OUTPUTS, *CONTROLS)), "v(ref)", "v(fb_clk)", "v(xpll.vctrl)")
+SAVES = tuple(f"v({name})" for name in (*OUTPUTS, *CONTROLS))  # beside the loop bench's probes
 MIN_PULSES = 20  # complete high and low times of each output, fewer cannot be judged
 
 # REGISTERS
@@ -28,7 +28,7 @@ LEAD_IN = 0.1e-6
 ENABLE_HOLD = 0.1e-6  # out_en low
 ENABLE_TAIL = 0.1e-6
 RATIO_STEP = 0.01
-STEP_SPAN = 0.6e-6  # past the peak phase error of a 1% step, which comes 0.1 to 0.3 us after the commit
+STEP_SPAN = 0.6e-6  # the mean phase error peaks about 0.35 us after a 1% step at tt
 LOSS_AT = 0.1e-6  # from the start of the run
 LOSS = 1e-6
 RETURN_SPAN = 0.3e-6  # the pump is released 5 feedback edges after the return
@@ -205,7 +205,7 @@ def commit(moment, old_int, n_int, n_frac):
     return [*found, (moment + 20e-9 * bool(found), N_FRAC, n_frac)]
 
 
-def prepare(args):
+def prepare():
     """Blocks at the corner, the lock point and the free runs, as the loop bench starts its lock run."""
     root = Path.cwd()
     header, netlist = spice.signoff_files()
@@ -243,20 +243,20 @@ def transistor_run(setup, vstart, settled, first, release, stop, name, schedule=
     """One whole-loop run from the lock point in its own folder, with its waves."""
     own = dataclasses.replace(setup, folder=setup.folder / name)
     own.folder.mkdir(parents=True, exist_ok=True)
-    run = loop.run_loop(own, vstart, stop, first, release, name, settled, saves=WAVES[:-3],
+    run = loop.run_loop(own, vstart, stop, first, release, name, settled, saves=SAVES,
                         parameters=writes(schedule), gap=gap)
-    time, waves = loop.read_waves(own.folder, [*loop.PROBES, *WAVES[:-3]])
+    time, waves = loop.read_waves(own.folder, [*loop.PROBES, *SAVES])
     if time[-1] < 0.999 * stop:
         raise loop.BenchError(f"{name} stopped at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f}")
     return Run(name, time, {key.removeprefix("v(").removesuffix(")"): value for key, value in waves.items()}, run,
                release, gap, tuple(schedule))
 
 
-def run_figures(result, setup, period, extra_holds=0):
+def run_figures(result, setup, period):
     """Pulse figures of one run, with the notes on where the shortest lies and the order of the phases."""
     level = setup.corner.vdd / 2
     start, stop = result.release, result.time[-1]
-    figures, worst, holds = pulse_figures(result.time, result.waves, level, period, start, stop)
+    figures, worst, _ = pulse_figures(result.time, result.waves, level, period, start, stop)
     print(f"note: {result.name}: the shortest pulse is {worst[0]:.2f}% of the period on {worst[1]}, "
           f"from {worst[2] * 1e6:.4f} us")
     events, errors = phase_order(result.time, result.waves, level, period, start, stop)
@@ -413,7 +413,7 @@ SEQUENCES = {"enable": enable, "ratio_step": ratio_step, "ref_loss": ref_loss}
 
 
 # PLOT
-def plot(path, sequence, results, setup, period):
+def plot(path, results, setup, period):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -460,11 +460,11 @@ def main(argv=None):
     parser.add_argument("sequence", choices=sorted(SEQUENCES))
     parser.add_argument("--jobs", type=int, default=JOBS)
     args = parser.parse_args(argv)
-    setup, vstart, settled, first, release, target = prepare(args)
+    setup, vstart, settled, first, release, target = prepare()
     extra = {"jobs": args.jobs} if args.sequence == "ref_loss" else {}
     figures, results = SEQUENCES[args.sequence](setup, vstart, settled, first, release, target, **extra)
     period = 2 / target
-    plot(setup.folder / f"sequence_{args.sequence}.png", args.sequence, results, setup, period)
+    plot(setup.folder / f"sequence_{args.sequence}.png", results, setup, period)
     figures["period_ns"] = period * 1e9
     loop.report(figures)
 
