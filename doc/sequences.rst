@@ -144,7 +144,7 @@ with every other block as its schematic with estimated wire loads, at a mean rat
      - 3, 0.923 V
      - 19, 0.866 V
    * - steps and CPU minutes: enable
-     - 19,425, 5.4
+     - 19,425, 4.5
      - 19,444, 3.6
      - 19,896, 3.9
    * - ratio_step

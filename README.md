@@ -155,7 +155,7 @@ pump_en and the phase order.
 | the same through 1% ratio steps up and down (`pulse_ratio_step`) | 40% | 48.23% | 48.74% | 48.11% | ratio_step, extracted ring |
 | the same through a 1 us reference loss, worse of held high and low (`pulse_ref_loss`) | 40% | 48.76% | 49.31% | 48.73% | ref_loss, extracted ring |
 | phase order errors, pump_en low where it must be high | 0 | 0, 0 ns | 0, 0 ns | 0, 0 ns | all three |
-| CPU minutes of the transistor runs | | 5.4, 16.1, 15.5 + 15.4 | 3.6, 15.5, 14.9 + 14.7 | 3.9, 14.9, 11.8 + 11.8 | enable, ratio_step, ref_loss |
+| CPU minutes of the transistor runs | | 4.5, 16.1, 15.5 + 15.4 | 3.6, 15.5, 14.9 + 14.7 | 3.9, 14.9, 11.8 + 11.8 | enable, ratio_step, ref_loss |
 
 The ref_loss runs end 0.3 us after the return, before relock reopens the gate, because a
 transistor run is capped at 2.5 us; the gate's opening is run in the enable bench
