@@ -55,14 +55,13 @@ presented 1 ps after the first ref_clk edge at or after its time and held for on
        and low in the other, then edges again on the same grid
      - 1.4 us, two runs side by side
 
-The 0.6 us after each commit is past the peak of the phase error (at tt its 10-cycle mean peaks at 3.43 ns,
-0.36 us after the commit up, and single cycles stay within 0.61 to 3.89 ns, so no feedback
-edge came ahead of its reference). The ref_loss
-runs stop 0.3 us after the return. The gate
-reopens only after relock, four good lock windows of 32 reference cycles, which the logic bench
-puts 1.8 us after the return and which does not fit the 2.5 us cap of a transistor run. The
-outputs are therefore held from the loss to the end of each ref_loss run, and the opening of the
-gate is covered by the enable bench, where the same gate term rises.
+The 0.6 us after each commit is past the peak of the phase error. At tt its 10-cycle mean
+peaks at 3.43 ns, 0.36 us after the commit up, and single cycles stay within 0.61 to 3.89 ns, so
+no feedback edge came ahead of its reference. The ref_loss runs stop 0.3 us after the return.
+The gate reopens only after relock, four good lock windows of 32 reference cycles, which the
+logic bench puts 1.8 us after the return and which does not fit the 2.5 us cap of a transistor
+run. The outputs are therefore held from the loss to the end of each ref_loss run, and the
+opening of the gate is covered by the enable bench, where the same gate term rises.
 
 Measurement
 -----------
@@ -82,18 +81,19 @@ the one before; ``phase_order_errors`` counts the holds that do not.
 
 pump_en is read at the pump's input and gate_en at the gate's, after their kit buffers:
 
-- enable and ratio_step: pump_en high from 2 ns after the release to the end, because out_en
-  acts on the gate alone and a 1% step leaves at most single empty feedback periods. The gate
-  must close and open once in enable and never close in ratio_step.
+- enable and ratio_step: pump_en high from the release (plus the control delay below) to the
+  end, because out_en acts on the gate alone and a 1% step leaves at most single empty
+  feedback periods. The gate must close and open once in enable and never close in
+  ratio_step.
 - ref_loss: the reference monitor's rules of the Control logic note (section Reference
   monitor) are applied to the reference and feedback edges of the run itself. A feedback
   period held a reference edge when one came between the two feedback edges before it, since
   the capture is read a period after it was loaded. pump_en must fall after two empty periods
   in a row, gate_en after eight, and pump_en rise after four full periods. Each control must
-  follow the feedback edge that calls for it within the bridge and output delays plus 1 ns
-  (1.7 ns with the present delays; ``pump_en_fall_ns``,
-  ``gate_en_fall_ns``, ``pump_en_rise_ns``), and pump_en must be high from the release to the
-  tristate and after its rise.
+  follow the feedback edge that calls for it within the control delay, the bridge and output
+  delays plus 1 ns (1.7 ns with the present delays; ``pump_en_fall_ns``, ``gate_en_fall_ns``,
+  ``pump_en_rise_ns``), and pump_en must be high from the release to the tristate and after its
+  rise.
 
 ``rule_breaks`` counts what departs from these rules. It is printed and judged by no row.
 
