@@ -364,6 +364,9 @@ N_INT + N_FRAC/65536 committed and searched, band BAND, the sequencer locked wit
 open, the lock detector's windows full and the monitor armed and idle. The modulator is left
 in its reset state, so it steps from the first fb_clk edge after rst_n rises. Until
 RELEASE_PS the wrapper holds pfd_rst high and pump_en low on its outputs while the logic runs.
+Up to four register writes (WRITE0_PS to WRITE3_PS, each with its {reg_addr, reg_wdata} word
+in WRITE0 to WRITE3) are presented 1 ps after the first ref_clk edge at or after their times
+and held for one cycle. The output sequence benches use them for out_en and ratio commits.
 Icarus time follows ngspice's, and the smoke deck checks that the release reaches the pins
 at RELEASE_PS plus the output delay and half the slew.
 
