@@ -133,14 +133,17 @@ quadrature_plot:
 	$(PYTHON) benches/quadrature_plot.py --png doc/quadrature_mismatch.png $(QUADRATURE_OUT)
 
 # OUTPUT SEQUENCES
-# One target a bench at tt, which copies its plot to doc/; make -j3 sequences runs them side by side.
+# One target a bench, at tt unless SEQUENCE_CORNERS says otherwise, which copies its tt plot to doc/;
+# make -j3 sequences runs them side by side. The benches have their own configuration, outside CI.
 SEQUENCE_TARGETS := sequence_enable sequence_ratio_step sequence_ref_loss
+SEQUENCE_CORNERS ?= tt
 
 sequences: $(SEQUENCE_TARGETS)
 
 $(SEQUENCE_TARGETS): sequence_%:
-	signoff sim signoff/omel.toml $* --corner tt --out build/signoff/omel.sim.$*; status=$$?; \
-	cp build/signoff/omel.sim.$*/spec/$*/tt/sequence_$*.png doc/sequence_$*.png && exit $$status
+	signoff sim signoff/sequences/omel_sequences.toml $* --corner $(SEQUENCE_CORNERS) --out build/signoff/omel.sim.$*; status=$$?; \
+	if [ -f build/signoff/omel.sim.$*/spec/$*/tt/sequence_$*.png ]; then \
+		cp build/signoff/omel.sim.$*/spec/$*/tt/sequence_$*.png doc/sequence_$*.png; fi; exit $$status
 
 bias_start:
 	signoff sim signoff/omel.toml bias_start --corner tt,ss,ff
