@@ -3,6 +3,7 @@
 import importlib
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ RELOCK_RATIOS = ((8, 0x8000), (10, 19661), (11, 0x8000))
 JITTER_ENDS = ((8, 0x8000), (11, 0x8000))
 ESTIMATE = "estimate from simulated sensitivities and device noise"
 REGENERATE = "make nominal"
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "omel.limits.toml"
 
 
 def show(name, value, unit_scale=1.0, digits=4, note=""):
@@ -67,6 +69,19 @@ def relock_figures(parameters):
 
 
 # JITTER
+def jitter_corners(path=LIMITS):
+    """Corners at which a row of the locked limits judges model.jitter_ps."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise blocks.BlockError(f"the jitter rows' corners cannot be read: {error}") from None
+    every = [corner["name"] for corner in limits.get("corner", [])]
+    rows = [row for row in limits.get("spec", []) if row.get("figure") == "model.jitter_ps"]
+    if not rows:
+        raise blocks.BlockError(f"{path} has no row on model.jitter_ps")
+    return {name for row in rows for name in row.get("corners", every)}
+
+
 def noise_module():
     try:
         return importlib.import_module("omel.noise")
@@ -175,6 +190,13 @@ def main():
     # LOOP
     margin_figures(parameters, point)
     relock_figures(parameters)
+
+    # The noise estimate takes most of the bench's time, so it runs only where a row judges jitter.
+    judged = jitter_corners()
+    if corner.name not in judged:
+        print(f"note: jitter is judged at {', '.join(sorted(judged))} only, so no jitter figure or noise estimate "
+              f"is made at {corner.name}")
+        return
     estimate = jitter_figures(parameters, header, netlist, folder, corner)
     plot_phase_noise(estimate, corner.name, folder / "phase_noise.png")
 

@@ -657,3 +657,18 @@ def test_bench_plots_the_phase_noise_by_source(tmp_path):
                                      cycles=1 << 17)
     modelbench.plot_phase_noise(estimate, "tt", tmp_path / "phase_noise.png")
     assert (tmp_path / "phase_noise.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_bench_finds_the_jitter_corners_in_the_limits(tmp_path):
+    from omel import blocks, modelbench
+
+    assert modelbench.jitter_corners() == {"ss"}
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "ss"\n'
+                    '[[spec]]\nname = "jitter"\nfigure = "model.jitter_ps"\n')
+    assert modelbench.jitter_corners(path) == {"tt", "ss"}
+    path.write_text('[[corner]]\nname = "tt"\n[[spec]]\nname = "relock"\nfigure = "model.relock_us"\n')
+    with pytest.raises(blocks.BlockError):
+        modelbench.jitter_corners(path)
+    with pytest.raises(blocks.BlockError):
+        modelbench.jitter_corners(tmp_path / "missing.toml")
