@@ -22,9 +22,10 @@ def case(header, netlist, folder, f_osc, level, supply):
         time, waves = spice.read_table(folder / name, 4)
         try:
             return name, start.order_time(time, dict(zip(start.PHASES, waves)), supply, f_osc), run
-        except start.StartError as error:
+        except start.NotInOrder as error:
             if stop > SHORT_S:
-                raise
+                print(f"note: {name}: {error}")
+                return name, None, run
             print(f"{name}: {error}; running {HOLD_S * 1e6:.0f} us")
 
 
@@ -39,6 +40,16 @@ def main():
     for f_osc in FREQUENCIES:
         for level in LEVELS:
             name, at, run = case(header, netlist, folder, f_osc, level, supply)
+            if at is None:
+                # Any start within the hold would have been found, so the run's length stands as the
+                # figure and fails the row. The cases left cannot change that and are not run.
+                length = (HOLD_S + start.HELD_PERIODS * 2 / f_osc) * 1e9
+                print(f"{name}_ns = {length:.3f}")
+                print(f"{name}_timepoints = {run.timepoints}")
+                print(f"start_ns = {length:.3f}")
+                print(f"note: {name} is not in order by the end of its {length:.1f} ns run, which is given "
+                      f"as its start time. The cases after it are not run.")
+                return
             times[name] = at
             print(f"{name}_ns = {at * 1e9:.3f}")
             print(f"{name}_timepoints = {run.timepoints}")

@@ -27,6 +27,10 @@ class StartError(RuntimeError):
     pass
 
 
+class NotInOrder(StartError):
+    """The run ended before the divider had held its order long enough."""
+
+
 def deck(header, netlist, f_osc, level, stop, name):
     """vco_buf, div2_quad and their loads, with i = ib = level and q = qb = the other rail at the start."""
     if level not in (0, 1):
@@ -105,7 +109,7 @@ def order_time(time, waves, supply, f_osc):
     found.sort()
     quarter = 2 / f_osc / 4
     if len(found) < 4 * HELD_PERIODS:
-        raise StartError(f"{len(found)} rising edges over all phases: the divider is not in quadrature")
+        raise NotInOrder(f"{len(found)} rising edges over all phases: the divider is not in quadrature")
 
     # Walk back from the last edge while each edge follows the one before in order.
     first = len(found) - 1
@@ -118,7 +122,7 @@ def order_time(time, waves, supply, f_osc):
         first -= 1
     held = (found[-1][0] - found[first][0]) / (4 * quarter)
     if held < HELD_PERIODS:
-        raise StartError(f"the order holds for {held:.1f} output periods at the end of the run, "
+        raise NotInOrder(f"the order holds for {held:.1f} output periods at the end of the run, "
                          f"under {HELD_PERIODS}: not in quadrature by {time[-1] * 1e9:.1f} ns")
     return float(found[first][0])
 

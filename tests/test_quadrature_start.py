@@ -60,7 +60,7 @@ def test_too_short_an_order_fails():
 def test_stuck_divider_fails():
     time = np.arange(0, 40e-9, PERIOD / 200)
     waves = {phase: np.full(time.shape, SUPPLY if phase in ("i", "ib") else 0.0) for phase in start.PHASES}
-    with pytest.raises(start.StartError):
+    with pytest.raises(start.NotInOrder):
         start.order_time(time, waves, SUPPLY, F_OSC)
 
 
@@ -71,8 +71,9 @@ def test_missing_or_garbled_phase_fails():
         start.order_time(time, waves, SUPPLY, F_OSC)
     time, waves = phases(40e-9, 0)
     waves["ib"][100] = np.nan
-    with pytest.raises(start.StartError):
+    with pytest.raises(start.StartError) as raised:
         start.order_time(time, waves, SUPPLY, F_OSC)
+    assert not isinstance(raised.value, start.NotInOrder)
 
 
 def test_worst_in_both_orders():
