@@ -83,9 +83,13 @@ run; the count and correction from the ten transistor cycles.
 |---|---|---|---|---|---|
 | phase margin, worst band and gain end (`phase_margin`) | 55 deg | 65.2 deg (band 31) | 61.5 deg (band 31) | CI run | model, extracted ring |
 | relock after a 100 us reference absence (`relock`) | 20 us | 2.92 us | 3.12 us | CI run | model, extracted ring |
-| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | 52.0 ps | 57.7 ps, not met | | model, extracted ring |
+| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | | 57.7 ps, not met | | model, extracted ring |
 | icp x R1 | | 0.377 V | 0.451 V | | model |
+| bench time at tt, wall and CPU | | 10.9 and 17.9 min | | | model, this session, two ngspice runs side by side |
 
+The jitter rows are judged at ss only, so the model bench makes its noise estimate there and
+prints no jitter figure at tt or ff. At tt the estimate and the modulator scan had taken 15.0 of
+the bench's 32.9 CPU minutes (25.2 minutes of wall time, model bench on this commit's circuits).
 The jitter figures are estimates from simulated sensitivities and device noise. At ss the worst
 fraction is 8.65625, where the oscillator's bias path gives 56.6 ps, the modulator 10.5 ps, the
 ring's own devices 3.6 ps, the pump 1.9 ps, R1 0.7 ps and R3 0.9 ps. The model at ff was stopped
