@@ -25,6 +25,8 @@ def case(header, netlist, folder, f_osc, level, supply):
         except start.NotInOrder as error:
             if stop > SHORT_S:
                 print(f"note: {name}: {error}")
+                for phase, level in start.mean_levels(time, dict(zip(start.PHASES, waves)), f_osc).items():
+                    print(f"{name}_{phase}_mean_v = {level:.4f}")
                 return name, None, run
             print(f"{name}: {error}; running {HOLD_S * 1e6:.0f} us")
 

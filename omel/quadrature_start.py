@@ -127,6 +127,15 @@ def order_time(time, waves, supply, f_osc):
     return float(found[first][0])
 
 
+def mean_levels(time, waves, f_osc):
+    """Mean voltage of each phase over the last HELD_PERIODS output periods of the run."""
+    time = np.asarray(time, float)
+    last = time >= time[-1] - HELD_PERIODS * 2 / f_osc
+    if np.count_nonzero(last) < 2:
+        raise StartError("the run is shorter than the periods it is averaged over")
+    return {phase: float(np.mean(np.asarray(waves[phase], float)[last])) for phase in PHASES}
+
+
 def worst(times):
     """The latest of the start times, keyed by case, with its case."""
     if not times:

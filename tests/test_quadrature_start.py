@@ -94,3 +94,12 @@ def test_deck_sets_the_start_levels():
     assert "v(i)=0 v(ib)=0 v(q)={vdd} v(qb)={vdd}" in text
     with pytest.raises(start.StartError):
         start.deck("header.spice", "cells.spice", 850e6, 2, 40e-9, "run")
+
+
+def test_mean_levels_of_a_stuck_divider():
+    time = np.arange(0, 40e-9, PERIOD / 200)
+    waves = {phase: np.full(time.shape, SUPPLY if phase in ("i", "ib") else 0.0) for phase in start.PHASES}
+    waves["q"] = np.where(time > 40e-9 - start.HELD_PERIODS * PERIOD / 2, SUPPLY, 0.0)
+    levels = start.mean_levels(time, waves, F_OSC)
+    assert levels["i"] == pytest.approx(SUPPLY) and levels["qb"] == 0.0
+    assert levels["q"] == pytest.approx(SUPPLY / 2, rel=0.01)
