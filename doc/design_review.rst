@@ -31,7 +31,9 @@ First review
        third pole near 14 MHz. Loop gain stays within 0.75 to 1.25 of nominal and never above
        nominal at ss.
      - The model's ``phase_margin`` row at every corner, in every band at both gain ends of
-       its lock window, with the measured R, C, icp and Kvco. T8 later halved icp.
+       its lock window, with the measured R, C, icp and Kvco. T8 later halved icp. The planted
+       fault ``loop_filter_short_zero`` draws R1 at a quarter of its length, and the row then
+       fails with 33.27 degrees at tt (model bench, patch applied to a copy).
    * - R2
      - The modulator's noise through the loop is 10 to 11 ps at ratio 8.5, not 8 ps, and
        15 ps at 1.3 times the loop gain, so the first total of 15.9 ps missed the limit.
@@ -242,7 +244,10 @@ its numbers with a small loop model and a bit-exact MASH 1-1.
      - The qb keeper is doubled, so the latch leaves the balanced state within a few cycles.
      - The project row ``div2_start``: start from i = ib and q = qb with 20 mismatch samples at
        every corner, and the time until the quadrature is right. The quadrature is right within 1.31, 2.02 and
-       1.11 ns at tt, ss and ff (div2_start bench, schematic).
+       1.11 ns at tt, ss and ff (div2_start bench, schematic). The planted fault
+       ``div2_slave_clock_swap`` swaps the slave latch's clocks, and the row then fails at tt
+       with 1018.8 ns, the length of the run, in all 20 samples (div2_start bench,
+       patch applied to a copy).
    * - T6
      - At ff the whole-loop deck had no operating point that ngspice found reliably.
      - high

@@ -181,6 +181,13 @@ Clock path
   1.11 ns at ff, and the worst q-to-qb departure from half a period fell from 2.45 to 1.79 ps.
   A 2x nfet-only keeper moved i and ib by up to 2.9 ps, and widening the q keeper's clocked
   pair as well overcorrected to -2.5 and -5.0 ps.
+- **A divider that never started stopped the div2_start bench.** A case still out of order at
+  the end of its 1 us run raised an error, so the bench exited instead of failing the row, and a
+  planted slip that keeps div2_quad from dividing counted as a crash. Fix: such a case gives the
+  run's length as its start time, above the row's 1000 ns, and the sample ends there. A broken
+  waveform still stops the bench. That length is the same in every sample, so signoff then left
+  the row unmeasured for want of any sign of mismatch. The case now also prints each output's
+  mean level over the run's last 8 output periods.
 - **The clock gate added 0.65% of duty.** Its rising edge was slow. Fix: a stronger pull-up in
   the phase inverter before the NOR, and retuned output buffer ratios.
 

@@ -219,6 +219,25 @@ row with its reason. `make check` prints that list.
 deck and Magic's full rules, LVS, extraction and `band_overlap_drawn` at tt, ss and ff, with the
 planted layout fault `bank_plate_open` that LVS must catch.
 
+Once every row has run, `signoff run signoff/omel.toml` plants each fault of that configuration
+in a copy of the project, one after another, and reruns the fault's row at every corner of the
+row. Each fault must fail its row, and each patch under `signoff/faults/` begins by saying that
+it is a deliberate test bug. signoff has no way to run one fault alone (`--only faults` runs all
+three), so the two circuit faults were measured with the patch applied to a scratch copy.
+
+| planted fault | slip | row that must fail | without, with the fault (applied copy at tt) |
+|---|---|---|---|
+| `monitor_toggle_capture` | the reference monitor captures reference edges with a toggle in place of a Gray count | `logic_bench` | not run in this session |
+| `loop_filter_short_zero` | R1 drawn 16 um long, a quarter of its length (3.96 kohm measured) | `phase_margin` | 65.15 deg, 33.27 deg (band 2), model bench |
+| `div2_slave_clock_swap` | div2_quad's slave latch takes clk and clkb in the master's order | `div2_start` | 1.305 ns, 1018.8 ns (out of order to the end of the run), div2_start bench, 20 samples |
+
+The model bench with the fault took 10.9 minutes of wall time and 18.1 CPU minutes at tt. The
+fault also runs it at ss, where the noise estimate is made, and at ff. A div2_start case that is
+still out of order at the end of its 1 us run gives the run's length as its start time, which
+fails the row, prints its outputs' mean levels and ends the sample. With the clocks swapped,
+i stays high in every sample and the 20 samples took 23.1 minutes of wall time and 45.6 CPU
+minutes at tt, two at a time, against 4.9 and 9.2 minutes without the fault.
+
 ## Layout of the repository
 
 | folder | contents |
