@@ -61,10 +61,10 @@ First review
      - vco_buf duty under 0.7% (1.3 degrees), crossing and latch skew under 4 ps (0.8
        degrees), 3 sigma mismatch under 12 ps (2.5 degrees) at 575 MHz.
      - The quadrature bench (row ``quadrature``, 20 mismatch samples). signoff judges the
-       sampled row at tt, where the clean-clone CI run of commit fabd69b gave 3.27 deg on the
-       extracted ring. ss and ff are not judged: at ss the first version of the bench on the
-       schematic ring gave 7.53 deg, over the latches', gates' and buffers' shares, and at ff no
-       operating point is found (``quadrature_corners`` in ``signoff/pending``).
+       sampled row at tt, where it gave 3.32 deg on the extracted ring (commit 8554d1a). Run at
+       the other corners with the same seeds, ss gave 5.51 deg over 17 samples, over div2_quad's
+       skew share and the mismatch share of the latches, gates and buffers, and ff gave 2.40 deg
+       (``quadrature_corners`` in ``signoff/pending``).
    * - R5
      - One synchronised enable cannot meet four gate latches that close a quarter period
        apart. Clock-to-Q plus setup of 0.44 ns at tt and 0.92 ns at ss lands on the 90 or

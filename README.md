@@ -31,8 +31,9 @@ The ring (vco_ring) is drawn, and every bench simulates it from its extracted la
 capacitance, with the parallel fingers that Magic writes one by one merged into one instance
 each. Every other block is its schematic with estimated wire loads. Each figure names its run,
 and "extracted ring" marks those that the drawn ring bears on. "loop", "model", "pump", "ring",
-"band_hold", "quadrature", "enable", "ratio_step" and "ref_loss" are `signoff sim
-signoff/omel.toml BENCH --corner C` on this commit's circuits, run one bench a corner with up to
+"band_hold" and "quadrature" are `signoff sim signoff/omel.toml BENCH --corner C`, and "enable",
+"ratio_step" and "ref_loss" the same with `signoff/sequences/omel_sequences.toml`, on this commit's
+circuits unless a commit is named, run one bench a corner with up to
 twenty ngspice runs sharing the machine's eight cores, so CPU times include that sharing. Limits marked (plan) are budgets of the
 architecture, not rows of the specification.
 
@@ -122,30 +123,31 @@ checks that balance again (`residual_*_mv`, within 2.5 mV, about 0.12 degree of 
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| largest departure from 90 deg, mean + 3 sigma of 20 samples (`quadrature`) | 5 deg | 4.37 deg | 7.53 deg, not met | no operating point | quadrature, schematic ring |
-| the same, mean of the samples | | 2.30 deg | 4.23 deg |  | quadrature |
-| largest systematic part (mean signed departure of one pair) | 1.3 + 0.8 deg (plan) | -1.27 deg (575 MHz, falling, clk_90 to clk_180) | -2.70 deg (575 MHz, falling, clk_90 to clk_180) |  | quadrature |
-| largest 3 sigma of one pair | 2.5 deg (plan) | 3.21 deg (575 MHz, falling, clk_180 to clk_270) | 5.12 deg (575 MHz, falling, clk_180 to clk_270) |  | quadrature |
-| output duty, means over the phases (3 sigma up to) | | 48.7 to 49.6% (0.9%) | 49.2 to 50.7% (1.3%) |  | quadrature |
-| vco_buf clk duty, mean (3 sigma), 425 and 575 MHz | 50 +/- 0.7% (plan) | 50.00% (0.23%), 50.04% (0.30%) | 49.96% (0.34%), 49.96% (0.44%) |  | quadrature |
-| ring osc duty at mid-swing, 425 and 575 MHz | | 50.61%, 50.49% | 50.86%, 50.73% |  | quadrature |
-| bands, oscillator frequency | | 16 to 19 at 845.7 to 850.5 MHz, 5 to 8 at 1133.5 to 1141.9 MHz | 8 to 10 at 841.8 to 850.4 MHz, 0 to 2 at 1136.6 to 1152.3 MHz |  | quadrature |
-| CPU minutes a sample | | 2.3 to 3.5 | 2.3 to 3.2 |  | quadrature |
+| largest departure from 90 deg, mean + 3 sigma (`quadrature`, judged at tt) | 5 deg | 3.32 deg | 5.51 deg, not met | 2.40 deg | quadrature, extracted ring |
+| samples that gave figures, of 20 | | 20 | 17 | 18 | quadrature |
+| the same figure, mean of the samples | | 1.80 deg | 3.36 deg | 1.11 deg | quadrature |
+| largest systematic part (mean signed departure of one pair) | 1.3 + 0.8 deg (plan) | -1.31 deg (575 MHz, rising, clk_180 to clk_270) | -2.51 deg (575 MHz, rising, clk_180 to clk_270) | +0.80 deg (575 MHz, falling, clk_270 to clk_0) | quadrature |
+| largest 3 sigma of one pair | 2.5 deg (plan) | 3.10 deg (575 MHz, rising, clk_90 to clk_180) | 4.58 deg (575 MHz, falling, clk_0 to clk_90) | 2.27 deg (575 MHz, rising, clk_90 to clk_180) | quadrature |
+| output duty, means over the phases (3 sigma up to) | | 48.8 to 49.5% (0.8%) | 49.3 to 50.6% (1.2%) | 48.7 to 49.2% (0.6%) | quadrature |
+| vco_buf clk duty, mean (3 sigma), 425 and 575 MHz | 50 +/- 0.7% (plan) | 49.96% (0.33%), 49.96% (0.45%) | 49.91% (0.42%), 49.90% (0.63%) | 50.13% (0.27%), 50.17% (0.30%) | quadrature |
+| ring osc duty at mid-swing, 425 and 575 MHz | | 50.07%, 49.80% | 50.64%, 50.36% | 49.33%, 49.20% | quadrature |
+| bands, oscillator frequency | | 14 to 17 at 842.2 to 847.7 MHz, 4 to 7 at 1130.1 to 1136.1 MHz | 7 to 9 at 839.0 to 843.5 MHz, 0 to 1 at 1133.2 to 1148.0 MHz | 27 to 31 at 848.8 to 852.8 MHz, 13 to 16 at 1128.9 to 1153.8 MHz | quadrature |
+| CPU minutes a sample | | 1.5 to 2.5 | 1.6 to 2.3 | 2.9 to 5.8 | quadrature |
 
-The table comes from the first version of the bench on the schematic ring, with `signoff sim
--j 4 signoff/omel.toml quadrature --corner C` and the row's 20 samples (200 steps a cycle, the
-integrator's offset from two operating points). On the extracted ring and this commit's bench,
-the clean-clone CI run of commit fabd69b gave 3.27 deg at tt (mean plus 3 sigma of 20 samples;
-mean 1.82 deg, samples 1.17 to 2.74 deg), which meets the row. signoff runs sampled rows at the
-typical corner only, so ss and ff are not judged. Run at ff, the bench fails at once: under
-signoff's ngbehavior=hsa ngspice finds no operating point for the loaded divider chain
-(`signoff/pending`, quadrature_corners).
+The table comes from `signoff sim -j 3 signoff/omel.toml quadrature --corner C --samples 20`
+with the row's own seeds on the extracted ring: tt and ss on commit 8554d1a, ff on commit
+879d7a6, whose only change lengthens the transient start that ngspice falls back to at ff (tt
+and ss never used it). signoff judges the sampled row at tt only, where it is met; ss and ff
+stand in `signoff/pending` (quadrature_corners). Samples without figures failed in the bench,
+not in the circuit: at ss two ran 3.0% off the ring alone in their first held run, where the
+bench allows 3%, and one found no balance of the duty loop in band 1; at ff two did not oscillate after the transient start, in which the bias had not come up.
 
-At ss the row is missed. vco_buf keeps its duty within its share, so the miss lies in the
-divider, gates and output buffers. The q and qb outputs lead i and ib by about 2.5 degrees
-(1.0 degree at tt), against 0.8 degree for crossing and latch skew, and the largest 3 sigma of one
-pair is twice the 2.5 degrees given to mismatch. At ss the high band (bands 0 to 2) still drifts
-0.24 to 0.45 degree across its six measured cycles, so those figures read about 0.2 degree low.
+At ss the row is missed, and the largest parts lie in the divider, gates and output buffers.
+vco_buf keeps its clk duty within 0.63% (3 sigma), inside its share. The pairs' systematic parts
+alternate in sign around the cycle (q and qb early and late on i and ib by turns), which is
+div2_quad's skew between its master and slave outputs, and at 2.5 degrees it exceeds the
+0.8 degree given to crossing and latch skew. The largest 3 sigma of one pair is 4.58 degrees
+against the 2.5 degrees given to mismatch, and it is 3.10 degrees at tt as well.
 
 ![Quadrature over mismatch](doc/quadrature_mismatch.png)
 
@@ -165,6 +167,13 @@ pump_en and the phase order.
 | the same through a 1 us reference loss, worse of held high and low (`pulse_ref_loss`) | 40% | 48.76% | 49.31% | 48.73% | ref_loss, extracted ring |
 | phase order errors, pump_en low where it must be high | 0 | 0, 0 ns | 0, 0 ns | 0, 0 ns | all three |
 | CPU minutes of the transistor runs | | 4.5, 16.1, 15.5 + 15.4 | 3.6, 15.5, 14.9 + 14.7 | 3.9, 14.9, 11.8 + 11.8 | enable, ratio_step, ref_loss |
+
+The three benches take about 160 CPU minutes over the corners, which would take CI past its
+90 minutes. They stand in their own configuration, `signoff/sequences/omel_sequences.toml`, which
+`make sequences` runs (`SEQUENCE_CORNERS=tt,ss,ff` for all three corners), and the sign-off run
+leaves the pulse rows unmeasured; `signoff/pending` holds them with the figures above. The table
+comes from the benches' branch before the routed control delays replaced the bridge delays of the
+co-simulation; the tt plots below come from this commit.
 
 The ref_loss runs end 0.3 us after the return, before relock reopens the gate, because a
 transistor run is capped at 2.5 us; the gate's opening is run in the enable bench
@@ -245,7 +254,7 @@ virtual environment that `.ci/run` makes, and each runs one bench:
 | `make noise` | the noise estimate alone at one lock point (`NOISE_CORNER`, `NOISE_MHZ`) |
 | `make quadrature` | the quadrature row's 20 samples at tt, ss and ff, with the systematic and mismatch parts and their plot |
 | `make crossings` | each block's shortest bench at the four crossings of the corners' ranges, outside CI, with a table of figures, rows and CPU minutes in `build/crossings/table.md` (Corner crossings notes) |
-| `make sequences` | the enable, ratio_step and ref_loss benches at tt, with their plots (`make -j3` runs them side by side) |
+| `make sequences` | the enable, ratio_step and ref_loss benches at tt (`SEQUENCE_CORNERS`), outside CI, with their plots (`make -j3` runs them side by side) |
 | `make layout` | the ring drawn by Magic from `layout/vco_ring.tcl`, and its extracted netlist with the fingers merged |
 | `make layout_plot` | the plot of the drawn ring, `doc/vco_ring_layout.png` |
 | `make flow` | omel_ctrl through the stock OpenROAD flow on sky130hd and OpenSTA at ss, tt and ff, which writes `omel/control_delays.json` |
@@ -263,7 +272,9 @@ planted layout fault `bank_plate_open` that LVS must catch.
 
 Once every row has run, `signoff run signoff/omel.toml` plants each fault of that configuration
 in a copy of the project, one after another, and reruns the fault's row at every corner of the
-row. Each fault must fail its row, and each patch under `signoff/faults/` begins by saying that
+row. The two circuit faults carry `release = true`, so only `signoff run --release` plants them:
+together they rerun the model bench at three corners and 20 div2_start samples of 1 us, about
+30 minutes that CI does not have (`signoff/pending`, fault_circuit_model and fault_circuit). Each fault must fail its row, and each patch under `signoff/faults/` begins by saying that
 it is a deliberate test bug. signoff has no way to run one fault alone (`--only faults` runs all
 three), so the two circuit faults were measured with the patch applied to a scratch copy.
 
