@@ -214,9 +214,10 @@ Blocks that stop working or miss a row
   misses spread over every ratio from 4 to 31. At 1150 MHz nothing is miscounted. Low R and C let
   the ring run 29% faster than at ss (1244.6 MHz) while the divider's devices stay slow. The
   divider reads its word about 4 oscillator cycles after fb_clk, less the first stage's setup,
-  which is under 2.4 ns at 1688 MHz, so the likely cause is the word arriving too late. This is
-  the failure that ``divider_control_delay`` in the pending list records at ff. We did not rerun
-  the crossing with an earlier word, so the cause is not confirmed.
+  which is under 2.4 ns at 1688 MHz, so the likely cause is the word arriving too late, the
+  failure that the divider bench had shown at ff with a 2.0 ns word. The routed flow has since
+  put the word at 1.77 ns at ss. We did not rerun the crossing with it, so the cause is not
+  confirmed.
 - **The pump's own bias does not start from power-up, at any corner.** The charge_pump's cascode
   bias (pb, vcas) has a second operating state with no current. In it vcas sits near 0.24 V, the
   input cascode is off and ibias_pump rises to the supply, so the pump carries almost no current.
@@ -238,7 +239,9 @@ Blocks that stop working or miss a row
   alone (``op`` in place of ``tran``, under ngbehavior=hsa) showed gmin and source stepping both
   failing, and ngspice going on to its transient operating point. This is the failure that the
   bench already has at ff, which it reports at once at both ff crossings. The 0.6 CPU minutes
-  counted for this run do not include the ngspice run that signoff stopped.
+  counted for this run do not include the ngspice run that signoff stopped. These runs came
+  before the bench's start changed (commit 879d7a6), after which it runs at ff with 18 of 20
+  samples giving figures; the crossings have not been run with it.
 - **bias_ref starts in 2.41 us at ss_cold,** after a 1 ns ramp to 1.89 V, against the plan's 2 us.
   With the enable raised after the supply it takes 1.41 us. No row judges this.
 

@@ -93,7 +93,9 @@ First review
        lock run takes 3 us, and every long bench prints its step count and CPU time.
      - The loop bench prints its step count and CPU time at every corner, and decides on the
        split from its own step rate (T11). The enable, ratio_step and ref_loss benches run
-       0.36, 1.36 and twice 1.4 us and print their step counts and CPU times.
+       0.36, 1.36 and twice 1.4 us and print their step counts and CPU times. Together they
+       take about 160 CPU minutes over the three corners, so they run outside CI
+       (``make sequences``) and the pulse rows stand in ``signoff/pending``.
    * - R8
      - A 1% ratio step down makes the feedback edge lead on about a quarter of the cycles near
        the peak, so a detector that needs a count of exactly 32 drops lock on a third to half

@@ -199,7 +199,7 @@ transistor run is capped at 2.5 us; the gate's opening is run in the enable benc
 | drift at a fixed band and control voltage over supply and temperature | 2% (plan) | 4.6% | 5.0% | 4.0% | band_hold, extracted ring |
 | reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.4 dBc, -67.4 dBc | | pump, extracted ring |
 | pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump, extracted ring |
-| miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider, extracted ring (tt rerun with the routed control delays) |
+| miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider, extracted ring, with the routed control delays (clean-clone CI run of commit 44dfa6a) |
 | time until the quadrature is right from i = ib, 20 samples (`div2_start`) | | 1.31 ns | 2.02 ns | 1.11 ns | div2_start, an earlier run on the same divider (the bench has no ring) |
 | logic bench: checks, failures (`logic_bench`) | 0 failures | 370, 0 | | | logic, this revision's run with the new modulator |
 | outputs unknown after reset (`logic_reset`) | 0 | 0 | | | logic, this revision's run with the new modulator |
