@@ -82,9 +82,13 @@ First review
      - high
      - div_p and div_ext come straight from flip-flops, decoded one cycle ahead. The path
        from fb_clk to the divider is constrained to 2.0 ns at the slow corner.
-     - ``rtl/mash11.sv`` registers both outputs (tests/test_mash11.py). The divider bench
-       changes the control at its latest time through ratios 7 to 13. The routed path takes
-       1.77 ns at the slow corner (Physical design of the control logic, Results).
+     - ``rtl/mash11.sv`` registers both outputs (tests/test_mash11.py). To close timing the
+       flops now hold the code XOR its reset value, so three of the six pins pass one inverter
+       after their flop. The routed path takes 1.77, 0.95 and 0.64 ns at ss, tt and ff
+       (Physical design of the control logic, Results), and the divider bench, which changes
+       the control at that time or 3 oscillator cycles after fb_clk through ratios 7 to 13,
+       counted every division right at every corner in the clean-clone CI run of commit
+       44dfa6a (row ``divider_count``).
    * - R7
      - The sequences run as one deck would need 7 to 9 us of simulated time, 26 to 57
        minutes a corner, and were not budgeted.
@@ -105,7 +109,7 @@ First review
        and is blanked for 2 us after a ratio commit.
      - The logic bench's 1% steps up and down at 8.5, 10.3 and 11.5, at loop gain 0.5 and 2,
        over 50 seeds (row ``logic_bench``), and the ratio_step bench on transistors at tt, ss
-       and ff (row ``pulse_ratio_step``, with pump_en and the gate held).
+       and ff outside CI (row ``pulse_ratio_step``, with pump_en and the gate held).
    * - R9
      - On reference loss the down output stayed latched for 2 + 8 feedback cycles before the
        pump was tristated, pulling vctrl 58 to 94 mV low.
@@ -115,7 +119,7 @@ First review
      - The model's ``relock`` row with the monitor's rules and the pump's leakage, and the
        logic bench's reference losses of 1 us and 100 us. S2 changed the rule to two empty
        periods. The ref_loss bench times pump_en and gate_en against the monitor's rules on
-       transistors (row ``pulse_ref_loss``).
+       transistors, outside CI (row ``pulse_ref_loss``).
 
 Second review
 -------------
