@@ -45,6 +45,14 @@ xr6 rtap5 vss vss sky130_fd_pr__res_high_po w=1.41 l=64 $ same segment as R1 of 
 xcomp sense vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole, 61 degrees or more of margin
 * The multiplier starts this loop. The kick stays on and xgain takes that much less.
 xvco_kick pvco nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.6 uA beside xgain's 9.1 uA at tt
+* LOOP START-UP
+* The kick alone charges xcomp slowly, so this loop took 3.1 us to start at ss, -40 C. Until vref nears its
+* running level, xvstart_n stays off and xvkick draws extra current from pvco.
+xvstart_p1 vstart_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, off while stopped
+xvstart_p2 vstart vss vstart_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+xvstart_n vstart vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the length of xsense, so fully on at its running vref
+xvstart_off vstart en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds vstart low while stopped
+xvkick pvco vstart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the loop takes any leakage off xgain, as with xvco_kick
 xout_vco vco_out pvco vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 0.87 of xvco_feed, 9.6 uA at tt
 * A weak copy of the multiplier's rising current trims the slope over temperature by under 1%.
 xout_trim vco_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.33 uA of the multiplier's rising current at tt
@@ -59,6 +67,8 @@ cw_rbeta rbeta vss 2f
 cw_start start vss 1f
 cw_start_s start_s vss 1f
 cw_kick kick vss 1f
+cw_vstart vstart vss 1f
+cw_vstart_s vstart_s vss 1f
 cw_pvco pvco vss 6f
 cw_sense sense vss 3f
 cw_vref vref vss 3f

@@ -15,8 +15,12 @@ xnb_cas ibias vcas nbx vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=
 xpb_sink pbx ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight units
 xpb_cas pb vcas pbx vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ eight units a cascode
 xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ two pfet units, wide for headroom at vctrl 1.25 V
-xcas_src vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one pfet unit
-xcas vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the units' drains at 0.15 to 0.19 V
+* vcas takes its own copy of ibias rather than one through pb. Fed through pb, the two cascode nodes held each
+* other off after power-up with the pump at zero current.
+xpc_sink pc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ four units, no cascode, since a few percent here moves vcas by millivolts
+xpc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one pfet unit
+xcas_src vcas pc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one pfet unit
+xcas vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the units' drains at 0.14 to 0.21 V at tt, ss and ff
 
 * UP BRANCH
 * The steering switches keep the sizes of the 50 uA pump, since the detector's output edges are matched to these loads.
@@ -65,6 +69,7 @@ cw_nbx nbx vss 2f
 cw_pbx pbx vss 1f
 cw_pb pb vss 6f
 cw_vcas vcas vss 4f
+cw_pc pc vss 3f
 cw_nu nu vss 3f
 cw_xu xu vss 1f
 cw_ns ns vss 4f
