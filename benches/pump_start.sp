@@ -22,9 +22,12 @@ xvco_in ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4
 cw_pump ibias_pump 0 5f
 cw_vco ibias_vco 0 8f
 
+* Gear, because trap leaves the long devices' currents alternating and drifting after a 1 ns ramp. The method
+* is set here because reset drops an option set in the control section.
+.options method=gear
+
 .control
 set num_threads=1
-option method=trap
 
 * OPERATING POINT
 op
@@ -53,13 +56,16 @@ alterparam en_at=1u
 reset
 tran 2n 11u 0 2n uic
 meas tran late_bias find i(vpump) at=11u
+meas tran late_vcas_v find v(xpump.vcas) at=11u
 let late_bias_ua = late_bias * 1e6
 set late = "$&late_bias_ua"
 
 * FIGURES
-* The ratio is the smaller power-up bias current over the operating point's, near 1 when the pump starts.
+* Each start is taken as a share of the operating point's current, or the inverse where it is larger, so
+* an operating point that lands in a false state fails as well. The figure is the smallest share.
 compose starts values ($fast) ($slow) ($late)
-let start_ratio = vecmin(starts) / $op_bias
+let shares = starts / $op_bias
+let start_ratio = vecmin((shares + 1 / shares - abs(shares - 1 / shares)) / 2)
 echo "fast_bias_ua = $fast"
 echo "slow_bias_ua = $slow"
 echo "late_bias_ua = $late"
