@@ -157,6 +157,41 @@ Detector, pump and bias
   the three corners and both crossings, an offset within 3.3 ps and crossings within 8.2 ps.
 - **The preset took 9 to 11 us** through R1. Fix: a switch on C1's own node and an 18 kohm
   divider, giving 2 to 2.7 us.
+- **The pump's cascode bias rested at zero current after power-up.** The vcas diode took its
+  current from a pfet on pb, and pb's sink ran through a cascode on vcas, so the two nodes could
+  hold each other off. vcas then sat near 0.24 V, the input cascode was off, ibias_pump rose to
+  the supply, and 10 us after every supply ramp and late enable the pump carried under 1% of its
+  current, at every corner and crossing. The pump and loop benches start from an operating point
+  and did not show it. Fix: vcas takes its own copy of ibias (four nfet units without a cascode
+  into a pfet diode, copied into the vcas diode), so it rises whenever ibias does. pump_start
+  reads 1.000 at tt, ss, ff and the four crossings. Two start-up devices came first:
+
+  - An nfet from vdd to vcas gated by pb started the bias, but ngspice's operating point at ff
+    under ngbehavior=hsa failed gmin and source stepping, and its transient start ended in a
+    false state (vcas 0.14 V, pb -0.21 V, 1.0 uA of bias).
+  - An nfet from vdd to vcas gated by ibias, which sits 0.17 V or more under vcas in operation,
+    started the bias as well. At ss, -40 C, 1.71 V the operating point of the pump_start deck
+    then failed every gmin and source step, and the transient start ended at 0.34 uA of bias
+    with vcas at 0.16 V.
+
+  With the copy, every operating point of the pump, model and loop decks at ff is found by the
+  first gmin stepping, where some of them needed source stepping before.
+- **bias_ref's oscillator loop took up to 3 us to start.** Until xgain conducts, sense is charged
+  only by xvco_kick's 1.2 to 1.6 uA into the 3.2 pF of xcomp. After a 1 ns ramp ibias_vco
+  reached 90% of its final value in 1.63 us at tt and 1.86 us at ss, in 2.56 us at ff, 1.89 V,
+  -40 C, and at ss, -40 C only at the end of the 3 us run. Fix: a start-up leg. A weak pull-up
+  holds vstart high until vref nears its running level, and xvkick meanwhile draws extra current
+  from pvco. The loop now starts in 0.43 to 0.83 us at every corner and crossing, and both
+  outputs at the operating point are unchanged to five digits. The first version lifted sense
+  straight from vdd. It started as fast, but the ring decks' operating point at ff then needed
+  true gmin or source stepping where one gmin stepping had done. Through pvco the loop still
+  sets its own current, and the ring decks converge as before.
+- **bias_start read a late start that trap had made.** Its 2.41 us at ss, -40 C came from the
+  integration, not the circuit. With trap and 2 ns steps the outputs' currents alternate from one
+  step to the next (about 11% for ibias_vco at ff) and drift for microseconds after a 1 ns ramp,
+  even for a device with every terminal held by a source. The pump's bias was up within 0.1 us.
+  Fix: gear, set with ``.options`` in the netlist, because reset drops an option set in the
+  control section. ibias_pump x R1 at the enable run moved by up to 4.3 mV with the change.
 
 Clock path
 ----------
@@ -416,14 +451,13 @@ Corner crossings
 ----------------
 
 These come from the benches at the crossings of the corners' ranges (Corner crossings notes,
-extracted ring where the bench holds it). Neither is fixed yet.
+extracted ring where the bench holds it). The divider's case is not fixed yet.
 
 - **The divider miscounted with slow devices and low passives.** At ss devices, 105 C, 1.71 V and
   low R and C, the ring reaches 1607.6 MHz, and at 1688 MHz with the control 2.0 ns after fb_clk
   55 of 134 divisions were wrong. The likely cause is the control word arriving after the divider
   reads it, about 4 oscillator cycles after fb_clk less its setup.
-- **The pump's cascode bias stays off after power-up.** Its pb and vcas nodes hold each other off
-  (vcas near 0.24 V), so ibias_pump rises to the supply and the pump carries almost no current.
-  Every corner and crossing shows it from 0 V ramps and a late enable. The pump and loop benches
-  start from an operating point and missed it. At ff with high R and C, a DC sweep of the idle
-  pump also lands in that state, which read as -30.1% of up/down mismatch.
+- **The pump's cascode bias stayed off after power-up.** Its pb and vcas nodes held each other
+  off, at every corner and crossing, and at ff with high R and C a DC sweep of the idle pump
+  landed in the same state (-30.1% of up/down mismatch). vcas now has its own copy of ibias
+  (Detector, pump and bias).

@@ -42,10 +42,10 @@ BENCHES = {
                         sampled="div2_start"),
     "quadrature": Bench("out_buffer", ("band_low", "band_high", "osc_mhz_low", "osc_mhz_high", "error_deg"),
                         ("--samples", "0"), sampled="quadrature"),
-    "bias_start": Bench("bias_ref", ("en_start_us", "fast_low_start_us", "fast_high_start_us", "start_max_us",
-                                     "pump_min_ua", "ibias_vco_ua", "ibias_r1_mv")),
+    "bias_start": Bench("bias_ref", ("pump_start_max_us", "vco_start_max_us", "start_max_us", "pump_min_ua",
+                                     "vco_min_ua", "ibias_r1_mv")),
     "pump_start": Bench("bias_ref, charge_pump", ("op_bias_ua", "op_vcas_v", "fast_bias_ua", "slow_bias_ua", "late_bias_ua",
-                                                  "fast_vcas_v", "start_ratio")),
+                                                  "late_vcas_v", "start_ratio")),
 }
 
 # The likeliest failures run first, so a run cut short still has them.

@@ -46,7 +46,7 @@ xcomp sense vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole, 61 
 * The multiplier starts this loop. The kick stays on and xgain takes that much less.
 xvco_kick pvco nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.6 uA beside xgain's 9.1 uA at tt
 * LOOP START-UP
-* The kick alone charges xcomp slowly, so this loop took 3.1 us to start at ss, -40 C. Until vref nears its
+* The kick alone charges xcomp slowly, so this loop took about 3 us to start at ss, -40 C. Until vref nears its
 * running level, xvstart_n stays off and xvkick draws extra current from pvco.
 xvstart_p1 vstart_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, off while stopped
 xvstart_p2 vstart vss vstart_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
