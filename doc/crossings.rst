@@ -62,10 +62,13 @@ The runs
 - The six project benches: ``make crossings`` on commit aa2110c, 24 runs on two cores, 87.1 CPU
   minutes in all. The runner has since gained row names, wall times and clearer failure lines, and
   the pump_start bench. The benches and the four crossings are unchanged.
-- pump_start (added after the first run showed its case): ``.venv/bin/python benches/crossings.py
-  --bench pump_start`` on commit 4a2800e at the four crossings, and ``signoff sim
-  signoff/crossings/omel_crossings.toml pump_start --corner tt,ss,ff`` on the same commit, 0.1 CPU
-  minutes a run.
+- pump_start (added after the first run showed its case) and bias_start, after the pump's cascode
+  bias got its own copy of ibias and bias_ref's oscillator loop its start-up: ``.venv/bin/python
+  benches/crossings.py --bench pump_start,bias_start --jobs 1`` on commit f1234f7, 0.1 CPU minutes
+  a run. Both are project rows of ``signoff/omel.toml`` now, and ``signoff sim signoff/omel.toml
+  pump_start bias_start --corner tt,ss,ff`` on the same commit met both at every corner.
+- The pump bench again after the same change: ``.venv/bin/python benches/crossings.py --bench pump
+  --jobs 1`` on the circuits of commit f1234f7.
 - Two working runs by hand, named where they are used below.
 
 Results
@@ -146,7 +149,7 @@ Results
      - -1.53%
      - -1.32%
      - -1.42%
-     - -30.1% at 0.70 V (see below)
+     - -1.06% (-30.1% before the pump's bias was mended, see below)
    * - pump
      - off leakage at 0.45 and 1.25 V (plan 1 nA)
      - 0.4 pA, -2.0 pA
@@ -172,38 +175,52 @@ Results
      - 0.99 deg
      - refused at ff
    * - bias_start
-     - latest start of the pump bias (plan 2 us)
-     - 2.41 us
+     - latest start of either output (``bias_start``, at most 2 us)
+     - 0.79 us, met
+     - 0.50 us, met
+     - 0.55 us, met
+     - 0.73 us, met
+   * - bias_start
+     - latest start of the pump bias alone
+     - 0.04 us
      - 0.04 us
      - 0.05 us
-     - 1.16 us
+     - 0.03 us
    * - bias_start
-     - pump bias, smallest final value
-     - 6.08 uA
-     - 14.84 uA
-     - 14.82 uA
-     - 5.49 uA
+     - smallest final value of the pump bias, of ibias_vco
+     - 6.21 uA, 8.71 uA
+     - 14.88 uA, 10.84 uA
+     - 14.85 uA, 11.81 uA
+     - 5.70 uA, 8.14 uA
    * - bias_start
-     - ibias_pump x R1 (tt 148.9, ss 180.6, ff 122.9 mV)
-     - 104.9 mV
-     - 201.5 mV
-     - 197.0 mV
-     - 93.9 mV
+     - ibias_pump x R1 (tt 151.7, ss 181.3, ff 125.2 mV)
+     - 102.4 mV
+     - 200.9 mV
+     - 197.4 mV
+     - 98.2 mV
    * - pump_start
-     - pump bias current 10 us after power-up (largest of three starts), operating point
-     - 0.013 uA, 6.22 uA
-     - 0.018 uA, 14.90 uA
-     - 0.012 uA, 14.87 uA
-     - 0.009 uA, 5.87 uA
+     - pump bias 10 us after power-up, smallest share of its operating point (``pump_start``, at least 0.9)
+     - 1.000, met
+     - 1.000, met
+     - 1.000, met
+     - 1.000, met
+   * - pump_start
+     - pump bias at the operating point
+     - 6.22 uA
+     - 14.90 uA
+     - 14.87 uA
+     - 5.87 uA
    * - every bench
      - CPU minutes: ring, divider, pump, div2_start, quadrature, bias_start
-     - 8.0, 10.4, 3.1, 0.7, 0.6 (see below), 0.1
-     - 8.9, 10.1, 2.4, 0.6, 0.1, 0.1
-     - 7.4, 7.9, 2.4, 0.6, 2.0, 0.1
-     - 8.0, 9.8, 3.0, 0.7, 0.1, 0.1
+     - 8.0, 10.4, 1.3, 0.7, 0.6 (see below), 0.1
+     - 8.9, 10.1, 1.0, 0.6, 0.1, 0.1
+     - 7.4, 7.9, 1.1, 0.6, 2.0, 0.1
+     - 8.0, 9.8, 1.3, 0.7, 0.1, 0.1
 
-The ibias_pump x R1 figures at tt, ss and ff come from ``signoff sim signoff/omel.toml bias_start
---corner tt,ss,ff`` on commit f74d623 (schematic).
+The ibias_pump x R1 figures at tt, ss and ff come from ``signoff sim signoff/omel.toml pump_start
+bias_start --corner tt,ss,ff`` on commit f1234f7 (schematic). The pump's CPU minutes are those of the
+later runs. The earlier bias_start figures ran with trap, which moved the enable run's current by up
+to 4.3 mV of ibias_pump x R1 and read a late start at ss_cold (Detector, pump and bias notes).
 
 Blocks that stop working or miss a row
 --------------------------------------
@@ -218,21 +235,22 @@ Blocks that stop working or miss a row
   failure that the divider bench had shown at ff with a 2.0 ns word. The routed flow has since
   put the word at 1.77 ns at ss. We did not rerun the crossing with it, so the cause is not
   confirmed.
-- **The pump's own bias does not start from power-up, at any corner.** The charge_pump's cascode
-  bias (pb, vcas) has a second operating state with no current. In it vcas sits near 0.24 V, the
-  input cascode is off and ibias_pump rises to the supply, so the pump carries almost no current.
-  pump_start ramps the supply from 0 V in 1 ns and in 10 us, and raises the enables 1 us after a
-  1 ns ramp. In every case the bias current 10 us later is under 1% of its operating point's
-  value, with vcas at 0.20 to 0.26 V against 0.78 to 0.96 V at the operating point. This holds at
-  the four crossings and at tt, ss and ff (at most 0.073 uA against 10.12 uA at tt). These runs
-  hold up and dn still, and vctrl at 0.85 V, and we did not try the detector switching the pump.
-  The pump bench and the loop bench both start from an operating point, and bias_start loads
-  bias_ref with diodes alone, which is why no earlier run showed this.
-- **The pump bench's mismatch at ff_rc_high is this same state.** At 0.70 V the DC sweep of the
-  idle pump lands in the zero-current bias state, so the offset reads 0.05 uA there and the
-  mismatch -30.1%. The other 16 points of the sweep give -0.4 to -1.1%. In a working run by hand
-  (the bench's current deck, idle, swept in 10 mV steps) 68 of 81 points at ff_rc_high read an
-  offset more than 0.05 uA away from the operating point's 2.215 uA, and none at ff.
+- **The pump's own bias did not start from power-up, at any corner (mended).** The charge_pump's
+  cascode bias (pb, vcas) had a second operating state with no current. In it vcas sat near
+  0.24 V, the input cascode was off and ibias_pump rose to the supply, so the pump carried almost
+  no current. pump_start ramps the supply from 0 V in 1 ns and in 10 us, and raises the enables
+  1 us after a 1 ns ramp. In every case the bias current 10 us later was under 1% of its
+  operating point's value, at the four crossings and at tt, ss and ff (at most 0.073 uA against
+  10.12 uA at tt, commit 4a2800e). The pump bench and the loop bench both start from an operating
+  point, and bias_start loads bias_ref with diodes alone, which is why no earlier run showed this.
+  vcas now takes its own copy of ibias, and pump_start reads 1.000 everywhere. The runs hold up
+  and dn still, and vctrl at 0.85 V. We did not try the detector switching the pump.
+- **The pump bench's mismatch of -30.1% at ff_rc_high was the same state.** At 0.70 V the DC
+  sweep of the idle pump landed in the zero-current bias state, and in a working run by hand (the
+  bench's current deck, idle, swept in 10 mV steps) 68 of 81 points at ff_rc_high read an offset
+  more than 0.05 uA away from the operating point's. With the mend the bench gives -1.06%, and
+  the same working run finds every one of the 81 points within 0.004 uA of the operating point's
+  2.214 uA (commit f1234f7).
 - **The quadrature bench finds no operating point at ss_cold.** The bench found its bands
   (8 search runs and 1 tuning run) and then did not finish its first held run of the low band
   within its 10 minutes, so signoff stopped it. A working run by hand of that deck's operating point
@@ -242,8 +260,12 @@ Blocks that stop working or miss a row
   counted for this run do not include the ngspice run that signoff stopped. These runs came
   before the bench's start changed (commit 879d7a6), after which it runs at ff with 18 of 20
   samples giving figures; the crossings have not been run with it.
-- **bias_ref starts in 2.41 us at ss_cold,** after a 1 ns ramp to 1.89 V, against the plan's 2 us.
-  With the enable raised after the supply it takes 1.41 us. No row judges this.
+- **bias_ref's 2.41 us at ss_cold was the integration's.** The earlier bench ran with trap, whose
+  currents alternate from step to step and drift after a 1 ns ramp. With gear the pump bias is up
+  within 0.05 us at every crossing. The same runs showed ibias_vco late instead, 2.56 us at
+  ff_rc_high and to the end of the 3 us run at ss_cold, because only xvco_kick charges the loop's
+  3.2 pF at first. bias_ref's oscillator loop has a start-up of its own now, and the bias_start
+  row, which takes the later of the two outputs, is met at every crossing (0.50 to 0.79 us).
 
 Plan figures missed
 -------------------

@@ -54,6 +54,8 @@ LABELS = {
     "divider_count": "miscounted divisions",
     "div2_start": "divide-by-two start from i = ib",
     "band_hold": "band held over supply and temperature",
+    "bias_start": "bias_ref start from a supply ramp or enable",
+    "pump_start": "pump bias 10 us after power-up, share of its operating point",
 }
 
 SEQUENCES = (

@@ -199,6 +199,8 @@ transistor run is capped at 2.5 us; the gate's opening is run in the enable benc
 | drift at a fixed band and control voltage over supply and temperature | 2% (plan) | 4.6% | 5.0% | 4.0% | band_hold, extracted ring |
 | reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.4 dBc, -67.4 dBc | | pump, extracted ring |
 | pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump, extracted ring |
+| latest start of bias_ref's two outputs after a 1 ns, 10 us or 100 us supply ramp or a late enable (`bias_start`) | 2 us | 0.64 us | 0.83 us | 0.47 us | bias_start, schematic |
+| pump bias 10 us after a supply ramp or a late enable, smallest share of its operating point (`pump_start`) | 0.9 or more | 1.000 | 1.000 | 1.000 | pump_start, schematic |
 | miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider, extracted ring, with the routed control delays (clean-clone CI run of commit 44dfa6a) |
 | time until the quadrature is right from i = ib, 20 samples (`div2_start`) | | 1.31 ns | 2.02 ns | 1.11 ns | div2_start, an earlier run on the same divider (the bench has no ring) |
 | logic bench: checks, failures (`logic_bench`) | 0 failures | 370, 0 | | | logic, this revision's run with the new modulator |
