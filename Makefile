@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(wildcard rtl/*.sv)
 
 .PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start \
-	layout layout_plot quadrature quadrature_plot crossings flow sequences $(SEQUENCE_TARGETS)
+	layout layout_plot quadrature quadrature_plot quadrature_points crossings flow sequences $(SEQUENCE_TARGETS)
 
 all: rtl
 
@@ -131,6 +131,16 @@ quadrature:
 
 quadrature_plot:
 	$(PYTHON) benches/quadrature_plot.py --png doc/quadrature_mismatch.png $(QUADRATURE_OUT)
+
+# The samples run at the band, vtune and duty-loop start of the corner's nominal run, from
+# omel/quadrature_points.json. This remakes it from the nominal search at tt, ss and ff, and
+# must be run after any change to the sources in its stamp, or every sample fails.
+POINTS_OUT  ?= build/signoff/omel.sim.quadrature_points
+POINTS_JOBS ?= 3
+
+quadrature_points: layout
+	OMEL_QUADRATURE_SEARCH=1 signoff sim -j $(POINTS_JOBS) signoff/omel.toml quadrature --corner tt,ss,ff --samples 0 \
+		--out $(POINTS_OUT); $(PYTHON) benches/quadrature_points.py $(POINTS_OUT) omel/quadrature_points.json
 
 # OUTPUT SEQUENCES
 # One target a bench, at tt unless SEQUENCE_CORNERS says otherwise, which copies its tt plot to doc/;

@@ -25,9 +25,12 @@ class Bench:
     options: tuple = ()
     cores: int = 1
     sampled: str = ""  # a sampled row that --samples 0 leaves out
+    environment: dict = field(default_factory=dict)
 
 
 # The ring bench runs two ngspice processes side by side, so it takes both cores of the default budget.
+# The quadrature bench runs its own nominal search, since its table of nominal points holds the
+# locked corners only.
 BENCHES = {
     "ring": Bench("bias_ref, vco_v2i, vco_ring, vco_buf",
                   ("f_low_mhz", "f_high_mhz", "overlap_pct", "step_max_pct", "kvco_min_per_v", "kvco_max_per_v",
@@ -41,7 +44,7 @@ BENCHES = {
                                                     "start_1150_low_ns", "start_ns"), ("--samples", "0"),
                         sampled="div2_start"),
     "quadrature": Bench("out_buffer", ("band_low", "band_high", "osc_mhz_low", "osc_mhz_high", "error_deg"),
-                        ("--samples", "0"), sampled="quadrature"),
+                        ("--samples", "0"), sampled="quadrature", environment={"OMEL_QUADRATURE_SEARCH": "1"}),
     "bias_start": Bench("bias_ref", ("en_start_us", "fast_low_start_us", "fast_high_start_us", "start_max_us",
                                      "pump_min_ua", "ibias_vco_ua", "ibias_r1_mv")),
     "pump_start": Bench("bias_ref, charge_pump", ("op_bias_ua", "op_vcas_v", "fast_bias_ua", "slow_bias_ua", "late_bias_ua",
@@ -100,7 +103,7 @@ def run_all(runs, cores):
             run.folder.parent.mkdir(parents=True, exist_ok=True)
             with open(OUT / f"{run.bench}.{run.crossing}.log", "w") as log:
                 process = subprocess.Popen(run.command(), stdout=log, stderr=subprocess.STDOUT,
-                                           stdin=subprocess.DEVNULL)
+                                           stdin=subprocess.DEVNULL, env={**os.environ, **BENCHES[run.bench].environment})
             run.wall_min = time.monotonic()
             going[process.pid] = run
             print(f"started: {' '.join(run.command())}", flush=True)

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -198,3 +200,113 @@ def test_row_values_are_read_from_values_csv(tmp_path):
     assert quad.read_row(tmp_path) == {"tt, 3sigma of 20 samples": [-0.5, 4.2]}
     with pytest.raises(quad.QuadratureError):
         quad.read_row(tmp_path / "elsewhere")
+
+
+# NOMINAL POINTS
+def sources(root):
+    for number, name in enumerate(quad.STAMPED):
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* source {number}\n")
+
+
+def entry(tag, band, vtune):
+    return {"target_mhz": quad.TARGETS[tag] / 1e6, "band": band, "vtune_v": vtune, "ctl_v": 0.6, "common_v": 0.9,
+            "start_v": {node: 0.5 for node in quad.SLOW_NODES}, "osc_mhz": quad.TARGETS[tag] / 1e6 + 1}
+
+
+def search_runs(root):
+    stamp = quad.stamp(root)
+    runs = {}
+    for index, corner in enumerate(quad.POINTS_CORNERS):
+        runs[corner] = {"corner": corner, "stamp": stamp, "netlist": "extracted",
+                        "low": entry("low", 15 + index, 0.81 + index / 100), "high": entry("high", 5 - index, 0.93 - index / 100)}
+    return runs
+
+
+def write_table(root):
+    sources(root)
+    path = root / "points.json"
+    path.write_text(json.dumps(quad.points_table(search_runs(root), root)))
+    return path
+
+
+def test_point_lookup_for_both_targets(tmp_path):
+    path = write_table(tmp_path)
+    assert list(json.loads(path.read_text()))[0] == "generated"
+    points = quad.read_points("ss", path, tmp_path)
+    assert (points["low"].band, points["low"].vtune) == (16, pytest.approx(0.82))
+    assert (points["high"].band, points["high"].vtune) == (4, pytest.approx(0.92))
+    assert points["high"].hertz == pytest.approx(1151e6)
+    assert points["low"].start == {node: 0.5 for node in quad.SLOW_NODES}
+    points = quad.read_points("ff", path, tmp_path)
+    assert (points["low"].band, points["high"].band) == (17, 3)
+
+
+def test_a_changed_source_makes_the_table_stale(tmp_path):
+    path = write_table(tmp_path)
+    (tmp_path / "spice" / "vco_v2i.spice").write_text("* resized\n")
+    with pytest.raises(quad.QuadratureError, match=r"stale: spice/vco_v2i.spice.*make quadrature_points"):
+        quad.read_points("tt", path, tmp_path)
+    (tmp_path / "spice" / "vco_v2i.spice").unlink()
+    with pytest.raises(quad.QuadratureError):
+        quad.read_points("tt", path, tmp_path)
+
+
+def test_a_missing_corner_fails(tmp_path):
+    path = write_table(tmp_path)
+    table = json.loads(path.read_text())
+    del table["corners"]["ss"]
+    path.write_text(json.dumps(table))
+    assert quad.read_points("tt", path, tmp_path)["low"].band == 15
+    with pytest.raises(quad.QuadratureError, match="no ss corner.*make quadrature_points"):
+        quad.read_points("ss", path, tmp_path)
+    runs = search_runs(tmp_path)
+    del runs["ff"]
+    with pytest.raises(quad.QuadratureError):
+        quad.points_table(runs, tmp_path)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda table: "{" + json.dumps(table)[:40],
+    lambda table: json.dumps({"stamp": table["stamp"], "generated": table["generated"], "corners": table["corners"]}),
+    lambda table: json.dumps([table]),
+    lambda table: json.dumps({**table, "corners": {"tt": {"low": table["corners"]["tt"]["low"]}}}),
+    lambda table: json.dumps({**table, "corners": {"tt": {**table["corners"]["tt"],
+                                                          "low": {**table["corners"]["tt"]["low"], "band": 32}}}}),
+    lambda table: json.dumps({**table, "corners": {"tt": {**table["corners"]["tt"],
+                                                          "high": {**table["corners"]["tt"]["high"], "vtune_v": "0.9"}}}}),
+    lambda table: json.dumps({**table, "corners": {"tt": {**table["corners"]["tt"],
+                                                          "high": {**table["corners"]["tt"]["low"]}}}}),
+    lambda table: json.dumps({**table, "corners": {"tt": {**table["corners"]["tt"],
+                                                          "low": {**table["corners"]["tt"]["low"], "start_v": {}}}}}),
+])
+def test_a_garbled_table_fails(tmp_path, garble):
+    path = write_table(tmp_path)
+    path.write_text(garble(json.loads(path.read_text())))
+    with pytest.raises(quad.QuadratureError):
+        quad.read_points("tt", path, tmp_path)
+    path.unlink()
+    with pytest.raises(quad.QuadratureError, match="make quadrature_points"):
+        quad.read_points("tt", path, tmp_path)
+
+
+def test_search_runs_from_other_sources_or_the_schematic_fail(tmp_path):
+    sources(tmp_path)
+    runs = search_runs(tmp_path)
+    (tmp_path / "layout" / "vco_ring.tcl").write_text("* redrawn\n")
+    with pytest.raises(quad.QuadratureError):
+        quad.points_table(runs, tmp_path)
+    runs = search_runs(tmp_path)
+    runs["tt"]["netlist"] = "schematic"
+    with pytest.raises(quad.QuadratureError):
+        quad.points_table(runs, tmp_path)
+
+
+def test_frequency_beyond_the_limit_fails():
+    quad.check_frequency(15, 0.8, 850e6 * 1.019, 850e6, 0.02)
+    quad.check_frequency(15, 0.8, 850e6 * 0.981, 850e6, 0.02)
+    with pytest.raises(quad.QuadratureError, match=r"\+2\.10%"):
+        quad.check_frequency(15, 0.8, 850e6 * 1.021, 850e6, 0.02)
+    with pytest.raises(quad.QuadratureError, match=r"-2\.10%"):
+        quad.check_frequency(4, 0.9, 1150e6 * 0.979, 1150e6, 0.02)
