@@ -206,6 +206,12 @@ Clock path
   bias nodes unsettled, and 10 of 20 mismatch samples at ff ran 4 to 5% fast in their first held
   run, or did not oscillate (extracted ring, commit 8554d1a). With 100 ns the same sample ran
   within 1.2% of the ring alone.
+- **The nominal search left its points up to 1.6% slow.** The operating point takes the first
+  held run that balances the duty loop, before vtune follows the frequency. The measured runs
+  gave 1131.9 MHz at tt and 1133.5 MHz at ss for 1150 MHz, and 840.6 MHz at ss for 850 MHz.
+  Fix: the nominal search moves vtune by a secant on its measured runs until one lies within
+  0.5% of the target. One retune was needed at tt (1151.0 MHz) and one at ss (850.6 MHz), and
+  the samples run at the vtune found (make quadrature_points, extracted ring, commit eb1901b).
 
 Feedback divider
 ----------------

@@ -51,7 +51,10 @@ MEASURED_TOLERANCE = 2.5e-3  # the same in the measured run, which settles over 
 STEPS_PER_CYCLE = 100  # oscillator cycle; 200 doubled a sample's time (4 CPU minutes) to fit 60 samples in CI
 SETTLE_CYCLES = 8  # oscillator cycles, for the gate to open and the start to pass
 MEASURE_CYCLES = 6  # output cycles
-SLOW_NODES = ("xring.vr", "vbn", "vbp", "xbuf.a")  # settle over 20 to 30 ns from the operating point
+# These settle over 20 to 30 ns from the operating point. bias_ref's own nodes are forced as well,
+# because at ff ngspice falls back to its transient start in some samples, and 100 ns of it left
+# bias_ref's sense loop short of its current, so that the ring did not start.
+SLOW_NODES = ("xring.vr", "vbn", "vbp", "xbuf.a", "xbias.pbias", "xbias.nbias", "xbias.pvco", "xbias.sense", "ibias_vco")
 FREE_NODES = ("xbuf.a",)  # nodeset only
 KICK_CURRENT = "250u"
 KICK_WIDTH = "40p"
