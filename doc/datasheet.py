@@ -710,8 +710,8 @@ def quadrature_section(run, images):
     lines += paragraph(
         "The quadrature bench runs bias_ref, vco_v2i, the ring and vco_buf into div2_quad, with the divider's "
         "first tspc23 cell on clk, the clock_gate held open and four out_buffer instances into 100 fF. Each "
-        "mismatch sample finds its own lowest and highest bands for 850 and 1150 MHz with the logic's band "
-        "search, and measures the spacing of adjacent phases on rising and falling edges. A sample's figure "
+        "mismatch sample runs at the band and control voltage that the corner's nominal run gives for 850 and "
+        "1150 MHz, and measures the spacing of adjacent phases on rising and falling edges. A sample's figure "
         "is its largest departure from 90 degrees over both bands.")
     if not run.bench_ran(row.bench):
         return lines + paragraph(f"The {row.bench} bench did not run in this run, so the spacing and duty over "

@@ -212,6 +212,13 @@ Clock path
   Fix: the nominal search moves vtune by a secant on its measured runs until one lies within
   0.5% of the target. One retune was needed at tt (1151.0 MHz) and one at ss (850.6 MHz), and
   the samples run at the vtune found (make quadrature_points, extracted ring, commit eb1901b).
+- **Three samples at ff did not oscillate at the nominal points.** Their operating points
+  failed gmin and source stepping, and after ngspice's 100 ns transient start bias_ref's sense
+  loop was still short of its current (ibias_vco 0.60 V against 0.75 V, vbn 0.48 V against
+  1.08 V), so the ring sat still through the held run. 13 of 145 runs at ff took the transient
+  start (extracted ring, commit aa2089b). Fix: bias_ref's pbias, nbias, pvco, sense and
+  ibias_vco are forced from the nominal points with the other slow nodes, which lets true gmin
+  stepping converge. Each sample's own values are reached within about 30 ns.
 
 Feedback divider
 ----------------

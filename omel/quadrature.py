@@ -51,11 +51,14 @@ MEASURED_TOLERANCE = 2.5e-3  # the same in the measured run, which settles over 
 STEPS_PER_CYCLE = 100  # oscillator cycle; 200 doubled a sample's time (4 CPU minutes) to fit 60 samples in CI
 SETTLE_CYCLES = 8  # oscillator cycles, for the gate to open and the start to pass
 MEASURE_CYCLES = 6  # output cycles
-# These settle over 20 to 30 ns from the operating point. bias_ref's own nodes are forced as well,
-# because at ff ngspice falls back to its transient start in some samples, and 100 ns of it left
-# bias_ref's sense loop short of its current, so that the ring did not start.
-SLOW_NODES = ("xring.vr", "vbn", "vbp", "xbuf.a", "xbias.pbias", "xbias.nbias", "xbias.pvco", "xbias.sense", "ibias_vco")
+# These settle over 20 to 30 ns from the operating point. With bias_ref's own nodes forced as well,
+# gmin stepping failed in 4 of 157 runs of 20 samples at ff, against 13 of 145 without them.
+BIAS_NODES = ("xbias.pbias", "xbias.nbias", "xbias.pvco", "xbias.sense", "ibias_vco")
+SLOW_NODES = ("xring.vr", "vbn", "vbp", "xbuf.a", *BIAS_NODES)
 FREE_NODES = ("xbuf.a",)  # nodeset only
+BIAS_SHIFT = 0.05  # V from the forced start, where a sample's own bias lies within about 20 mV
+START_RETRIES = 2
+START_NUDGE = 0.5e-3  # V of ctl
 KICK_CURRENT = "250u"
 KICK_WIDTH = "40p"
 
@@ -570,23 +573,43 @@ class Held:
         return self.balance - self.offset
 
 
+def fell_back(run):
+    """Whether ngspice gave up on the operating point and took its transient start."""
+    return "Transient op started" in run.log
+
+
 def held_run(header, netlist, folder, band, point, steps, settle, cycles, name, extra=(), offset=None):
     """One run with the duty loop held: clk and clkb averages and slow-node averages over cycles.
 
     The integrator's offset is measured unless given."""
     outputs = ("clk", "clkb", "osc", *SLOW_NODES, *extra)
-    text = deck(header, netlist, band, point, steps, settle, cycles, outputs, name, offset is None)
+    for attempt in range(START_RETRIES + 1):
+        # At ff the operating point fails now and then, and the transient start that ngspice falls
+        # back to can leave bias_ref short of its current and the ring still. Such a run is repeated
+        # with ctl moved by START_NUDGE, at which gmin stepping then converged.
+        trial = name if not attempt else f"{name}_retry{attempt}"
+        text = deck(header, netlist, band, point, steps, settle, cycles, outputs, trial, offset is None)
+        run = spice.run(text, folder, trial, expect=("integrator_plus", "integrator_minus") if offset is None else ())
+        try:
+            time, columns = spice.read_table(Path(folder) / trial, len(outputs))
+            waves = dict(zip(outputs, columns))
+            start, stop = window(time, waves["clk"], supply_level(waves["clk"]), cycles, "clk")
+            averages = {node: average(time, waves[node], start, stop) for node in SLOW_NODES}
+        except QuadratureError:
+            if not fell_back(run) or attempt == START_RETRIES:
+                raise
+        else:
+            short = [node for node in BIAS_NODES if node in point.start and abs(averages[node] - point.start[node]) > BIAS_SHIFT]
+            if not (fell_back(run) and short):
+                break
+            if attempt == START_RETRIES:
+                raise QuadratureError(f"band {band}: bias_ref did not come up in the transient start ({', '.join(short)} "
+                                      f"off by more than {1e3 * BIAS_SHIFT:.0f} mV) after {START_RETRIES} retries")
+        point = Point(point.vtune, point.control + START_NUDGE, point.hertz, point.common, point.start)
     if offset is None:
-        run = spice.run(text, folder, name, expect=("integrator_plus", "integrator_minus"))
         offset = integrator_offset(run.values["integrator_plus"], run.values["integrator_minus"])
-    else:
-        run = spice.run(text, folder, name)
-    time, columns = spice.read_table(Path(folder) / name, len(outputs))
-    waves = dict(zip(outputs, columns))
-    start, stop = window(time, waves["clk"], supply_level(waves["clk"]), cycles, "clk")
     high = average(time, waves["clk"], start, stop)
     low = average(time, waves["clkb"], start, stop)
-    averages = {node: average(time, waves[node], start, stop) for node in SLOW_NODES}
     return Held(point, cycles / (stop - start), high - low, offset, 0.5 * (high + low), averages, waves, time, (start, stop), run)
 
 

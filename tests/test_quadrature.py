@@ -310,3 +310,48 @@ def test_frequency_beyond_the_limit_fails():
         quad.check_frequency(15, 0.8, 850e6 * 1.021, 850e6, 0.02)
     with pytest.raises(quad.QuadratureError, match=r"-2\.10%"):
         quad.check_frequency(4, 0.9, 1150e6 * 0.979, 1150e6, 0.02)
+
+
+# HELD RUNS
+def held_waves(folder, name, ringing, bias=0.75):
+    step = 1 / (100 * 850e6)
+    time = np.arange(0, 30 / 850e6, step)
+    clock = square(time, 0.2e-9, 0.5 / 850e6, period=1 / 850e6) if ringing else np.full(time.shape, SUPPLY)
+    columns = [clock, SUPPLY - clock, clock] + [np.full(time.shape, bias if node in quad.BIAS_NODES else 1.0)
+                                                for node in quad.SLOW_NODES]
+    np.savetxt(folder / name, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+@pytest.mark.parametrize("first", ["still", "short", "settled"])
+def test_a_run_left_still_by_the_transient_start_is_repeated(tmp_path, monkeypatch, first):
+    names = []
+
+    def run(text, folder, name, expect=()):
+        names.append(name)
+        bad = len(names) == 1
+        held_waves(folder, name, ringing=not (bad and first == "still"), bias=0.5 if bad and first == "short" else 0.75)
+        log = "Note: Transient op started\n" if bad else ""
+        return quad.spice.Run(log, {"integrator_plus": 1e-6, "integrator_minus": -1e-6})
+
+    monkeypatch.setattr(quad.spice, "run", run)
+    monkeypatch.setattr(quad, "deck", lambda *arguments: "deck")
+    start = {node: 0.75 if node in quad.BIAS_NODES else 1.0 for node in quad.SLOW_NODES}
+    point = quad.Point(0.8, 0.7, 850e6, 0.9, start)
+    held = quad.held_run("header", "cells", tmp_path, 15, point, 100, 10, 6, "held0")
+    if first == "settled":
+        assert names == ["held0"]
+        return
+    assert names == ["held0", "held0_retry1"]
+    assert held.point.control == pytest.approx(0.7 + quad.START_NUDGE)
+    assert held.hertz == pytest.approx(850e6, rel=1e-3)
+
+
+def test_a_still_ring_without_the_transient_start_fails(tmp_path, monkeypatch):
+    def run(text, folder, name, expect=()):
+        held_waves(folder, name, ringing=False)
+        return quad.spice.Run("", {"integrator_plus": 1e-6, "integrator_minus": -1e-6})
+
+    monkeypatch.setattr(quad.spice, "run", run)
+    monkeypatch.setattr(quad, "deck", lambda *arguments: "deck")
+    with pytest.raises(quad.QuadratureError):
+        quad.held_run("header", "cells", tmp_path, 15, quad.Point(0.8, 0.7, 850e6, 0.9, {}), 100, 10, 6, "held0")
