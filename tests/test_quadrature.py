@@ -333,8 +333,9 @@ def test_a_run_left_still_by_the_transient_start_is_repeated(tmp_path, monkeypat
         log = "Note: Transient op started\n" if bad else ""
         return quad.spice.Run(log, {"integrator_plus": 1e-6, "integrator_minus": -1e-6})
 
+    forced = []
     monkeypatch.setattr(quad.spice, "run", run)
-    monkeypatch.setattr(quad, "deck", lambda *arguments: "deck")
+    monkeypatch.setattr(quad, "deck", lambda *arguments: forced.append(arguments[-1]) or "deck")
     start = {node: 0.75 if node in quad.BIAS_NODES else 1.0 for node in quad.SLOW_NODES}
     point = quad.Point(0.8, 0.7, 850e6, 0.9, start)
     held = quad.held_run("header", "cells", tmp_path, 15, point, 100, 10, 6, "held0")
@@ -342,6 +343,7 @@ def test_a_run_left_still_by_the_transient_start_is_repeated(tmp_path, monkeypat
         assert names == ["held0"]
         return
     assert names == ["held0", "held0_retry1"]
+    assert forced == [False, True]
     assert held.point.control == pytest.approx(0.7 + quad.START_NUDGE)
     assert held.hertz == pytest.approx(850e6, rel=1e-3)
 
@@ -355,3 +357,12 @@ def test_a_still_ring_without_the_transient_start_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(quad, "deck", lambda *arguments: "deck")
     with pytest.raises(quad.QuadratureError):
         quad.held_run("header", "cells", tmp_path, 15, quad.Point(0.8, 0.7, 850e6, 0.9, {}), 100, 10, 6, "held0")
+
+
+def test_bias_nodes_are_forced_only_when_asked():
+    values = {node: 0.5 for node in quad.SLOW_NODES}
+    forced, hinted = quad.start_line(values).splitlines()
+    assert "v(vbn)=0.50000" in forced and "v(xbias.sense)" not in forced and "v(xbuf.a)" not in forced
+    assert "v(xbuf.a)=0.50000" in hinted
+    forced, _ = quad.start_line(values, bias=True).splitlines()
+    assert all(f"v({node})=0.50000" in forced for node in quad.BIAS_NODES)
