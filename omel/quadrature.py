@@ -468,15 +468,16 @@ def integrator_offset(plus, minus, step=OFFSET_STEP):
     return -step * (plus + minus) / (plus - minus)
 
 
-def secant(points, goal, first_slope):
-    """Next x for y(x) = goal from the last two (x, y) points, or from first_slope with one."""
+def secant(points, goal, first_slope, least=0.0):
+    """Next x for y(x) = goal from the last two (x, y) points, or from first_slope with one or with
+    the last two closer than least in x."""
     if not points:
         raise QuadratureError("a secant needs one point or more")
     x1, y1 = points[-1]
     slope = first_slope
     if len(points) > 1:
         x0, y0 = points[-2]
-        if x1 != x0 and y1 != y0:
+        if abs(x1 - x0) > least and y1 != y0:
             slope = (y1 - y0) / (x1 - x0)
     return x1 + (goal - y1) / slope
 
@@ -698,9 +699,13 @@ def measured_run(header, netlist, folder, band, point, supply, history):
                         extra=PHASES)
         if abs(held.residual) <= MEASURED_TOLERANCE:
             break
+        # The held runs' balances are taken against this run's offset, since the first held run's
+        # can be 5 mV off where the sample's ctl lies far from the nominal one. A repeated start
+        # can leave the last two runs 0.5 mV apart, too close for a slope.
         history = [*history, held]
-        point = Point(point.vtune, secant([(run.point.control, run.residual) for run in history], 0.0, CONTROL_SLOPE_GUESS),
-                      held.hertz, held.common, dict(held.averages))
+        control = secant([(run.point.control, run.balance - held.offset) for run in history], 0.0, CONTROL_SLOPE_GUESS,
+                         least=4 * START_NUDGE)
+        point = Point(point.vtune, control, held.hertz, held.common, dict(held.averages))
     else:
         raise QuadratureError(f"band {band}: the duty loop's residual is {1e3 * held.residual:.2f} mV at "
                               f"{STEPS_PER_CYCLE} steps a cycle after a second measured run")

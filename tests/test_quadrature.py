@@ -134,6 +134,7 @@ def test_integrator_offset_of_a_linear_integrator():
 def test_secant_finds_the_root_of_a_line():
     assert quad.secant([(0.5, 0.01)], 0.0, -0.5) == pytest.approx(0.52)
     assert quad.secant([(0.5, 0.01), (0.52, 0.002)], 0.0, -0.5) == pytest.approx(0.525)
+    assert quad.secant([(0.5, 0.01), (0.501, 0.002)], 0.0, -0.5, least=0.002) == pytest.approx(0.505)
     with pytest.raises(quad.QuadratureError):
         quad.secant([], 0.0, -0.5)
 
