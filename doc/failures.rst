@@ -212,13 +212,26 @@ Clock path
   Fix: the nominal search moves vtune by a secant on its measured runs until one lies within
   0.5% of the target. One retune was needed at tt (1151.0 MHz) and one at ss (850.6 MHz), and
   the samples run at the vtune found (make quadrature_points, extracted ring, commit eb1901b).
-- **Three samples at ff did not oscillate at the nominal points.** Their operating points
-  failed gmin and source stepping, and after ngspice's 100 ns transient start bias_ref's sense
-  loop was still short of its current (ibias_vco 0.60 V against 0.75 V, vbn 0.48 V against
-  1.08 V), so the ring sat still through the held run. 13 of 145 runs at ff took the transient
-  start (extracted ring, commit aa2089b). Fix: bias_ref's pbias, nbias, pvco, sense and
-  ibias_vco are forced from the nominal points with the other slow nodes, which lets true gmin
-  stepping converge. Each sample's own values are reached within about 30 ns.
+- **Three samples at ff did not oscillate at the nominal points.** Their operating points failed
+  gmin and source stepping, and after ngspice's 100 ns transient start bias_ref's sense loop was
+  still short of its current (ibias_vco 0.60 V against 0.75 V, vbn 0.48 V against 1.08 V), so
+  the ring sat still through the held run. 13 of 145 runs at ff took the transient start
+  (extracted ring, commit aa2089b). A longer transient start of 300 ns left the same state,
+  since the sense loop charges its 3.2 pF at about 0.2 mV/ns there, and more gmin steps or DC
+  iterations did not help. Forcing bias_ref's pbias, nbias, pvco, sense and ibias_vco from the
+  nominal points let true gmin stepping converge in all but 4 of 157 runs, and ctl moved by 0.5
+  mV made those converge (commits ff72467 and 13c1449). With every run forced, though, the slow
+  sense loop kept the ring up to 1.8% from its own frequency at ss. Fix: a run that took the
+  transient start and whose ring is still, or whose bias_ref ends over 50 mV from its start, is
+  repeated with bias_ref's nodes forced and ctl moved by 0.5 mV, up to three times. At ff that
+  repeated 13 of 175 runs, and every sample gave a figure (extracted ring, commit 632442d).
+- **A sample at ff kept a 4.9 mV residual through both measured runs.** The held runs use the
+  integrator offset of the first, taken at the nominal ctl, and this sample balanced 115 mV of
+  ctl away, where the offset differs by 5 mV. The measured run saw the difference, but its
+  secant mixed residuals against both offsets over two runs 0.5 mV apart (one of them repeated
+  after a failed start), so its second run stayed off (commit 5f8e7cd). Fix: the measured run's
+  secant takes every run's clk and clkb balance against its own offset, and falls back to the
+  guessed slope for runs closer than 2 mV.
 
 Feedback divider
 ----------------

@@ -107,12 +107,36 @@ whole; `signoff/pending` gives the attempts so far.
 
 The quadrature bench runs the ring bench's oscillator core (bias_ref, vco_v2i, vco_ring and
 vco_buf) into div2_quad, with the divider's first tspc23 cell on clk, the clock_gate held open
-and four out_buffer instances into 100 fF. Each of the row's 20 mismatch samples finds its own
-lowest and highest bands with the logic's band search on the ring alone at vmid (for 850 and
-1150 MHz), sets vtune near those frequencies, and measures the four outputs over six output
-cycles at 100 steps an oscillator cycle. Its figure is the largest departure of adjacent phases
-from 90 degrees, on rising and falling edges, over both bands. The row judges the mean plus
-3 sigma of that figure.
+and four out_buffer instances into 100 fF. Each of the row's 20 mismatch samples runs at the
+band and vtune that the corner's nominal run gives for 850 and 1150 MHz, and measures the four
+outputs over six output cycles at 100 steps an oscillator cycle. Its figure is the largest
+departure of adjacent phases from 90 degrees, on rising and falling edges, over both bands. The
+row judges the mean plus 3 sigma of that figure.
+
+The nominal points are design data in `omel/quadrature_points.json`, which `make
+quadrature_points` writes. The target runs the bench without mismatch at tt, ss and ff on the
+extracted ring, with `OMEL_QUADRATURE_SEARCH=1`. There the bench makes the logic's band search on
+the ring alone at vmid, sets vtune on the ring alone, and then moves vtune until the whole
+circuit's measured run lies within 0.5% of its target. The table also keeps the nominal duty-loop
+balance and slow-node voltages, from which every sample's first run starts. It carries a SHA-256
+stamp of the sources that set the ring's frequency (the bias_ref, vco_v2i, vco_ring and vco_buf
+schematics, `layout/vco_ring.tcl` and `layout/merge_fingers.py`). When the stamp does not match
+the checkout, every sample fails with a message that names the target, so the table must be
+remade after any change to those files. The target takes about 1.5 CPU minutes a corner. The
+committed points below come from `make quadrature_points` at commit ff72467 (extracted ring).
+
+| corner | 425 MHz out | 575 MHz out |
+|---|---|---|
+| tt | band 15 at 0.8125 V | band 5 at 0.9044 V |
+| ss | band 8 at 0.9483 V | band 0 at 0.8398 V |
+| ff | band 29 at 0.8694 V | band 15 at 0.9756 V |
+
+At the table's vtune a sample's oscillator runs where its mismatch puts it, and the bench prints
+that frequency against the target (`osc_mhz_*`, `osc_offset_*_pct`). Over the 60 samples the
+offset had a sigma of 2.2 to 2.8% and reached 5.2%. A sample more than 10% from its target fails
+instead of giving a figure, which stops a run on the schematic ring (about 30% fast) or on
+another corner's points (five bands or more away, about 14%). Skew parts of the figure scale with
+frequency, so a sample 5% slow reads them 5% low, about 0.14 degree on the largest.
 
 vco_buf's duty loop rings for over 400 ns after any start, far longer than a sample can run.
 The bench therefore holds the loop's integrator output (ctl) with a source at the loop's own
@@ -123,31 +147,36 @@ checks that balance again (`residual_*_mv`, within 2.5 mV, about 0.12 degree of 
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| largest departure from 90 deg, mean + 3 sigma (`quadrature`, judged at tt) | 5 deg | 3.32 deg | 5.51 deg, not met | 2.40 deg | quadrature, extracted ring |
-| samples that gave figures, of 20 | | 20 | 17 | 18 | quadrature |
-| the same figure, mean of the samples | | 1.80 deg | 3.36 deg | 1.11 deg | quadrature |
-| largest systematic part (mean signed departure of one pair) | 1.3 + 0.8 deg (plan) | -1.31 deg (575 MHz, rising, clk_180 to clk_270) | -2.51 deg (575 MHz, rising, clk_180 to clk_270) | +0.80 deg (575 MHz, falling, clk_270 to clk_0) | quadrature |
-| largest 3 sigma of one pair | 2.5 deg (plan) | 3.10 deg (575 MHz, rising, clk_90 to clk_180) | 4.58 deg (575 MHz, falling, clk_0 to clk_90) | 2.27 deg (575 MHz, rising, clk_90 to clk_180) | quadrature |
-| output duty, means over the phases (3 sigma up to) | | 48.8 to 49.5% (0.8%) | 49.3 to 50.6% (1.2%) | 48.7 to 49.2% (0.6%) | quadrature |
-| vco_buf clk duty, mean (3 sigma), 425 and 575 MHz | 50 +/- 0.7% (plan) | 49.96% (0.33%), 49.96% (0.45%) | 49.91% (0.42%), 49.90% (0.63%) | 50.13% (0.27%), 50.17% (0.30%) | quadrature |
-| ring osc duty at mid-swing, 425 and 575 MHz | | 50.07%, 49.80% | 50.64%, 50.36% | 49.33%, 49.20% | quadrature |
-| bands, oscillator frequency | | 14 to 17 at 842.2 to 847.7 MHz, 4 to 7 at 1130.1 to 1136.1 MHz | 7 to 9 at 839.0 to 843.5 MHz, 0 to 1 at 1133.2 to 1148.0 MHz | 27 to 31 at 848.8 to 852.8 MHz, 13 to 16 at 1128.9 to 1153.8 MHz | quadrature |
-| CPU minutes a sample | | 1.5 to 2.5 | 1.6 to 2.3 | 2.9 to 5.8 | quadrature |
+| largest departure from 90 deg, mean + 3 sigma (`quadrature`) | 5 deg | 3.34 deg | 5.80 deg, not met | 2.38 deg | quadrature, extracted ring |
+| samples that gave figures, of 20 | | 20 | 20 | 20 | quadrature |
+| the same figure, mean of the samples | | 1.83 deg | 3.52 deg | 1.08 deg | quadrature |
+| largest systematic part (mean signed departure of one pair) | 1.3 + 0.8 deg (plan) | -1.34 deg (575 MHz, rising, clk_180 to clk_270) | -2.79 deg (575 MHz, rising, clk_180 to clk_270) | +0.77 deg (575 MHz, falling, clk_270 to clk_0) | quadrature |
+| largest 3 sigma of one pair | 2.5 deg (plan) | 3.14 deg (575 MHz, rising, clk_90 to clk_180) | 4.48 deg (575 MHz, falling, clk_0 to clk_90) | 2.24 deg (575 MHz, rising, clk_90 to clk_180) | quadrature |
+| output duty, means over the phases (3 sigma up to) | | 48.8 to 49.5% (0.9%) | 49.3 to 50.6% (1.2%) | 48.7 to 49.2% (0.6%) | quadrature |
+| vco_buf clk duty, mean (3 sigma), 425 and 575 MHz | 50 +/- 0.7% (plan) | 49.95% (0.33%), 49.96% (0.41%) | 49.90% (0.44%), 49.90% (0.64%) | 50.12% (0.28%), 50.17% (0.34%) | quadrature |
+| ring osc duty at mid-swing, 425 and 575 MHz | | 50.01%, 49.78% | 50.65%, 50.36% | 49.34%, 49.14% | quadrature |
+| oscillator frequency over the samples, 425 and 575 MHz | | 814.1 to 884.8, 1110.4 to 1202.5 MHz | 823.0 to 884.4, 1108.5 to 1191.3 MHz | 814.8 to 891.8, 1107.2 to 1209.7 MHz | quadrature |
+| the same, sigma of the offset from target | | 2.52%, 2.44% | 2.18%, 2.15% | 2.77%, 2.71% | quadrature |
+| CPU minutes a sample | | 0.76 to 1.10 | 0.66 to 1.05 | 1.00 to 3.04 | quadrature |
 
-The table comes from `signoff sim -j 3 signoff/omel.toml quadrature --corner C --samples 20`
-with the row's own seeds on the extracted ring: tt and ss on commit 8554d1a, ff on commit
-879d7a6, whose only change lengthens the transient start that ngspice falls back to at ff (tt
-and ss never used it). signoff judges the sampled row at tt only, where it is met; ss and ff
-stand in `signoff/pending` (quadrature_corners). Samples without figures failed in the bench,
-not in the circuit: at ss two ran 3.0% off the ring alone in their first held run, where the
-bench allows 3%, and one found no balance of the duty loop in band 1; at ff two did not oscillate after the transient start, in which the bias had not come up.
+The table comes from `signoff sim -j 2 signoff/omel.toml quadrature --corner C --samples 20
+--out build/quad.C` with the row's own seeds on the extracted ring, at commit 632442d and its
+nominal points, two samples at a time with other benches on the machine. The 60 samples took
+67 CPU minutes, where a band search of their own had taken 1.5 to 5.8 CPU minutes a sample. The
+row is judged at tt, ss and ff, and ss misses it. Every sample gave a figure.
+
+At ff ngspice's operating point fails now and then, and the transient start that it falls back
+to can leave bias_ref short of its current and the ring still. The bench repeats such a run
+with bias_ref's nodes forced from the nominal points or the run before, and ctl 0.5 mV away,
+up to three times. At ff 26 of 175 runs took the transient start and 13 were repeated, which is
+why a sample there takes up to 3 CPU minutes. At tt and ss one run took it and none was repeated.
 
 At ss the row is missed, and the largest parts lie in the divider, gates and output buffers.
-vco_buf keeps its clk duty within 0.63% (3 sigma), inside its share. The pairs' systematic parts
+vco_buf keeps its clk duty within 0.64% (3 sigma), inside its share. The pairs' systematic parts
 alternate in sign around the cycle (q and qb early and late on i and ib by turns), which is
-div2_quad's skew between its master and slave outputs, and at 2.5 degrees it exceeds the
-0.8 degree given to crossing and latch skew. The largest 3 sigma of one pair is 4.58 degrees
-against the 2.5 degrees given to mismatch, and it is 3.10 degrees at tt as well.
+div2_quad's skew between its master and slave outputs, and at 2.8 degrees it exceeds the
+0.8 degree given to crossing and latch skew. The largest 3 sigma of one pair is 4.48 degrees
+against the 2.5 degrees given to mismatch, and it is 3.14 degrees at tt as well.
 
 ![Quadrature over mismatch](doc/quadrature_mismatch.png)
 
@@ -253,6 +282,7 @@ virtual environment that `.ci/run` makes, and each runs one bench:
 | `make phase_noise` | the model bench at ss, with the plot of phase noise by source |
 | `make noise` | the noise estimate alone at one lock point (`NOISE_CORNER`, `NOISE_MHZ`) |
 | `make quadrature` | the quadrature row's 20 samples at tt, ss and ff, with the systematic and mismatch parts and their plot |
+| `make quadrature_points` | the quadrature bench's nominal search at tt, ss and ff, which writes the band and vtune that the samples run at (`omel/quadrature_points.json`) |
 | `make crossings` | each block's shortest bench at the four crossings of the corners' ranges, outside CI, with a table of figures, rows and CPU minutes in `build/crossings/table.md` (Corner crossings notes) |
 | `make sequences` | the enable, ratio_step and ref_loss benches at tt (`SEQUENCE_CORNERS`), outside CI, with their plots (`make -j3` runs them side by side) |
 | `make layout` | the ring drawn by Magic from `layout/vco_ring.tcl`, and its extracted netlist with the fingers merged |
