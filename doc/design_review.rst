@@ -60,11 +60,10 @@ First review
      - high
      - vco_buf duty under 0.7% (1.3 degrees), crossing and latch skew under 4 ps (0.8
        degrees), 3 sigma mismatch under 12 ps (2.5 degrees) at 575 MHz.
-     - The quadrature bench (row ``quadrature``, 20 mismatch samples). signoff judges the
-       sampled row at tt, where it gave 3.32 deg on the extracted ring (commit 8554d1a). Run at
-       the other corners with the same seeds, ss gave 5.51 deg over 17 samples, over div2_quad's
-       skew share and the mismatch share of the latches, gates and buffers, and ff gave 2.40 deg
-       (``quadrature_corners`` in ``signoff/pending``).
+     - The quadrature bench (row ``quadrature``, 20 mismatch samples at tt, ss and ff, each at
+       the corner's nominal band and vtune). It gave 3.34, 5.80 and 2.38 deg on the extracted
+       ring (commit 632442d), so ss misses it over div2_quad's skew share and the mismatch share
+       of the latches, gates and buffers (``omel:spec:quadrature`` in ``signoff/pending``).
    * - R5
      - One synchronised enable cannot meet four gate latches that close a quarter period
        apart. Clock-to-Q plus setup of 0.44 ns at tt and 0.92 ns at ss lands on the 90 or

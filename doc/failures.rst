@@ -241,6 +241,32 @@ Clock path
   bias nodes unsettled, and 10 of 20 mismatch samples at ff ran 4 to 5% fast in their first held
   run, or did not oscillate (extracted ring, commit 8554d1a). With 100 ns the same sample ran
   within 1.2% of the ring alone.
+- **The nominal search left its points up to 1.6% slow.** The operating point takes the first
+  held run that balances the duty loop, before vtune follows the frequency. The measured runs
+  gave 1131.9 MHz at tt and 1133.5 MHz at ss for 1150 MHz, and 840.6 MHz at ss for 850 MHz.
+  Fix: the nominal search moves vtune by a secant on its measured runs until one lies within
+  0.5% of the target. One retune was needed at tt (1151.0 MHz) and one at ss (850.6 MHz), and
+  the samples run at the vtune found (make quadrature_points, extracted ring, commit eb1901b).
+- **Three samples at ff did not oscillate at the nominal points.** Their operating points failed
+  gmin and source stepping, and after ngspice's 100 ns transient start bias_ref's sense loop was
+  still short of its current (ibias_vco 0.60 V against 0.75 V, vbn 0.48 V against 1.08 V), so
+  the ring sat still through the held run. 13 of 145 runs at ff took the transient start
+  (extracted ring, commit aa2089b). A longer transient start of 300 ns left the same state,
+  since the sense loop charges its 3.2 pF at about 0.2 mV/ns there, and more gmin steps or DC
+  iterations did not help. Forcing bias_ref's pbias, nbias, pvco, sense and ibias_vco from the
+  nominal points let true gmin stepping converge in all but 4 of 157 runs, and ctl moved by 0.5
+  mV made those converge (commits ff72467 and 13c1449). With every run forced, though, the slow
+  sense loop kept the ring up to 1.8% from its own frequency at ss. Fix: a run that took the
+  transient start and whose ring is still, or whose bias_ref ends over 50 mV from its start, is
+  repeated with bias_ref's nodes forced and ctl moved by 0.5 mV, up to three times. At ff that
+  repeated 13 of 175 runs, and every sample gave a figure (extracted ring, commit 632442d).
+- **A sample at ff kept a 4.9 mV residual through both measured runs.** The held runs use the
+  integrator offset of the first, taken at the nominal ctl, and this sample balanced 115 mV of
+  ctl away, where the offset differs by 5 mV. The measured run saw the difference, but its
+  secant mixed residuals against both offsets over two runs 0.5 mV apart (one of them repeated
+  after a failed start), so its second run stayed off (commit 5f8e7cd). Fix: the measured run's
+  secant takes every run's clk and clkb balance against its own offset, and falls back to the
+  guessed slope for runs closer than 2 mV.
 
 Feedback divider
 ----------------

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -132,6 +134,7 @@ def test_integrator_offset_of_a_linear_integrator():
 def test_secant_finds_the_root_of_a_line():
     assert quad.secant([(0.5, 0.01)], 0.0, -0.5) == pytest.approx(0.52)
     assert quad.secant([(0.5, 0.01), (0.52, 0.002)], 0.0, -0.5) == pytest.approx(0.525)
+    assert quad.secant([(0.5, 0.01), (0.501, 0.002)], 0.0, -0.5, least=0.002) == pytest.approx(0.505)
     with pytest.raises(quad.QuadratureError):
         quad.secant([], 0.0, -0.5)
 
@@ -198,3 +201,169 @@ def test_row_values_are_read_from_values_csv(tmp_path):
     assert quad.read_row(tmp_path) == {"tt, 3sigma of 20 samples": [-0.5, 4.2]}
     with pytest.raises(quad.QuadratureError):
         quad.read_row(tmp_path / "elsewhere")
+
+
+# NOMINAL POINTS
+def sources(root):
+    for number, name in enumerate(quad.STAMPED):
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"* source {number}\n")
+
+
+def entry(tag, band, vtune):
+    return {"target_mhz": quad.TARGETS[tag] / 1e6, "band": band, "vtune_v": vtune, "ctl_v": 0.6, "common_v": 0.9,
+            "start_v": {node: 0.5 for node in quad.SLOW_NODES}, "osc_mhz": quad.TARGETS[tag] / 1e6 + 1}
+
+
+def search_runs(root):
+    stamp = quad.stamp(root)
+    runs = {}
+    for index, corner in enumerate(quad.POINTS_CORNERS):
+        runs[corner] = {"corner": corner, "stamp": stamp, "netlist": "extracted",
+                        "low": entry("low", 15 + index, 0.81 + index / 100), "high": entry("high", 5 - index, 0.93 - index / 100)}
+    return runs
+
+
+def write_table(root):
+    sources(root)
+    path = root / "points.json"
+    path.write_text(json.dumps(quad.points_table(search_runs(root), root)))
+    return path
+
+
+def test_point_lookup_for_both_targets(tmp_path):
+    path = write_table(tmp_path)
+    assert list(json.loads(path.read_text()))[0] == "generated"
+    points = quad.read_points("ss", path, tmp_path)
+    assert (points["low"].band, points["low"].vtune) == (16, pytest.approx(0.82))
+    assert (points["high"].band, points["high"].vtune) == (4, pytest.approx(0.92))
+    assert points["high"].hertz == pytest.approx(1151e6)
+    assert points["low"].start == {node: 0.5 for node in quad.SLOW_NODES}
+    points = quad.read_points("ff", path, tmp_path)
+    assert (points["low"].band, points["high"].band) == (17, 3)
+
+
+def test_a_changed_source_makes_the_table_stale(tmp_path):
+    path = write_table(tmp_path)
+    (tmp_path / "spice" / "vco_v2i.spice").write_text("* resized\n")
+    with pytest.raises(quad.QuadratureError, match=r"stale: spice/vco_v2i.spice.*make quadrature_points"):
+        quad.read_points("tt", path, tmp_path)
+    (tmp_path / "spice" / "vco_v2i.spice").unlink()
+    with pytest.raises(quad.QuadratureError):
+        quad.read_points("tt", path, tmp_path)
+
+
+def test_a_missing_corner_fails(tmp_path):
+    path = write_table(tmp_path)
+    table = json.loads(path.read_text())
+    del table["corners"]["ss"]
+    path.write_text(json.dumps(table))
+    assert quad.read_points("tt", path, tmp_path)["low"].band == 15
+    with pytest.raises(quad.QuadratureError, match="no ss corner.*make quadrature_points"):
+        quad.read_points("ss", path, tmp_path)
+    runs = search_runs(tmp_path)
+    del runs["ff"]
+    with pytest.raises(quad.QuadratureError):
+        quad.points_table(runs, tmp_path)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda table: "{" + json.dumps(table)[:40],
+    lambda table: json.dumps({"stamp": table["stamp"], "generated": table["generated"], "corners": table["corners"]}),
+    lambda table: json.dumps([table]),
+    lambda table: json.dumps({**table, "corners": {"tt": {"low": table["corners"]["tt"]["low"]}}}),
+    lambda table: json.dumps({**table, "corners": {"tt": {**table["corners"]["tt"],
+                                                          "low": {**table["corners"]["tt"]["low"], "band": 32}}}}),
+    lambda table: json.dumps({**table, "corners": {"tt": {**table["corners"]["tt"],
+                                                          "high": {**table["corners"]["tt"]["high"], "vtune_v": "0.9"}}}}),
+    lambda table: json.dumps({**table, "corners": {"tt": {**table["corners"]["tt"],
+                                                          "high": {**table["corners"]["tt"]["low"]}}}}),
+    lambda table: json.dumps({**table, "corners": {"tt": {**table["corners"]["tt"],
+                                                          "low": {**table["corners"]["tt"]["low"], "start_v": {}}}}}),
+])
+def test_a_garbled_table_fails(tmp_path, garble):
+    path = write_table(tmp_path)
+    path.write_text(garble(json.loads(path.read_text())))
+    with pytest.raises(quad.QuadratureError):
+        quad.read_points("tt", path, tmp_path)
+    path.unlink()
+    with pytest.raises(quad.QuadratureError, match="make quadrature_points"):
+        quad.read_points("tt", path, tmp_path)
+
+
+def test_search_runs_from_other_sources_or_the_schematic_fail(tmp_path):
+    sources(tmp_path)
+    runs = search_runs(tmp_path)
+    (tmp_path / "layout" / "vco_ring.tcl").write_text("* redrawn\n")
+    with pytest.raises(quad.QuadratureError):
+        quad.points_table(runs, tmp_path)
+    runs = search_runs(tmp_path)
+    runs["tt"]["netlist"] = "schematic"
+    with pytest.raises(quad.QuadratureError):
+        quad.points_table(runs, tmp_path)
+
+
+def test_frequency_beyond_the_limit_fails():
+    quad.check_frequency(15, 0.8, 850e6 * 1.019, 850e6, 0.02)
+    quad.check_frequency(15, 0.8, 850e6 * 0.981, 850e6, 0.02)
+    with pytest.raises(quad.QuadratureError, match=r"\+2\.10%"):
+        quad.check_frequency(15, 0.8, 850e6 * 1.021, 850e6, 0.02)
+    with pytest.raises(quad.QuadratureError, match=r"-2\.10%"):
+        quad.check_frequency(4, 0.9, 1150e6 * 0.979, 1150e6, 0.02)
+
+
+# HELD RUNS
+def held_waves(folder, name, ringing, bias=0.75):
+    step = 1 / (100 * 850e6)
+    time = np.arange(0, 30 / 850e6, step)
+    clock = square(time, 0.2e-9, 0.5 / 850e6, period=1 / 850e6) if ringing else np.full(time.shape, SUPPLY)
+    columns = [clock, SUPPLY - clock, clock] + [np.full(time.shape, bias if node in quad.BIAS_NODES else 1.0)
+                                                for node in quad.SLOW_NODES]
+    np.savetxt(folder / name, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+@pytest.mark.parametrize("first", ["still", "short", "settled"])
+def test_a_run_left_still_by_the_transient_start_is_repeated(tmp_path, monkeypatch, first):
+    names = []
+
+    def run(text, folder, name, expect=()):
+        names.append(name)
+        bad = len(names) == 1
+        held_waves(folder, name, ringing=not (bad and first == "still"), bias=0.5 if bad and first == "short" else 0.75)
+        log = "Note: Transient op started\n" if bad else ""
+        return quad.spice.Run(log, {"integrator_plus": 1e-6, "integrator_minus": -1e-6})
+
+    forced = []
+    monkeypatch.setattr(quad.spice, "run", run)
+    monkeypatch.setattr(quad, "deck", lambda *arguments: forced.append(arguments[-1]) or "deck")
+    start = {node: 0.75 if node in quad.BIAS_NODES else 1.0 for node in quad.SLOW_NODES}
+    point = quad.Point(0.8, 0.7, 850e6, 0.9, start)
+    held = quad.held_run("header", "cells", tmp_path, 15, point, 100, 10, 6, "held0")
+    if first == "settled":
+        assert names == ["held0"]
+        return
+    assert names == ["held0", "held0_retry1"]
+    assert forced == [False, True]
+    assert held.point.control == pytest.approx(0.7 + quad.START_NUDGE)
+    assert held.hertz == pytest.approx(850e6, rel=1e-3)
+
+
+def test_a_still_ring_without_the_transient_start_fails(tmp_path, monkeypatch):
+    def run(text, folder, name, expect=()):
+        held_waves(folder, name, ringing=False)
+        return quad.spice.Run("", {"integrator_plus": 1e-6, "integrator_minus": -1e-6})
+
+    monkeypatch.setattr(quad.spice, "run", run)
+    monkeypatch.setattr(quad, "deck", lambda *arguments: "deck")
+    with pytest.raises(quad.QuadratureError):
+        quad.held_run("header", "cells", tmp_path, 15, quad.Point(0.8, 0.7, 850e6, 0.9, {}), 100, 10, 6, "held0")
+
+
+def test_bias_nodes_are_forced_only_when_asked():
+    values = {node: 0.5 for node in quad.SLOW_NODES}
+    forced, hinted = quad.start_line(values).splitlines()
+    assert "v(vbn)=0.50000" in forced and "v(xbias.sense)" not in forced and "v(xbuf.a)" not in forced
+    assert "v(xbuf.a)=0.50000" in hinted
+    forced, _ = quad.start_line(values, bias=True).splitlines()
+    assert all(f"v({node})=0.50000" in forced for node in quad.BIAS_NODES)
