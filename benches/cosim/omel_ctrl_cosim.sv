@@ -1,4 +1,4 @@
-// d_cosim wrapper that runs omel_ctrl under ngspice with Icarus, started in lock.
+// d_cosim wrapper that runs omel_ctrl under ngspice with Icarus, started in lock or from reset.
 `timescale 1ns / 1ps
 
 // d_cosim lists a vector's nodes most significant bit first: [rst_n_d ref_clk_d fb_clk_d]
@@ -9,6 +9,7 @@ module omel_ctrl_cosim #(
     parameter int N_FRAC     = 19661,
     parameter int BAND       = 8,
     parameter int RELEASE_PS = 0,      // pfd_rst held high and pump_en low until then
+    parameter int LOCKED     = 1,      // 0 leaves the logic in its reset state for the writes to start
     parameter int WRITE0_PS  = 0,      // register writes, 0 for none, in order of time
     parameter int WRITE1_PS  = 0,
     parameter int WRITE2_PS  = 0,
@@ -49,7 +50,7 @@ module omel_ctrl_cosim #(
     // LOCKED STATE
     // Loaded when rst_n rises, over the reset values. The modulator is left in its reset
     // state, so it steps from the first fb_clk edge after rst_n rises.
-    always @(posedge in[2]) begin
+    always @(posedge in[2]) if (LOCKED) begin
         control.reference_reset.stage        = 1'b1;
         control.reference_reset.rst_n_out    = 1'b1;
         control.feedback_reset.stage         = 1'b1;
