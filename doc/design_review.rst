@@ -5,7 +5,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
 concrete cases through it by hand and with small Python models. No circuit was simulated in
 that review. The plan was then fixed. A second reading found five more cases (S1 to S5), which
 were checked here with the shortest run that shows each. A third round (T1 to T11) read the
-first transistor loop and the revised plan.
+first transistor loop and the revised plan, and a fourth (U1 to U8, with V1 to V5) read the
+drawn ring, the flow and the sequences.
 
 The last column names the test or run that covers a finding. Where that test is not built yet,
 the finding's row in ``signoff/pending`` is named instead, and the finding stays open.
@@ -305,3 +306,99 @@ its numbers with a small loop model and a bit-exact MASH 1-1.
        are capped at 2.5 us of transistor run.
      - The loop bench prints its step count, CPU time and its decision at every corner; CI
        prints its wall time at its end.
+
+Fourth review
+-------------
+
+The fourth round (U1 to U8) read the drawn ring, the flow and the sequences, and V1 to V5
+were added on a second reading. Rows whose test is not built yet name their row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The pump's cascode bias (pb, vcas) had a zero-current state and no start-up, so after a
+       supply ramp or a late enable it carried 0.07 uA against 10.12 uA at tt.
+     - high
+     - vcas comes from a diode fed by the pump's own copy of ibias, and bias_ref's oscillator
+       loop gets a start-up that turns itself off once the loop carries its current.
+     - Project rows ``pump_start`` and ``bias_start`` at tt, ss and ff in CI. pump_start gave
+       1.000 at tt, ss and ff and at the four crossings, and bias_start 0.64, 0.83 and 0.47 us
+       at tt, ss and ff (0.47 to 0.79 us at the crossings) (pump_start and bias_start benches,
+       schematic, commit f1234f7).
+   * - U2
+     - Jitter is 57.7 ps at ss, 56.6 ps of it from the oscillator's bias path.
+     - high
+     - A filtered fixed gate for the ring source, the tuning current on a gate of its own, and
+       band_hold kept with a higher Kvco/f.
+     - Open (``omel:spec:jitter``). The noise estimate names its ten largest devices at 1 MHz.
+       A fourth attempt lost band_hold at ff (Oscillator in the design failures notes).
+   * - U3
+     - The modulator gives 10.5 of the 15 ps at ss.
+     - medium
+     - The model chooses icp x R1, R3 and C3 for the lowest jitter at the worst fraction at
+       ss, with phase margin of 57 degrees or more.
+     - Open (``omel:spec:jitter``). The choice waits for the oscillator's new Kvco, which sets
+       the pump current.
+   * - U4
+     - Quadrature at ss misses, and signoff judged the row at tt only.
+     - high
+     - The lock's quadrature row names tt, ss and ff. Each sample runs at its corner's nominal
+       band and vtune. div2_quad's latches are made equal, with a defined start.
+     - The ``quadrature`` row at tt, ss and ff in CI: 3.34, 5.80 and 2.38 deg, every sample
+       with a figure (quadrature bench, extracted ring, commit 632442d). Open at ss
+       (``omel:spec:quadrature``); the divider change is not made yet.
+   * - U5
+     - At ss, 1.71 V, -40 C band 1's lock window reaches 0.39 V, where the V-to-I has no gain.
+     - high
+     - The V-to-I keeps Kvco/f of 0.16 per volt down to 0.45 V there.
+     - Open (``crossing_loop``).
+   * - U6
+     - model_agreement is 21.4 to 24.8% on the extracted ring.
+     - medium
+     - Find and model the dynamic the model lacks.
+     - Open (``omel:spec:model_agreement``).
+   * - U7
+     - The pulse rows and two faults run outside CI.
+     - high
+     - Every row and fault in CI within 90 minutes.
+     - Open (``omel:spec:pulse_enable``, ``fault_circuit``, ``fault_circuit_model``).
+   * - U8
+     - divider_count misses at ss_rc_low.
+     - medium
+     - Rerun with the routed delays, and mend the divider if it still misses.
+     - Open (``crossing_divider_count``).
+   * - V1
+     - The ring bias filter is still settling when band search starts.
+     - high
+     - A switch across the filter's resistor while preset is held; a start-up bench from
+       enable through band search.
+     - The ``startup`` bench (project row ``startup_band``, outside CI, see ``startup_bench``
+       in ``signoff/pending``). The filter itself is not in the design yet.
+   * - V2
+     - A tuning pole down to 10 MHz costs 6.5 degrees at the crossover.
+     - high
+     - The tuning pole stays at 33 MHz or above and is counted in phase margin.
+     - Open (``omel:spec:jitter``); the model with the pole is not in the design yet.
+   * - V3
+     - 60 minutes of CI cannot hold every row and fault.
+     - high
+     - CI within 90 minutes on 8 cores with a per-bench CPU table.
+     - Open (``omel:spec:pulse_enable``).
+   * - V4
+     - Growing div2_latch for matching loads clk and clkb.
+     - medium
+     - The matching area goes into the latches' data devices, the gates and the buffers.
+     - Open (``omel:spec:quadrature``).
+   * - V5
+     - On the plan's own scale the filtered oscillator is about 7.9 ps, so the total is near
+       12.6 ps.
+     - medium
+     - The jitter split is restated from the measured oscillator noise.
+     - Open (``omel:spec:jitter``).

@@ -65,6 +65,22 @@ Oscillator
   because the tuning current no longer rose as much with temperature, so band_hold missed at
   ff by 0.028 V. The tuning path's pole also fell to 11.4 MHz at ss, -40 C and 0.45 V. That
   version is therefore not in the design.
+- **A filtered fixed gate with its own tuning gate lost band_hold at ff again.** The fourth
+  attempt on the oscillator's bias noise puts the ring's fixed current through a 470 kohm,
+  60 pF low pass (28 us, res_high_po and pfets in accumulation) onto 19 fixed source units, with
+  a transmission gate across the resistor while preset is held, and gives the tuning current a
+  second gate (vbp_tune) and its own short source group. The tuning path is an nfet with 3.9 kohm
+  of degeneration into a pfet diode, with a pfet pair on a replica reference that takes over
+  below about 0.6 V. On the schematic ring the ring rows were met at tt, ss and ff (largest step
+  4.0, 4.6 and 3.4%), the tuning pole was 45.4, 42.3 and 53.5 MHz at tt, ss and ff and 42.3 MHz
+  at ss, 1.71 V, -40 C (tuning_pole bench), and the ring current settled 1.5 us before band
+  search at tt with a 0.014% step at the release. But band 0 drifted 6.7% at ff, so band_hold
+  missed there by 0.190 V (met at tt and ss with 0.032 and 0.038 V), and at ss, 1.71 V, -40 C
+  the ring current was still 5.6% from its final value at the end of the settling run (ring,
+  band_hold, tuning_pole and bias_settle benches, each with signoff sim at the corner on the
+  schematic ring). Its phase noise was not run, and the layout's source split is not finished,
+  so this version is not in the design either. The cause of band 0's drift at ff has not been
+  found yet.
 
 Ring layout
 -----------
