@@ -62,9 +62,10 @@ First review
      - vco_buf duty under 0.7% (1.3 degrees), crossing and latch skew under 4 ps (0.8
        degrees), 3 sigma mismatch under 12 ps (2.5 degrees) at 575 MHz.
      - The quadrature bench (row ``quadrature``, 20 mismatch samples at tt, ss and ff, each at
-       the corner's nominal band and vtune). It gave 3.34, 5.80 and 2.38 deg on the extracted
-       ring (commit 632442d), so ss misses it over div2_quad's skew share and the mismatch share
-       of the latches, gates and buffers (``omel:spec:quadrature`` in ``signoff/pending``).
+       the corner's nominal band and vtune). It gave 4.61, 7.49 and 2.76 deg on the extracted
+       ring (clean-clone CI run of commit a092561), so ss misses it over div2_quad's skew share
+       and the mismatch share of the latches, gates and buffers (``omel:spec:quadrature`` in
+       ``signoff/pending``).
    * - R5
      - One synchronised enable cannot meet four gate latches that close a quarter period
        apart. Clock-to-Q plus setup of 0.44 ns at tt and 0.92 ns at ss lands on the 90 or
@@ -351,9 +352,9 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - high
      - The lock's quadrature row names tt, ss and ff. Each sample runs at its corner's nominal
        band and vtune. div2_quad's latches are made equal, with a defined start.
-     - The ``quadrature`` row at tt, ss and ff in CI: 3.34, 5.80 and 2.38 deg, every sample
-       with a figure (quadrature bench, extracted ring, commit 632442d). Open at ss
-       (``omel:spec:quadrature``); the divider change is not made yet.
+     - The ``quadrature`` row at tt, ss and ff in CI: 4.61, 7.49 and 2.76 deg, every sample
+       with a figure (quadrature bench, extracted ring, clean-clone CI run of commit a092561).
+       Open at ss (``omel:spec:quadrature``); the divider change is not made yet.
    * - U5
      - At ss, 1.71 V, -40 C band 1's lock window reaches 0.39 V, where the V-to-I has no gain.
      - high
@@ -379,8 +380,9 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - high
      - A switch across the filter's resistor while preset is held; a start-up bench from
        enable through band search.
-     - The ``startup`` bench (project row ``startup_band``, outside CI, see ``startup_bench``
-       in ``signoff/pending``). The filter itself is not in the design yet.
+     - The ``startup`` bench (project row ``startup_band``, outside CI): the model's band at tt
+       and ff, one band below it at ss (``startup_bench`` in ``signoff/pending``). The filter
+       itself is not in the design yet.
    * - V2
      - A tuning pole down to 10 MHz costs 6.5 degrees at the crossover.
      - high

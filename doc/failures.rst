@@ -444,6 +444,13 @@ Output sequences
   Fix: the bench applies the monitor's rules to the run's own reference and feedback edges
   and times each control from the feedback edge that calls for it.
 
+- **Band search on transistors chose one band below the model at ss.** From enable with omel_ctrl
+  co-simulated from reset, every trial counted 0.36 to 0.89% below the ring's settled frequency
+  at that band and vmid, and at ss the last trial (band 3) read 249 against 250.7, so the search
+  kept band 2 where the model keeps band 3. tt and ff kept the model's bands 8 and 19 (startup
+  bench, extracted ring, commit a092561). Not fixed yet. The first suspect is the off bank plates,
+  which recharge through the weak hold after a bit turns off.
+
 Loop model
 ----------
 

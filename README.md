@@ -163,7 +163,10 @@ The table comes from `signoff sim -j 2 signoff/omel.toml quadrature --corner C -
 --out build/quad.C` with the row's own seeds on the extracted ring, at commit 632442d and its
 nominal points, two samples at a time with other benches on the machine. The 60 samples took
 67 CPU minutes, where a band search of their own had taken 1.5 to 5.8 CPU minutes a sample. The
-row is judged at tt, ss and ff, and ss misses it. Every sample gave a figure.
+row is judged at tt, ss and ff, and ss misses it. Every sample gave a figure. The clean-clone CI
+run of commit a092561, after bias_ref got its start-up and the points were remade, gave 4.61,
+7.49 and 2.76 deg at tt, ss and ff (means 2.06, 3.84 and 1.25 deg), again with a figure from
+every sample; the difference from the table above has not been looked into.
 
 At ff ngspice's operating point fails now and then, and the transient start that it falls back
 to can leave bias_ref short of its current and the ring still. The bench repeats such a run
