@@ -178,6 +178,7 @@ for {set stage 0} {$stage < 3} {incr stage} {
     set starve [mos nfet 8 0.3 6 [expr {$x0 + 2.9}] [expr {$ROW_N + 4.785}] bottom]
     set lower [mos nfet 9 0.15 2 [expr {$x0 + 9.35}] [expr {$ROW_N + 5.285}] bottom]
     set upper [mos pfet 9 0.15 4 [expr {$x0 + 3.5}] [expr {$ROW_P + 5.33}] bottom]
+    if {$stage == 0} { set first_upper $upper }
 
     set riser_vbn [expr {$x0 + 5.8}]
     set riser_in [expr {$x0 + 6.6}]
@@ -340,6 +341,17 @@ set dummy_top [expr {[lindex $TRACKS 2] + $TRACK_HALF + 2.4}]
 rect metal3 [expr {$dummy_vss - 0.15}] [expr {[lindex $VSS_RAIL 0] + 0.75}] [expr {$dummy_vss + 0.15}] $dummy_top
 stack $dummy_vss [expr {[lindex $VSS_RAIL 0] + 0.75}] 1 3
 
+# TUNING CURRENT ENTRY
+# The V-to-I's tuning current (up to about 0.5 mA) enters vr at the left edge. A met2 strap lies on the
+# met1 rail as far as the first stage's pfet, with a via1 every 0.6 um, because the rail alone (0.8 um
+# of met1) would carry that current at close to 0.65 mA/um.
+set VR_STRAP {33.4 34.6}
+set vr_strap_end [expr {[right $first_upper] + 0.5}]
+rect metal2 [lindex $ROW_SPAN 0] [lindex $VR_STRAP 0] $vr_strap_end [lindex $VR_STRAP 1]
+for {set x [expr {[lindex $ROW_SPAN 0] + 0.4}]} {$x < $vr_strap_end - 0.3} {set x [expr {$x + 0.6}]} {
+    via 1 $x [expr {([lindex $VR_RAIL 0] + [lindex $VR_RAIL 1]) / 2.0}]
+}
+
 # PORTS
 proc pin {name layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -351,6 +363,7 @@ pin vdd metal1 $x_port [lindex $VDD_RAIL 0] [expr {$x_port + 1}] [lindex $VDD_RA
 pin vss metal1 $x_port [lindex $VSS_RAIL 0] [expr {$x_port + 1}] [lindex $VSS_RAIL 1]
 pin vbn metal2 $x_port [expr {$VBN_BUS - 0.15}] [expr {$x_port + 1}] [expr {$VBN_BUS + 0.15}]
 pin vbp metal1 [expr {$vbp_x - 0.1}] [expr {$vbp_y - 0.115}] [expr {$vbp_x + 0.1}] [expr {$vbp_y + 0.115}]
+pin vr metal2 $x_port [lindex $VR_STRAP 0] [expr {$x_port + 1}] [lindex $VR_STRAP 1]
 foreach bit {4 3 2 1 0} {
     set low [lindex $BAND_BUS $bit]
     pin band$bit metal2 $x_port $low [expr {$x_port + 1}] [expr {$low + 0.3}]

@@ -167,7 +167,7 @@ def oscillator(cells, vdd, band, vtune, held=False):
     v2i_ports, _ = need(cells, V2I_CELL)
     ring_ports, ring_text = opened_ring(cells)
     nets = {"vdd": "vdd", "vss": 0, "vtune": "vtune", "ibias": "ibias_vco", "vbn": "vbn_v2i", "vbp": "vbp_v2i",
-            "osc": "osc", "en": "vdd", "ibias_vco": "ibias_vco", "ibias_pump": "ibias_pump",
+            "vr": "vr", "osc": "osc", "en": "vdd", "ibias_vco": "ibias_vco", "ibias_pump": "ibias_pump",
             "up": 0, "upb": "vdd", "dn": 0, "dnb": "vdd", "vctrl": "vctrl_load", "clk": "clk", "clkb": "clkb"}
     nets.update({f"band{bit}": f"band{bit}" for bit in range(ring.BITS)})
     nets.update({node: node for node in RING_NODES})

@@ -53,7 +53,7 @@ SETTLE_CYCLES = 8  # oscillator cycles, for the gate to open and the start to pa
 MEASURE_CYCLES = 6  # output cycles
 # These settle over 20 to 30 ns from the operating point. bias_ref's own are kept for a repeated run.
 BIAS_NODES = ("xbias.pbias", "xbias.nbias", "xbias.pvco", "xbias.sense", "ibias_vco")
-SLOW_NODES = ("xring.vr", "vbn", "vbp", "xbuf.a", *BIAS_NODES)
+SLOW_NODES = ("vr", "vbn", "vbp", "xbuf.a", *BIAS_NODES)
 FREE_NODES = ("xbuf.a",)  # nodeset only
 BIAS_SHIFT = 0.05  # V from the forced start, where a sample's own bias lies within about 20 mV
 START_RETRIES = 3

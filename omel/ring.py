@@ -70,7 +70,7 @@ def core_lines(supply="vdd_core", buffer_supply="vdd_buf", vtune="vtune", enable
         f"xbias {supply} 0 {enable or supply} ibias_pump ibias_vco bias_ref",
         f"xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 {PUMP_LOAD}",
         f"xv2i {supply} 0 {vtune} ibias_vco vbn vbp vco_v2i",
-        f"xring {supply} 0 vbn vbp {' '.join(bands)} osc vco_ring",
+        f"xring {supply} 0 vbn vbp vr {' '.join(bands)} osc vco_ring",
         f"xbuf {buffer_supply} 0 osc clk clkb vco_buf",
         f"cclk clk 0 {CLOCK_LOAD}",
         f"cclkb clkb 0 {CLOCK_LOAD}",

@@ -10,7 +10,7 @@ xfilter vdd vss vctrl vtune preset loop_filter
 
 * OSCILLATOR
 xv2i vdd vss vtune ibias_vco vbn vbp vco_v2i
-xring vdd vss vbn vbp band4 band3 band2 band1 band0 osc vco_ring
+xring vdd vss vbn vbp vr band4 band3 band2 band1 band0 osc vco_ring
 xbuf vdd vss osc clk clkb vco_buf
 
 * FEEDBACK

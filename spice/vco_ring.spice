@@ -1,4 +1,4 @@
-.subckt vco_ring vdd vss vbn vbp band4 band3 band2 band1 band0 osc
+.subckt vco_ring vdd vss vbn vbp vr band4 band3 band2 band1 band0 osc
 
 * RING SUPPLY
 * The three stages share one supply node, vr, fed from a current source, so the ring sets its own swing and

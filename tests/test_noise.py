@@ -276,7 +276,7 @@ NETLIST = """* cells
 .subckt vco_v2i vdd vss vtune ibias vbn vbp
 xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 $ diode
 .ends vco_v2i
-.subckt vco_ring vdd vss vbn vbp band4 band3 band2 band1 band0 osc
+.subckt vco_ring vdd vss vbn vbp vr band4 band3 band2 band1 band0 osc
 xn1 ph1 osc sn1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.3
 xn2 ph2 ph1 sn2 vss sky130_fd_pr__nfet_01v8 w=24
 + l=0.3
@@ -305,7 +305,7 @@ def test_oscillator_follows_the_ports_of_the_netlist(tmp_path):
     assert "xbias vdd 0 vdd ibias_pump ibias_vco bias_ref" in lines
     assert "xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 mult=16" in lines
     assert not any(line.startswith("xpump ") for line in lines)
-    assert "xring vdd 0 vbn vbp band4 band3 band2 band1 band0 osc ph1 ph2 vco_ring_open" in lines
+    assert "xring vdd 0 vbn vbp vr band4 band3 band2 band1 band0 osc ph1 ph2 vco_ring_open" in lines
     assert "vband0 band0 0 1.8" in lines and "vband1 band1 0 0" in lines and "vband2 band2 0 1.8" in lines
     pump = noise.pump_deck(tmp_path / "header", path, cells, VDD, 0.8)
     assert "xv2i vdd 0 vtune ibias_vco vbn vbp vco_v2i" in pump and "xpump vdd 0 up upb dn dnb vdd ibias_pump vctrl charge_pump" in pump

@@ -66,9 +66,9 @@ def test_release_step_needs_samples():
 
 
 def test_ring_gets_its_own_supply():
-    part = ".subckt omel_start vdd vss x vdd_ring\nxring vdd vss vbn vbp b4 b3 b2 b1 b0 osc vco_ring\n.ends omel_start"
+    part = ".subckt omel_start vdd vss x vdd_ring\nxring vdd vss vbn vbp vr b4 b3 b2 b1 b0 osc vco_ring\n.ends omel_start"
     changed = startup.ring_on_own_supply(part)
-    assert "xring vdd_ring vss vbn vbp" in changed
+    assert "xring vdd_ring vss vbn vbp vr" in changed
     with pytest.raises(startup.StartupError):
         startup.ring_on_own_supply(part.replace("xring vdd", "xring vss"))
 
