@@ -46,11 +46,18 @@ across the whole row, so every stage drives the same wire, and the ring's curren
 row of 76 fingers under the tiles. `signoff run signoff/vco_ring.toml` signs the block off on
 its own.
 
+The ring's supply node vr is a port, so that the V-to-I can feed its tuning current (up to about
+0.5 mA) straight into it. Its pin is on met2 at the left edge, level with the met1 vr rail, and a
+1.2 um met2 strap runs on the rail from the pin to the first stage's pfet with a via1 every 0.6 um
+(12 cuts). The kit gives no current density, so we size to the usual estimate for SKY130's
+aluminium (0.65 mA/um for met1 and met2, 1.5 mA/um for met3 and met4). At 0.5 mA the pin carries 0.42 mA/um
+and strap and rail together 0.25 mA/um.
+
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | no error | no error | | | vco_ring.toml |
-| LVS | match | 135 devices and 10 ports match | | | vco_ring.toml |
-| area, wiring capacitance | | 11324 um2, 959 fF | | | vco_ring.toml |
+| LVS | match | 135 devices and 11 ports match | | | vco_ring.toml |
+| area, wiring capacitance | | 11324 um2, 960 fF | | | vco_ring.toml |
 | smallest band overlap, drawn ring (`band_overlap_drawn`) | 10% | 73.5% | 68.0% | 77.5% | ring, extracted ring |
 | planted slip, a bank unit without its top-plate via (`bank_plate_open`) | caught | caught by LVS | | | vco_ring.toml faults |
 
