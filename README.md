@@ -46,11 +46,11 @@ across the whole row, so every stage drives the same wire, and the ring's curren
 row of 76 fingers under the tiles. `signoff run signoff/vco_ring.toml` signs the block off on
 its own.
 
-The ring's supply node vr is a port, so that the V-to-I can feed its tuning current (up to about
-0.5 mA) straight into it. Its pin is on met2 at the left edge, level with the met1 vr rail, and a
-1.2 um met2 strap runs on the rail from the pin to the first stage's pfet with a via1 every 0.6 um
-(12 cuts). The kit gives no current density, so we size to the usual estimate for SKY130's
-aluminium (0.65 mA/um for met1 and met2, 1.5 mA/um for met3 and met4). At 0.5 mA the pin carries 0.42 mA/um
+The ring's supply node vr is a port, so that the V-to-I can feed its tuning current (up to about 0.5
+mA) straight into it. Its pin is on met2 at the left edge, level with the met1 vr rail, and a 1.2 um
+met2 strap runs on the rail from the pin to the first stage's pfet with a via1 every 0.6 um (12
+cuts). The kit gives no current density, so we size to the usual estimate for SKY130's aluminium
+(0.65 mA/um for met1 and met2, 1.5 mA/um for met3 and met4). At 0.5 mA the pin carries 0.42 mA/um
 and strap and rail together 0.25 mA/um.
 
 | figure | limit | tt | ss | ff | run |
