@@ -39,6 +39,18 @@ proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} { via $level $x $y }
 }
 
+# An array of via1 or via2 cuts over the whole rectangle, with both metals painted on it. Magic fills the
+# cut region with as many cuts as fit.
+proc cuts {level x1 y1 x2 y2} {
+    switch $level {
+        1 { set lower metal1; set upper metal2; set inset 0.03 }
+        2 { set lower metal2; set upper metal3; set inset 0.11 }
+    }
+    rect $lower $x1 $y1 $x2 $y2
+    rect $upper $x1 $y1 $x2 $y2
+    rect via$level [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+}
+
 # DEVICES
 # The generator centres a device on its origin. Fingers of a gate shorter than 0.26 um sit on a
 # wider pitch with their poly contacts taken alternately top and bottom, so such a gate needs a
@@ -122,6 +134,7 @@ set ROW_N 13.3          ;# guard bottoms of the nfet row
 set VBN_BUS 25.15
 set BAND_BUS {25.9 26.8 27.7 28.6 29.5}   ;# lower edge of band0 ... band4
 set VR_RAIL {33.6 34.4}
+set VR_PAD {31.8 34.6}      ;# met2 landing of each stage's vr riser, on the rail
 set ROW_P 35.1          ;# guard bottoms of the pfet row
 set VDD_LOCAL {37.3 38.1}
 set TRACKS {47.6 50.6 53.6}   ;# centres of ph1, osc, ph2, apart to keep the stages' coupling low
@@ -132,6 +145,8 @@ set PITCH_X 5.2
 set COLUMN_X {0 5.2 10.4 15.6 20.8 26.0 31.2 36.65 42.15}
 set PITCH_Y 4.3
 set ROW_SPAN {-2.0 147.0}
+set DRAIN_BAR {5.7 8.91}    ;# met2 over the source's drains
+set RISER {1.0 4.0}         ;# vr riser's edges in a tile, under the stage's pfet
 
 # RAILS AND BUSES
 rect metal1 [lindex $ROW_SPAN 0] [lindex $VDD_RAIL 0] [lindex $ROW_SPAN 1] [lindex $VDD_RAIL 1]
@@ -148,7 +163,11 @@ foreach centre $TRACKS {
 # SUPPLY SOURCE
 # 19 units of the V-to-I's diode as one row of 76 fingers under the three stages.
 set source [mos pfet 8 1 76 [expr {1.5 * $TILE}] $Y_SOURCE bottom]
-bar $source 1 [expr {$Y_SOURCE + 3.75}]
+set source_drains [bar $source 1 [expr {$Y_SOURCE + 3.75}]]
+rect metal2 [expr {[lindex $source_drains 0] - 0.16}] [lindex $DRAIN_BAR 0] [expr {[lindex $source_drains end] + 0.16}] [lindex $DRAIN_BAR 1]
+foreach x $source_drains {
+    cuts 1 [expr {$x - 0.16}] [expr {[lindex $DRAIN_BAR 0] + 0.2}] [expr {$x + 0.16}] [lindex $DRAIN_BAR 1]
+}
 set source_sources [bar $source 0 [expr {$Y_SOURCE - 3.75}]]
 ties $source $source_sources [expr {$Y_SOURCE - 3.75}] [guard_bottom $source]
 rect metal1 [left $source] [lindex $VDD_RAIL 1] [right $source] [expr {[guard_bottom $source] + 0.1}]
@@ -208,8 +227,26 @@ for {set stage 0} {$stage < 3} {incr stage} {
     # upper pfet: sources and body on vr, drains to the output riser, gate to the input riser
     set p_low [expr {$ROW_P + 1.08}]
     set p_high [expr {$ROW_P + 9.58}]
-    ties $upper [bar $upper 0 $p_low] $p_low [guard_bottom $upper]
+    set upper_sources [bar $upper 0 $p_low]
+    ties $upper $upper_sources $p_low [guard_bottom $upper]
     rect metal1 [expr {[left $upper] + 0.03}] [lindex $VR_RAIL 1] [expr {[right $upper] - 0.03}] [expr {[guard_bottom $upper] + 0.1}]
+
+    # vr riser from the source's drain bar to a met2 plate over the pfet's lower end
+    # The plate, not a met2 strip on each source, carries the current up to the cuts, since a strip as
+    # narrow as the stripe would take a whole stripe's current at 0.8 mA/um.
+    set riser_left [expr {$x0 + [lindex $RISER 0]}]
+    set riser_right [expr {$x0 + [lindex $RISER 1]}]
+    set plate_left [expr {[lindex $upper_sources 0] - 0.16}]
+    set plate_right [expr {[lindex $upper_sources end] + 0.16}]
+    set plate_top [expr {$p_low + 3.22}]
+    if {$stage > 0} { cuts 1 $riser_left [lindex $VR_PAD 0] $plate_right [lindex $VR_RAIL 1] }
+    rect metal2 $plate_left [lindex $VR_RAIL 1] $plate_right $plate_top
+    foreach x $upper_sources {
+        cuts 1 [expr {$x - 0.16}] [expr {$p_low - 0.16}] [expr {$x + 0.16}] $plate_top
+    }
+    rect metal3 $riser_left [lindex $DRAIN_BAR 0] $riser_right [lindex $VR_PAD 1]
+    cuts 2 $riser_left [lindex $VR_PAD 0] $riser_right [lindex $VR_PAD 1]
+    if {$stage > 0} { cuts 2 $riser_left [lindex $DRAIN_BAR 0] $riser_right [lindex $DRAIN_BAR 1] }
     bar $upper 1 $p_high "" $riser_out
     via 2 $riser_out $p_high
     set strap [expr {[right $upper] + 0.45}]
@@ -308,13 +345,9 @@ for {set stage 0} {$stage < 3} {incr stage} {
     rect metal5 [expr {$x0 + 0.425}] $array_top [expr {$x0 + [lindex $COLUMN_X end] + 2.025}] [expr {$array_top + 1.6}]
     via 4 [expr {$x0 + 1.225}] $out_y
 
-    # supply risers in the tile's right margin: vdd to the local rail, vr from the source's drains
+    # vdd riser in the tile's right margin, from the source's sources to the local rail
     set vdd_x [expr {$x0 + 47.0}]
     if {$stage < 2} {
-        set vr_x [expr {$x0 + 46.2}]
-        via 2 $vr_x [expr {$Y_SOURCE + 3.75}]
-        rect metal3 [expr {$vr_x - 0.15}] [expr {$Y_SOURCE + 3.75}] [expr {$vr_x + 0.15}] [expr {[lindex $VR_RAIL 0] + 0.4}]
-        stack $vr_x [expr {[lindex $VR_RAIL 0] + 0.4}] 1 3
         via 2 $vdd_x [expr {$Y_SOURCE - 3.75}]
         set vdd_from [expr {$Y_SOURCE - 3.75}]
     } else {
@@ -341,16 +374,19 @@ set dummy_top [expr {[lindex $TRACKS 2] + $TRACK_HALF + 2.4}]
 rect metal3 [expr {$dummy_vss - 0.15}] [expr {[lindex $VSS_RAIL 0] + 0.75}] [expr {$dummy_vss + 0.15}] $dummy_top
 stack $dummy_vss [expr {[lindex $VSS_RAIL 0] + 0.75}] 1 3
 
-# TUNING CURRENT ENTRY
-# The V-to-I's tuning current (up to about 0.5 mA) enters vr at the left edge. A met2 strap lies on the
-# met1 rail as far as the first stage's pfet, with a via1 every 0.6 um, because the rail alone (0.8 um
-# of met1) would carry that current at close to 0.65 mA/um.
-set VR_STRAP {33.4 34.6}
-set vr_strap_end [expr {[right $first_upper] + 0.5}]
-rect metal2 [lindex $ROW_SPAN 0] [lindex $VR_STRAP 0] $vr_strap_end [lindex $VR_STRAP 1]
-for {set x [expr {[lindex $ROW_SPAN 0] + 0.4}]} {$x < $vr_strap_end - 0.3} {set x [expr {$x + 0.6}]} {
-    via 1 $x [expr {([lindex $VR_RAIL 0] + [lindex $VR_RAIL 1]) / 2.0}]
-}
+# VR STRAP AND SOURCE PATH
+# The ring draws about 1.7 mA through vr at the top of band 31 at ff (1.9 mA for the whole core), and
+# the V-to-I's tuning current (up to about 0.5 mA) will enter at this strap. The strap, the drain bar,
+# the risers and every cut array up to the pfets' sources carry at most half of our density estimate
+# at 1.9 mA: 0.65 mA/um on met1 and met2, 1.5 mA/um on met3, 0.07 mA a via1 cut and 0.11 mA a via2
+# cut. The estimate is about a quarter of the Tj = 90 C averages in the kit's technology LEF (2.8 and
+# 6.8 mA/um, 0.29 and 0.48 mA a cut), to allow for 105 C. Each stage takes its share up its own 3 um
+# met3 riser, so the 0.8 um met1 rail carries only the difference between stages. Stage 0's riser
+# reaches the drain bar through a met3 extension.
+rect metal3 [lindex $RISER 0] [lindex $DRAIN_BAR 0] 30.0 [lindex $DRAIN_BAR 1]
+cuts 2 [expr {[lindex $source_drains 0] + 0.2}] [lindex $DRAIN_BAR 0] 30.0 [lindex $DRAIN_BAR 1]
+cuts 1 [lindex $ROW_SPAN 0] [lindex $VR_PAD 0] [expr {[lindex [dict get $first_upper stripes] end] + 0.16}] [lindex $VR_RAIL 1]
+rect metal2 [lindex $ROW_SPAN 0] [lindex $VR_RAIL 1] [lindex $RISER 1] [lindex $VR_PAD 1]
 
 # PORTS
 proc pin {name layer x1 y1 x2 y2} {
@@ -363,7 +399,7 @@ pin vdd metal1 $x_port [lindex $VDD_RAIL 0] [expr {$x_port + 1}] [lindex $VDD_RA
 pin vss metal1 $x_port [lindex $VSS_RAIL 0] [expr {$x_port + 1}] [lindex $VSS_RAIL 1]
 pin vbn metal2 $x_port [expr {$VBN_BUS - 0.15}] [expr {$x_port + 1}] [expr {$VBN_BUS + 0.15}]
 pin vbp metal1 [expr {$vbp_x - 0.1}] [expr {$vbp_y - 0.115}] [expr {$vbp_x + 0.1}] [expr {$vbp_y + 0.115}]
-pin vr metal2 $x_port [lindex $VR_STRAP 0] [expr {$x_port + 1}] [lindex $VR_STRAP 1]
+pin vr metal2 $x_port [lindex $VR_PAD 0] [expr {$x_port + 1}] [lindex $VR_PAD 1]
 foreach bit {4 3 2 1 0} {
     set low [lindex $BAND_BUS $bit]
     pin band$bit metal2 $x_port $low [expr {$x_port + 1}] [expr {$low + 0.3}]
