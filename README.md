@@ -47,17 +47,41 @@ row of 76 fingers under the tiles. `signoff run signoff/vco_ring.toml` signs the
 its own.
 
 The ring's supply node vr is a port, so that the V-to-I can feed its tuning current (up to about 0.5
-mA) straight into it. Its pin is on met2 at the left edge, level with the met1 vr rail, and a 1.2 um
-met2 strap runs on the rail from the pin to the first stage's pfet with a via1 every 0.6 um (12
-cuts). The kit gives no current density, so we size to the usual estimate for SKY130's aluminium
-(0.65 mA/um for met1 and met2, 1.5 mA/um for met3 and met4). At 0.5 mA the pin carries 0.42 mA/um
-and strap and rail together 0.25 mA/um.
+mA) straight into it. Its pin is a 2.8 um met2 strap at the left edge, joined to a met1 pad under the
+rail by an array of via1 cuts. Each stage takes its share of the source current up its own 3 um met3
+riser, which lands under the stage's pfet on a met2 plate over the pfet's sources, so the 0.8 um met1
+rail carries only the difference between stages. The source's 38 drains reach a 3.2 um met2 bar
+through nine via1 cuts each, and stage 0's riser reaches that bar through a met3 extension.
+
+We size this path to half of a density estimate: 0.65 mA/um for met1 and met2, 1.5 mA/um for met3,
+0.07 mA a via1 cut and 0.11 mA a via2 cut. That is about a quarter of the Tj = 90 C averages in the
+kit's technology LEF (2.8 and 6.8 mA/um, 0.29 and 0.48 mA a cut), which leaves room for 105 C.
+`layout/vr_path.py` splits the current over the drawn path with the kit's sheet and cut resistances.
+At 1.7 mA, the ring's current at the top of band 31 at ff, its busiest pieces are these (the pin
+strap with 0.5 mA of tuning current and 1.2 mA from the source).
+
+| piece | width or cuts | current | density | half the estimate |
+|---|---|---|---|---|
+| drain bar, met2 | 3.21 um | 0.60 mA | 0.19 mA/um | 0.325 mA/um |
+| riser, met3 | 3 um | 0.61 mA | 0.20 mA/um | 0.75 mA/um |
+| plate on a pfet's sources, met2 | 2.24 um | 0.57 mA | 0.25 mA/um | 0.325 mA/um |
+| pin strap, met2 | 2.8 um | 0.50 mA | 0.18 mA/um | 0.325 mA/um |
+| vr rail, met1 | 0.8 um | 0.04 mA | 0.06 mA/um | 0.325 mA/um |
+| each end of a riser, via2 | 42 to 105 | 0.61 mA | 0.015 mA a cut | 0.055 mA a cut |
+| rail landing, via1 | 80 or 160 | 0.04 mA | under 0.001 mA a cut | 0.035 mA a cut |
+| middle source of a pfet, via1 | 10 | 0.28 mA | 0.028 mA a cut | 0.035 mA a cut |
+| each drain of the source, via1 | 9 | 0.045 mA | 0.005 mA a cut | 0.035 mA a cut |
+
+At 1.9 mA, the whole core's current at ff, the worst piece reaches 0.91 of half the estimate. The
+inverters' own wiring is not sized to the estimate. It carries a stage's 0.57 mA in pulses, on the
+devices' 0.23 to 0.32 um stripes and on the 0.3 um met3 output riser, and widening it would load the
+stage nets.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | DRC, KLayout deck and Magic's full rules | no error | no error | | | vco_ring.toml |
 | LVS | match | 135 devices and 11 ports match | | | vco_ring.toml |
-| area, wiring capacitance | | 11324 um2, 960 fF | | | vco_ring.toml |
+| area, wiring capacitance | | 11324 um2, 1003 fF | | | vco_ring.toml |
 | smallest band overlap, drawn ring (`band_overlap_drawn`) | 10% | 73.5% | 68.0% | 77.5% | ring, extracted ring |
 | planted slip, a bank unit without its top-plate via (`bank_plate_open`) | caught | caught by LVS | | | vco_ring.toml faults |
 
@@ -228,16 +252,16 @@ transistor run is capped at 2.5 us; the gate's opening is run in the enable benc
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest oscillator frequency (`vco_low`) | 850 MHz | 560.8 MHz | 430.4 MHz | 761.9 MHz | ring, extracted ring |
-| highest oscillator frequency (`vco_high`) | 1150 MHz | 1486.8 MHz | 1244.6 MHz | 1847.3 MHz | ring, extracted ring |
-| smallest band overlap (`band_overlap`, `band_overlap_drawn`) | 10% | 73.5% | 68.0% | 77.5% | ring, extracted ring |
-| largest band step | 5% (plan) | 4.08% | 4.73% | 3.54% | ring, extracted ring |
-| Kvco/f over every band's lock window | 0.16 to 0.20 per volt (plan) | 0.170 to 0.195 | 0.166 to 0.189 | 0.164 to 0.203 | ring, extracted ring |
-| band held over 1.71 to 1.89 V and -40 to 105 C (`band_hold`) | margin 0 V or more | 0.027 V | 0.004 V | 0.023 V | band_hold, extracted ring |
-| control voltage that the held band needs, lowest and highest | 0.45 to 1.25 V | 0.477, 1.199 V | 0.454, 1.233 V | 0.515, 1.227 V | band_hold, extracted ring |
-| drift at a fixed band and control voltage over supply and temperature | 2% (plan) | 4.6% | 5.0% | 4.0% | band_hold, extracted ring |
-| reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.4 dBc, -67.4 dBc | | pump, extracted ring |
-| pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump, extracted ring |
+| lowest oscillator frequency (`vco_low`) | 850 MHz | 561.0 MHz | 430.4 MHz | 762.0 MHz | ring, extracted ring (`signoff run` of vco_ring.toml at 33d4fdb) |
+| highest oscillator frequency (`vco_high`) | 1150 MHz | 1484.2 MHz | 1242.3 MHz | 1843.9 MHz | ring, extracted ring (`signoff run` of vco_ring.toml at 33d4fdb) |
+| smallest band overlap (`band_overlap`, `band_overlap_drawn`) | 10% | 73.5% | 68.0% | 77.5% | ring, extracted ring (`signoff run` of vco_ring.toml at 33d4fdb) |
+| largest band step | 5% (plan) | 4.07% | 4.71% | 3.53% | ring, extracted ring (`signoff run` of vco_ring.toml at 33d4fdb) |
+| Kvco/f over every band's lock window | 0.16 to 0.20 per volt (plan) | 0.169 to 0.194 | 0.166 to 0.189 | 0.164 to 0.202 | ring, extracted ring (`signoff run` of vco_ring.toml at 33d4fdb) |
+| band held over 1.71 to 1.89 V and -40 to 105 C (`band_hold`) | margin 0 V or more | 0.027 V | 0.004 V | 0.023 V | band_hold, an extracted ring drawn before 33d4fdb |
+| control voltage that the held band needs, lowest and highest | 0.45 to 1.25 V | 0.477, 1.199 V | 0.454, 1.233 V | 0.515, 1.227 V | band_hold, an extracted ring drawn before 33d4fdb |
+| drift at a fixed band and control voltage over supply and temperature | 2% (plan) | 4.6% | 5.0% | 4.0% | band_hold, an extracted ring drawn before 33d4fdb |
+| reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.4 dBc, -67.4 dBc | | pump, an extracted ring drawn before 33d4fdb |
+| pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump, an extracted ring drawn before 33d4fdb |
 | latest start of bias_ref's two outputs after a 1 ns, 10 us or 100 us supply ramp or a late enable (`bias_start`) | 2 us | 0.64 us | 0.83 us | 0.47 us | bias_start, schematic |
 | pump bias 10 us after a supply ramp or a late enable, smallest share of its operating point (`pump_start`) | 0.9 or more | 1.000 | 1.000 | 1.000 | pump_start, schematic |
 | miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider, extracted ring, with the routed control delays (clean-clone CI run of commit 44dfa6a) |
