@@ -118,14 +118,16 @@ named).
   transistor (220 transistors, 40 once merged). Fix: layout/merge_fingers.py
   joins fingers with the same nets and size into one instance with m and mult, and signoff
   simulates that netlist, which keeps all of Magic's capacitance.
-- **The vr supply wiring ran at 2 mA/um or more.** The ring's current (about 1.7 mA at the top of
-  band 31 at ff) came up two 0.3 um met3 risers with one via1 and one via2 cut at each end, and
-  stage 0 took its share along 43 um of the 0.8 um met1 rail at about 0.7 mA/um. Fix: a 3 um
-  met3 riser under each stage's pfet, landing on a met2 plate over the pfet's sources with ten via1
-  cuts on each source, a 3.2 um met2 bar on the source's drains with nine via1 cuts on each, and 42
-  or more via2 cuts at each end of a riser. In the resistive model of layout/vr_path.py every piece of
-  the path now carries at most 0.91 of half the density estimate at 1.9 mA, and the rail 0.04 mA. The stage nets gained 0.6 fF each,
-  and f_high at tt went from 1486.8 to 1484.2 MHz and the largest step from 4.077 to 4.065%.
+- **The vr supply wiring ran at up to 2.9 mA/um.** The ring's current (about 1.7 mA at the top of
+  band 31 at ff) came up two 0.3 um met3 risers with one via1 and one via2 cut at each end. A
+  resistive model of that path, by the method of layout/vr_path.py, put 0.88 mA on each riser and
+  its cuts, 1.4 mA/um on the 0.32 um met2 bar over the source's drains, and 0.7 mA/um on the 0.8
+  um met1 rail that carried stage 0's share along 43 um. Fix: a 3 um met3 riser under each stage's
+  pfet, landing on a met2 plate over the pfet's sources with ten via1 cuts on each source, a 3.2
+  um met2 bar on the source's drains with nine via1 cuts on each, and 42 or more via2 cuts at each
+  end of a riser. Every piece of the path now carries at most 0.91 of half the density estimate at
+  1.9 mA, and the rail 0.04 mA. The stage nets gained 0.6 fF each, f_high at tt went from 1486.8
+  to 1484.2 MHz and the largest step from 4.077 to 4.065%.
 - **A met2 strip on each pfet source was too narrow.** The first landing ran a 0.32 um met2 strip up
   each source with its column of cuts, so the strip on the middle source carried nearly that
   source's 0.28 mA at 0.8 mA/um. Fix: one plate over the lower 3.5 um of the pfet, which carries the
