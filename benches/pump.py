@@ -26,7 +26,7 @@ KVCO_SPAN = 0.1  # volts either side of the point where Kvco is fitted
 # Nets between blocks, as routed in the top level
 WIRES = {"ref": "10f", "fb": "15f", "up": "2f", "upb": "2f", "dn": "2f", "dnb": "2f", "ibias_pump": "5f",
          "ibias_vco": "1f", "vctrl": "5f", "vtune": "3f"}
-V2I_NETS = {"vdd": "vdd", "vss": "0", "vtune": "vtune", "vbn": "vbn", "vbp": "vbp", "ibias": "ibias_vco"}
+V2I_NETS = {"vdd": "vdd", "vss": "0", "vtune": "vtune", "vbn": "vbn", "vbp": "vbp", "ibias": "ibias_vco", "preset": "0", "vr": "vdd"}
 
 
 class BenchError(RuntimeError):

@@ -78,7 +78,7 @@ def v2i(netlist, vtune, suffix="", bias=True):
         lines.append(instance(f"xbias_vco{suffix}", netlist, "bias_ref", vdd="vdd", vss="0", en="vdd",
                               ibias_pump=f"ibias_spare{suffix}", ibias_vco=f"ibias_vco{suffix}"))
     lines.append(instance(f"xv2i{suffix}", netlist, "vco_v2i", vdd="vdd", vss="0", vtune=vtune, vbn=f"vbn{suffix}",
-                          vbp=f"vbp{suffix}", ibias=f"ibias_vco{suffix}"))
+                          vbp=f"vbp{suffix}", ibias=f"ibias_vco{suffix}", preset="0", vr="vdd"))
     return "\n".join(lines)
 
 

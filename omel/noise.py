@@ -32,6 +32,7 @@ STEP_MARGIN = 1.02  # the 50-step frequency can read a little slow
 
 # FREQUENCY SENSITIVITY
 OFFSET = 0.01  # volts on vbn or vbp
+CURRENT_OFFSET = 10e-6  # amperes into vr
 FREQUENCY_CYCLES = 16  # at the ring bench's slowest bound, of which it skips the first few
 
 # .NOISE
@@ -167,7 +168,7 @@ def oscillator(cells, vdd, band, vtune, held=False):
     v2i_ports, _ = need(cells, V2I_CELL)
     ring_ports, ring_text = opened_ring(cells)
     nets = {"vdd": "vdd", "vss": 0, "vtune": "vtune", "ibias": "ibias_vco", "vbn": "vbn_v2i", "vbp": "vbp_v2i",
-            "osc": "osc", "en": "vdd", "ibias_vco": "ibias_vco", "ibias_pump": "ibias_pump",
+            "preset": 0, "vr": "vr", "osc": "osc", "en": "vdd", "ibias_vco": "ibias_vco", "ibias_pump": "ibias_pump",
             "up": 0, "upb": "vdd", "dn": 0, "dnb": "vdd", "vctrl": "vctrl_load", "clk": "clk", "clkb": "clkb"}
     nets.update({f"band{bit}": f"band{bit}" for bit in range(ring.BITS)})
     nets.update({node: node for node in RING_NODES})
@@ -177,9 +178,13 @@ def oscillator(cells, vdd, band, vtune, held=False):
         # beside the buffer, no operating point is found at ff and the transient start takes minutes.
         lines += [instance("xbias", BIAS_CELL, need(cells, BIAS_CELL)[0], nets),
                   f"xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 {ring.PUMP_LOAD}"]
-    lines += [instance("xv2i", V2I_CELL, v2i_ports, nets),
+    lines += [instance("xv2i", V2I_CELL, v2i_ports, {**nets, "vr": "vr_v2i"}),
               "voffset_vbn vbn vbn_v2i dc 0",
               "voffset_vbp vbp vbp_v2i dc 0"]
+    if "vr" in v2i_ports:
+        # The tuning current reaches the ring's supply node straight, past vbn and vbp, so it is
+        # sensed as a current and offset by one.
+        lines += ["vsense_vr vr_v2i vr dc 0", "ioffset_vr 0 vr dc 0"]
     ring_nets = {**nets, **{node: node for node in BIAS_NODES}}
     lines.append(instance("xring", f"{RING_CELL}_open", ring_ports, ring_nets))
     if not held:
@@ -205,16 +210,25 @@ SENSITIVITY_RUNS = (("centre", None, 0.0), ("vbn_up", "vbn", OFFSET), ("vbn_down
                     ("vbp_up", "vbp", OFFSET), ("vbp_down", "vbp", -OFFSET))
 
 
+def sensitivity_runs(cells):
+    if "vr" in need(cells, V2I_CELL)[0]:
+        return SENSITIVITY_RUNS + (("vr_up", "vr", CURRENT_OFFSET), ("vr_down", "vr", -CURRENT_OFFSET))
+    return SENSITIVITY_RUNS
+
+
 def sensitivity_deck(header, netlist, cells, vdd, band, vtune):
     step, stop = ring.run_plan(band)
     stop = stop * (FREQUENCY_CYCLES / ring.CYCLES)
     lines = deck_head(f"oscillator frequency with offsets on {' and '.join(BIAS_NODES)}", header, netlist, vdd)
     lines += oscillator(cells, vdd, band, vtune)
     lines += ["", start_levels(vdd), ".control", "set num_threads=1", "option method=trap"]
-    for name, node, volts in SENSITIVITY_RUNS:
+    runs = sensitivity_runs(cells)
+    for name, node, volts in runs:
         lines += ["alter voffset_vbn dc = 0", "alter voffset_vbp dc = 0"]
+        if len(runs) > len(SENSITIVITY_RUNS):
+            lines.append("alter ioffset_vr dc = 0")
         if node:
-            lines.append(f"alter voffset_{node} dc = {volts}")
+            lines.append(f"alter {'ioffset' if node == 'vr' else 'voffset'}_{node} dc = {volts}")
         lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                   f"wrdata {name} v(osc) i(vdd) v(vdd)",
                   "destroy all"]
@@ -223,13 +237,17 @@ def sensitivity_deck(header, netlist, cells, vdd, band, vtune):
 
 
 def sensitivities(header, netlist, cells, folder, vdd, band, vtune):
-    """Free-running frequency (Hz) and its slopes to vbn and vbp (Hz/V), by central differences."""
+    """Free-running frequency (Hz) and its slopes to vbn and vbp (Hz/V), and to a current into vr (Hz/A)
+    where the V-to-I feeds vr, by central differences."""
     spice.run(sensitivity_deck(header, netlist, cells, vdd, band, vtune), folder, "sensitivity")
     hertz = {}
-    for name, _, _ in SENSITIVITY_RUNS:
+    runs = sensitivity_runs(cells)
+    for name, _, _ in runs:
         time, (osc, current, supply) = spice.read_table(Path(folder) / name, 3)
         hertz[name] = ring.measure_point(time, osc, current, supply, band, vtune)[0]
     slopes = {node: (hertz[f"{node}_up"] - hertz[f"{node}_down"]) / (2 * OFFSET) for node in BIAS_NODES}
+    if len(runs) > len(SENSITIVITY_RUNS):
+        slopes["vr"] = (hertz["vr_up"] - hertz["vr_down"]) / (2 * CURRENT_OFFSET)
     return hertz["centre"], slopes
 
 
@@ -463,6 +481,8 @@ def bias_noise_deck(header, netlist, cells, vdd, band, vtune, voltages, slopes):
     lines += oscillator(cells, vdd, band, vtune, held=True)
     lines += ["", "* HOLDS", *hold_lines(RING_NODES, (), voltages)]
     deviation = " + ".join(f"{slopes[node]:.6e} * v({node})" for node in BIAS_NODES)
+    if "vr" in slopes:
+        deviation += f" + {slopes['vr']:.6e} * i(vsense_vr)"
     lines += [f"bdeviation deviation 0 v = {deviation}", "", ".control", "set num_threads=1", "set sqrnoise",
               "set filetype=ascii", *noise_commands("deviation", "vtune", "bias"), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -521,7 +541,7 @@ SIGN_STEP = 0.002  # volts of threshold
 def pump_circuit(cells, vdd, vtune):
     nets = {"vdd": "vdd", "vss": 0, "en": "vdd", "ibias_pump": "ibias_pump", "ibias_vco": "ibias_vco",
             "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ibias": "ibias_vco", "vctrl": "vctrl",
-            "vtune": "vtune", "vbn": "vbn", "vbp": "vbp"}
+            "vtune": "vtune", "vbn": "vbn", "vbp": "vbp", "preset": 0, "vr": "vdd"}
     lines = ["* PUMP AND BIAS", instance("xbias", BIAS_CELL, need(cells, BIAS_CELL)[0], nets),
              instance("xpump", PUMP_CELL, need(cells, PUMP_CELL)[0], {**nets, "ibias": "ibias_pump"})]
     v2i_ports = need(cells, V2I_CELL)[0]
@@ -744,6 +764,8 @@ def ring_figures(header, netlist, cells, folder, vdd, band, vtune):
     phases, voltages = frozen_points(time, waves, 1 / hertz, plan[0][1])
     figures = {"frequency_hz": hertz, "kvbn_hz_per_v": slopes["vbn"], "kvbp_hz_per_v": slopes["vbp"],
                "kick_step_max_fs": largest * 1e15, "kick_drift_max_fs": spread * 1e15}
+    if "vr" in slopes:
+        figures["kvr_hz_per_ua"] = slopes["vr"] * 1e-6
     return hertz, slopes, responses, phases, voltages, figures
 
 

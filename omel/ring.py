@@ -57,11 +57,12 @@ def bits(band):
     return [(band >> bit) & 1 for bit in range(BITS)]
 
 
-def core_lines(supply="vdd_core", buffer_supply="vdd_buf", vtune="vtune", enable=None, bands=None):
+def core_lines(supply="vdd_core", buffer_supply="vdd_buf", vtune="vtune", enable=None, bands=None, preset="0"):
     """SPICE lines of the oscillator core: bias_ref, vco_v2i, vco_ring and vco_buf with its loads.
 
     The ring's output is osc and the buffer's clk and clkb, each loaded as the divider loads it. The pump's
     input diode loads ibias_pump. enable defaults to the core supply; bands default to band4 ... band0.
+    preset defaults to low, which leaves the bias filter in.
     """
     bands = bands or [f"band{bit}" for bit in reversed(range(BITS))]
     if len(bands) != BITS:
@@ -69,8 +70,8 @@ def core_lines(supply="vdd_core", buffer_supply="vdd_buf", vtune="vtune", enable
     return [
         f"xbias {supply} 0 {enable or supply} ibias_pump ibias_vco bias_ref",
         f"xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 {PUMP_LOAD}",
-        f"xv2i {supply} 0 {vtune} ibias_vco vbn vbp vco_v2i",
-        f"xring {supply} 0 vbn vbp {' '.join(bands)} osc vco_ring",
+        f"xv2i {supply} 0 {vtune} ibias_vco {preset} vbn vbp vr vco_v2i",
+        f"xring {supply} 0 vbn vbp vr {' '.join(bands)} osc vco_ring",
         f"xbuf {buffer_supply} 0 osc clk clkb vco_buf",
         f"cclk clk 0 {CLOCK_LOAD}",
         f"cclkb clkb 0 {CLOCK_LOAD}",

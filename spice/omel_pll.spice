@@ -9,8 +9,8 @@ xpump vdd vss up upb dn dnb pump_en ibias_pump vctrl charge_pump
 xfilter vdd vss vctrl vtune preset loop_filter
 
 * OSCILLATOR
-xv2i vdd vss vtune ibias_vco vbn vbp vco_v2i
-xring vdd vss vbn vbp band4 band3 band2 band1 band0 osc vco_ring
+xv2i vdd vss vtune ibias_vco preset vbn vbp vr vco_v2i
+xring vdd vss vbn vbp vr band4 band3 band2 band1 band0 osc vco_ring
 xbuf vdd vss osc clk clkb vco_buf
 
 * FEEDBACK

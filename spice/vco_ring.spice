@@ -1,9 +1,11 @@
-.subckt vco_ring vdd vss vbn vbp band4 band3 band2 band1 band0 osc
+.subckt vco_ring vdd vss vbn vbp vr band4 band3 band2 band1 band0 osc
 
 * RING SUPPLY
-* The three stages share one supply node, vr, fed from a current source, so the ring sets its own swing and
-* its frequency at a given current follows neither vdd nor the temperature much. The V-to-I's diode sees the
-* same drain voltage as these units, which holds the ratio over the supply range with 0.3 V across them.
+* The three stages share one supply node, vr, fed from current sources, so the ring sets its own swing and
+* its frequency at a given current follows neither vdd nor the temperature much. These units carry the fixed
+* current from the filtered vbp, and the V-to-I adds the tuning current through the vr port. The V-to-I's
+* diodes see the same drain voltage as these units, which holds the ratio over the supply range with 0.3 V
+* across them.
 xsrc vr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 m=19 mult=19 $ 19 units of the v2i diode, 1.2 mA at vmid, L=1 keeps vbp near 5 pF
 
 * BANK

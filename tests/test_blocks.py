@@ -9,7 +9,7 @@ NETLIST = """* cells
 .subckt loop_filter vdd vss vctrl vtune preset
 .ends loop_filter
 .SUBCKT vco_v2i vdd vss vtune
-+ ibias vbn vbp
++ ibias preset vbn vbp vr
 .ends vco_v2i
 .subckt pfd vdd vss ref fb rst up upb dn dnb params: w=1
 .ends pfd
@@ -27,7 +27,7 @@ def netlist(tmp_path):
 
 # INSTANCES
 def test_ports_are_read_across_continuation_lines(netlist):
-    assert blocks.ports(netlist, "vco_v2i") == ["vdd", "vss", "vtune", "ibias", "vbn", "vbp"]
+    assert blocks.ports(netlist, "vco_v2i") == ["vdd", "vss", "vtune", "ibias", "preset", "vbn", "vbp", "vr"]
     assert blocks.ports(netlist, "pfd")[-1] == "dnb"
 
 
@@ -42,8 +42,8 @@ def test_instance_connects_by_name_and_refuses_an_open_port(netlist):
 
 def test_a_v2i_with_a_bias_input_gets_a_bias_of_its_own(netlist):
     lines = blocks.v2i(netlist, "vtune1", suffix="1", bias=False).splitlines()
-    assert lines[0].startswith("xbias_vco1 ") and lines[1] == "xv2i1 vdd 0 vtune1 ibias_vco1 vbn1 vbp1 vco_v2i"
-    assert blocks.v2i(netlist, "vtune") == "xv2i vdd 0 vtune ibias_vco vbn vbp vco_v2i"
+    assert lines[0].startswith("xbias_vco1 ") and lines[1] == "xv2i1 vdd 0 vtune1 ibias_vco1 0 vbn1 vbp1 vdd vco_v2i"
+    assert blocks.v2i(netlist, "vtune") == "xv2i vdd 0 vtune ibias_vco 0 vbn vbp vdd vco_v2i"
 
 
 # FILTER FIT

@@ -273,10 +273,10 @@ def test_a_spectrum_without_devices_fails():
 
 # NETLIST
 NETLIST = """* cells
-.subckt vco_v2i vdd vss vtune ibias vbn vbp
+.subckt vco_v2i vdd vss vtune ibias preset vbn vbp vr
 xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 $ diode
 .ends vco_v2i
-.subckt vco_ring vdd vss vbn vbp band4 band3 band2 band1 band0 osc
+.subckt vco_ring vdd vss vbn vbp vr band4 band3 band2 band1 band0 osc
 xn1 ph1 osc sn1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.3
 xn2 ph2 ph1 sn2 vss sky130_fd_pr__nfet_01v8 w=24
 + l=0.3
@@ -301,17 +301,17 @@ def test_oscillator_follows_the_ports_of_the_netlist(tmp_path):
     cells = noise.subcircuits(path)
     assert cells["vco_ring"][1][1].endswith("l=0.3")
     lines = noise.oscillator(cells, VDD, 5, 0.8)
-    assert "xv2i vdd 0 vtune ibias_vco vbn_v2i vbp_v2i vco_v2i" in lines
+    assert "xv2i vdd 0 vtune ibias_vco 0 vbn_v2i vbp_v2i vr_v2i vco_v2i" in lines
     assert "xbias vdd 0 vdd ibias_pump ibias_vco bias_ref" in lines
     assert "xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 mult=16" in lines
     assert not any(line.startswith("xpump ") for line in lines)
-    assert "xring vdd 0 vbn vbp band4 band3 band2 band1 band0 osc ph1 ph2 vco_ring_open" in lines
+    assert "xring vdd 0 vbn vbp vr band4 band3 band2 band1 band0 osc ph1 ph2 vco_ring_open" in lines
     assert "vband0 band0 0 1.8" in lines and "vband1 band1 0 0" in lines and "vband2 band2 0 1.8" in lines
     pump = noise.pump_deck(tmp_path / "header", path, cells, VDD, 0.8)
-    assert "xv2i vdd 0 vtune ibias_vco vbn vbp vco_v2i" in pump and "xpump vdd 0 up upb dn dnb vdd ibias_pump vctrl charge_pump" in pump
-    path.write_text(NETLIST.replace("vtune ibias vbn", "vtune vbn"))
+    assert "xv2i vdd 0 vtune ibias_vco 0 vbn vbp vdd vco_v2i" in pump and "xpump vdd 0 up upb dn dnb vdd ibias_pump vctrl charge_pump" in pump
+    path.write_text(NETLIST.replace("vtune ibias preset vbn", "vtune preset vbn"))
     today = noise.oscillator(noise.subcircuits(path), VDD, 5, 0.8)
-    assert "xv2i vdd 0 vtune vbn_v2i vbp_v2i vco_v2i" in today and not any(line.startswith("xbias") for line in today)
+    assert "xv2i vdd 0 vtune 0 vbn_v2i vbp_v2i vr_v2i vco_v2i" in today and not any(line.startswith("xbias") for line in today)
     deck = noise.resistor_deck(tmp_path / "header", path, cells)
     assert "xr1 end_r1 0 0 sky130_fd_pr__res_high_po w=1.41 l=64" in deck
     assert "xr3 end_r3 0 0 sky130_fd_pr__res_high_po w=1.41 l=97.5" in deck
@@ -319,7 +319,7 @@ def test_oscillator_follows_the_ports_of_the_netlist(tmp_path):
 
 def test_an_unknown_port_or_node_stops_the_deck(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(NETLIST.replace("vtune ibias vbn", "vtune trim vbn"))
+    path.write_text(NETLIST.replace("vtune ibias preset vbn", "vtune trim preset vbn"))
     with pytest.raises(noise.NoiseError, match="port trim"):
         noise.oscillator(noise.subcircuits(path), VDD, 0, 0.8)
     path.write_text(NETLIST.replace("ph2", "stage2"))

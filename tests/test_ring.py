@@ -168,7 +168,7 @@ def test_core_lines_name_every_block_and_load():
     text = "\n".join(ring.core_lines())
     for needed in ("bias_ref", "vco_v2i", "vco_ring", "vco_buf", "cclk clk 0", "cclkb clkb 0", "xpump_load ibias_pump"):
         assert needed in text
-    assert "xring vdd_core 0 vbn vbp band4 band3 band2 band1 band0 osc vco_ring" in text
+    assert "xring vdd_core 0 vbn vbp vr band4 band3 band2 band1 band0 osc vco_ring" in text
     assert "xbias vdd_core 0 vdd_core ibias_pump" in text
     assert "xbias vdd 0 bias_en ibias_pump" in "\n".join(ring.core_lines(supply="vdd", enable="bias_en"))
 
