@@ -3,6 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(wildcard rtl/*.sv)
 
 .PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start \
+	tuning_pole bias_settle \
 	layout layout_plot quadrature quadrature_plot quadrature_points crossings flow sequences $(SEQUENCE_TARGETS)
 
 all: rtl
@@ -101,6 +102,18 @@ noise:
 		'command = "$(PYTHON) benches/noise.py"' 'cell = [$(NOISE_CELLS)]' > build/noise.toml
 	OMEL_NOISE_TARGET_MHZ=$(NOISE_MHZ) signoff sim build/noise.toml noise --corner $(NOISE_CORNER) \
 		--out build/signoff/noise.$(NOISE_CORNER).$(NOISE_MHZ)
+
+# TUNING PATH AND RING BIAS
+# The tuning path's pole and the ring bias's settling through preset have no row of their own, so
+# each runs from a configuration under build/ that holds only its bench.
+BIAS_CORNERS ?= tt,ss,ff
+
+tuning_pole bias_settle:
+	mkdir -p build
+	printf '%s\n' 'include = "signoff/omel.limits.toml"' '[library]' 'cells = ["bias_ref", "vco_v2i"]' \
+		'schematic = "spice/{cell}.spice"' '[[bench]]' 'name = "$@"' \
+		'command = "$(PYTHON) benches/$@.py"' 'cell = ["bias_ref", "vco_v2i"]' > build/$@.toml
+	signoff sim build/$@.toml $@ --corner $(BIAS_CORNERS) --out build/signoff/$@
 
 # The spur row is judged at the slow corner, so the plot is made there.
 pump:
