@@ -9,6 +9,7 @@ from omel import blocks, ring, spice  # noqa: E402
 
 SEARCH_US = 5.6  # band search starts this long after enable
 RELEASE_US = 8.0  # preset falls after the search
+EDGE_US = 0.001
 STOP_US = 40.0  # long enough for the filter to settle after the release
 STEP_NS = 10
 VR_SHARE = 0.75  # the ring's supply node, held where it sits near vmid
@@ -16,7 +17,6 @@ SETTLED = 0.005  # a ring current within 0.5% of final counts as settled
 
 
 def deck(header, netlist, vdd):
-    edge = "1n"
     return "\n".join([
         "ring bias from enable, with preset held through band search",
         f".include {Path(header).resolve()}",
@@ -25,7 +25,7 @@ def deck(header, netlist, vdd):
         "* SUPPLY, ENABLE AND PRESET",
         f"vdd vdd 0 {vdd}",
         f"ven en 0 pwl(0 0 100n 0 {100 + 1}n {vdd})",
-        f"vpreset preset 0 pwl(0 {vdd} {RELEASE_US}u {vdd} {RELEASE_US}u+{edge} 0)",
+        f"vpreset preset 0 pwl(0 {vdd} {RELEASE_US}u {vdd} {RELEASE_US + EDGE_US}u 0)",
         f"vtune vtune 0 {ring.VMID}",
         "",
         "* BIAS, V-TO-I AND THE RING'S SOURCES",

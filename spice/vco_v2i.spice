@@ -8,13 +8,6 @@ xdiode_cas bias vss diode vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 
 xfixed_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes ibias_vco, 10 uA
 xfixed bias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 mult=6 $ six units, 60 uA into the diode
 
-* TEMPERATURE TRIM
-* ibias_vco falls about 7% from -40 to 105 C. This weak-inversion device on the same gate voltage, with its
-* own resistor, adds a few uA that rise with temperature, which holds band 0 within 2% at ff. It sits ahead of
-* the filter, so its noise is filtered with the rest.
-xtrim bias ibias trim_s vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ weak inversion, so its Vgs falls faster than xfixed_in's
-xrtrim trim_s vss vss sky130_fd_pr__res_high_po w=1 l=100 $ about 33 kohm, sets the trim's share
-
 * FIXED CURRENT FILTER
 * The reference's own noise, white and flicker, would reach the ring whole. About 200 kohm and 30 pF hold it
 * under 30 kHz on vbp, which carries no tuning signal. The switches short the resistor while preset is held,
@@ -27,21 +20,21 @@ xbypass_n bias preset vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xbypass_p bias preset_b vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ conducts where vbp is too high for the nfet
 
 * TUNING
-* The transconductor runs in weak inversion, so its current rises with temperature like the earlier V-to-I's.
-* It reaches the ring's vr through one pfet mirror, never through vbp. The cascode holds the mirror diode's
+* The transconductor runs in weak inversion, so its current rises with temperature and offsets the fall of
+* ibias_vco.* It reaches the ring's vr through one pfet mirror, never through vbp. The cascode holds the mirror diode's
 * drain near vr, where the source units' drains sit, so the ratio holds over the supply range.
 xtune fold vtune tune_s vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ weak inversion down to 0.45 V, 0.33 to 0.47 pF on vtune
 xrtune tune_s vss vss sky130_fd_pr__res_high_po w=1 l=143.5 $ about 48 kohm
 xfold_cas fold vss fx vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ gate at vss, holds fx near vr
 xfold fx fold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short for a low Vsg, leaving xtune its headroom at vtune 1.25 V
-xtsrc vr fold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=20 mult=20 $ 20 units of xfold into vr, small units for the pole on fold
+xtsrc vr fold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=24 mult=24 $ 24 units of xfold into vr, Kvco/f near 0.2 per volt; small units for the pole on fold
 
 * STARVE BIAS
-* The diode's own flicker would reach the ring through the starve devices, so vbn is filtered near 370 kHz.
+* The diode's own flicker would reach the ring through the starve devices, so vbn has a low pass of its own.
 xstarve_src starve vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ one unit of the ring source, on the filtered gate
-xstarve starve starve vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starves lightly; L=0.6 holds band 0 flatter over temperature at ff than L=0.3
+xstarve starve starve vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starves lightly; L=0.6 gave band 0 a flatter temperature slope at ff than L=0.3
 xrvbn starve vbn vss sky130_fd_pr__res_high_po w=1 l=150 $ about 50 kohm
-xcvbn vbn vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10 $ about 8.5 pF, inverted since vbn sits near 1 V
+xcvbn vbn vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10 $ inverted since vbn sits near 1 V
 
 * ESTIMATED WIRE LOADS
 cw_ibias ibias vss 1f
