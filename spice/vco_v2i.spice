@@ -30,11 +30,12 @@ xfold fx fold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58
 xtsrc vr fold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=24 mult=24 $ 24 units of xfold into vr, Kvco/f near 0.2 per volt; small units for the pole on fold
 
 * STARVE BIAS
-* The diode's own flicker would reach the ring through the starve devices, so vbn has a low pass of its own.
+* The diode's own flicker would reach the ring through the starve devices, so vbn has a low pass of its own near
+* 170 kHz.
 xstarve_src starve vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ one unit of the ring source, on the filtered gate
 xstarve starve starve vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starves lightly; L=0.6 gave band 0 a flatter temperature slope at ff than L=0.3
 xrvbn starve vbn vss sky130_fd_pr__res_high_po w=1 l=150 $ about 50 kohm
-xcvbn vbn vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10 $ inverted since vbn sits near 1 V
+xcvbn vss vbn vss vss sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 mult=20 $ about 16 pF in accumulation, gate on vbn and well at vss; an nfet here gave only its overlap
 
 * ESTIMATED WIRE LOADS
 cw_ibias ibias vss 1f
