@@ -81,36 +81,40 @@ Oscillator
   schematic ring). Its phase noise was not run, and the layout's source split is not finished,
   so this version is not in the design either. The cause of band 0's drift at ff has not been
   found yet.
-- **The fifth attempt met band_hold but not the noise budget.** We first split band 0's drift
-  at 0.85 V at ff into its parts (split deck on the extracted ring with a pin on vr). The ring
-  itself, fed a fixed 1.40 mA, moves only -0.7% from -40 to 105 C and +0.1% over the supply,
-  with a frequency that follows the current as I^0.64 to I^0.72. The fixed current, a copy of
-  ibias_vco, falls 6.8% over the same range. Band 0's drift is therefore set by how much the
-  tuning current rises with temperature. Today's path holds band 0 to 2.75% (1728.7 to 1682.5
-  MHz), and a copy of its weak-inversion transconductor and mirrors rose 44%. A transconductor
-  at a higher current density rises less: an lvt one at 20 to 50 uA left the ring current 5.3%
-  lower at 105 C, 1.71 V than at -40 C, 1.89 V, and one at L=0.5 with four times the current
-  rose 29%, which spread band 0 by 3.5%. That is the loss of attempts three and four. The
-  fifth version keeps today's transconductor at twice its current (48 kohm), feeds the ring's
-  vr through a single cascoded pfet mirror of gain 24, and puts the 60 uA fixed current
-  through a 200 kohm, 30 pF low pass (pfets in accumulation) with a transmission gate across
-  the resistor while preset is held. Band 0 at ff then spreads 2.35% and band 31 at ss 4.1%
-  (4.4% today). On the extracted ring band_hold is met at tt, ss and ff with 0.040, 0.022 and
-  0.065 V (0.004 V at ss today), largest drift 4.4, 4.7 and 3.9%. The ring bench gives Kvco/f
-  0.172 to 0.197 per volt at ss over the lock windows, and 0.128 to 0.221 at ss, 1.71 V,
-  -40 C, where the lowest window starts at 0.51 V, so the U5 figure of 0.16 is still missed there,
-  and the largest step there is 5.04%. The ring current settles within 0.5% by 1.2 to 1.8 us
-  and moves 0.02 to 0.04% when preset falls (bias_settle bench at tt, ss, ff and ss, 1.71 V,
-  -40 C). The noise estimate at ss puts the whole oscillator at -94.0 dBc/Hz at 1 MHz at 850
-  MHz (bias -94.6, ring -103.3, schematic ring), against -76.0 today and the plan's -96. The
-  rest of the bias noise is the tuning mirror's diode (35%), the starve diode on vbn (32%),
-  the vbn filter's resistor (13%) and the tuning and fixed-path resistors (7 and 5%). The
-  tuning path lags 3.1 degrees at 1.14 MHz at vmid at ss (a 16 MHz pole, taken as the single
-  pole with the same 45-degree lag, tuning_pole bench), against about 7 degrees for today's
-  path at tt and at ss, 1.71 V, -40 C, but at the window's ends at ss, 1.71 V, -40 C it lags
-  62 degrees at 0.45 V and 31 degrees at 1.25 V, where the transconductor is nearly off or in
-  triode (today 78 and 13 degrees). Neither the 33 MHz pole nor the noise budget is met
-  yet. The tuning mirror's noise and the window's ends are what is left to mend.
+- **The fifth attempt met the noise budget but missed band_hold at ss by 2 mV.** We first
+  split band 0's drift at 0.85 V at ff into its parts (split deck on the extracted ring with a
+  pin on vr). The ring itself, fed a fixed 1.40 mA, moves only -0.7% from -40 to 105 C and
+  +0.1% over the supply, with a frequency that follows the current as I^0.64 to I^0.72. The
+  fixed current, a copy of ibias_vco, falls 6.8% over the same range. Band 0's drift is
+  therefore set by how much the tuning current rises with temperature. Today's path holds band
+  0 to 2.75% (1728.7 to 1682.5 MHz), and a copy of its weak-inversion transconductor and
+  mirrors rose 44%. A transconductor at a higher current density rises less: an lvt one at 20
+  to 50 uA left the ring current 5.3% lower at 105 C, 1.71 V than at -40 C, 1.89 V, and one at
+  L=0.5 with four times the current rose 29%, which spread band 0 by 3.5%. That is the loss of
+  attempts three and four. The fifth version keeps today's transconductor at twice its current
+  (48 kohm), feeds the ring's vr through a single cascoded pfet mirror of gain 24, and puts
+  the 60 uA fixed current through a 200 kohm, 30 pF low pass (pfets in accumulation) with a
+  transmission gate across the resistor while preset is held. Band 0 at ff then spreads 2.35%
+  and band 31 at ss 4.1% (4.4% today) before vbn's low pass. With vbn's low pass in place (the note on vbn's capacitor below),
+  band_hold on the extracted ring gives 0.017 V at tt and 0.075 V at ff but -0.002 V at ss,
+  where band 31 drifts 5.0% (0.004 V at ss today). Before that low pass took effect the same
+  circuit met band_hold at tt, ss and ff with 0.040, 0.022 and 0.065 V (largest drift 4.4, 4.7
+  and 3.9%), so the quieter vbn also steepens band 31's rise with temperature. On that earlier
+  circuit the ring bench gives Kvco/f 0.171 to 0.206 per volt at tt, 0.172 to 0.197 at ss and
+  0.165 to 0.213 at ff over the lock windows, largest steps 4.03, 4.69 and 3.47%, and 0.128 to
+  0.221 at ss, 1.71 V, -40 C, where the lowest window starts at 0.51 V, so the U5 figure of
+  0.16 is still missed there, and the largest step there is 5.04%. The ring current settles
+  within 0.5% by 1.2 to 1.8 us and moves 0.02 to 0.04% when preset falls (bias_settle bench at
+  tt, ss, ff and ss, 1.71 V, -40 C). The noise estimate at ss puts the whole oscillator at
+  -96.4 dBc/Hz at 1 MHz at 850 MHz (bias -97.4, ring -103.3, schematic ring), against -76.0
+  today and the plan's -96. The rest of the bias noise is the tuning mirror's diode (67%),
+  mostly white, and the tuning and fixed-path resistors (13 and 8%). The tuning path lags 3.1
+  degrees at 1.14 MHz at vmid at ss (a 16 MHz pole, taken as the single pole with the same
+  45-degree lag, tuning_pole bench), against about 7 degrees for today's path at tt and at ss,
+  1.71 V, -40 C, but at the window's ends at ss, 1.71 V, -40 C it lags 62 degrees at 0.45 V
+  and 31 degrees at 1.25 V, where the transconductor is nearly off or in triode (today 78 and
+  13 degrees). The noise budget is met with 0.4 dB to spare, but band_hold at ss, the 33 MHz
+  pole and the window's ends are not.
 - **The first fifth-attempt tuning path followed the supply and carried most of the noise.**
   A fold, an nfet sink of gain 4 and a cascoded tuning diode of gain 5 copied today's currents
   to 0.6%, but the fold's output drain moved with vdd, so the tuning current rose 8.8% from
@@ -132,9 +136,13 @@ Oscillator
   2.64 GHz, above the 2.2 GHz that sets the bench's time step, so band_hold stopped at ff. The
   attempt's ring and band_hold figures therefore come from the drawn ring, extracted against
   the earlier port list with a pin added on vr in its netlist.
-- **Filtering vbn did not remove the starve diode's noise.** A 50 kohm, 9 to 34 pF low pass
-  between the starve diode and the ring's vbn left the diode's share near 31% of the bias
-  noise at ss, as without it. The path that carries it is not found yet.
+- **An nfet capacitor on vbn gave only its overlap.** The first low pass between the starve
+  diode and the ring's vbn used nfets of w=10 l=10 with the gate on vbn near 1 V, and left the
+  diode's flicker at 32% of the bias noise at ss (oscillator -94.0 dBc/Hz). The kit's nfet
+  model gave each one about 4 fF there, its overlap alone, while a pfet of the same size in
+  accumulation gives 0.81 pF. Fix: twenty pfets in accumulation, gate on vbn and well at vss
+  (about 16 pF with the 58 kohm resistor), which took the diode's share to 1.8% and the
+  oscillator to -96.4 dBc/Hz.
 
 Ring layout
 -----------
