@@ -95,26 +95,26 @@ Oscillator
   (48 kohm), feeds the ring's vr through a single cascoded pfet mirror of gain 24, and puts
   the 60 uA fixed current through a 200 kohm, 30 pF low pass (pfets in accumulation) with a
   transmission gate across the resistor while preset is held. Band 0 at ff then spreads 2.35%
-  and band 31 at ss 4.1% (4.4% today) before vbn's low pass. With vbn's low pass in place (the note on vbn's capacitor below),
-  band_hold on the extracted ring gives 0.017 V at tt and 0.075 V at ff but -0.002 V at ss,
-  where band 31 drifts 5.0% (0.004 V at ss today). Before that low pass took effect the same
-  circuit met band_hold at tt, ss and ff with 0.040, 0.022 and 0.065 V (largest drift 4.4, 4.7
-  and 3.9%), so the quieter vbn also steepens band 31's rise with temperature. On that earlier
-  circuit the ring bench gives Kvco/f 0.171 to 0.206 per volt at tt, 0.172 to 0.197 at ss and
-  0.165 to 0.213 at ff over the lock windows, largest steps 4.03, 4.69 and 3.47%, and 0.128 to
-  0.221 at ss, 1.71 V, -40 C, where the lowest window starts at 0.51 V, so the U5 figure of
-  0.16 is still missed there, and the largest step there is 5.04%. The ring current settles
-  within 0.5% by 1.2 to 1.8 us and moves 0.02 to 0.04% when preset falls (bias_settle bench at
-  tt, ss, ff and ss, 1.71 V, -40 C). The noise estimate at ss puts the whole oscillator at
-  -96.4 dBc/Hz at 1 MHz at 850 MHz (bias -97.4, ring -103.3, schematic ring), against -76.0
-  today and the plan's -96. The rest of the bias noise is the tuning mirror's diode (67%),
-  mostly white, and the tuning and fixed-path resistors (13 and 8%). The tuning path lags 3.1
-  degrees at 1.14 MHz at vmid at ss (a 16 MHz pole, taken as the single pole with the same
-  45-degree lag, tuning_pole bench), against about 7 degrees for today's path at tt and at ss,
-  1.71 V, -40 C, but at the window's ends at ss, 1.71 V, -40 C it lags 62 degrees at 0.45 V
-  and 31 degrees at 1.25 V, where the transconductor is nearly off or in triode (today 78 and
-  13 degrees). The noise budget is met with 0.4 dB to spare, but band_hold at ss, the 33 MHz
-  pole and the window's ends are not.
+  and band 31 at ss 4.1% (4.4% today) before vbn's low pass. With vbn's low pass in place (the
+  note on vbn's capacitor below), band_hold on the extracted ring gives 0.017 V at tt and
+  0.075 V at ff but -0.002 V at ss, where band 31 drifts 5.0% (0.004 V at ss today). Before
+  that low pass took effect the same circuit met band_hold at tt, ss and ff with 0.040, 0.022
+  and 0.065 V (largest drift 4.4, 4.7 and 3.9%), so the quieter vbn also steepens band 31's
+  rise with temperature. On that earlier circuit the ring bench gives Kvco/f 0.171 to 0.206
+  per volt at tt, 0.172 to 0.197 at ss and 0.165 to 0.213 at ff over the lock windows, largest
+  steps 4.03, 4.69 and 3.47%, and 0.128 to 0.221 at ss, 1.71 V, -40 C, where the lowest window
+  starts at 0.51 V, so the U5 figure of 0.16 is still missed there, and the largest step there
+  is 5.04%. The ring current settles within 0.5% by 1.2 to 1.8 us and moves 0.02 to 0.04% when
+  preset falls (bias_settle bench at tt, ss, ff and ss, 1.71 V, -40 C). The noise estimate at
+  ss puts the whole oscillator at -96.4 dBc/Hz at 1 MHz at 850 MHz (bias -97.4, ring -103.3,
+  schematic ring), against -76.0 today and the plan's -96. The rest of the bias noise is the
+  tuning mirror's diode (67%), mostly white, and the tuning and fixed-path resistors (13 and
+  8%). The tuning path lags 3.1 degrees at 1.14 MHz at vmid at ss (a 16 MHz pole, taken as the
+  single pole with the same 45-degree lag, tuning_pole bench), against about 7 degrees for
+  today's path at tt and at ss, 1.71 V, -40 C, but at the window's ends at ss, 1.71 V, -40 C
+  it lags 62 degrees at 0.45 V and 31 degrees at 1.25 V, where the transconductor is nearly
+  off or in triode (today 78 and 13 degrees). The noise budget is met with 0.4 dB to spare,
+  but band_hold at ss, the 33 MHz pole and the window's ends are not.
 - **The first fifth-attempt tuning path followed the supply and carried most of the noise.**
   A fold, an nfet sink of gain 4 and a cascoded tuning diode of gain 5 copied today's currents
   to 0.6%, but the fold's output drain moved with vdd, so the tuning current rose 8.8% from
