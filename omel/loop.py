@@ -315,23 +315,21 @@ def part_of_top(root, name, blocks, extra_ports=(), extra_lines=()):
 
 
 # START
-def analog_start(setup, vstart, name="static"):
-    """Node voltages of the static blocks with vctrl at vstart, named as in the whole loop."""
+def operating_point(setup, part, subcircuit, levels, title, name, includes=(), sources=()):
+    """Node voltages inside xpll from an operating point of part, each control port held at its level."""
     vdd = setup.corner.vdd
-    holds = [f"vhold_{net} {net} vss {vdd * level}" for net, level in HELD_NETS.items()]
-    holds.append(f"vhold_vctrl vctrl vss {vstart:.6f}")
-    part, _, _ = part_of_top(setup.root, "omel_pll_static", STATIC_BLOCKS, extra_lines=holds)
     ports, _ = top_level(setup.root)
-    levels = control_levels(setup.band)
     drives = [f"v{port} {port} 0 {vdd * levels[port]}" for port in ports if port in levels]
     deck = "\n".join([
-        f"static blocks of the loop at {setup.corner.name}",
+        title,
         f".include {setup.header}",
         f".include {setup.netlist}",
+        *includes,
         part,
         f"vdd vdd 0 {vdd}",
+        *sources,
         *drives,
-        f"xpll {' '.join(port if port != 'vss' else '0' for port in ports)} omel_pll_static",
+        f"xpll {' '.join(port if port != 'vss' else '0' for port in ports)} {subcircuit}",
         ".options klu",
         ".control",
         "set num_threads=1",
@@ -342,7 +340,17 @@ def analog_start(setup, vstart, name="static"):
         "",
     ])
     values = spice.node_values(spice.run(deck, setup.folder, name).log)
-    found = {node: value for node, value in values.items() if node.startswith("xpll.") and "#" not in node}
+    return {node: value for node, value in values.items() if node.startswith("xpll.") and "#" not in node}
+
+
+def analog_start(setup, vstart, name="static"):
+    """Node voltages of the static blocks with vctrl at vstart, named as in the whole loop."""
+    vdd = setup.corner.vdd
+    holds = [f"vhold_{net} {net} vss {vdd * level}" for net, level in HELD_NETS.items()]
+    holds.append(f"vhold_vctrl vctrl vss {vstart:.6f}")
+    part, _, _ = part_of_top(setup.root, "omel_pll_static", STATIC_BLOCKS, extra_lines=holds)
+    found = operating_point(setup, part, "omel_pll_static", control_levels(setup.band),
+                            f"static blocks of the loop at {setup.corner.name}", name)
     if "xpll.vctrl" not in found or abs(found["xpll.vctrl"] - vstart) > 1e-5:
         raise BenchError(f"the operating point of the static blocks holds no vctrl at {vstart:.4f} V")
     return found

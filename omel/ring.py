@@ -44,10 +44,10 @@ def band_speed(band, top, span):
     return top / (1 + span * band / (BANDS - 1))
 
 
-def run_plan(band):
-    """Largest step and stop time for one band."""
+def run_plan(band, window=None):
+    """Largest step and stop time for one band; a window (start, span) in s runs to its end."""
     step = min(MAX_STEP, 1 / (STEPS_PER_CYCLE * band_speed(band, FAST_HZ, FAST_SPAN)))
-    stop = CYCLES / band_speed(band, SLOW_HZ, SLOW_SPAN)
+    stop = CYCLES / band_speed(band, SLOW_HZ, SLOW_SPAN) if window is None else sum(window)
     return step, stop
 
 
@@ -79,11 +79,12 @@ def core_lines(supply="vdd_core", buffer_supply="vdd_buf", vtune="vtune", enable
     ]
 
 
-def deck(header, netlist, points, supply=None, temperature=None):
+def deck(header, netlist, points, supply=None, temperature=None, window=None):
     """One ngspice deck that runs every (band, vtune) point in turn and writes its waveforms.
 
     supply and temperature, when given, override the corner's. A resistor with a known coefficient is
-    written out with every point, so the temperature that each run used can be read back.
+    written out with every point, so the temperature that each run used can be read back. A window
+    (start, span) in s runs each point to the window's end.
     """
     level = "{vdd}" if supply is None else f"{supply:.4f}"
     buffer_in, integrator = ("{0.57 * vdd}", "{0.38 * vdd}") if supply is None else (f"{0.57 * supply:.4f}", f"{0.38 * supply:.4f}")
@@ -120,7 +121,7 @@ def deck(header, netlist, points, supply=None, temperature=None):
     if temperature is not None:
         lines.append(f"option temp={temperature:g}")  # after the header's .temp, so this one holds
     for index, (band, vtune) in enumerate(points):
-        step, stop = run_plan(band)
+        step, stop = run_plan(band, window)
         lines += [f"alter eband{bit} gain = {on}" for bit, on in enumerate(bits(band))]
         lines += [
             f"alter vtune dc = {vtune:.4f}",
@@ -141,37 +142,39 @@ def thermometer_celsius(volts):
 
 
 # MEASUREMENT OF ONE WAVEFORM
-def measure_point(time, osc, current, supply, band, vtune):
-    """Frequency and core power of one run, from its settled cycles."""
+def measure_point(time, osc, current, supply, band, vtune, start=None):
+    """Frequency and core power of one run, from its settled cycles: after SKIP cycles, or after start (s)."""
     level = 0.5 * (np.max(osc) + np.min(osc))
     swing = np.max(osc) - np.min(osc)
     if swing < 0.5:
         raise RingError(f"band {band} at {vtune:.3f} V: osc swings {swing:.3f} V, not oscillating")
     rising = edges.crossings(time, osc, level)
-    if rising.size < SKIP + 4:
-        raise RingError(f"band {band} at {vtune:.3f} V: {rising.size} rising edges, too few for a frequency")
-    hertz = edges.frequency(time, osc, level, skip=SKIP)
-    largest = np.max(np.diff(time[time >= rising[SKIP]]))
+    skip = SKIP if start is None else int(np.searchsorted(rising, start))
+    if rising.size < skip + 4:
+        raise RingError(f"band {band} at {vtune:.3f} V: {rising.size - skip} rising edges, too few for a frequency")
+    hertz = edges.frequency(time, osc, level, skip=skip)
+    largest = np.max(np.diff(time[time >= rising[skip]]))
     if largest * hertz > 1.0001 / STEPS_PER_CYCLE:
         raise RingError(f"band {band} at {vtune:.3f} V: step {largest * 1e12:.1f} ps is over 1/{STEPS_PER_CYCLE} "
                         f"of a {hertz / 1e6:.0f} MHz cycle")
-    start, end = rising[SKIP], rising[-1]
+    start, end = rising[skip], rising[-1]
     inside = (time >= start) & (time <= end)
     power = -np.trapezoid(current[inside] * supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
     return hertz, power
 
 
-def run_points(header, netlist, folder, points, name="ring", supply=None, temperature=None):
+def run_points(header, netlist, folder, points, name="ring", supply=None, temperature=None, window=None):
     """Frequency (Hz), core power (W) and the temperature that ngspice used (C) at every (band, vtune) point.
 
-    With a temperature given, a run that used another one is an error."""
+    With a temperature given, a run that used another one is an error. With a window (start, span) in s,
+    the frequency is read over the window alone."""
     points = [(band, float(vtune)) for band, vtune in points]
     if not points:
         raise RingError("no points to simulate")
     folder = Path(folder)
     for stale in folder.glob("point*"):  # a run that writes nothing must not leave an older waveform to read
         stale.unlink()
-    spice.run(deck(header, netlist, points, supply, temperature), folder, name)
+    spice.run(deck(header, netlist, points, supply, temperature, window), folder, name)
     results = {}
     for index, (band, vtune) in enumerate(points):
         time, (osc, current, level, thermo) = spice.read_table(folder / f"point{index}", 4)
@@ -180,19 +183,20 @@ def run_points(header, netlist, folder, points, name="ring", supply=None, temper
             raise RingError(f"band {band} at {vtune:.3f} V ran at {celsius:.2f} C, not {temperature:g} C")
         if supply is not None and abs(float(np.mean(level)) - supply) > 1e-3:
             raise RingError(f"band {band} at {vtune:.3f} V ran from {np.mean(level):.4f} V, not {supply:g} V")
-        results[(band, vtune)] = (*measure_point(time, osc, current, level, band, vtune), celsius)
+        start = None if window is None else window[0]
+        results[(band, vtune)] = (*measure_point(time, osc, current, level, band, vtune, start), celsius)
     return results
 
 
-def simulate(header, netlist, folder, points, name="ring", supply=None, temperature=None):
+def simulate(header, netlist, folder, points, name="ring", supply=None, temperature=None, window=None):
     """Frequency (Hz) and core power (W) at every (band, vtune) point."""
-    found = run_points(header, netlist, folder, points, name, supply, temperature)
+    found = run_points(header, netlist, folder, points, name, supply, temperature, window)
     return {point: (hertz, watts) for point, (hertz, watts, _) in found.items()}
 
 
-def frequencies(header, netlist, folder, points, name="ring"):
+def frequencies(header, netlist, folder, points, name="ring", window=None):
     """Frequency (Hz) at every (band, vtune) point, keyed by the point."""
-    return {point: hertz for point, (hertz, _) in simulate(header, netlist, folder, points, name).items()}
+    return {point: hertz for point, (hertz, _) in simulate(header, netlist, folder, points, name, window=window).items()}
 
 
 # FIGURES OF A TUNING TABLE

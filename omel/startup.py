@@ -31,7 +31,11 @@ RELEASE_SPAN = 0.2e-6  # feedback periods averaged either side of the release
 STEPS_PER_CYCLE = 50
 HEADROOM = 1.05  # trials near the target keep their 50 steps a cycle
 SAMPLE = 0.1e-9  # grid of the written waveforms
+REFERENCE_CROSSING = 50e-12  # the reference's 100 ps edge crosses the bridge's threshold half way
 SETTLED_TRIAL = 0.02  # a trial more than 2% from the ring alone is read as unsettled
+# The ring alone runs up to 0.5% fast in its first cycles from the deck's start and settles
+# within 0.4 us, so its frequency is read after that, over a span of about 300 cycles.
+SETTLED_WINDOW = (0.4e-6, 0.3e-6)
 CONTROLS = ("bias_en", "preset", "band4", "band3", "band2", "band1", "band0")
 PROBES = ("v(fb_clk)", "v(xpll.vtune)", "i(vring)", *(f"v({name})" for name in CONTROLS))
 RING_SUPPLY = "vdd_ring"  # the ring's own supply pin, so its current can be read
@@ -81,31 +85,11 @@ def enable_time():
 # DECK
 def analog_start(setup, levels):
     """Operating point of the analog blocks with the controls at their reset levels (bias off, preset held)."""
-    vdd = setup.corner.vdd
-    ports, _ = loop.top_level(setup.root)
     part, _, _ = loop.part_of_top(setup.root, "omel_start_static", BLOCKS)
-    drives = [f"v{port} {port} 0 {vdd * levels[port]}" for port in ports if port in levels]
-    deck = "\n".join([
-        f"start-up blocks with the bias off at {setup.corner.name}",
-        f".include {setup.header}",
-        f".include {setup.netlist}",
-        *(f".include {setup.root / name}" for name in loop.PARENTS if "omel_pll" not in name),
-        part,
-        f"vdd vdd 0 {vdd}",
-        "vref_clk ref_clk 0 0",
-        *drives,
-        f"xpll {' '.join(port if port != 'vss' else '0' for port in ports)} omel_start_static",
-        ".options klu",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print all",
-        ".endc",
-        ".end",
-        "",
-    ])
-    values = spice.node_values(spice.run(deck, setup.folder, "static").log)
-    return {node: value for node, value in values.items() if node.startswith("xpll.") and "#" not in node}
+    includes = [f".include {setup.root / name}" for name in loop.PARENTS if "omel_pll" not in name]
+    return loop.operating_point(setup, part, "omel_start_static", levels,
+                                f"start-up blocks with the bias off at {setup.corner.name}", "static",
+                                includes=includes, sources=["vref_clk ref_clk 0 0"])
 
 
 def ring_on_own_supply(part):
@@ -181,9 +165,10 @@ def levels_of(time, wave, vdd):
 def trials(time, waves, vdd, fb_edges, search_start, release):
     """Each band the pins held during the search, with the feedback edges counted in its window.
 
-    The logic counts in the last COUNT_CYCLES reference cycles of each trial: a trial holds its band for
-    SETTLE_CYCLES and then COUNT_CYCLES cycles, and the pins change a clock to output delay after a
-    reference edge, so the window is placed on the reference grid from the band change."""
+    The pins change a clock to output delay after a reference edge, and the counter's window rises
+    SETTLE_CYCLES reference edges after that one and falls COUNT_CYCLES edges later. Each end reaches
+    fb_clk through two flops, so the logic counts exactly the feedback edges after the rising reference
+    edge up to and including the falling one."""
     bits = np.array([levels_of(time, waves[f"v(band{index})"], vdd) for index in range(5)])
     code = np.sum(bits * (1 << np.arange(5))[:, None], axis=0)
     inside = (time >= search_start) & (time <= release)
@@ -192,14 +177,14 @@ def trials(time, waves, vdd, fb_edges, search_start, release):
     found = []
     for index, begin in enumerate(starts):
         reference = np.ceil(begin / PERIOD) * PERIOD  # the edge that changed the pins, less the delay
-        reference -= PERIOD
-        opened = reference + (SETTLE_CYCLES + 1) * PERIOD
+        reference += REFERENCE_CROSSING - PERIOD
+        opened = reference + SETTLE_CYCLES * PERIOD
         closed = opened + COUNT_CYCLES * PERIOD
         end = starts[index + 1] if index + 1 < len(starts) else release
         if closed > end + PERIOD:
             continue  # a band held too briefly to be a trial: the logic's last word before the release
         band = int(code[np.searchsorted(time, begin + 1e-9)])
-        count = int(np.sum((fb_edges >= opened) & (fb_edges < closed)))
+        count = int(np.sum((fb_edges > opened) & (fb_edges <= closed)))
         found.append(Trial(band, begin, count, (opened, closed)))
     if not found:
         raise StartupError("no band trial was found between the start of the search and the release")
@@ -277,7 +262,8 @@ def main():
     def settled(band):
         if band not in measured:
             point = (band, round(float(final), 4))
-            measured[band] = ring.frequencies(header, netlist, folder / "ring", [point], name=f"band{band}")[point]
+            measured[band] = ring.frequencies(header, netlist, folder / "ring", [point], name=f"band{band}",
+                                              window=SETTLED_WINDOW)[point]
         return measured[band]
 
     model_band = ring.search_band(settled, target)

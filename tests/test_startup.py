@@ -40,6 +40,18 @@ def test_trials_count_each_window_at_its_band():
         expected = startup.COUNT_CYCLES * PERIOD * hertz[trial.band] / 10
         assert abs(trial.count - expected) <= 1
         assert trial.window[1] - trial.window[0] == pytest.approx(startup.COUNT_CYCLES * PERIOD)
+    assert found[0].window[0] == pytest.approx(10e-6 + startup.SETTLE_CYCLES * PERIOD + startup.REFERENCE_CROSSING)
+
+
+def test_trials_count_the_edge_on_the_closing_reference_edge():
+    time = np.arange(0, 20e-6, 1e-9)
+    changes = [(0.0, 0), (10e-6 + 1.5e-9, 16), (12.8e-6 + 1.5e-9, 8)]
+    waves = band_waves(time, changes)
+    opened = 10e-6 + startup.SETTLE_CYCLES * PERIOD + startup.REFERENCE_CROSSING
+    closed = opened + startup.COUNT_CYCLES * PERIOD
+    edges = np.array([opened, opened + 1e-12, closed, closed + 1e-12])
+    found = startup.trials(time, waves, VDD, edges, 10e-6, 13e-6)
+    assert found[0].count == 2
 
 
 def test_trials_need_a_trial():
