@@ -380,9 +380,10 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - high
      - A switch across the filter's resistor while preset is held; a start-up bench from
        enable through band search.
-     - The ``startup`` bench (project row ``startup_band``, outside CI): the model's band at tt
-       and ff, one band below it at ss (``startup_bench`` in ``signoff/pending``). The filter
-       itself is not in the design yet.
+     - The ``startup`` bench (project row ``startup_band``, outside CI) keeps the model's band at
+       ss since the bench reads the ring's settled frequency after 0.4 us, and kept it at tt and
+       ff before that change (``startup_bench`` in ``signoff/pending``). The filter itself is not
+       in the design yet.
    * - V2
      - A tuning pole down to 10 MHz costs 6.5 degrees at the crossover.
      - high
