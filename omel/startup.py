@@ -33,7 +33,7 @@ HEADROOM = 1.05  # trials near the target keep their 50 steps a cycle
 SAMPLE = 0.1e-9  # grid of the written waveforms
 REFERENCE_CROSSING = 50e-12  # the reference's 100 ps edge crosses the bridge's threshold half way
 SETTLED_TRIAL = 0.02  # a trial more than 2% from the ring alone is read as unsettled
-# The ring alone runs up to 0.5% fast in its first cycles from the deck's start and settles
+# The ring alone runs about 0.5% fast in its first cycles from the deck's start and settles
 # within 0.4 us, so its frequency is read after that, over a span of about 300 cycles.
 SETTLED_WINDOW = (0.4e-6, 0.3e-6)
 CONTROLS = ("bias_en", "preset", "band4", "band3", "band2", "band1", "band0")

@@ -220,6 +220,15 @@ def test_point_frequency_and_power():
     assert power == pytest.approx(3.6e-3)
 
 
+def test_point_read_after_a_start_time():
+    time, osc, current, supply = waveform(1.0e9, 10e-12, length=60e-9)
+    late = time >= 20e-9
+    osc[late] = 0.9 + 0.9 * np.sin(2 * np.pi * (1.0e9 * 20e-9 + 1.01e9 * (time[late] - 20e-9)))
+    hertz, _ = ring.measure_point(time, osc, current, supply, band=0, vtune=0.85, start=20e-9)
+    assert hertz == pytest.approx(1.01e9, rel=1e-4)
+    assert ring.run_plan(0, (0.4e-6, 0.3e-6))[1] == pytest.approx(0.7e-6)
+
+
 def test_point_with_too_coarse_a_step_fails():
     with pytest.raises(ring.RingError, match="step"):
         ring.measure_point(*waveform(1.0e9, 25e-12), band=0, vtune=0.85)
