@@ -453,9 +453,10 @@ Output sequences
   point, and over the first 0.3 us the off bank plates pump down from their operating point to
   about 1.0 V while the ring runs fast. Alone at ss and 0.85 V, band 3 read 252.32 counts over
   those cycles and 250.95 from 0.4 us on, band 2 263.09 against 261.92 and band 4 242.86 against
-  241.64. At tt, bands 7 to 9 read 0.30 to 0.40% fast (ring core with vco_buf, extracted ring,
-  runs outside sign-off at commit 04b3657). The other suspects were measured and ruled out. The
-  bench's time step (18.5 ps with xtrtol=7, against 10 ps) moved the settled figure by 0.04%.
+  241.64. Bands 7 to 9 read 0.30 to 0.40% fast at tt and bands 18 to 20 0.10 to 0.12% at ff
+  (ring core with vco_buf, extracted ring, runs outside sign-off at commit 04b3657). The other
+  suspects were measured and ruled out. The bench's time step (18.5 ps with xtrtol=7, against
+  10 ps) moved the settled figure by 0.04%.
   When band 4 gave way to band 3, the plate of the bit turned off rose from 0 to 1.0 V in 0.3 us,
   and the ring ran up to 0.3% fast meanwhile, which adds about 0.1 count to a trial.
   Fix: the bench reads the ring alone from 0.4 to 0.7 us of its run, and it places each count
@@ -464,7 +465,7 @@ Output sequences
   band 2, the model's band, and every trial lies within 0.24% (one edge) of the settled count,
   with band 3 at 249 against 249.08 and band 2 at 260 against 259.89 (startup bench at ss,
   extracted ring, commit 1e8cb67, 53.4 CPU minutes). The ring bench's tuning table is read the
-  same way, so its frequencies are high by the same 0.3 to 0.55%.
+  same way, so its frequencies are high by the same 0.1 to 0.55%.
 
 Loop model
 ----------
