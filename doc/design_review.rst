@@ -381,7 +381,7 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - A switch across the filter's resistor while preset is held; a start-up bench from
        enable through band search.
      - The ``startup`` bench (project row ``startup_band``, outside CI) keeps the model's band at
-       ss since the bench reads the ring's settled frequency after 0.4 us, and kept it at tt and
+       tt and ss since the bench reads the ring's settled frequency after 0.4 us, and kept it at
        ff before that change (``startup_bench`` in ``signoff/pending``). The filter itself is not
        in the design yet.
    * - V2
