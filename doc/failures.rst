@@ -465,7 +465,7 @@ Output sequences
   band 2, the model's band, and every trial lies within 0.24% (one edge) of the settled count,
   with band 3 at 249 against 249.08 and band 2 at 260 against 259.89 (startup bench at ss,
   extracted ring, commit 1e8cb67, 53.4 CPU minutes). At tt it keeps band 8, the model's band,
-  with every trial within 0.07% (commit a626327). The ring bench's tuning table is read the
+  with every trial within 0.07% (commit 1e8cb67). The ring bench's tuning table is read the
   same way, so its frequencies are high by the same 0.1 to 0.55%.
 
 Loop model
