@@ -1,4 +1,6 @@
 import argparse
+import json
+import os
 import sys
 from pathlib import Path
 
@@ -16,6 +18,8 @@ def main():
     folder = spice.run_folder()
     folder.mkdir(parents=True, exist_ok=True)
     volts, table, power = ring.tuning_table(header, netlist, folder / "ring", jobs=max(1, arguments.jobs))
+    table_file = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "volts": volts.tolist(), "table": table.tolist()}
+    (folder / "tuning_table.json").write_text(json.dumps(table_file) + "\n")
 
     # BAND FIGURES
     overlap, band = ring.smallest_overlap(volts, table)

@@ -1,5 +1,6 @@
 """Block figures that the loop model takes, each measured on transistors at the corner."""
 
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -352,6 +353,101 @@ def preset_figures(header, netlist, folder, corner):
     return max(constants), float(np.mean(finals))
 
 
+# TUNING PATH
+POLE_SPAN = (0.5e6, 2e6)  # Hz, around the crossover, where the delay is read
+DELAY_TOLERANCE = 0.5e-9  # s, a lead this small is read as no delay
+
+
+def tune_pole_deck(header, netlist, corner, band, vtune):
+    vdd = corner.vdd
+    bits = ring.bits(band)
+    return f"""vtune to the ring's source current through vco_v2i at {corner.name}, band {band}, vtune {vtune:.4f} V
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+vring vdd vdd_ring 0
+vtune vtune 0 dc {vtune:.4f} ac 1
+{chr(10).join(f"vband{bit} band{bit} 0 {vdd if on else 0}" for bit, on in enumerate(bits))}
+{instance("xbias", netlist, "bias_ref", vdd="vdd", vss="0", en="vdd", ibias_pump="ibias_pump", ibias_vco="ibias_vco")}
+xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 {ring.PUMP_LOAD}
+{v2i(netlist, "vtune")}
+{instance("xring", netlist, "vco_ring", vdd="vdd_ring", vss="0", vbn="vbn", vbp="vbp", band4="band4", band3="band3",
+          band2="band2", band1="band1", band0="band0", osc="osc")}
+{instance("xbuf", netlist, "vco_buf", vdd="vdd", vss="0", osc="osc", clk="clk", clkb="clkb")}
+cclk clk 0 {ring.CLOCK_LOAD}
+cclkb clkb 0 {ring.CLOCK_LOAD}
+cw_ibias_vco ibias_vco 0 8f
+{route_loads("vtune")}
+.control
+set num_threads=1
+op
+let ring_ua = i(vring) * 1e6
+print ring_ua
+ac dec 20 1e4 1e9
+wrdata tune_ac.dat i(vring)
+.endc
+.end
+"""
+
+
+def pole_from_response(hertz, response, span=POLE_SPAN):
+    """The tuning path as a real pole and an excess delay: (pole Hz, delay s, 3 dB frequency Hz).
+
+    The pole is read from the magnitude where it has fallen 5 to 25%, and the delay is the phase lag near the
+    crossover (span) that the pole leaves unexplained. The response is taken relative to its value at the
+    lowest frequency, real and of that value's sign, so the lag already there counts and the sign does not matter.
+    """
+    hertz, response = np.asarray(hertz, float), np.asarray(response, complex)
+    if hertz.size < 10 or response.shape != hertz.shape or not np.all(np.isfinite(response)) or response[0].real == 0:
+        raise BlockError("the tuning path's AC run has too few points or a value that is not a number")
+    if not (hertz[0] <= span[0] / 10 and hertz[-1] >= span[1] * 10):
+        raise BlockError("the tuning path's AC run does not reach a decade either side of the crossover")
+    relative = response / (np.sign(response[0].real) * abs(response[0]))
+    lag = -np.unwrap(np.angle(relative))
+    inside = (hertz >= span[0]) & (hertz <= span[1])
+    if inside.sum() < 3 or not np.all(lag[inside] > 0):
+        raise BlockError("the tuning path shows no phase lag near the crossover")
+
+    # POLE FROM THE MAGNITUDE
+    size = np.abs(relative)
+    falling = (size < 0.95) & (size > 0.75) & (hertz > span[0])
+    if falling.sum() < 2:
+        raise BlockError("the tuning path's magnitude does not fall through 5 to 25% above the crossover")
+    pole = float(np.median(hertz[falling] / np.sqrt(1 / size[falling] ** 2 - 1)))
+
+    # DELAY FROM THE REST OF THE PHASE
+    rest = (lag[inside] - np.arctan(hertz[inside] / pole)) / (2 * np.pi * hertz[inside])
+    delay = float(np.median(rest))
+    if delay < -DELAY_TOLERANCE:
+        raise BlockError(f"the tuning path leads its pole by {-delay * 1e9:.2f} ns near the crossover")
+    delay = max(delay, 0.0)
+
+    below = np.flatnonzero(size < 1 / np.sqrt(2))
+    if below.size == 0 or below[0] == 0:
+        raise BlockError("the tuning path does not fall 3 dB within the AC run")
+    first = below[0]
+    levels = np.log(size[first - 1:first + 1])
+    corner = float(np.exp(np.interp(np.log(1 / np.sqrt(2)), levels[::-1], np.log(hertz[first - 1:first + 1])[::-1])))
+    return pole, delay, corner
+
+
+@dataclass
+class TunePole:
+    hertz: float  # the real pole, from the magnitude
+    delay: float  # s, the phase lag near the crossover that the pole leaves
+    corner_hz: float  # the response's 3 dB frequency
+    ring_current: float  # A at the operating point
+
+
+def tune_pole(header, netlist, folder, corner, band, vtune):
+    figures = spice.run(tune_pole_deck(header, netlist, corner, band, vtune), folder, "tune_pole", expect=("ring_ua",)).values
+    data = np.loadtxt(spice_file(folder, "tune_ac.dat"), ndmin=2)
+    if data.shape[1] != 3:
+        raise BlockError(f"tune_ac.dat holds {data.shape[1]} columns, not 3")
+    pole, delay, corner_hz = pole_from_response(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return TunePole(pole, delay, corner_hz, figures["ring_ua"] * 1e-6)
+
+
 # ALL BLOCKS
 @dataclass
 class Blocks:
@@ -360,6 +456,7 @@ class Blocks:
     pump: dict  # uA figures of omel.loop.pump_figures
     filter: FilterFigures
     up_width: float  # s, the up pulse with the feedback 1.5 ns late
+    pole: TunePole
 
 
 def measure(header, netlist, folder, corner, ratio=RATIO, jobs=1):
@@ -377,9 +474,11 @@ def measure(header, netlist, folder, corner, ratio=RATIO, jobs=1):
         raise BlockError(f"band {band}: {error}") from None
     if not ring.WINDOW[0] <= vlock <= ring.WINDOW[1]:
         raise BlockError(f"band {band} needs {vlock:.3f} V for {target / 1e6:.1f} MHz, outside the control window")
-    parameters, pump, filtered, up_width = loop_figures(header, netlist, folder, corner, volts, table, tuple(range(ring.BANDS)), vlock)
+    pole = tune_pole(header, netlist, folder, corner, band, vlock)
+    parameters, pump, filtered, up_width = loop_figures(header, netlist, folder, corner, volts, table, tuple(range(ring.BANDS)), vlock,
+                                                        pole)
     point = model.LockPoint(ratio, band, vlock, target, float(parameters.gain(band, vlock)))
-    return Blocks(parameters, point, pump, filtered, up_width)
+    return Blocks(parameters, point, pump, filtered, up_width, pole)
 
 
 def measure_band(header, netlist, folder, corner, band, vlock):
@@ -388,11 +487,12 @@ def measure_band(header, netlist, folder, corner, band, vlock):
     points = [(band, vtune) for vtune in TABLE_VOLTS]
     found = ring.frequencies(header, netlist, folder / "ring", points, name="band")
     table = [[found[point] for point in points]]
-    parameters, _, _, _ = loop_figures(header, netlist, folder, corner, TABLE_VOLTS, table, (band,), vlock)
+    pole = tune_pole(header, netlist, folder, corner, band, vlock)
+    parameters, _, _, _ = loop_figures(header, netlist, folder, corner, TABLE_VOLTS, table, (band,), vlock, pole)
     return parameters
 
 
-def loop_figures(header, netlist, folder, corner, volts, table, bands, vlock):
+def loop_figures(header, netlist, folder, corner, volts, table, bands, vlock, pole=None):
     """Pump, filter, detector and preset figures at the lock voltage, and the model's parameters with the table."""
     pump = loop.pump_currents(header, netlist, folder, loop.Corner(corner.name, corner.vdd), vlock)
     filtered = filter_figures(header, netlist, folder, corner, vlock)
@@ -404,5 +504,5 @@ def loop_figures(header, netlist, folder, corner, volts, table, bands, vlock):
         leak=filtered.leak, reset_width=width,
         r1=filtered.r1, c1=filtered.c1, c2=filtered.c2, r3=filtered.r3, c3=filtered.c3,
         preset_tau=tau, volts=tuple(volts), table=tuple(map(tuple, table)), vmid=vmid, reference_hz=REFERENCE_HZ,
-        bands=tuple(bands))
+        bands=tuple(bands), tune_pole=pole.hertz if pole else math.inf, tune_delay=pole.delay if pole else 0.0)
     return parameters, pump, filtered, up_width

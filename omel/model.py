@@ -46,6 +46,8 @@ class LoopParameters:
     vmid: float = 0.85
     reference_hz: float = 100e6
     bands: tuple = tuple(range(BANDS))  # the band code of each row of table; every band unless a bench needs fewer
+    tune_pole: float = math.inf  # Hz, the V-to-I's real pole from vtune to the ring current
+    tune_delay: float = 0.0  # s, the rest of the V-to-I's phase lag near the crossover
 
     def __post_init__(self):
         object.__setattr__(self, "volts", tuple(float(v) for v in self.volts))
@@ -54,6 +56,10 @@ class LoopParameters:
             value = getattr(self, name)
             if not math.isfinite(value) or value <= 0:
                 raise ModelError(f"{name} must be positive, not {value!r}")
+        if not self.tune_pole > 0:
+            raise ModelError(f"tune_pole must be positive, not {self.tune_pole!r}")
+        if not (math.isfinite(self.tune_delay) and 0 <= self.tune_delay < 10 * self.period):
+            raise ModelError(f"tune_delay must be from 0 to ten reference periods, not {self.tune_delay!r}")
         for name in ("offset", "reset_width"):
             value = getattr(self, name)
             if not math.isfinite(value) or value < 0:
@@ -131,7 +137,8 @@ class LoopParameters:
     @classmethod
     def from_dict(cls, data):
         names = {field.name for field in fields(cls)}
-        if missing := sorted(name for name in names if name not in data and name not in ("vmid", "reference_hz", "bands")):
+        optional = ("vmid", "reference_hz", "bands", "tune_pole", "tune_delay")
+        if missing := sorted(name for name in names if name not in data and name not in optional):
             raise ModelError(f"loop parameters lack {', '.join(missing)}")
         return cls(**{name: value for name, value in data.items() if name in names})
 
@@ -431,14 +438,22 @@ def transimpedance(parameters, hertz):
     return 1 / (admittance * third)
 
 
+def tuning_path(parameters, hertz):
+    """Ring current per unit of its low-frequency value, through the V-to-I's pole and delay."""
+    hertz = np.asarray(hertz, float)
+    return np.exp(-2j * np.pi * hertz * parameters.tune_delay) / (1 + 1j * hertz / parameters.tune_pole)
+
+
 def open_loop(parameters, kvco_per_n, hertz, icp=None):
-    """Loop gain icp Z Kvco / (N s), with the detector's sampling delay of half a reference cycle.
+    """Loop gain icp Z P Kvco / (N s), with the tuning path P (a pole and a delay) and the detector's sampling
+    delay of half a reference cycle.
 
     icp defaults to the up branch alone: the offset keeps the down branch off the phase error.
     """
     s = 2j * np.pi * np.asarray(hertz, float)
     icp = parameters.icp_up if icp is None else icp
-    return icp * transimpedance(parameters, hertz) * kvco_per_n / s * np.exp(-s * parameters.period / 2)
+    return (icp * transimpedance(parameters, hertz) * tuning_path(parameters, hertz) * kvco_per_n / s
+            * np.exp(-s * parameters.period / 2))
 
 
 def crossover(parameters, kvco_per_n, icp=None):
@@ -446,26 +461,37 @@ def crossover(parameters, kvco_per_n, icp=None):
     low, high = 1e3, 1e9
     if not abs(open_loop(parameters, kvco_per_n, low, icp)) > 1 > abs(open_loop(parameters, kvco_per_n, high, icp)):
         raise ModelError(f"the loop gain does not cross 1 between {low:.0e} and {high:.0e} Hz")
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(open_loop(parameters, kvco_per_n, middle, icp)) > 1:
-            low = middle
-        else:
-            high = middle
-        if high / low < 1 + 1e-12:
-            break
-    return math.sqrt(low * high)
+    # |L| falls through 1 once between the bracket's ends, so a root finder on its log is safe.
+    def excess(exponent):
+        return math.log(abs(open_loop(parameters, kvco_per_n, math.exp(exponent), icp)))
+
+    return math.exp(optimize.brentq(excess, math.log(low), math.log(high), xtol=1e-13, rtol=1e-13))
 
 
 def phase_margin(parameters, kvco_per_n, icp=None):
     """Phase margin in degrees and the crossover in Hz.
 
-    The phase is summed from its parts (the filter, the ring's integrator and the delay), so it never wraps.
+    The phase is summed from its parts (the filter, the tuning path, the ring's integrator and the delays), so
+    it never wraps.
     """
     hertz = crossover(parameters, kvco_per_n, icp)
     filter_deg = math.degrees(np.angle(transimpedance(parameters, hertz)))
-    delay_deg = 360 * hertz * parameters.period / 2
-    return 180 + filter_deg - 90 - delay_deg, hertz
+    pole_deg = math.degrees(math.atan(hertz / parameters.tune_pole))
+    delay_deg = 360 * hertz * (parameters.period / 2 + parameters.tune_delay)
+    return 180 + filter_deg - pole_deg - 90 - delay_deg, hertz
+
+
+def closed_loop_bandwidth(parameters, kvco_per_n):
+    """Frequency at which |L / (1 + L)| falls 3 dB under its low-frequency value of 1, above any peaking."""
+    grid = np.geomspace(1e4, 1e8, 4001)
+    through = np.abs(closed_loop(parameters, kvco_per_n, grid)[0])
+    above = np.flatnonzero(through >= 1 / math.sqrt(2))
+    if above.size == 0 or above[-1] + 1 >= grid.size:
+        raise ModelError("the closed loop does not fall 3 dB between 10 kHz and 100 MHz")
+    index = above[-1]
+    low, high = grid[index], grid[index + 1]
+    return float(optimize.brentq(
+        lambda f: abs(closed_loop(parameters, kvco_per_n, f)[0]) - 1 / math.sqrt(2), low, high, xtol=1e-3))
 
 
 def closed_loop(parameters, kvco_per_n, hertz):
@@ -478,13 +504,15 @@ def error_step(parameters, kvco_per_n, times):
     """Phase error after a unit step of the reference phase, 1 / (1 + L), for the continuous loop.
 
     Z = (1 + s R1 C1) / D(s) with D = (1 + s R1 C1) (s C2 (1 + s R3 C3) + s C3) + s C1 (1 + s R3 C3), and
-    the half-cycle delay is a second-order Pade approximant.
+    the half-cycle delay, with the tuning path's, is a second-order Pade approximant. The tuning pole multiplies D.
     """
     p = parameters
     zero, third = [p.r1 * p.c1, 1.0], [p.r3 * p.c3, 1.0]
     network = np.polyadd(np.polymul(zero, np.polyadd(np.polymul([p.c2, 0.0], third), [p.c3, 0.0])),
                          np.polymul([p.c1, 0.0], third))
-    half = p.period / 2
+    if math.isfinite(p.tune_pole):
+        network = np.polymul(network, [1 / (2 * np.pi * p.tune_pole), 1.0])
+    half = p.period / 2 + p.tune_delay
     ahead, behind = [half ** 2 / 12, half / 2, 1.0], [half ** 2 / 12, -half / 2, 1.0]
     numerator = np.polymul(np.polymul([1.0, 0.0], network), ahead)
     denominator = np.polyadd(numerator, p.icp_up * kvco_per_n * np.polymul(zero, behind))
@@ -629,7 +657,7 @@ def source_transfers(parameters, point, hertz):
     per A^2 for the pump, per V^2 for each resistor's noise voltage."""
     _, error = closed_loop(parameters, point.kvco_per_n, hertz)
     matrix = impedances(parameters, hertz)
-    ring_per_volt = point.kvco / (1j * np.asarray(hertz))  # 2 pi Kvco / s
+    ring_per_volt = point.kvco * tuning_path(parameters, hertz) / (1j * np.asarray(hertz))  # 2 pi Kvco P / s
     pump = matrix[..., 2, 0]
     resistor1 = (matrix[..., 2, 0] - matrix[..., 2, 1]) / parameters.r1  # Norton current across R1
     resistor3 = (matrix[..., 2, 0] - matrix[..., 2, 2]) / parameters.r3

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import blocks, mash, model, ring, spice
 
-CROSSOVER_TARGET = 1.14e6  # Hz, at ss at the top of the gain spread
+CROSSOVER_TARGET = 1.0e6  # Hz, at ss at the top of the gain spread
 RELOCK_RATIOS = ((8, 0x8000), (10, 19661), (11, 0x8000))
 JITTER_ENDS = ((8, 0x8000), (11, 0x8000))
 ESTIMATE = "estimate from simulated sensitivities and device noise"
@@ -46,6 +46,10 @@ def margin_figures(parameters, point):
     show("crossover_mhz", crossing, 1e-6)
     show("top_kvco_per_n_mhz_per_v", result.top.kvco_per_n, 1e-6)
     show("top_crossover_mhz", result.top_crossover_hz, 1e-6)
+    show("top_bandwidth_mhz", model.closed_loop_bandwidth(parameters, result.top.kvco_per_n), 1e-6,
+         note="closed loop, 3 dB")
+    show("pm_tune_path_cost_deg", np.degrees(np.arctan(result.crossover_hz / parameters.tune_pole))
+         + 360 * result.crossover_hz * parameters.tune_delay, note="the tuning path's share at the worst point's crossover")
     show("icp_for_crossover_ua", target, 1e6)
     return result
 
@@ -186,6 +190,10 @@ def main():
     show("preset_tau_us", parameters.preset_tau, 1e6)
     show("vmid_v", parameters.vmid)
     show("lead_ps", parameters.lead, 1e12)
+    show("tune_pole_mhz", measured.pole.hertz, 1e-6, note="vtune to ring current, from its magnitude")
+    show("tune_delay_ns", measured.pole.delay, 1e9, note="the rest of its phase lag at 0.5 to 2 MHz")
+    show("tune_3db_mhz", measured.pole.corner_hz, 1e-6)
+    show("ring_current_ma", measured.pole.ring_current, 1e3, note="operating point of the tuning path's AC run")
 
     # LOOP
     margin_figures(parameters, point)

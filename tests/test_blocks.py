@@ -144,3 +144,40 @@ def test_missing_outputs_and_corner_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "105")
     assert blocks.Corner.from_environment() == blocks.Corner("tt", 1.8, 105.0)
     assert math.isclose(blocks.Corner.from_environment().temperature, 105.0)
+
+
+# TUNING PATH
+def test_a_single_pole_is_read_back_from_its_response():
+    hertz = np.geomspace(1e4, 1e9, 101)
+    for pole in (17e6, 33e6):
+        response = -1.2e-3 / (1 + 1j * hertz / pole)  # the supply's current runs out of the source
+        found, delay, corner = blocks.pole_from_response(hertz, response)
+        assert found == pytest.approx(pole, rel=1e-6)
+        assert delay == pytest.approx(0, abs=1e-12)
+        assert corner == pytest.approx(pole, rel=0.02)
+
+
+def test_a_delay_beside_the_pole_is_read_apart():
+    hertz = np.geomspace(1e4, 1e9, 201)
+    response = np.exp(-2j * np.pi * hertz * 12e-9) / (1 + 1j * hertz / 17.6e6)
+    pole, delay, corner = blocks.pole_from_response(hertz, response)
+    assert pole == pytest.approx(17.6e6, rel=1e-6)
+    assert delay == pytest.approx(12e-9, rel=1e-6)
+    slower, _, _ = blocks.pole_from_response(hertz, response / (1 + 1j * hertz / 60e6))
+    assert slower < pole
+
+
+def test_a_response_without_lag_or_with_a_gap_fails():
+    hertz = np.geomspace(1e4, 1e9, 101)
+    with pytest.raises(blocks.BlockError):
+        blocks.pole_from_response(hertz, np.ones(hertz.size, complex))
+    with pytest.raises(blocks.BlockError):
+        blocks.pole_from_response(hertz, 1 / (1 - 1j * hertz / 20e6))  # a lead, not a lag
+    with pytest.raises(blocks.BlockError):
+        blocks.pole_from_response(hertz, np.exp(2j * np.pi * hertz * 5e-9) / (1 + 1j * hertz / 0.3e6))
+    broken = 1 / (1 + 1j * hertz / 20e6)
+    broken[50] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.pole_from_response(hertz, broken)
+    with pytest.raises(blocks.BlockError):
+        blocks.pole_from_response(hertz[40:], broken[40:])

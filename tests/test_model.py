@@ -321,6 +321,55 @@ def test_worst_margin_is_found_in_any_band(band):
     assert result.worst.end == "high"
 
 
+def test_a_tuning_pole_costs_its_phase_at_the_crossover():
+    without = parameters()
+    degrees, hertz = model.phase_margin(without, 16e6)
+    with_pole = parameters(tune_pole=20e6)
+    icp = model.icp_for_crossover(with_pole, 16e6, hertz)
+    lowered, crossing = model.phase_margin(with_pole.scaled(icp / with_pole.icp_up), 16e6)
+    assert crossing == pytest.approx(hertz, rel=1e-9)
+    assert degrees - lowered == pytest.approx(math.degrees(math.atan(hertz / 20e6)), abs=1e-6)
+    assert 2.5 < degrees - lowered < 3.5  # about 2.9 degrees near 1 MHz
+    assert model.phase_margin(parameters(tune_pole=10e6), 16e6)[0] < model.phase_margin(with_pole, 16e6)[0]
+    with pytest.raises(model.ModelError):
+        parameters(tune_pole=0.0)
+    with pytest.raises(model.ModelError):
+        parameters(tune_pole=-20e6)
+
+
+def test_the_tuning_pole_enters_the_loop_gain_and_the_step():
+    p = parameters(tune_pole=20e6)
+    hertz = np.geomspace(1e4, 1e8, 30)
+    plain = model.open_loop(parameters(), 16e6, hertz)
+    assert np.allclose(model.open_loop(p, 16e6, hertz), plain / (1 + 1j * hertz / 20e6), rtol=1e-12)
+    times = np.linspace(0, 4e-6, 400)
+    assert not np.allclose(model.error_step(p, 16e6, times), model.error_step(parameters(), 16e6, times), atol=1e-3)
+    assert np.allclose(model.error_step(parameters(tune_pole=1e15), 16e6, times),
+                       model.error_step(parameters(), 16e6, times), atol=1e-6)
+
+
+def test_a_tuning_delay_costs_its_phase_and_the_pole_its_own():
+    p = parameters(tune_pole=20e6, tune_delay=8e-9)
+    degrees, hertz = model.phase_margin(p, 16e6)
+    plain = parameters(reference_hz=1e15)
+    icp = model.icp_for_crossover(plain, 16e6, hertz)
+    reference, _ = model.phase_margin(plain.scaled(icp / plain.icp_up), 16e6)
+    expected = math.degrees(math.atan(hertz / 20e6)) + 360 * hertz * (5e-9 + 8e-9)
+    assert reference - model.phase_margin(p.scaled(model.icp_for_crossover(p, 16e6, hertz) / p.icp_up), 16e6)[0] == \
+        pytest.approx(expected, abs=1e-6)
+    with pytest.raises(model.ModelError):
+        parameters(tune_delay=-1e-9)
+
+
+def test_closed_loop_bandwidth_is_where_it_falls_3_db():
+    p = parameters(tune_pole=30e6)
+    bandwidth = model.closed_loop_bandwidth(p, 16e6)
+    through = abs(model.closed_loop(p, 16e6, bandwidth)[0])
+    assert through == pytest.approx(1 / math.sqrt(2), rel=1e-4)
+    assert abs(model.closed_loop(p, 16e6, 1.2 * bandwidth)[0]) < through
+    assert model.closed_loop_bandwidth(p.scaled(0.5), 16e6) < bandwidth
+
+
 def test_icp_for_crossover_puts_it_there():
     p = parameters()
     icp = model.icp_for_crossover(p, 17e6, 1.14e6)
