@@ -120,6 +120,20 @@ phase_noise:
 band_hold:
 	signoff sim signoff/omel.toml band_hold --corner tt,ss,ff
 
+# LOOP CHOICE
+# The pump's unit count and the filter's R1, C1, R3 and C3, chosen with the loop model from the block figures
+# (tuning tables, pump, filter and the V-to-I's pole) of model bench runs at CHOICE_CORNERS. The runs leave the
+# noise estimate out. CHOICE_RUNS names folders of earlier runs (model or ring bench) to choose from them alone.
+CHOICE_CORNERS ?= tt,ss,ff
+CHOICE_OUT     ?= build/signoff/omel.choice
+CHOICE_RUNS    ?=
+
+.PHONY: choice
+choice:
+	@if [ -z "$(CHOICE_RUNS)" ]; then \
+		OMEL_MODEL_BLOCKS_ONLY=1 signoff sim -j 1 signoff/omel.toml model --corner $(CHOICE_CORNERS) --out $(CHOICE_OUT); fi; \
+	mkdir -p $(dir $(CHOICE_OUT)); $(PYTHON) -m omel.choice $(or $(CHOICE_RUNS),$(CHOICE_OUT)) | tee $(CHOICE_OUT).txt
+
 # QUADRATURE OVER MISMATCH
 # The row's 20 samples at each corner, then the systematic and mismatch parts by corner and the
 # datasheet plot. QUADRATURE_OUT may name folders of earlier runs to plot them again.

@@ -49,7 +49,14 @@ BENCHES = {
                                      "vco_min_ua", "ibias_r1_mv")),
     "pump_start": Bench("bias_ref, charge_pump", ("op_bias_ua", "op_vcas_v", "fast_bias_ua", "slow_bias_ua", "late_bias_ua",
                                                   "late_vcas_v", "start_ratio")),
+    "band_hold": Bench("bias_ref, vco_v2i, vco_ring, vco_buf", ("drift_max_pct", "margin_v"), cores=2),
+    "model": Bench("every analog block (loop model)",
+                   ("band", "vlock_v", "icp_up_ua", "kvco_per_v", "tune_pole_mhz", "tune_delay_ns", "phase_margin_deg",
+                    "pm_worst_band", "top_crossover_mhz", "top_bandwidth_mhz", "relock_us", "mash_worst_ps", "jitter_ps"),
+                   cores=2, environment={"OMEL_MODEL_JITTER": "1"}),
 }
+# The loop bench is left out: its whole transistor run takes about 45 CPU minutes a corner, so the lock
+# rows at the crossings would add three hours of CPU time to this sweep.
 
 # The likeliest failures run first, so a run cut short still has them.
 FIRST = [("divider", "ss_cold"), ("div2_start", "ss_cold"), ("ring", "ff_hot"), ("divider", "ff_hot"),

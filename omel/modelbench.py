@@ -2,6 +2,7 @@
 
 import importlib
 import json
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -200,8 +201,14 @@ def main():
     relock_figures(parameters)
 
     # The noise estimate takes most of the bench's time, so it runs only where a row judges jitter.
+    # The loop choice needs the block figures alone, and a run for it leaves the estimate out, so its
+    # jitter rows stay unmeasured.
+    if os.environ.get("OMEL_MODEL_BLOCKS_ONLY"):
+        print("note: OMEL_MODEL_BLOCKS_ONLY is set, so no jitter figure or noise estimate is made")
+        return
+    # OMEL_MODEL_JITTER makes the estimate at a corner that no row judges, such as a crossing.
     judged = jitter_corners()
-    if corner.name not in judged:
+    if corner.name not in judged and not os.environ.get("OMEL_MODEL_JITTER"):
         print(f"note: jitter is judged at {', '.join(sorted(judged))} only, so no jitter figure or noise estimate "
               f"is made at {corner.name}")
         return
