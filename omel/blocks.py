@@ -356,6 +356,7 @@ def preset_figures(header, netlist, folder, corner):
 # TUNING PATH
 POLE_SPAN = (0.5e6, 2e6)  # Hz, around the crossover, where the delay is read
 DELAY_TOLERANCE = 0.5e-9  # s, a lead this small is read as no delay
+OSC_LOAD = "10f"  # vco_buf's input on osc
 
 
 def tune_pole_deck(header, netlist, corner, band, vtune):
@@ -373,9 +374,9 @@ xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 {ring.PUMP_LOAD}
 {v2i(netlist, "vtune")}
 {instance("xring", netlist, "vco_ring", vdd="vdd_ring", vss="0", vbn="vbn", vbp="vbp", band4="band4", band3="band3",
           band2="band2", band1="band1", band0="band0", osc="osc")}
-{instance("xbuf", netlist, "vco_buf", vdd="vdd", vss="0", osc="osc", clk="clk", clkb="clkb")}
-cclk clk 0 {ring.CLOCK_LOAD}
-cclkb clkb 0 {ring.CLOCK_LOAD}
+* vco_buf is left out, because at ff ngspice finds no operating point for its duty loop and the
+* ring's balance point does not need it. Its input stands in as a capacitance.
+cosc osc 0 {OSC_LOAD}
 cw_ibias_vco ibias_vco 0 8f
 {route_loads("vtune")}
 .control

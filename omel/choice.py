@@ -22,17 +22,19 @@ MARGIN_MIN = 57.0  # degrees, every band at both gain ends at every corner
 MIM_BUDGET = 33000.0  # um2 of cap_mim_m3_1 in C1, C2 and C3 together
 TILE = 30.0  # um, side of a C1 tile
 MIM_DW = 0.15  # um, the kit's growth of each MIM side at typical
+END_LENGTH = 1.2  # um, res_high_po's heads at w=1.41, from R1 (64 um) and R3 (97.5 um) measured at tt
 PUMP_UNITS = 40  # nfet units of the up and down currents; icp = 40 ibias / (xnb units)
+CASCODE_UNITS = 8  # xnb units under each xnb_cas, as under the down branch's cascodes
 BOLTZMANN = 1.380649e-23
 WORST_FRACTIONS = 12  # fractions of the full scan that the search keeps
 BINS = 2000  # log bins of the modulator spectrum in the search
 
 # SEARCH GRID
 TILES = range(26, 39, 2)
-R1_LENGTHS = tuple(np.round(np.linspace(56, 160, 14), 1))  # um at w=1.41
+R1_LENGTHS = tuple(np.round(np.geomspace(56, 200, 33), 1))  # um at w=1.41, 4% apart
 R3_LENGTHS = tuple(np.round(np.linspace(20, 150, 14), 1))
 C3_SIDES = (5.0, 7.0, 10.0, 14.0, 20.0)  # um; C3 stays a MIM device, so the third pole is an RC of its own
-UNITS = range(8, 65)
+UNITS = range(16, 65, CASCODE_UNITS)
 
 
 class ChoiceError(RuntimeError):
@@ -58,6 +60,11 @@ class Design:
 def mim(side):
     """cap_mim_m3_1 of a square of this side at typical (F)."""
     return 2e-15 * (side + MIM_DW) ** 2 if side else 0.0
+
+
+def resistance(length, measured_length):
+    """A res_high_po of one width at another length, per unit of the measured one."""
+    return (length + END_LENGTH) / (measured_length + END_LENGTH)
 
 
 def instance_value(text, name, key):
@@ -116,8 +123,8 @@ class Corner:
         scale = self.capacitance_scale
         c1 = p.c1 * sum(mim(side) for side in design.c1_sides) / sum(mim(side) for side in old.c1_sides)
         c3 = p.c3 + scale * (mim(design.c3_side) - mim(old.c3_side))
-        return Loop(p.icp_up * current, p.r1 * design.r1_length / old.r1_length, c1, p.c2,
-                    p.r3 * design.r3_length / old.r3_length, c3, p.tune_pole, p.tune_delay, p.period, p.temperature)
+        return Loop(p.icp_up * current, p.r1 * resistance(design.r1_length, old.r1_length), c1, p.c2,
+                    p.r3 * resistance(design.r3_length, old.r3_length), c3, p.tune_pole, p.tune_delay, p.period, p.temperature)
 
 
 @dataclass(frozen=True)
@@ -234,7 +241,9 @@ def units_for(corner, design, top):
     loop = corner.candidate(design)
     icp = model.icp_for_crossover(loop, top, CROSSOVER)
     exact = corner.design.units * corner.parameters.icp_up / icp
-    return sorted({min(max(int(math.floor(exact)), UNITS[0]), UNITS[-1]), min(max(int(math.ceil(exact)), UNITS[0]), UNITS[-1])})
+    below = [units for units in UNITS if units <= exact]
+    above = [units for units in UNITS if units >= exact]
+    return sorted({*below[-1:], *above[:1]})
 
 
 def search(corners, fractions, present):
@@ -296,7 +305,7 @@ def full_check(corners, design):
 def describe(design):
     icp_share = f"icp = {PUMP_UNITS}/{design.units} ibias"
     c3 = f"{design.c3_side:g} um square" if design.c3_side else "none"
-    return (f"xnb m={design.units} ({icp_share}), xr1 l={design.r1_length:g}, C1 {len(design.c1_sides)} squares "
+    return (f"xnb m={design.units} ({icp_share}), xnb_cas m={design.units // CASCODE_UNITS}, xr1 l={design.r1_length:g}, C1 {len(design.c1_sides)} squares "
             f"({sum(mim(side) for side in design.c1_sides) * 1e12:.1f} pF typ), xr3 l={design.r3_length:g}, "
             f"xc3 {c3}, MIM {design.mim_area:.0f} um2")
 

@@ -45,7 +45,9 @@ def test_a_candidate_scales_each_measured_value():
     new = choice.Design(32, 128.0, (30.0,) * 4, 48.75, 14.0, 24.34)
     loop = corner.candidate(new)
     assert loop.icp_up == pytest.approx(12.5e-6)
-    assert loop.r1 == pytest.approx(30e3) and loop.r3 == pytest.approx(11e3)
+    assert loop.r1 == pytest.approx(15e3 * (128 + choice.END_LENGTH) / (64 + choice.END_LENGTH))
+    assert loop.r3 == pytest.approx(22e3 * (48.75 + choice.END_LENGTH) / (97.5 + choice.END_LENGTH))
+    assert 29e3 < loop.r1 < 30e3 and 11e3 < loop.r3 < 11.2e3
     assert loop.c1 == pytest.approx(7.2e-12)
     scale = 3.6e-12 / (2 * choice.mim(30.0))
     assert loop.c3 == pytest.approx(0.5e-12 + scale * (choice.mim(14.0) - choice.mim(7.0)))
