@@ -52,6 +52,12 @@ ss_cold, the ring and divider at ff_hot, the pump with crossed passives) and kee
 the ring bench counting as two. It writes ``build/crossings/table.md`` and prints the CPU minutes
 of each run.
 
+The model and band_hold benches are in the sweep as well, each counting as two cores. The model
+bench runs there with ``OMEL_MODEL_JITTER=1``, so it makes its noise estimate and prints the jitter
+split at a crossing, where no row judges it. The loop bench is left out, since its whole transistor
+run takes about 45 CPU minutes a corner (three hours at the four crossings), so the lock rows are not
+printed at the crossings.
+
 Every bench that holds the ring simulates its extraction (``build/layout/vco_ring.spice``, Magic's
 capacitance with the fingers merged). Every other block is its schematic with estimated wire loads,
 which is why signoff reports each row as judged "on the schematic".

@@ -1,7 +1,7 @@
 .subckt loop_filter vdd vss vctrl vtune preset
 
 * ZERO
-xr1 vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=64 $ 15.0 kohm at tt, same segment as the bias string
+xr1 vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=97.7 $ 22.8 kohm at tt, icp x R1 and the zero chosen in the loop model, same segment as the bias string
 xc1_1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
 xc1_2 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
 xc1_3 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
@@ -35,19 +35,14 @@ xc1_30 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
 xc1_31 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
 xc1_32 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
 xc1_33 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
-xc1_34 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
-xc1_35 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
-xc1_36 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
-xc1_37 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
-xc1_38 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
-xc1_trim zero vss sky130_fd_pr__cap_mim_m3_1 w=21.23 l=21.23 $ brings C1 to 70.0 pF
+xc1_34 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1, 34 tiles make 61.8 pF at tt
 
 * RIPPLE
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34 $ 1.2 pF, C1/C2 of 58
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34 $ 1.2 pF, C1/C2 of 51
 
 * THIRD POLE
-xr3 vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=97.5 $ 22.7 kohm, pole at 14.6 MHz (tt) and 11.6 MHz (ss) with C3 and the V-to-I gate
-xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, since the V-to-I's gate adds 0.33 to 0.47 pF
+xr3 vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=20 $ 4.9 kohm, pole near 60 MHz; the model finds the V-to-I's own pole and delay filter enough, and margin costs more
+xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF beside the V-to-I's 0.33 to 0.47 pF gate
 
 * PRESET
 * vmid is 0.472 of the supply (0.85 V at 1.8 V). C1 gets its own switch so the preset settles in about 2 us.

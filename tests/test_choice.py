@@ -1,8 +1,9 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from omel import choice, model
+from omel import choice, model, ring
 from tests.test_model import parameters
 
 NETLIST = """* cells
@@ -68,3 +69,12 @@ def test_runs_without_the_judged_corner_fail(tmp_path):
         choice.load_corners([tmp_path])
     with pytest.raises(choice.ChoiceError):
         choice.load_corners([tmp_path / "missing"])
+
+
+def test_the_ring_benches_load_ibias_pump_as_the_pump_does(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    path = tmp_path / "cells.spice"
+    path.write_text((root / "spice/charge_pump.spice").read_text() + (root / "spice/loop_filter.spice").read_text())
+    design = choice.read_design(path)
+    assert f"m={design.units} mult={design.units}" in ring.PUMP_LOAD
+    assert design.mim_area <= choice.MIM_BUDGET

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from omel import noise
+from omel import noise, ring
 
 BOLTZMANN = 1.380649e-23
 VDD = 1.8
@@ -303,7 +303,7 @@ def test_oscillator_follows_the_ports_of_the_netlist(tmp_path):
     lines = noise.oscillator(cells, VDD, 5, 0.8)
     assert "xv2i vdd 0 vtune ibias_vco vbn_v2i vbp_v2i vco_v2i" in lines
     assert "xbias vdd 0 vdd ibias_pump ibias_vco bias_ref" in lines
-    assert "xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 m=16 mult=16" in lines
+    assert f"xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 {ring.PUMP_LOAD}" in lines
     assert not any(line.startswith("xpump ") for line in lines)
     assert "xring vdd 0 vbn vbp band4 band3 band2 band1 band0 osc ph1 ph2 vco_ring_open" in lines
     assert "vband0 band0 0 1.8" in lines and "vband1 band1 0 0" in lines and "vband2 band2 0 1.8" in lines
