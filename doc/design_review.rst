@@ -345,8 +345,11 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - medium
      - The model chooses icp x R1, R3 and C3 for the lowest jitter at the worst fraction at
        ss, with phase margin of 57 degrees or more.
-     - Open (``omel:spec:jitter``). The choice waits for the oscillator's new Kvco, which sets
-       the pump current.
+     - ``make choice`` (``omel/choice.py``) with model bench runs at tt, ss and ff: xnb at 32
+       units, R1 22.8 kohm, C1 61.8 pF, R3 4.9 kohm. The modulator's share at ss fell from 10.5 to
+       7.7 ps and phase margin is 57.7 deg or more at tt, ss and ff (model bench, commit 5b1b3e3).
+       Jitter stays open (``omel:spec:jitter``) on the oscillator's bias path. The choice must be
+       run again with the oscillator's new Kvco and tuning path.
    * - U4
      - Quadrature at ss misses, and signoff judged the row at tt only.
      - high
@@ -387,7 +390,11 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - A tuning pole down to 10 MHz costs 6.5 degrees at the crossover.
      - high
      - The tuning pole stays at 33 MHz or above and is counted in phase margin.
-     - Open (``omel:spec:jitter``); the model with the pole is not in the design yet.
+     - The model bench measures the tuning path at the lock point (a pole and an excess delay)
+       and the model counts both in phase margin and jitter. Today's V-to-I has its pole at 17.6
+       to 26.2 MHz with 11.8 to 14.6 ns of excess delay, 4.9 to 7.3 deg at the crossover. Phase
+       margin is 61.1, 57.7 and 63.5 deg at tt, ss and ff (model bench, commit 5b1b3e3); the
+       earlier filter had 51.9 deg at ss once the path was counted. The crossings were not run.
    * - V3
      - 60 minutes of CI cannot hold every row and fault.
      - high

@@ -68,7 +68,8 @@ modulator at a mean ratio of 10.3 and omel_ctrl co-simulated in its locked state
 specification allows: the transistor run goes on to 1.5 us, the settling run follows with a
 behavioural oscillator and dividers fitted to their benches at the corner, and ten reference
 cycles then run on transistors from the settled point. The lock error comes from the settling
-run; the count and correction from the ten transistor cycles.
+run; the count and correction from the ten transistor cycles. These figures are from the filter and
+pump count before the loop choice (Loop model below); the loop bench has not been run since.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -85,23 +86,78 @@ run; the count and correction from the ten transistor cycles.
 
 ### Loop model
 
+The model bench measures every block at the corner and runs the loop model on those figures. The
+figures below come from the model bench on commit 5b1b3e3 (extracted ring, other blocks schematic),
+which carries the filter and pump count of the loop choice below.
+
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 65.2 deg (band 31) | 61.5 deg (band 31) | CI run | model, extracted ring |
-| relock after a 100 us reference absence (`relock`) | 20 us | 2.92 us | 3.12 us | CI run | model, extracted ring |
-| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | | 57.7 ps, not met | | model, extracted ring |
-| icp x R1 | | 0.377 V | 0.451 V | | model |
-| bench time at tt, wall and CPU | | 10.9 and 17.9 min | | | model, this session, two ngspice runs side by side |
+| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 61.1 deg (band 31) | 57.7 deg (band 31) | 63.5 deg (band 31) | model |
+| crossover and closed-loop 3 dB at the top of the gain spread | | 0.854, 1.50 MHz | 0.970, 1.78 MHz | 0.747, 1.19 MHz | model |
+| tuning path, vtune to ring current: pole, excess delay | | 20.1 MHz, 14.6 ns | 17.6 MHz, 11.8 ns | 26.2 MHz, 12.1 ns | model bench, AC run |
+| phase that the tuning path takes at the worst crossover | | 6.9 deg | 7.3 deg | 4.9 deg | model |
+| relock after a 100 us reference absence (`relock`) | 20 us | 3.87 us | 4.26 us | 3.33 us | model |
+| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | | 69.2 ps, not met | | model |
+| icp, icp x R1 | | 12.6 uA, 0.287 V | 12.8 uA, 0.343 V | 12.4 uA, 0.236 V | model bench |
 
 The jitter rows are judged at ss only, so the model bench makes its noise estimate there and
-prints no jitter figure at tt or ff. At tt the estimate and the modulator scan had taken 15.0 of
-the bench's 32.9 CPU minutes (25.2 minutes of wall time, model bench on this commit's circuits).
-The jitter figures are estimates from simulated sensitivities and device noise. At ss the worst
-fraction is 8.65625, where the oscillator's bias path gives 56.6 ps, the modulator 10.5 ps, the
-ring's own devices 3.6 ps, the pump 1.9 ps, R1 0.7 ps and R3 0.9 ps. The model at ff was stopped
-for time in this session; its figures are those of the CI run of this commit.
-The bias path is a 1:19 copy of a 60 uA mirror chain, whose relative noise reaches the ring
-whole; `signoff/pending` gives the attempts so far.
+prints no jitter figure at tt or ff. The jitter figures are estimates from simulated sensitivities
+and device noise. At ss the worst fraction is 8.65625. The split there, before and after the loop
+choice, is given below (model bench at ss on commits 04b3657 and 5b1b3e3). The earlier run did not
+count the tuning path yet.
+
+| source | before | after |
+|---|---|---|
+| oscillator's bias path | 56.6 ps | 68.6 ps |
+| modulator (worst fraction) | 10.5 ps | 7.7 ps |
+| ring's own devices | 3.6 ps | 4.7 ps |
+| pump | 1.9 ps | 2.2 ps |
+| R1 | 0.7 ps | 1.0 ps |
+| R3 | 0.9 ps | 0.5 ps |
+| total | 57.7 ps | 69.2 ps |
+
+The lower crossover wins the modulator's share and lets more of the oscillator's own noise
+through, so the total rises while the bias path stays as it is. The bias path is a 1:19 copy of a
+60 uA mirror chain, whose relative noise reaches the ring whole; `signoff/pending` gives the
+attempts so far.
+
+We measure the tuning path in an AC run of bias_ref, vco_v2i and the ring at its balance point, from
+vtune into the ring's supply current, at the band and control voltage of the lock point. The model
+takes it as a real pole, read where the magnitude has fallen 5 to 25%, and an excess delay, which is
+the phase lag at 0.5 to 2 MHz that the pole leaves. Note that the delay costs more than the pole near
+the crossover. The lag builds up along the path (the transconductor's drain, the fold and sink
+mirrors and vbp), and a single pole fitted to the 3 dB point would miss about half of it. Both enter
+the loop gain, the phase margin, the step response and the jitter transfers. The time-domain model
+(relock, the logic bench and the comparison with the loop bench) does not carry them yet.
+
+#### Loop choice
+
+`make choice` runs the model bench at tt, ss and ff without its noise estimate, then
+`omel/choice.py` on the runs. The choice scales each measured value to a candidate design: icp with
+the count of xnb (icp = 40 ibias / m, in steps of eight units so that each xnb_cas keeps eight), R1 and
+R3 with their length, C1 with its number of 30 um tiles and C3 with its side. It keeps the designs
+whose crossover at the top of the ss gain spread lies within 5% of 1.0 MHz, whose phase margin is
+57 deg or more at both gain ends of every band at every corner, and whose MIM area stays within
+33,000 um2. Among those it takes the lowest jitter from the modulator (at the 14 fractions that the
+present loop finds worst) and the thermal noise of R1 and R3 at ss. The chosen design is then
+checked over every band and the whole 1/256 fraction scan. When the V-to-I changes, the same
+command gives a new choice from the new tuning tables and tuning path. `CHOICE_RUNS` names earlier
+model or ring bench runs instead (a ring run's tuning table replaces the model bench's at its
+corner).
+
+The choice below comes from the model bench runs of commits cc6783c (tt, ss) and d1cdeaa (ff), both
+on the earlier filter. These are the model's figures.
+
+| design | worst margin tt, ss, ff | top crossover at ss | closed-loop 3 dB at ss | modulator at ss | MIM |
+|---|---|---|---|---|---|
+| before: xnb 16, R1 15.0 kohm, C1 70.0 pF, R3 22.7 kohm, C3 0.1 pF | 56.0, 51.9, 59.7 deg | 1.28 MHz | 2.54 MHz | 11.3 ps | 35,292 um2 |
+| chosen: xnb 32, R1 22.8 kohm, C1 61.8 pF, R3 4.9 kohm, C3 0.1 pF | 61.1, 57.7, 63.5 deg | 0.97 MHz | 1.78 MHz | 7.7 ps | 31,241 um2 |
+
+Resistances and capacitances are typical values, and C3 is the MIM device beside the V-to-I's
+gate. The earlier filter has only 51.9 deg at ss once the tuning path is counted. The choice puts R3
+at the shortest length of its grid. The tuning path's own pole and delay already take the
+modulator's noise down above the crossover, and a lower R3C3 pole only costs margin. With a V-to-I
+whose pole sits at 33 MHz or above, the choice must be run again.
 
 ### Quadrature over mismatch
 
@@ -229,8 +285,8 @@ transistor run is capped at 2.5 us; the gate's opening is run in the enable benc
 | band held over 1.71 to 1.89 V and -40 to 105 C (`band_hold`) | margin 0 V or more | 0.027 V | 0.004 V | 0.023 V | band_hold, extracted ring |
 | control voltage that the held band needs, lowest and highest | 0.45 to 1.25 V | 0.477, 1.199 V | 0.454, 1.233 V | 0.515, 1.227 V | band_hold, extracted ring |
 | drift at a fixed band and control voltage over supply and temperature | 2% (plan) | 4.6% | 5.0% | 4.0% | band_hold, extracted ring |
-| reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -61.4 dBc, -67.4 dBc | | pump, extracted ring |
-| pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.25%, 17 pA and -15 pA | | pump, extracted ring |
+| reference spur at the ring, at the outputs (`ref_spur`) | -35 dBc at ss | | -56.0 dBc, -62.0 dBc | | pump, extracted ring, commit 5b1b3e3 |
+| pump mismatch, off leakage at 0.45 and 1.25 V | | | -1.08%, 17 pA and -15 pA | | pump, extracted ring, commit 5b1b3e3 |
 | latest start of bias_ref's two outputs after a 1 ns, 10 us or 100 us supply ramp or a late enable (`bias_start`) | 2 us | 0.64 us | 0.83 us | 0.47 us | bias_start, schematic |
 | pump bias 10 us after a supply ramp or a late enable, smallest share of its operating point (`pump_start`) | 0.9 or more | 1.000 | 1.000 | 1.000 | pump_start, schematic |
 | miscounted divisions (`divider_count`) | 0 | 0 | 0 | 0 | divider, extracted ring, with the routed control delays (clean-clone CI run of commit 44dfa6a) |
@@ -285,6 +341,7 @@ virtual environment that `.ci/run` makes, and each runs one bench:
 | `make pump` | detector, pump and filter in lock at ss: spur, mismatch and leakage, with the ripple plot |
 | `make nominal` | the model bench at tt, which writes the loop parameters that the logic bench uses (`omel/nominal_tt.json`) |
 | `make phase_noise` | the model bench at ss, with the plot of phase noise by source |
+| `make choice` | model bench block figures at tt, ss and ff (`CHOICE_CORNERS`), then the pump's unit count and the filter chosen by the loop model (`CHOICE_RUNS` chooses from earlier runs alone) |
 | `make noise` | the noise estimate alone at one lock point (`NOISE_CORNER`, `NOISE_MHZ`) |
 | `make quadrature` | the quadrature row's 20 samples at tt, ss and ff, with the systematic and mismatch parts and their plot |
 | `make quadrature_points` | the quadrature bench's nominal search at tt, ss and ff, which writes the band and vtune that the samples run at (`omel/quadrature_points.json`) |
