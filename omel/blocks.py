@@ -360,9 +360,12 @@ OSC_LOAD = "10f"  # vco_buf's input on osc
 
 
 def tune_pole_deck(header, netlist, corner, band, vtune):
+    """AC run from vtune to vbp, the gate of the ring's source, whose drain current follows it with no pole
+    of its own. The ring's supply current is not used, because at the ring's balance point at ss, 1.71 V,
+    -40 C the stages starve the source (145 uA against 720 uA at ss) and the current barely follows vtune."""
     vdd = corner.vdd
     bits = ring.bits(band)
-    return f"""vtune to the ring's source current through vco_v2i at {corner.name}, band {band}, vtune {vtune:.4f} V
+    return f"""vtune to the gate of the ring's source through vco_v2i at {corner.name}, band {band}, vtune {vtune:.4f} V
 .include {header}
 .include {netlist}
 vdd vdd 0 {vdd}
@@ -385,7 +388,7 @@ op
 let ring_ua = i(vring) * 1e6
 print ring_ua
 ac dec 20 1e4 1e9
-wrdata tune_ac.dat i(vring)
+wrdata tune_ac.dat v(vbp)
 .endc
 .end
 """
