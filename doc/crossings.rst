@@ -76,6 +76,9 @@ The runs
 - The pump bench again after the same change: ``.venv/bin/python benches/crossings.py --bench pump
   --jobs 1`` on the circuits of commit f1234f7.
 - Two working runs by hand, named where they are used below.
+- The model bench at ss_cold, after the loop choice: ``.venv/bin/python benches/crossings.py --bench
+  model --crossing ss_cold`` on commit 3636b6d, 8.3 CPU minutes. An earlier run on commit b20e579
+  stopped in the tuning path's AC run (Blocks that stop working or miss a row).
 
 Results
 -------
@@ -231,6 +234,20 @@ to 4.3 mV of ibias_pump x R1 and read a late start at ss_cold (Detector, pump an
 Blocks that stop working or miss a row
 --------------------------------------
 
+- **The model bench stops at ss_cold.** Band 1's lock window runs from 0.390 to 1.114 V, and
+  below 0.45 V the V-to-I has no gain, so the bench judges nothing (phase margin, relock and jitter
+  are not measured there). The block figures before the stop: band 2 at 0.7695 V, icp 7.69 uA
+  (12.75 uA at ss), Kvco/f 0.192 per volt at the lock point, icp x R1 0.192 V, and a tuning path of
+  23.6 MHz with 18.7 ns of excess delay. Taken over the bands whose windows keep a positive gain,
+  the model gives 19.2 deg in band 0 at 0.39 MHz/V and 27.7 deg in band 2 at 0.84 MHz/V, where the
+  tuning curves flatten at the bottom of the window (the model on that run's written parameters,
+  not a row). The fix belongs to the V-to-I, which must keep Kvco/f of 0.16 per volt down to
+  0.45 V here.
+- **The tuning path's AC run at ss_cold.** The first run read the path from the ring's supply
+  current and stopped: at the ring's balance point the stages starve the source (145 uA against
+  720 uA at ss), and the current followed vtune at 3 uA/V with a phase lead. The bench now reads the
+  gate of the ring's source, whose drain current follows it without a pole of its own.
+
 - **The divider miscounts at ss_rc_low.** divider_count is missed with 55 of 134 divisions wrong at
   1688 MHz, which is 5% above the ring's fastest point at this crossing (band 0 at 1.25 V,
   1607.6 MHz). The control word comes 2.0 ns after fb_clk, the logic's path delay at ss, and the
@@ -293,5 +310,5 @@ These are budgets of the architecture, not rows of the specification.
 Not run at the crossings
 ------------------------
 
-The model, loop and band_hold benches were not run, and the quadrature and div2_start rows over
-mismatch were not judged. The quadrature bench gave a figure only at ss_rc_low.
+The loop and band_hold benches were not run, the model bench only at ss_cold, and the
+quadrature and div2_start rows over mismatch were not judged. The quadrature bench gave a figure only at ss_rc_low.

@@ -62,7 +62,7 @@ BENCHES = {
 FIRST = [("divider", "ss_cold"), ("div2_start", "ss_cold"), ("ring", "ff_hot"), ("divider", "ff_hot"),
          ("pump", "ss_rc_low"), ("pump", "ff_rc_high")]
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+\(.*\))?\s*$", re.M)
 
 
 @dataclass

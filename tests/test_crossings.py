@@ -43,3 +43,8 @@ def test_the_reason_is_the_tool_line_not_the_figures():
     said = f"quadrature ss_cold: search_runs=8, transition_errors=0\n{stopped}\nNot a sign-off. Schematic of out_buffer\n"
     assert crossings.reason(said, run) == stopped
     assert crossings.reason("", run) == "no output"
+
+
+def test_a_figure_with_a_note_is_read_and_a_garbled_one_is_not():
+    text = "tune_pole_mhz = 23.6  (from its magnitude)\nband = 2\nlead = 3 ps\njitter_ps = nan\n"
+    assert dict(crossings.VALUE.findall(text)) == {"tune_pole_mhz": "23.6", "band": "2"}

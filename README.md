@@ -94,7 +94,7 @@ which carries the filter and pump count of the loop choice below.
 |---|---|---|---|---|---|
 | phase margin, worst band and gain end (`phase_margin`) | 55 deg | 61.1 deg (band 31) | 57.7 deg (band 31) | 63.5 deg (band 31) | model |
 | crossover and closed-loop 3 dB at the top of the gain spread | | 0.854, 1.50 MHz | 0.970, 1.78 MHz | 0.747, 1.19 MHz | model |
-| tuning path, vtune to ring current: pole, excess delay | | 20.1 MHz, 14.6 ns | 17.6 MHz, 11.8 ns | 26.2 MHz, 12.1 ns | model bench, AC run |
+| tuning path, vtune to ring supply current: pole, excess delay | | 20.1 MHz, 14.6 ns | 17.6 MHz, 11.8 ns | 26.2 MHz, 12.1 ns | model bench, AC run |
 | phase that the tuning path takes at the worst crossover | | 6.9 deg | 7.3 deg | 4.9 deg | model |
 | relock after a 100 us reference absence (`relock`) | 20 us | 3.87 us | 4.26 us | 3.33 us | model |
 | integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | | 69.2 ps, not met | | model |
@@ -122,13 +122,19 @@ through, so the total rises while the bias path stays as it is. The bias path is
 attempts so far.
 
 We measure the tuning path in an AC run of bias_ref, vco_v2i and the ring at its balance point, from
-vtune into the ring's supply current, at the band and control voltage of the lock point. The model
-takes it as a real pole, read where the magnitude has fallen 5 to 25%, and an excess delay, which is
-the phase lag at 0.5 to 2 MHz that the pole leaves. Note that the delay costs more than the pole near
-the crossover. The lag builds up along the path (the transconductor's drain, the fold and sink
-mirrors and vbp), and a single pole fitted to the 3 dB point would miss about half of it. Both enter
-the loop gain, the phase margin, the step response and the jitter transfers. The time-domain model
-(relock, the logic bench and the comparison with the loop bench) does not carry them yet.
+vtune to vbp, the gate of the ring's source, at the band and control voltage of the lock point. The
+model takes it as a real pole, read where the magnitude has fallen 5 to 25%, and an excess delay,
+which is the phase lag at 0.5 to 2 MHz that the pole leaves. Note that the delay costs more than the
+pole near the crossover. The lag builds up along the path (the transconductor's drain, the fold and
+sink mirrors and vbp), and a single pole fitted to the 3 dB point would miss about half of it. Both
+enter the loop gain, the phase margin, the step response and the jitter transfers. The time-domain
+model (relock, the logic bench and the comparison with the loop bench) does not carry them yet.
+
+The runs in the table above read the path from the ring's supply current instead. At ss, 1.71 V,
+-40 C the ring's balance point starves its source (145 uA against 720 uA at ss), so that current
+barely follows vtune there and the bench stopped, and the gate is read since commit 3636b6d. On the
+same netlists the gate gives 19.7 MHz and 15.8 ns at tt, 16.9 MHz and 13.4 ns at ss, and 26.0 MHz
+and 12.7 ns at ff, and the model's phase margin becomes 60.7, 57.0 and 63.3 deg.
 
 #### Loop choice
 
