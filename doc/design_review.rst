@@ -362,7 +362,8 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - At ss, 1.71 V, -40 C band 1's lock window reaches 0.39 V, where the V-to-I has no gain.
      - high
      - The V-to-I keeps Kvco/f of 0.16 per volt down to 0.45 V there.
-     - Open (``crossing_loop``).
+     - Open (``crossing_loop``). ``make crossings`` now runs the model and band_hold benches. The
+       model bench at ss_cold still stops on band 1's window from 0.390 V (commit 3636b6d).
    * - U6
      - model_agreement is 21.4 to 24.8% on the extracted ring.
      - medium
