@@ -347,7 +347,8 @@ were added on a second reading. Rows whose test is not built yet name their row 
        ss, with phase margin of 57 degrees or more.
      - ``make choice`` (``omel/choice.py``) with model bench runs at tt, ss and ff: xnb at 32
        units, R1 22.8 kohm, C1 61.8 pF, R3 4.9 kohm. The modulator's share at ss fell from 10.5 to
-       7.7 ps and phase margin is 57.7 deg or more at tt, ss and ff (model bench, commit 5b1b3e3).
+       7.7 ps and phase margin is 57.0 deg or more at tt, ss and ff (model bench, commits 5b1b3e3
+       and 3636b6d).
        Jitter stays open (``omel:spec:jitter``) on the oscillator's bias path. The choice must be
        run again with the oscillator's new Kvco and tuning path.
    * - U4
@@ -393,9 +394,10 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - The tuning pole stays at 33 MHz or above and is counted in phase margin.
      - The model bench measures the tuning path at the lock point (a pole and an excess delay)
        and the model counts both in phase margin and jitter. Today's V-to-I has its pole at 17.6
-       to 26.2 MHz with 11.8 to 14.6 ns of excess delay, 4.9 to 7.3 deg at the crossover. Phase
-       margin is 61.1, 57.7 and 63.5 deg at tt, ss and ff (model bench, commit 5b1b3e3); the
-       earlier filter had 51.9 deg at ss once the path was counted. The crossings were not run.
+       to 26.2 MHz with 11.8 to 15.8 ns of excess delay, 4.9 to 7.9 deg at the crossover. Phase
+       margin is 61.1, 57.0 and 63.5 deg at tt, ss and ff (model bench, commits 5b1b3e3 and
+       3636b6d); the earlier filter had 51.9 deg at ss once the path was counted. Of the
+       crossings only ss_cold was run, and there the bench stops (U5).
    * - V3
      - 60 minutes of CI cannot hold every row and fault.
      - high

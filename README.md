@@ -87,34 +87,35 @@ pump count before the loop choice (Loop model below); the loop bench has not bee
 ### Loop model
 
 The model bench measures every block at the corner and runs the loop model on those figures. The
-figures below come from the model bench on commit 5b1b3e3 (extracted ring, other blocks schematic),
-which carries the filter and pump count of the loop choice below.
+figures below come from the model bench with the filter and pump count of the loop choice below
+(extracted ring, other blocks schematic): at ss on commit 3636b6d, at tt and ff on commit 5b1b3e3,
+which read the tuning path from the ring's supply current (see below).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 61.1 deg (band 31) | 57.7 deg (band 31) | 63.5 deg (band 31) | model |
-| crossover and closed-loop 3 dB at the top of the gain spread | | 0.854, 1.50 MHz | 0.970, 1.78 MHz | 0.747, 1.19 MHz | model |
-| tuning path, vtune to ring supply current: pole, excess delay | | 20.1 MHz, 14.6 ns | 17.6 MHz, 11.8 ns | 26.2 MHz, 12.1 ns | model bench, AC run |
-| phase that the tuning path takes at the worst crossover | | 6.9 deg | 7.3 deg | 4.9 deg | model |
+| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 61.1 deg (band 31) | 57.0 deg (band 31) | 63.5 deg (band 31) | model |
+| crossover and closed-loop 3 dB at the top of the gain spread | | 0.854, 1.50 MHz | 0.970, 1.80 MHz | 0.747, 1.19 MHz | model |
+| tuning path: pole, excess delay | | 20.1 MHz, 14.6 ns (supply current) | 17.0 MHz, 13.4 ns (gate) | 26.2 MHz, 12.1 ns (supply current) | model bench, AC run |
+| phase that the tuning path takes at the worst crossover | | 6.9 deg | 7.9 deg | 4.9 deg | model |
 | relock after a 100 us reference absence (`relock`) | 20 us | 3.87 us | 4.26 us | 3.33 us | model |
-| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | | 69.2 ps, not met | | model |
+| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | | 69.7 ps, not met | | model |
 | icp, icp x R1 | | 12.6 uA, 0.287 V | 12.8 uA, 0.343 V | 12.4 uA, 0.236 V | model bench |
 
 The jitter rows are judged at ss only, so the model bench makes its noise estimate there and
 prints no jitter figure at tt or ff. The jitter figures are estimates from simulated sensitivities
 and device noise. At ss the worst fraction is 8.65625. The split there, before and after the loop
-choice, is given below (model bench at ss on commits 04b3657 and 5b1b3e3). The earlier run did not
+choice, is given below (model bench at ss on commits 04b3657 and 3636b6d). The earlier run did not
 count the tuning path yet.
 
 | source | before | after |
 |---|---|---|
-| oscillator's bias path | 56.6 ps | 68.6 ps |
+| oscillator's bias path | 56.6 ps | 69.1 ps |
 | modulator (worst fraction) | 10.5 ps | 7.7 ps |
 | ring's own devices | 3.6 ps | 4.7 ps |
 | pump | 1.9 ps | 2.2 ps |
 | R1 | 0.7 ps | 1.0 ps |
 | R3 | 0.9 ps | 0.5 ps |
-| total | 57.7 ps | 69.2 ps |
+| total | 57.7 ps | 69.7 ps |
 
 The lower crossover wins the modulator's share and lets more of the oscillator's own noise
 through, so the total rises while the bias path stays as it is. The bias path is a 1:19 copy of a
@@ -130,7 +131,8 @@ sink mirrors and vbp), and a single pole fitted to the 3 dB point would miss abo
 enter the loop gain, the phase margin, the step response and the jitter transfers. The time-domain
 model (relock, the logic bench and the comparison with the loop bench) does not carry them yet.
 
-The runs in the table above read the path from the ring's supply current instead. At ss, 1.71 V,
+The tt and ff runs in the table above read the path from the ring's supply current instead (at ss
+that reading gave 17.6 MHz, 11.8 ns and 57.7 deg on commit 5b1b3e3). At ss, 1.71 V,
 -40 C the ring's balance point starves its source (145 uA against 720 uA at ss), so that current
 barely follows vtune there and the bench stopped, and the gate is read since commit 3636b6d. On the
 same netlists the gate gives 19.7 MHz and 15.8 ns at tt, 16.9 MHz and 13.4 ns at ss, and 26.0 MHz
