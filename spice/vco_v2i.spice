@@ -27,7 +27,7 @@ xtune fold vtune tune_s vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=2
 xrtune tune_s vss vss sky130_fd_pr__res_high_po w=1 l=143.5 $ about 48 kohm
 xfold_cas fold vss fx vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ gate at vss, holds fx near vr
 xfold fx fold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short for a low Vsg, leaving xtune its headroom at vtune 1.25 V
-xtsrc vr fold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=24 mult=24 $ 24 units of xfold into vr, Kvco/f near 0.2 per volt; small units for the pole on fold
+xtsrc vr fold vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=28 mult=28 $ 28 units of xfold into vr, for a Kvco/f near 0.2 per volt and band_hold margin at ss; small units for the pole on fold
 
 * STARVE BIAS
 * The diode's own flicker would reach the ring through the starve devices, so vbn has a low pass of its own near
