@@ -71,15 +71,15 @@ def instance(name, netlist, cell, **nodes):
     return f"{name} {' '.join(nodes[port] for port in names)} {cell}"
 
 
-def v2i(netlist, vtune, suffix="", bias=True):
+def v2i(netlist, vtune, suffix="", bias=True, vr="vdd"):
     """The V-to-I on vtune. When it takes a bias input it is fed from ibias_vco, and from a bias_ref of
-    its own where the deck has none."""
+    its own where the deck has none. Its tuning current goes to vr, the supply unless a ring takes it."""
     lines = []
     if "ibias" in ports(netlist, "vco_v2i") and not bias:
         lines.append(instance(f"xbias_vco{suffix}", netlist, "bias_ref", vdd="vdd", vss="0", en="vdd",
                               ibias_pump=f"ibias_spare{suffix}", ibias_vco=f"ibias_vco{suffix}"))
     lines.append(instance(f"xv2i{suffix}", netlist, "vco_v2i", vdd="vdd", vss="0", vtune=vtune, vbn=f"vbn{suffix}",
-                          vbp=f"vbp{suffix}", ibias=f"ibias_vco{suffix}", preset="0", vr="vdd"))
+                          vbp=f"vbp{suffix}", ibias=f"ibias_vco{suffix}", preset="0", vr=vr))
     return "\n".join(lines)
 
 
@@ -360,12 +360,11 @@ OSC_LOAD = "10f"  # vco_buf's input on osc
 
 
 def tune_pole_deck(header, netlist, corner, band, vtune):
-    """AC run from vtune to vbp, the gate of the ring's source, whose drain current follows it with no pole
-    of its own. The ring's supply current is not used, because at the ring's balance point at ss, 1.71 V,
-    -40 C the stages starve the source (145 uA against 720 uA at ss) and the current barely follows vtune."""
+    """AC run from vtune to the tuning current, read in a zero-volt source between the V-to-I's vr and the
+    ring's vr with the ring at its balance point."""
     vdd = corner.vdd
     bits = ring.bits(band)
-    return f"""vtune to the gate of the ring's source through vco_v2i at {corner.name}, band {band}, vtune {vtune:.4f} V
+    return f"""vtune to the tuning current into the ring's vr through vco_v2i at {corner.name}, band {band}, vtune {vtune:.4f} V
 .include {header}
 .include {netlist}
 vdd vdd 0 {vdd}
@@ -374,9 +373,10 @@ vtune vtune 0 dc {vtune:.4f} ac 1
 {chr(10).join(f"vband{bit} band{bit} 0 {vdd if on else 0}" for bit, on in enumerate(bits))}
 {instance("xbias", netlist, "bias_ref", vdd="vdd", vss="0", en="vdd", ibias_pump="ibias_pump", ibias_vco="ibias_vco")}
 xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 {ring.PUMP_LOAD}
-{v2i(netlist, "vtune")}
-{instance("xring", netlist, "vco_ring", vdd="vdd_ring", vss="0", vbn="vbn", vbp="vbp", band4="band4", band3="band3",
-          band2="band2", band1="band1", band0="band0", osc="osc")}
+{v2i(netlist, "vtune", vr="vr_v2i")}
+vsense vr_v2i vr 0
+{instance("xring", netlist, "vco_ring", vdd="vdd_ring", vss="0", vbn="vbn", vbp="vbp", vr="vr", band4="band4",
+          band3="band3", band2="band2", band1="band1", band0="band0", osc="osc")}
 * vco_buf is left out, because at ff ngspice finds no operating point for its duty loop and the
 * ring's balance point does not need it. Its input stands in as a capacitance.
 cosc osc 0 {OSC_LOAD}
@@ -386,9 +386,10 @@ cw_ibias_vco ibias_vco 0 8f
 set num_threads=1
 op
 let ring_ua = i(vring) * 1e6
-print ring_ua
+let tune_ua = i(vsense) * 1e6
+print ring_ua tune_ua
 ac dec 20 1e4 1e9
-wrdata tune_ac.dat v(vbp)
+wrdata tune_ac.dat i(vsense)
 .endc
 .end
 """
@@ -397,9 +398,11 @@ wrdata tune_ac.dat v(vbp)
 def pole_from_response(hertz, response, span=POLE_SPAN):
     """The tuning path as a real pole and an excess delay: (pole Hz, delay s, 3 dB frequency Hz).
 
-    The pole is read from the magnitude where it has fallen 5 to 25%, and the delay is the phase lag near the
-    crossover (span) that the pole leaves unexplained. The response is taken relative to its value at the
-    lowest frequency, real and of that value's sign, so the lag already there counts and the sign does not matter.
+    Where the magnitude falls through 5 to 25% before it rises again, the pole is read from those points.
+    Otherwise the pole is the single pole that lags 45 degrees where the path does. The delay is the phase lag
+    near the crossover (span) that the pole leaves unexplained. The response is taken relative to its value at
+    the lowest frequency, real and of that value's sign, so the lag already there counts and the sign does not
+    matter. The 3 dB frequency is infinite when the magnitude never falls that far.
     """
     hertz, response = np.asarray(hertz, float), np.asarray(response, complex)
     if hertz.size < 10 or response.shape != hertz.shape or not np.all(np.isfinite(response)) or response[0].real == 0:
@@ -414,21 +417,38 @@ def pole_from_response(hertz, response, span=POLE_SPAN):
 
     # POLE FROM THE MAGNITUDE
     size = np.abs(relative)
-    falling = (size < 0.95) & (size > 0.75) & (hertz > span[0])
-    if falling.sum() < 2:
-        raise BlockError("the tuning path's magnitude does not fall through 5 to 25% above the crossover")
-    pole = float(np.median(hertz[falling] / np.sqrt(1 / size[falling] ** 2 - 1)))
+    through = np.flatnonzero(size <= 0.75)
+    by_magnitude = through.size > 0
+    if by_magnitude:
+        falling = (size < 0.95) & (size > 0.75) & (hertz > span[0]) & (np.arange(hertz.size) < through[0])
+        if falling.sum() < 2:
+            raise BlockError("the tuning path's magnitude does not fall through 5 to 25% above the crossover")
+        pole = float(np.median(hertz[falling] / np.sqrt(1 / size[falling] ** 2 - 1)))
+
+    # POLE FROM THE PHASE
+    # The resistor's own capacitance in the V-to-I lifts the magnitude again above the pole, so there the
+    # 45 degree point is taken instead. That pole lags more near the crossover than the path does, which
+    # leaves a small negative rest; it is read as no delay rather than as a lead.
+    else:
+        beyond = np.flatnonzero((lag >= np.pi / 4) & (hertz > span[1]))
+        if beyond.size == 0 or beyond[0] == 0:
+            raise BlockError("the tuning path neither falls through 5 to 25% nor lags 45 degrees within the AC run")
+        index = beyond[0]
+        share = (np.pi / 4 - lag[index - 1]) / (lag[index] - lag[index - 1])
+        pole = float(10 ** np.interp(share, (0, 1), np.log10(hertz[index - 1:index + 1])))
 
     # DELAY FROM THE REST OF THE PHASE
     rest = (lag[inside] - np.arctan(hertz[inside] / pole)) / (2 * np.pi * hertz[inside])
     delay = float(np.median(rest))
-    if delay < -DELAY_TOLERANCE:
+    if by_magnitude and delay < -DELAY_TOLERANCE:
         raise BlockError(f"the tuning path leads its pole by {-delay * 1e9:.2f} ns near the crossover")
     delay = max(delay, 0.0)
 
     below = np.flatnonzero(size < 1 / np.sqrt(2))
-    if below.size == 0 or below[0] == 0:
-        raise BlockError("the tuning path does not fall 3 dB within the AC run")
+    if below.size == 0:
+        return pole, delay, math.inf
+    if below[0] == 0:
+        raise BlockError("the tuning path is already 3 dB down at the start of the AC run")
     first = below[0]
     levels = np.log(size[first - 1:first + 1])
     corner = float(np.exp(np.interp(np.log(1 / np.sqrt(2)), levels[::-1], np.log(hertz[first - 1:first + 1])[::-1])))
@@ -437,9 +457,9 @@ def pole_from_response(hertz, response, span=POLE_SPAN):
 
 @dataclass
 class TunePole:
-    hertz: float  # the real pole, from the magnitude
+    hertz: float  # the real pole, from the magnitude or the 45 degree point
     delay: float  # s, the phase lag near the crossover that the pole leaves
-    corner_hz: float  # the response's 3 dB frequency
+    corner_hz: float  # the response's 3 dB frequency, infinite when it never falls that far
     ring_current: float  # A at the operating point
 
 

@@ -2,6 +2,7 @@
 
 import importlib
 import json
+import math
 import os
 import sys
 import tomllib
@@ -191,9 +192,10 @@ def main():
     show("preset_tau_us", parameters.preset_tau, 1e6)
     show("vmid_v", parameters.vmid)
     show("lead_ps", parameters.lead, 1e12)
-    show("tune_pole_mhz", measured.pole.hertz, 1e-6, note="vtune to the ring source's gate, from its magnitude")
+    show("tune_pole_mhz", measured.pole.hertz, 1e-6, note="vtune to the tuning current into the ring's vr")
     show("tune_delay_ns", measured.pole.delay, 1e9, note="the rest of its phase lag at 0.5 to 2 MHz")
-    show("tune_3db_mhz", measured.pole.corner_hz, 1e-6)
+    if math.isfinite(measured.pole.corner_hz):
+        show("tune_3db_mhz", measured.pole.corner_hz, 1e-6)
     show("ring_current_ma", measured.pole.ring_current, 1e3, note="operating point of the tuning path's AC run")
 
     # LOOP

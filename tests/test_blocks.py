@@ -167,6 +167,19 @@ def test_a_delay_beside_the_pole_is_read_apart():
     assert slower < pole
 
 
+def test_a_magnitude_that_rises_again_is_judged_by_its_phase():
+    hertz = np.geomspace(1e4, 1e9, 201)
+    response = np.exp(-2j * np.pi * hertz * 10e-9) * (1 + 1j * hertz / 40e6) * (1 + 1j * hertz / 150e6) / (1 + 1j * hertz / 30e6)
+    assert np.abs(response).min() > 0.75 and abs(response[-1]) > np.abs(response).min()
+    pole, delay, corner = blocks.pole_from_response(hertz, response)
+    lag = -np.unwrap(np.angle(response))
+    assert np.interp(np.log(pole), np.log(hertz), lag) == pytest.approx(np.pi / 4, abs=0.01)
+    assert delay == 0
+    assert math.isinf(corner)
+    later, _, _ = blocks.pole_from_response(hertz, response * np.exp(-2j * np.pi * hertz * 5e-9))
+    assert later < pole  # a delay shows up as an earlier 45 degree point
+
+
 def test_a_response_without_lag_or_with_a_gap_fails():
     hertz = np.geomspace(1e4, 1e9, 101)
     with pytest.raises(blocks.BlockError):
