@@ -609,7 +609,9 @@ async def relock_timeout(loop, case, slow, restored, absence=5e-6):
 
 async def calibration_fails(dut, case, nominal, ratio=10.3):
     target = ratio * nominal.reference_hz
-    scale = 0.92 * target / nominal.frequency(0, nominal.vmid)
+    # Scaled from band 0 at the window's top, since a scale at vmid leaves it short only while Kvco/f stays
+    # under about 0.2 per volt.
+    scale = 0.97 * target / nominal.frequency(0, WINDOW[1])
     slow = shifted(nominal, scale)
     check(case, "the fastest band at 1.25 V falls short of the target", slow.frequency(0, WINDOW[1]) < target,
           f"band 0 at 1.25 V: {slow.frequency(0, WINDOW[1]) / 1e6:.1f} MHz for {target / 1e6:.1f} MHz")
