@@ -119,55 +119,56 @@ pump count before the loop choice (Loop model below); the loop bench has not bee
 
 The model bench measures every block at the corner and runs the loop model on those figures. The
 figures below come from the model bench with the filter and pump count of the loop choice below
-(extracted ring, other blocks schematic): at ss on commit 3636b6d, at tt and ff on commit 5b1b3e3,
-which read the tuning path from the ring's supply current (see below).
+(extracted ring, other blocks schematic) on commit d02827a. ff has not been run on that design yet.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 61.1 deg (band 31) | 57.0 deg (band 31) | 63.5 deg (band 31) | model |
-| crossover and closed-loop 3 dB at the top of the gain spread | | 0.854, 1.50 MHz | 0.970, 1.80 MHz | 0.747, 1.19 MHz | model |
-| tuning path: pole, excess delay | | 20.1 MHz, 14.6 ns (supply current) | 17.0 MHz, 13.4 ns (gate) | 26.2 MHz, 12.1 ns (supply current) | model bench, AC run |
-| phase that the tuning path takes at the worst crossover | | 6.9 deg | 7.9 deg | 4.9 deg | model |
-| relock after a 100 us reference absence (`relock`) | 20 us | 3.87 us | 4.26 us | 3.33 us | model |
-| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | | 69.7 ps, not met | | model |
-| icp, icp x R1 | | 12.6 uA, 0.287 V | 12.8 uA, 0.343 V | 12.4 uA, 0.236 V | model bench |
+| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 62.2 deg (band 31) | 57.0 deg (band 31) | | model |
+| crossover and closed-loop 3 dB at the top of the gain spread | | 0.861, 1.44 MHz | 0.951, 1.67 MHz | | model |
+| tuning path: pole, excess delay | | 15.5 MHz, 0 | 13.0 MHz, 0 | | model bench, AC run |
+| phase that the tuning path takes at the worst crossover | | 3.2 deg | 4.2 deg | | model |
+| relock after a 100 us reference absence (`relock`) | 20 us | 3.92 us | 4.39 us | | model |
+| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | | 11.66 ps | | model |
+| icp, icp x R1 | | 8.41 uA, 0.252 V | 8.52 uA, 0.302 V | | model bench |
 
 The jitter rows are judged at ss only, so the model bench makes its noise estimate there and
 prints no jitter figure at tt or ff. The jitter figures are estimates from simulated sensitivities
-and device noise. At ss the worst fraction is 8.65625. The split there, before and after the loop
-choice, is given below (model bench at ss on commits 04b3657 and 3636b6d). The earlier run did not
-count the tuning path yet.
+and device noise. At ss the worst fraction is 8.65625. The split there is given below, on the former bias with the
+earlier loop choice (model bench at ss on commit 3636b6d) and on the filtered fixed current with a
+tuning mirror of gain 28 and the present loop choice (model bench at ss on commit d02827a).
 
-| source | before | after |
+| source | former bias | filtered bias, gain 28 |
 |---|---|---|
-| oscillator's bias path | 56.6 ps | 69.1 ps |
-| modulator (worst fraction) | 10.5 ps | 7.7 ps |
-| ring's own devices | 3.6 ps | 4.7 ps |
-| pump | 1.9 ps | 2.2 ps |
-| R1 | 0.7 ps | 1.0 ps |
-| R3 | 0.9 ps | 0.5 ps |
-| total | 57.7 ps | 69.7 ps |
+| oscillator's bias path | 69.1 ps | 8.5 ps |
+| modulator (worst fraction) | 7.7 ps | 6.9 ps |
+| ring's own devices | 4.7 ps | 2.9 ps |
+| pump | 2.2 ps | 2.4 ps |
+| R1 | 1.0 ps | 1.2 ps |
+| R3 | 0.5 ps | 0.6 ps |
+| total | 69.7 ps | 11.7 ps |
 
-The lower crossover wins the modulator's share and lets more of the oscillator's own noise
-through, so the total rises while the bias path stays as it is. The bias path is a 1:19 copy of a
-60 uA mirror chain, whose relative noise reaches the ring whole; `signoff/pending` gives the
-attempts so far.
+The jitter row (15 ps) and the stretch goal (12 ps) are both met at ss, the latter by 0.34 ps.
 
 We measure the tuning path in an AC run of bias_ref, vco_v2i and the ring at its balance point, from
-vtune to vbp, the gate of the ring's source, at the band and control voltage of the lock point. The
-model takes it as a real pole, read where the magnitude has fallen 5 to 25%, and an excess delay,
-which is the phase lag at 0.5 to 2 MHz that the pole leaves. Note that the delay costs more than the
-pole near the crossover. The lag builds up along the path (the transconductor's drain, the fold and
-sink mirrors and vbp), and a single pole fitted to the 3 dB point would miss about half of it. Both
-enter the loop gain, the phase margin, the step response and the jitter transfers. The time-domain
-model (relock, the logic bench and the comparison with the loop bench) does not carry them yet.
+vtune to the tuning current, read in a zero-volt source between the V-to-I's vr and the ring's vr, at
+the band and control voltage of the lock point. The model takes it as a real pole and an excess
+delay, which is the phase lag at 0.5 to 2 MHz that the pole leaves. Where the magnitude falls
+through 5 to 25%, the pole is read there. On the present V-to-I it never does, because the
+res_high_po's own capacitance lifts the magnitude again above the pole (at ss it dips to 0.95 near
+40 MHz and reaches 1.3 at 1 GHz), so the pole is taken as the single pole that lags 45 degrees where
+the path does. That pole lags slightly more than the path near the crossover, so the delay reads
+zero. Both enter the loop gain, the phase margin, the step response and the jitter transfers. The
+time-domain model (relock, the logic bench and the comparison with the loop bench) does not carry
+them yet.
 
-The tt and ff runs in the table above read the path from the ring's supply current instead (at ss
-that reading gave 17.6 MHz, 11.8 ns and 57.7 deg on commit 5b1b3e3). At ss, 1.71 V,
--40 C the ring's balance point starves its source (145 uA against 720 uA at ss), so that current
-barely follows vtune there and the bench stopped, and the gate is read since commit 3636b6d. On the
-same netlists the gate gives 19.7 MHz and 15.8 ns at tt, 16.9 MHz and 13.4 ns at ss, and 26.0 MHz
-and 12.7 ns at ff, and the model's phase margin becomes 60.7, 57.0 and 63.3 deg.
+| corner | band, vtune | tuning pole | delay | ring current |
+|---|---|---|---|---|
+| tt | 8, 0.854 V | 15.5 MHz | 0 | 0.73 mA |
+| ss | 2, 0.801 V | 13.0 MHz | 0 | 0.61 mA |
+| ff | 18, 0.837 V | 16.5 MHz | 0 | 1.05 mA |
+
+These come from the model bench runs on commit d02827a (tt, ss) and the blocks-only runs of
+`make choice` on commit ccc4ac6 (ff), all with the extracted ring.
 
 #### Loop choice
 
@@ -184,19 +185,20 @@ command gives a new choice from the new tuning tables and tuning path. `CHOICE_R
 model or ring bench runs instead (a ring run's tuning table replaces the model bench's at its
 corner).
 
-The choice below comes from the model bench runs of commits cc6783c (tt, ss) and d1cdeaa (ff), both
-on the earlier filter. These are the model's figures.
+The choice below comes from the blocks-only model bench runs at tt, ss and ff on commit ccc4ac6,
+with the tuning mirror of gain 28 and the earlier filter. These are the model's figures.
 
 | design | worst margin tt, ss, ff | top crossover at ss | closed-loop 3 dB at ss | modulator at ss | MIM |
 |---|---|---|---|---|---|
-| before: xnb 16, R1 15.0 kohm, C1 70.0 pF, R3 22.7 kohm, C3 0.1 pF | 56.0, 51.9, 59.7 deg | 1.28 MHz | 2.54 MHz | 11.3 ps | 35,292 um2 |
-| chosen: xnb 32, R1 22.8 kohm, C1 61.8 pF, R3 4.9 kohm, C3 0.1 pF | 61.1, 57.7, 63.5 deg | 0.97 MHz | 1.78 MHz | 7.7 ps | 31,241 um2 |
+| before: xnb 32, R1 22.8 kohm, C1 61.8 pF, R3 4.9 kohm, C3 0.1 pF | 63.2, 58.0, 65.3 deg | 1.10 MHz | 1.95 MHz | 8.5 ps | 31,241 um2 |
+| chosen: xnb 48, R1 30.0 kohm, C1 50.9 pF, R3 4.9 kohm, C3 0.05 pF | 62.2, 57.0, 64.4 deg | 0.95 MHz | 1.67 MHz | 6.9 ps | 25,817 um2 |
 
 Resistances and capacitances are typical values, and C3 is the MIM device beside the V-to-I's
-gate. The earlier filter has only 51.9 deg at ss once the tuning path is counted. The choice puts R3
-at the shortest length of its grid. The tuning path's own pole and delay already take the
-modulator's noise down above the crossover, and a lower R3C3 pole only costs margin. With a V-to-I
-whose pole sits at 33 MHz or above, the choice must be run again.
+gate. The higher tuning gain put the earlier filter's crossover 10% above its target at ss, so the
+choice takes the pump down to 0.83 ibias and raises R1. R3 and C3 sit at the smallest values of
+their grid, because the V-to-I's own pole already takes the modulator's noise down above the
+crossover, and a lower R3C3 pole only costs margin. The model bench on the chosen design gives
+62.2 and 57.0 deg at tt and ss (commit d02827a).
 
 ### Quadrature over mismatch
 
