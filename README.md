@@ -119,7 +119,8 @@ pump count before the loop choice (Loop model below); the loop bench has not bee
 
 The model bench measures every block at the corner and runs the loop model on those figures. The
 figures below come from the model bench with the filter and pump count of the loop choice below
-(extracted ring, other blocks schematic) on commit d02827a. ff has not been run on that design yet.
+(extracted ring, other blocks schematic) on commit d02827a. At ff the model bench stops on that
+design, because the filter fit misses its 100 MHz point by 6.6% (`signoff/pending` has the figures).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
