@@ -17,7 +17,7 @@ COUNT_RESOLUTION = 0.0048  # 256-cycle count, each end moved up to one oscillato
 COMMIT = 0.011  # ratio commit kept without a new band search
 DRIFT = 0.02  # band drift over supply and temperature
 CLOCK_LOAD = "20f"  # each of clk and clkb
-PUMP_LOAD = "w=4 l=4 m=48 mult=48"  # the pump's input units, xnb of charge_pump
+PUMP_LOAD = "w=4 l=4 m=32 mult=32"  # the pump's input units, xnb of charge_pump
 THERMOMETER_TC = 0.01  # per kelvin, referred to 27 C
 TEMPERATURE_TOLERANCE = 0.5
 

@@ -10,8 +10,8 @@ xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * finger counts drifts by several percent. m copies the unit exactly and costs one device evaluation, not N.
 * icp is 40 nfet units and the offset 6, so icp = 40 ibias / (m of xnb), with the offset at 15% of icp whatever that m
 * is. The other bias branches count in units of ibias/(m of xnb) as well, so they carry 16/m of their former current.
-xnb nbx ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48 mult=48 $ 48 units take ibias, so icp = 0.83 ibias (8.4 uA at tt), chosen in the loop model for a 0.95 MHz crossover at ss, L=4 for output resistance
-xnb_cas ibias vcas nbx vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6 mult=6 $ eight units a cascode, as on the down sink
+xnb nbx ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 $ 32 units take ibias, so icp = 1.25 ibias (12.6 uA at tt), chosen in the loop model for a 1.0 MHz crossover at ss, L=4 for output resistance
+xnb_cas ibias vcas nbx vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ eight units a cascode, as on the down sink
 xpb_sink pbx ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8 $ eight units
 xpb_cas pb vcas pbx vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ eight units a cascode
 xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ two pfet units, wide for headroom at vctrl 1.25 V

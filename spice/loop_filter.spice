@@ -1,7 +1,7 @@
 .subckt loop_filter vdd vss vctrl vtune preset
 
 * ZERO
-xr1 vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=129.1 $ 30.0 kohm at tt, icp x R1 and the zero chosen in the loop model, same segment as the bias string
+xr1 vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=97.7 $ 22.8 kohm at tt, icp x R1 and the zero chosen in the loop model, same segment as the bias string
 xc1_1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
 xc1_2 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
 xc1_3 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
@@ -29,14 +29,20 @@ xc1_24 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
 xc1_25 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
 xc1_26 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
 xc1_27 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
-xc1_28 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1, 28 tiles make 50.9 pF at tt
+xc1_28 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
+xc1_29 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
+xc1_30 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
+xc1_31 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
+xc1_32 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
+xc1_33 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1
+xc1_34 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 30 um tile of C1, 34 tiles make 61.8 pF at tt
 
 * RIPPLE
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34 $ 1.2 pF, C1/C2 of 42
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34 $ 1.2 pF, C1/C2 of 51
 
 * THIRD POLE
-xr3 vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=20 $ 4.9 kohm, pole near 70 MHz; the model finds the V-to-I's own pole filters enough, and margin costs more
-xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.05 pF, the smallest of the model's grid; the V-to-I's own gate sets the pole
+xr3 vctrl vtune vss sky130_fd_pr__res_high_po w=1.41 l=20 $ 4.9 kohm, pole near 60 MHz; the model finds the V-to-I's own pole and delay filter enough, and margin costs more
+xc3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF beside the V-to-I's 0.33 to 0.47 pF gate
 
 * PRESET
 * vmid is 0.472 of the supply (0.85 V at 1.8 V). C1 gets its own switch so the preset settles in about 2 us.
