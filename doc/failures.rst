@@ -568,6 +568,30 @@ Loop model
   what remains is -19 to -35 mV over the corners.
 - **With the first loop's pump the phase margin at ss was 54.0 degrees.** The crossover was
   1.63 MHz. The pump at 25 uA (21 uA at ss) brings it to 0.88 MHz and 64.9 degrees.
+- **The tuning path cost phase margin once the model counted it.** From vtune to the ring
+  current the former V-to-I had a 17 to 26 MHz pole and 12 to 16 ns of excess delay, which
+  cost 6.5 to 9.6 degrees at the crossover, and the former filter then gave 51.9 degrees at ss
+  against 55 (model bench, extracted ring). Fix: the model carries the path's pole and delay,
+  read by an AC run in the model bench, and the loop is chosen with them (make choice): 32
+  pump units, R1 22.8 kohm, C1 61.8 pF, R3 4.9 kohm and C3 7 um.
+- **The model bench lost the tuning path when the V-to-I changed.** It read v(vbp), which no
+  longer carries tuning, and its ring had no vr. Fix: the current from the V-to-I's vr into
+  the ring's, through a zero-volt source.
+- **The new tuning path's magnitude never falls.** The degeneration resistor's own capacitance
+  holds it at 0.95 or more and lifts it to about 1.3 at 1 GHz, so no pole can be read from the
+  magnitude. Fix: the pole is taken where the phase lags 45 degrees (12.96 MHz at ss and
+  15.48 MHz at tt at the lock point, model bench on the tuning gain of 28).
+- **A loop chosen for the least modulator noise stopped the model bench at ff.** With the
+  tuning gain of 28 the choice moved to 48 pump units, R1 30 kohm (129 um), C1 50.9 pF and C3
+  5 um, which gave 11.66 ps at ss (model bench at ss, extracted ring), but at ff the fitted
+  filter missed the measured admittance by 6.6% at 100 MHz against the fit's 5%, so phase
+  margin and relock were not measured there. Not kept: the design stays at 32 pump units, R1
+  22.8 kohm and C3 7 um, whose fit holds at every corner. The long R1's own capacitance is
+  the first suspect.
+- **The logic bench's failing calibration case started to pass.** It scaled its oscillator so
+  that band 0 ran at 0.92 of the target at the middle voltage. With Kvco/f at 0.21 to 0.23 per
+  volt band 0 then reached 1030.7 MHz at 1.25 V against a 1030.0 MHz target. Fix: the case
+  scales from band 0 at 1.25 V to 0.97 of the target, so calibration still cannot succeed.
 
 Noise estimate
 --------------
