@@ -338,19 +338,24 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - high
      - A filtered fixed gate for the ring source, the tuning current on a gate of its own, and
        band_hold kept with a higher Kvco/f.
-     - Open (``omel:spec:jitter``). The noise estimate names its ten largest devices at 1 MHz.
-       A fourth attempt lost band_hold at ff (Oscillator in the design failures notes).
+     - The ring's fixed current goes through a 200 kohm, 29 pF low pass onto vbp, bypassed
+       while preset is held, and the tuning current reaches vr through a mirror of gain 28.
+       The noise estimate at ss names its ten largest devices before and after (Oscillator in
+       the design failures notes): -76.0 to -95.97 dBc/Hz at 1 MHz at 850 MHz (schematic ring).
+       jitter is 11.89 ps at ss (model bench on the kept loop, extracted ring, estimate from
+       simulated sensitivities and device noise); band_hold 0.051, 0.034 and 0.119 V at tt, ss
+       and ff (band_hold bench, extracted ring).
    * - U3
      - The modulator gives 10.5 of the 15 ps at ss.
      - medium
      - The model chooses icp x R1, R3 and C3 for the lowest jitter at the worst fraction at
        ss, with phase margin of 57 degrees or more.
      - ``make choice`` (``omel/choice.py``) with model bench runs at tt, ss and ff: xnb at 32
-       units, R1 22.8 kohm, C1 61.8 pF, R3 4.9 kohm. The modulator's share at ss fell from 10.5 to
-       7.7 ps and phase margin is 57.0 deg or more at tt, ss and ff (model bench, commits 5b1b3e3
-       and 3636b6d).
-       Jitter stays open (``omel:spec:jitter``) on the oscillator's bias path. The choice must be
-       run again with the oscillator's new Kvco and tuning path.
+       units, R1 22.8 kohm, C1 61.8 pF, R3 4.9 kohm, C3 7 um. On the present V-to-I the
+       modulator gives 8.47 ps at ss and phase margin is 63.19 and 57.96 deg at tt and ss
+       (model bench). A rerun of the choice on the present V-to-I picked 48 units and R1 30 kohm
+       (6.89 ps), but its filter fit missed at ff, so it was not kept (Loop model in the design
+       failures notes).
    * - U4
      - Quadrature at ss misses, and signoff judged the row at tt only.
      - high
@@ -363,8 +368,9 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - At ss, 1.71 V, -40 C band 1's lock window reaches 0.39 V, where the V-to-I has no gain.
      - high
      - The V-to-I keeps Kvco/f of 0.16 per volt down to 0.45 V there.
-     - Open (``crossing_loop``). ``make crossings`` now runs the model and band_hold benches. The
-       model bench at ss_cold still stops on band 1's window from 0.390 V (commit 3636b6d).
+     - Open (``crossing_loop``). ``make crossings`` now runs the model and band_hold benches.
+       The ring bench at ss_cold gave Kvco/f down to 0.128 per volt with the present tuning
+       path (gain 24), and the model bench has not been run there on it.
    * - U6
      - model_agreement is 21.4 to 24.8% on the extracted ring.
      - medium
@@ -385,20 +391,21 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - high
      - A switch across the filter's resistor while preset is held; a start-up bench from
        enable through band search.
-     - The ``startup`` bench (project row ``startup_band``, outside CI) keeps the model's band at
-       tt and ss since the bench reads the ring's settled frequency after 0.4 us, and kept it at
-       ff before that change (``startup_bench`` in ``signoff/pending``). The filter itself is not
-       in the design yet.
+     - The filter's resistor has a transmission gate across it while preset is held, and the
+       ring current settles within 0.5% by 1.2 to 1.8 us at tt, ss, ff and ss_cold, with a
+       0.023 to 0.039% step when preset falls (bias_settle bench, tuning gain of 24). The
+       ``startup`` bench (project row ``startup_band``, outside CI) keeps the model's band at
+       tt and ss since it reads the ring's settled frequency after 0.4 us (``startup_bench``
+       in ``signoff/pending``). The model's start-up cases carry no bias settling yet.
    * - V2
      - A tuning pole down to 10 MHz costs 6.5 degrees at the crossover.
      - high
      - The tuning pole stays at 33 MHz or above and is counted in phase margin.
      - The model bench measures the tuning path at the lock point (a pole and an excess delay)
-       and the model counts both in phase margin and jitter. Today's V-to-I has its pole at 17.6
-       to 26.2 MHz with 11.8 to 15.8 ns of excess delay, 4.9 to 7.9 deg at the crossover. Phase
-       margin is 61.1, 57.0 and 63.5 deg at tt, ss and ff (model bench, commits 5b1b3e3 and
-       3636b6d); the earlier filter had 51.9 deg at ss once the path was counted. Of the
-       crossings only ss_cold was run, and there the bench stops (U5).
+       and the model counts both in phase margin and jitter. The present V-to-I lags as a
+       12.96 MHz pole at ss and 15.48 MHz at tt, against the plan's 33 MHz (``tuning_pole`` in
+       ``signoff/pending``). Phase margin is 63.19 and 57.96 deg at tt and ss (model bench,
+       extracted ring). The crossings were not run on this V-to-I.
    * - V3
      - 60 minutes of CI cannot hold every row and fault.
      - high
@@ -414,4 +421,6 @@ were added on a second reading. Rows whose test is not built yet name their row 
        12.6 ps.
      - medium
      - The jitter split is restated from the measured oscillator noise.
-     - Open (``omel:spec:jitter``).
+     - The oscillator reaches -95.97 dBc/Hz at ss (noise estimate, schematic ring), and jitter
+       is 11.89 ps: modulator 8.47, bias path 7.48, ring 2.68, pump 2.27, R1 1.01 and R3
+       0.51 ps (model bench at ss, extracted ring).

@@ -118,37 +118,51 @@ pump count before the loop choice (Loop model below); the loop bench has not bee
 ### Loop model
 
 The model bench measures every block at the corner and runs the loop model on those figures. The
-figures below come from the model bench with the filter and pump count of the loop choice below
-(extracted ring, other blocks schematic) on commit d02827a. At ff the model bench stops on that
-design, because the filter fit misses its 100 MHz point by 6.6% (`signoff/pending` has the figures).
+figures below come from the model bench on commit 72bfa36 (extracted ring, other blocks schematic),
+with the pump at 32 units and the filter of the loop choice below. The ff column comes from the
+sign-off run.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 62.2 deg (band 31) | 57.0 deg (band 31) | | model |
-| crossover and closed-loop 3 dB at the top of the gain spread | | 0.861, 1.44 MHz | 0.951, 1.67 MHz | | model |
-| tuning path: pole, excess delay | | 15.5 MHz, 0 | 13.0 MHz, 0 | | model bench, AC run |
-| phase that the tuning path takes at the worst crossover | | 3.2 deg | 4.2 deg | | model |
-| relock after a 100 us reference absence (`relock`) | 20 us | 3.92 us | 4.39 us | | model |
-| integrated jitter, 10 kHz to 50 MHz (`jitter`) | 15 ps at ss | | 11.66 ps | | model |
-| icp, icp x R1 | | 8.41 uA, 0.252 V | 8.52 uA, 0.302 V | | model bench |
+| phase margin, worst band and gain end (`phase_margin`) | 55 deg | 63.19 deg | 57.96 deg (band 31) | | model |
+| crossover and closed-loop 3 dB at the top of the gain spread | | | 1.10, 1.95 MHz | | model |
+| tuning path: pole, excess delay | | | 12.96 MHz, 0 | | model bench, AC run |
+| relock after a 100 us reference absence (`relock`) | 20 us | 3.6 us | 4.04 us | | model |
+| integrated jitter, 10 kHz to 50 MHz (`jitter`, `jitter_stretch`) | 15 ps, goal 12 ps, at ss | | 11.89 ps | | model |
+| icp, Kvco/f at the lock point | | 12.6 uA, 0.2224 per volt | 12.76 uA, 0.2136 per volt | | model bench |
 
 The jitter rows are judged at ss only, so the model bench makes its noise estimate there and
 prints no jitter figure at tt or ff. The jitter figures are estimates from simulated sensitivities
-and device noise. At ss the worst fraction is 8.65625. The split there is given below, on the former bias with the
-earlier loop choice (model bench at ss on commit 3636b6d) and on the filtered fixed current with a
-tuning mirror of gain 28 and the present loop choice (model bench at ss on commit d02827a).
+and device noise. At ss the worst fraction is 8.65625. The split there is given below, on the former
+bias with the earlier loop choice (model bench at ss on commit 3636b6d) and on the filtered fixed
+current with a tuning mirror of gain 28 and the kept loop (model bench at ss on commit 72bfa36).
 
 | source | former bias | filtered bias, gain 28 |
 |---|---|---|
-| oscillator's bias path | 69.1 ps | 8.5 ps |
-| modulator (worst fraction) | 7.7 ps | 6.9 ps |
-| ring's own devices | 4.7 ps | 2.9 ps |
-| pump | 2.2 ps | 2.4 ps |
-| R1 | 1.0 ps | 1.2 ps |
-| R3 | 0.5 ps | 0.6 ps |
-| total | 69.7 ps | 11.7 ps |
+| oscillator's bias path | 69.1 ps | 7.48 ps |
+| modulator (worst fraction) | 7.7 ps | 8.47 ps |
+| ring's own devices | 4.7 ps | 2.68 ps |
+| pump | 2.2 ps | 2.27 ps |
+| R1 | 1.0 ps | 1.01 ps |
+| R3 | 0.5 ps | 0.51 ps |
+| total | 69.7 ps | 11.89 ps |
 
-The jitter row (15 ps) and the stretch goal (12 ps) are both met at ss, the latter by 0.34 ps.
+The noise estimate at ss and 850 MHz (`make noise NOISE_MHZ=850`, schematic ring) names the largest
+devices at 1 MHz. On the former bias the oscillator gave -75.97 dBc/Hz, and on the filtered bias
+with the tuning mirror of gain 28 it gives -95.97 dBc/Hz (bias -96.82, ring -103.46).
+
+| rank | former bias | share | filtered bias, gain 28 | share |
+|---|---|---|---|---|
+| 1 | xv2i.xfixed_in | 40.4% | xv2i.xfold | 68.1% |
+| 2 | xbias.xvco_feed | 20.1% | xv2i.xrtune | 14.4% |
+| 3 | xbias.xout_vco | 14.0% | xv2i.xrfilter | 6.4% |
+| 4 | xv2i.xfixed | 6.8% | xv2i.xtune | 2.5% |
+| 5 | xbias.xsense | 3.6% | xv2i.xtsrc | 2.5% |
+| 6 | xv2i.xdiode | 2.4% | xv2i.xstarve | 1.7% |
+| 7 | xv2i.xsink_in | 2.3% | xv2i.xfixed_in | 1.5% |
+| 8 | xbias.xgain | 1.6% | xbias.xvco_feed | 0.75% |
+| 9 | xbias.xvco_load | 1.3% | xv2i.xrvbn | 0.7% |
+| 10 | xv2i.xsink | 1.2% | xbias.xout_vco | 0.5% |
 
 We measure the tuning path in an AC run of bias_ref, vco_v2i and the ring at its balance point, from
 vtune to the tuning current, read in a zero-volt source between the V-to-I's vr and the ring's vr, at
@@ -169,7 +183,8 @@ them yet.
 | ff | 18, 0.837 V | 16.5 MHz | 0 | 1.05 mA |
 
 These come from the model bench runs on commit d02827a (tt, ss) and the blocks-only runs of
-`make choice` on commit ccc4ac6 (ff), all with the extracted ring.
+`make choice` on commit ccc4ac6 (ff), all with the extracted ring. Those commits have this
+commit's V-to-I and ring, and the lock point does not depend on the pump or the filter.
 
 #### Loop choice
 
@@ -186,20 +201,19 @@ command gives a new choice from the new tuning tables and tuning path. `CHOICE_R
 model or ring bench runs instead (a ring run's tuning table replaces the model bench's at its
 corner).
 
-The choice below comes from the blocks-only model bench runs at tt, ss and ff on commit ccc4ac6,
-with the tuning mirror of gain 28 and the earlier filter. These are the model's figures.
+The table below comes from the blocks-only model bench runs at tt, ss and ff on commit ccc4ac6,
+with the tuning mirror of gain 28. These are the model's figures.
 
 | design | worst margin tt, ss, ff | top crossover at ss | closed-loop 3 dB at ss | modulator at ss | MIM |
 |---|---|---|---|---|---|
-| before: xnb 32, R1 22.8 kohm, C1 61.8 pF, R3 4.9 kohm, C3 0.1 pF | 63.2, 58.0, 65.3 deg | 1.10 MHz | 1.95 MHz | 8.5 ps | 31,241 um2 |
-| chosen: xnb 48, R1 30.0 kohm, C1 50.9 pF, R3 4.9 kohm, C3 0.05 pF | 62.2, 57.0, 64.4 deg | 0.95 MHz | 1.67 MHz | 6.9 ps | 25,817 um2 |
+| kept: xnb 32, R1 22.8 kohm, C1 61.8 pF, R3 4.9 kohm, C3 0.1 pF | 63.2, 58.0, 65.3 deg | 1.10 MHz | 1.95 MHz | 8.5 ps | 31,241 um2 |
+| chosen on gain 28: xnb 48, R1 30.0 kohm, C1 50.9 pF, R3 4.9 kohm, C3 0.05 pF | 62.2, 57.0, 64.4 deg | 0.95 MHz | 1.67 MHz | 6.9 ps | 25,817 um2 |
 
 Resistances and capacitances are typical values, and C3 is the MIM device beside the V-to-I's
-gate. The higher tuning gain put the earlier filter's crossover 10% above its target at ss, so the
-choice takes the pump down to 0.83 ibias and raises R1. R3 and C3 sit at the smallest values of
-their grid, because the V-to-I's own pole already takes the modulator's noise down above the
-crossover, and a lower R3C3 pole only costs margin. The model bench on the chosen design gives
-62.2 and 57.0 deg at tt and ss (commit d02827a).
+gate. The second row is what `make choice` gives on the present V-to-I. Its filter did not fit the
+measured admittance at ff (6.6% at 100 MHz against the fit's 5%), so the model bench stopped there,
+and the design keeps the first row, chosen on the former V-to-I, which meets 57 deg at every corner
+and 15 ps at ss. The first row's crossover at ss is 10% above the choice's target of 1.0 MHz.
 
 ### Quadrature over mismatch
 
