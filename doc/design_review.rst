@@ -395,8 +395,10 @@ were added on a second reading. Rows whose test is not built yet name their row 
        ring current settles within 0.5% by 1.2 to 1.8 us at tt, ss, ff and ss_cold, with a
        0.023 to 0.039% step when preset falls (bias_settle bench, tuning gain of 24). The
        ``startup`` bench (project row ``startup_band``, outside CI) keeps the model's band at
-       tt and ss since it reads the ring's settled frequency after 0.4 us (``startup_bench``
-       in ``signoff/pending``). The model's start-up cases carry no bias settling yet.
+       ss on the filtered bias, with the ring's fixed current within 0.04% of its final value
+       at the first trial (commit 02550af's circuits); tt and ff were run on the former bias
+       only (``startup_bench`` in ``signoff/pending``). The model's start-up cases carry no
+       bias settling yet.
    * - V2
      - A tuning pole down to 10 MHz costs 6.5 degrees at the crossover.
      - high

@@ -510,6 +510,13 @@ one block at a time, and each block's own bench stood in for pinning a failure t
 - **Settling read from single cycles never settled.** The modulator swings the phase error by
   about 1 ns from cycle to cycle, so no single cycle stays within 100 ps of the final mean.
   Fix: settling and overshoot are read from a 10-cycle moving mean.
+- **The loop bench refused every corner once the ring's supply node became a port.** The
+  static operating point that starts the whole-loop runs holds the V-to-I without the ring, so
+  vr floated at vdd there and the runs started from it. The ring then ran 4.7% fast for about
+  400 ns at tt (1078 MHz against 1031 MHz from 240 ns on, band 8), and the loop bench stopped on
+  its free-run check (clean-clone CI run of commit 02550af). Started at 0 V with the ring's
+  own nodes it ran 1.6% slow and had not settled by 600 ns. Fix: vr starts at 0.75 of vdd,
+  which gave 1031 MHz from 40 ns on, and the later runs take it from the first free run.
 
 Output sequences
 ----------------

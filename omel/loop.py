@@ -52,8 +52,9 @@ SET_NODES = {
     "xpll.xbuf.a": 0.57, "xpll.xbuf.ctl": 0.38,  # near their operating point, since the duty loop settles in about 100 ns
     "xpll.xbuf.lpk": 0.5, "xpll.xbuf.lpkb": 0.5,
     "xpll.i": 0, "xpll.ib": 1, "xpll.q": 0, "xpll.qb": 1,  # the divide-by-two keeps a state with i equal to ib
+    "xpll.vr": 0.75,  # the ring's supply, which floats at vdd in the static blocks' operating point
 }
-SLOW_NODES = ("xpll.xbuf.a", "xpll.xbuf.ctl", "xpll.xbuf.lpk", "xpll.xbuf.lpkb")  # taken from the first free run
+SLOW_NODES = ("xpll.xbuf.a", "xpll.xbuf.ctl", "xpll.xbuf.lpk", "xpll.xbuf.lpkb", "xpll.vr")  # taken from the first free run
 START_OFFSETS = (0.0, 0.1e-3, 0.4e-3, 3e-3, 30e-3)  # start voltages of the sweep, above the lock voltage
 START_TIME = 5e-9
 ALIGN_AFTER = 10e-9
