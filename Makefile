@@ -108,11 +108,20 @@ noise:
 # each runs from a configuration under build/ that holds only its bench.
 BIAS_CORNERS ?= tt,ss,ff
 
-tuning_pole bias_settle:
+bias_settle:
 	mkdir -p build
 	printf '%s\n' 'include = "signoff/omel.limits.toml"' '[library]' 'cells = ["bias_ref", "vco_v2i"]' \
 		'schematic = "spice/{cell}.spice"' '[[bench]]' 'name = "$@"' \
 		'command = "$(PYTHON) benches/$@.py"' 'cell = ["bias_ref", "vco_v2i"]' > build/$@.toml
+	signoff sim build/$@.toml $@ --corner $(BIAS_CORNERS) --out build/signoff/$@
+
+# The tuning path is read through the drawn ring at its balance point, as the model bench reads it.
+tuning_pole: layout
+	mkdir -p build
+	printf '%s\n' 'include = "signoff/omel.limits.toml"' '[library]' 'cells = ["bias_ref", "vco_v2i", "vco_ring"]' \
+		'schematic = "spice/{cell}.spice"' '[[cell]]' 'name = "vco_ring"' 'layout = "build/layout/vco_ring.gds"' \
+		'extracted = "build/layout/vco_ring.spice"' '[[bench]]' 'name = "$@"' \
+		'command = "$(PYTHON) benches/$@.py"' 'cell = ["bias_ref", "vco_v2i", "vco_ring"]' > build/$@.toml
 	signoff sim build/$@.toml $@ --corner $(BIAS_CORNERS) --out build/signoff/$@
 
 # The spur row is judged at the slow corner, so the plot is made there.

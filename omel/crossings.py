@@ -55,8 +55,10 @@ BENCHES = {
                     "pm_worst_band", "top_crossover_mhz", "top_bandwidth_mhz", "relock_us", "mash_worst_ps", "jitter_ps"),
                    cores=2, environment={"OMEL_MODEL_JITTER": "1"}),
 }
-# The loop bench is left out: its whole transistor run takes about 45 CPU minutes a corner, so the lock
-# rows at the crossings would add three hours of CPU time to this sweep.
+# The loop bench is the whole transistor loop, about 45 CPU minutes a crossing (three hours over the four),
+# so its runs start first: they set the length of the sweep.
+BENCHES["loop"] = Bench("every block (whole transistor loop)",
+                        ("band", "lock_error_ps", "model_error_pct", "lead_ps", "power_mw", "split"))
 
 # The likeliest failures run first, so a run cut short still has them.
 FIRST = [("divider", "ss_cold"), ("div2_start", "ss_cold"), ("ring", "ff_hot"), ("divider", "ff_hot"),
@@ -90,7 +92,8 @@ class Run:
 
 
 def order(benches, crossings):
-    chosen = [(bench, crossing) for bench, crossing in FIRST if bench in benches and crossing in crossings]
+    longest = [("loop", crossing) for crossing in crossings if "loop" in benches]
+    chosen = longest + [(bench, crossing) for bench, crossing in FIRST if bench in benches and crossing in crossings]
     rest = [(bench, crossing) for crossing in crossings for bench in benches if (bench, crossing) not in chosen]
     return [Run(bench, crossing) for bench, crossing in chosen + rest]
 

@@ -1,6 +1,7 @@
 """Figures of omel_ctrl's stock OpenROAD flow, and the routed delays of its controls."""
 
 import json
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -140,6 +141,18 @@ class ControlDelays:
     insertion: float        # s, input bridges: the fb_clk tree
     clock_to_output: float  # s, the logic's delay past the tree to the latest divider control
     divider: float          # s, fb_clk port to the latest divider control
+
+
+def delays_at(corner, path=DELAYS):
+    """The routed delays for a bench at a corner: a locked corner's own, and at a crossing those of the
+    crossing's devices (SIGNOFF_PROCESS, ss or ff), the flow having run at the slow and fast corners only."""
+    try:
+        corners = json.loads(Path(path).read_text())["corners"]
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise FlowError(f"no routed control delays in {path}: {error!r}") from None
+    if corner not in corners:
+        corner = os.environ.get("SIGNOFF_PROCESS", corner)
+    return control_delays(corner, path)
 
 
 def control_delays(corner, path=DELAYS):

@@ -75,7 +75,7 @@ WRAPPER_MODULE = "omel_ctrl_cosim"
 LOGIC_INPUTS = ("rst_n", "ref", "fb_clk")  # MSB first, as d_cosim lists a vector
 LOGIC_OUTPUTS = ("bias_en", "pfd_rst", "pump_en", "preset", "gate_en", "band4", "band3", "band2", "band1", "band0",
                  "div_ext1", "div_ext0", "div_p3", "div_p2", "div_p1", "div_p0")
-# Bridge delays stand in for the routed logic at the bench's corner (flow.control_delays): the input
+# Bridge delays stand in for the routed logic at the bench's corner (flow.delays_at; at a crossing, its devices' corner): the input
 # bridges carry the fb_clk tree and d_cosim the rest of the path to the divider controls.
 LOGIC_EDGE = 100e-12
 LATCH_DELAY = 1e-12
@@ -478,7 +478,7 @@ def loop_deck(setup, vstart, stop, reference, logic, analog, settled=None, watch
     loads = "\n".join(f"cload_{phase} clk_{phase} 0 {LOAD}" for phase in (0, 90, 180, 270))
     chain = logic_chain(vdd, logic, LOGIC_INPUTS, [f"{name}_d" for name in LOGIC_INPUTS],
                         [f"{name}_d" for name in LOGIC_OUTPUTS], LOGIC_OUTPUTS, control_levels(setup.band),
-                        flow.control_delays(setup.corner.name))
+                        flow.delays_at(setup.corner.name))
     probes = [*PROBES, *saves]
     watching = ""
     if watch:
@@ -811,7 +811,7 @@ def settling_deck(setup, vstart, stop, reference, logic, analog, curve):
             start[node] = value
     chain = logic_chain(vdd, logic, ("rst_n", "ref"), ("rst_n_d", "ref_d", "osc_d"),
                         [*(f"{name}_d" for name in LOGIC_OUTPUTS), "fb_d"], pins, control_levels(setup.band),
-                        flow.control_delays(setup.corner.name))
+                        flow.delays_at(setup.corner.name))
     volts, hertz = curve
     return f"""omel settling run at {setup.corner.name}, band {setup.band}, start {vstart:.4f} V, behavioural oscillator and dividers
 .include {setup.header}
@@ -854,7 +854,7 @@ def run_settling(setup, vstart, stop, reference, release, curve, delay, name):
     """One run of detector, pump, filter and bias on transistors with the behavioural oscillator and dividers."""
     wrapper = setup.folder / "omel_settling.sv"
     wrapper.write_text(SETTLING_WRAPPER)
-    delays = flow.control_delays(setup.corner.name)
+    delays = flow.delays_at(setup.corner.name)
     logic = build_logic(setup, name, release, extra=[wrapper], top="omel_settling",
                         parameters={"DELAY_PS": max(0, int(round((delay - delays.clock_to_output) * 1e12))),
                                     "INSERTION_PS": int(round(delays.insertion * 1e12))})
@@ -1061,7 +1061,7 @@ def model_agreement(setup, data, label, release, vstart, start_hz):
     nodes = (parameters.lock_voltage(setup.band, start_hz),) * 3
     count = int((time[-1] - feedback[start]) / PERIOD * HEADROOM) + 20
     ratios = model.division_ratios(setup.n_int, setup.n_frac, start + 1 + offset, count)
-    detector_release = release + flow.control_delays(setup.corner.name).clock_to_output + LOGIC_EDGE
+    detector_release = release + flow.delays_at(setup.corner.name).clock_to_output + LOGIC_EDGE
     model_times, model_errors = model.step_response(parameters, setup.band, nodes, feedback[start], detector_release,
                                                     reference, ratios)
     times, errors = lock.phase_errors(reference[reference > release], feedback, PERIOD)

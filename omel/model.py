@@ -226,6 +226,39 @@ class Segment:
         return modes, area
 
 
+# BIAS SETTLING
+@dataclass(frozen=True)
+class BiasSettling:
+    """The ring's frequency from the moment bias_en rises, as a share of its settled value.
+
+    bias_ref starts, and the ring's fixed current, its filter bypassed while preset is held, rises to its
+    final value; the ring's frequency follows its current. Taken as one time constant:
+
+        f(t) / f_settled = max(1 - exp(-(t - on) / tau), floor)
+
+    The floor keeps the plant's ring running in its first nanoseconds, before it gives a feedback edge."""
+
+    on: float  # s, when bias_en rose
+    tau: float  # s
+    floor: float = 0.01
+
+    def __post_init__(self):
+        if not (math.isfinite(self.on) and self.tau > 0 and 0 < self.floor < 1):
+            raise ModelError(f"bias settling {self!r}: on must be a time, tau positive and floor from 0 to 1")
+
+    @classmethod
+    def within(cls, on, settled, share):
+        """The settling that is within share of its final value `settled` seconds after on."""
+        if not (settled > 0 and 0 < share < 1):
+            raise ModelError(f"settled {settled!r} s within {share!r}: both must be positive, share under 1")
+        return cls(on, settled / math.log(1 / share))
+
+    def __call__(self, time):
+        if time <= self.on:
+            return self.floor
+        return max(1 - math.exp(-(time - self.on) / self.tau), self.floor)
+
+
 # PLANT
 class Plant:
     """Detector, pump, filter, ring and divider, advanced from edge to edge."""
@@ -245,9 +278,22 @@ class Plant:
         self._preset = False  # inputs as in a running loop until the logic drives them
         self._pump_en = True
         self._pfd_rst = False
+        self._settling = None  # BiasSettling, or None for a settled bias
         self._next = None
 
     # INPUTS
+    @property
+    def settling(self):
+        return self._settling
+
+    @settling.setter
+    def settling(self, value):
+        self._settling = value
+        self._next = None
+
+    def _scale(self, time):
+        return 1.0 if self._settling is None else self._settling(time)
+
     @property
     def band(self):
         return self._band
@@ -302,7 +348,7 @@ class Plant:
 
     @property
     def frequency(self):
-        return self.parameters.frequency(self._band, self.vtune)
+        return self.parameters.frequency(self._band, self.vtune) * self._scale(self.time)
 
     @property
     def current(self):
@@ -318,7 +364,7 @@ class Plant:
     def _segments(self, until):
         """Walk to `until` and keep the new state or, when until is None, return the time of the feedback edge
         and change nothing. The ring's gain is taken afresh at the start of each piece, which ends at the
-        detector's reset, after MAX_SEGMENT, or at the end."""
+        detector's reset, after MAX_SEGMENT, or at the end; so is the bias settling's share."""
         p = self.parameters
         network = self._networks[self._preset]
         nodes, phase, time = self._nodes, self.phase, self.time
@@ -331,8 +377,9 @@ class Plant:
                 stop = reset_end
             tau = max(0.0, stop - time)
             segment = network.segment(nodes, self._current(up, dn))
-            start_hz = p.frequency(self._band, segment.vtune)
-            slope = p.gain(self._band, segment.vtune)
+            scale = self._scale(time)
+            start_hz = p.frequency(self._band, segment.vtune) * scale
+            slope = p.gain(self._band, segment.vtune) * scale
             if start_hz <= 0:
                 raise ModelError(f"band {self._band} at vtune {segment.vtune:.3f} V: the ring has stopped")
 

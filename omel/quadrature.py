@@ -55,6 +55,9 @@ MEASURE_CYCLES = 6  # output cycles
 BIAS_NODES = ("xbias.pbias", "xbias.nbias", "xbias.pvco", "xbias.sense", "ibias_vco")
 SLOW_NODES = ("vr", "vbn", "vbp", "xbuf.a", *BIAS_NODES)
 FREE_NODES = ("xbuf.a",)  # nodeset only
+# The static operating point leaves the ring's supply node at vdd, where the ring runs about 4% fast, so a
+# search's first run starts it here, as a share of vdd (as the loop bench does).
+VR_START = 0.75
 BIAS_SHIFT = 0.05  # V from the forced start, where a sample's own bias lies within about 20 mV
 START_RETRIES = 3
 START_NUDGE = 0.5e-3  # V of ctl
@@ -649,7 +652,7 @@ def operating_point(header, netlist, folder, band, vtune, target, supply, contro
     Without limit, vtune follows the whole circuit to target (the nominal search). With it, vtune
     stays, and a run more than limit from target is an error."""
     point = Point(vtune, CONTROL_GUESS * supply if control is None else control, target,
-                  supply / 2 if common is None else common, dict(start or {}))
+                  supply / 2 if common is None else common, dict(start or {"vr": VR_START * supply}))
     history = []
     for index in range(TRIALS):
         # The offset moves about 0.1 mV for 10 mV of ctl, so the first run's serves the others.
@@ -664,7 +667,7 @@ def operating_point(header, netlist, folder, band, vtune, target, supply, contro
                                   f"{held.hertz / target - 1:+.1%} from the ring alone")
         # A run whose slow nodes started at the operating point is never taken. The high band's
         # first run starts from the low band's.
-        if point.start and abs(held.residual) <= BALANCE_TOLERANCE:
+        if set(SLOW_NODES) <= set(point.start) and abs(held.residual) <= BALANCE_TOLERANCE:
             return Point(vtune, point.control, held.hertz, held.common, dict(held.averages)), history
         control = secant([(run.point.control, run.residual) for run in history], 0.0, CONTROL_SLOPE_GUESS)
         if not 0 < control < supply:

@@ -46,7 +46,7 @@ def control_delay(setup):
 
     The edge passes the bridges and the logic's output delay, and the kit buffer adds under
     0.2 ns; 1 ns on top covers that with margin."""
-    delays = flow.control_delays(setup.corner.name)
+    delays = flow.delays_at(setup.corner.name)
     return delays.insertion + delays.clock_to_output + loop.LOGIC_EDGE + 1e-9
 
 

@@ -15,10 +15,11 @@ def test_a_missing_table_gives_no_rows(tmp_path):
     assert crossings.rows(tmp_path / "table.md", "ss_cold") == []
 
 
-def test_likely_failures_run_first():
+def test_the_loop_runs_start_first_and_then_the_likely_failures():
     runs = crossings.order(list(crossings.BENCHES), list(crossings.CROSSINGS))
-    first = [(run.bench, run.crossing) for run in runs[:len(crossings.FIRST)]]
-    assert first == crossings.FIRST
+    loops = [("loop", crossing) for crossing in crossings.CROSSINGS]
+    first = [(run.bench, run.crossing) for run in runs[:len(loops) + len(crossings.FIRST)]]
+    assert first == loops + crossings.FIRST
     assert len(runs) == len(crossings.BENCHES) * len(crossings.CROSSINGS)
     assert len({(run.bench, run.crossing) for run in runs}) == len(runs)
 

@@ -84,6 +84,15 @@ def test_control_delays_of_an_unknown_corner_fail(tmp_path):
         flow.control_delays("tt", broken)
 
 
+def test_a_crossing_takes_the_delays_of_its_devices(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert flow.delays_at("ss_cold") == flow.control_delays("ss")
+    assert flow.delays_at("tt") == flow.control_delays("tt")
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    with pytest.raises(flow.FlowError):
+        flow.delays_at("ss_cold")
+
+
 # FLOW METRICS
 def test_metrics_fail_on_a_missing_figure(tmp_path):
     (tmp_path / "6_report.json").write_text(json.dumps({"finish__timing__setup__ws": 0.1}))

@@ -168,6 +168,36 @@ def test_feedback_edge_at_constant_control_voltage():
     assert plant.feedback_edge() == edge and plant.time == edge
 
 
+def test_a_settling_bias_gains_the_cycles_of_its_time_constant():
+    # At constant vtune the ring gains f (T - tau (1 - exp(-T / tau))) cycles in the T after bias_en.
+    p = parameters()
+    hertz, tau, span = p.frequency(12, 0.9), 0.3e-6, 2e-6
+    plant = model.Plant(p, 12, 0.9, time=1e-6)
+    plant.pump_en = False
+    plant.settling = model.BiasSettling(1e-6, tau)
+    cycles = 0
+    while True:
+        plant.start_division(11)
+        if plant.next_feedback() > 1e-6 + span:
+            break
+        plant.feedback_edge()
+        cycles += 11
+    plant.advance(1e-6 + span)
+    expected = hertz * (span - tau * (1 - math.exp(-span / tau)))
+    # The share is taken afresh every MAX_SEGMENT, at the start of each piece: at most half a piece's
+    # cycles early on each piece of the rise.
+    assert cycles + plant.phase == pytest.approx(expected, abs=hertz * model.MAX_SEGMENT)
+    assert plant.frequency == pytest.approx(hertz * (1 - math.exp(-span / tau)), rel=1e-12)
+
+
+def test_bias_settling_within_a_share():
+    settling = model.BiasSettling.within(2e-6, 1.8e-6, 0.005)
+    assert settling(2e-6 + 1.8e-6) == pytest.approx(0.995, rel=1e-12)
+    assert settling(1e-6) == settling.floor == settling(2e-6)
+    with pytest.raises(model.ModelError):
+        model.BiasSettling(0.0, 0.0)
+
+
 def test_band_change_acts_from_the_present_time():
     p = parameters()
     plant = model.Plant(p, 12, 0.9)

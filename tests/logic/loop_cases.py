@@ -10,13 +10,18 @@ from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
 from omel import mash, ring
-from omel.model import LoopParameters, ModelError, Plant
+from omel.model import BiasSettling, LoopParameters, ModelError, Plant
 
 PERIOD = 10e-9
 TARGET_COUNT = 256
 START_VCTRL = 0.45  # the filter at the low end of the control window before the preset pulls it
 WINDOW = (0.45, 1.25)
 RUNAWAY_HZ = 4e9  # a plant past this has left every band, and its edges would stall the bench
+# The ring's current after bias_en, bias_ref's start and the bypassed filter together, is within 0.5% of its
+# final value 1.45, 1.83 and 1.18 us after the enable at tt, ss and ff (bias_settle bench, schematic of
+# bias_ref and vco_v2i); the plant takes the slowest, ss, as one time constant.
+BIAS_SETTLED = 1.83e-6
+BIAS_SHARE = 0.005
 
 # observe bits, from omel_ctrl_bench
 DIV_P, DIV_EXT, BAND = (0, 4), (4, 2), (6, 5)
@@ -111,6 +116,7 @@ class Loop:
         self.feedback_edges = 0
         self.empty_periods = 0  # feedback periods that held no reference edge
         self.on_reference = None  # hook(loop, reference, feedback) before each reference edge that comes first
+        self.bias_on = False
 
     @staticmethod
     def now():
@@ -122,6 +128,10 @@ class Loop:
         band = field(word, BAND)
         if band != plant.band:
             plant.band = band
+        bias = bool(bit(word, BIAS_EN))
+        if bias and not self.bias_on:  # the ring's current rises again from each enable of the bias
+            plant.settling = BiasSettling.within(plant.time, BIAS_SETTLED, BIAS_SHARE)
+        self.bias_on = bias
         for index, name in ((PRESET, "preset"), (PUMP_EN, "pump_en"), (PFD_RST, "pfd_rst")):
             value = bool(bit(word, index))
             if value != getattr(plant, name):
@@ -329,6 +339,7 @@ class Loop:
         old = self.plant
         plant = Plant(parameters, old.band, old.vctrl, time=old.time, nodes=(old.vctrl, old.zero, old.vtune))
         plant.preset, plant.pump_en, plant.pfd_rst = old.preset, old.pump_en, old.pfd_rst
+        plant.settling = old.settling
         plant.phase = old.phase
         plant.start_division(old.ratio)
         self.plant = plant
@@ -395,6 +406,12 @@ async def startup(dut, case, parameters, ratio, limit=60e-6):
     check(case, "detector in reset and preset held until the pump is enabled",
           pump is not None and not loop.changes(PFD_RST, enabled - 1e-9, pump - 1e-12)
           and not loop.changes(PRESET, enabled - 1e-9, pump - 1e-12) and loop.pin(PFD_RST, pump) == 0)
+
+    settling = loop.plant.settling
+    share = settling(loop.trials[0][0] - 256 * PERIOD) if settling and loop.trials else None
+    check(case, "the plant's bias settles from bias_en, and the first trial counts a settled ring",
+          settling is not None and bias is not None and abs(settling.on - bias) < 1e-9 and share > 1 - 1 / TARGET_COUNT,
+          f"ring at {share:.6f} of its settled frequency as the first trial starts" if share else "no settling or no trial")
 
     band, counts = predicted_band(loop.trials)
     kept = field(loop.word, BAND)
