@@ -391,13 +391,21 @@ feedback edge reaches the logic while bias_en is low. The model's filter starts 
 before the preset pulls it to vmid. Register writes change the inputs 1 ps after a reference
 edge.
 
+The model's ring starts again from each rise of bias_en, at its settled frequency times
+1 - exp(-t / tau) (at least 1%). tau puts it within 0.5% of settled 1.83 us after the enable,
+the slowest of the bias_settle bench's figures (1.45, 1.83 and 1.18 us at tt, ss and ff,
+schematic of bias_ref and vco_v2i with the ring's sources, make bias_settle on the circuits of commit
+2a317bf). The start-up cases check that the first trial counts a ring within 1/256 of
+settled.
+
 .. list-table::
    :header-rows: 1
 
    * - case
      - checks
    * - start-up at 8.5, 10.3 and 11.5
-     - lock; at least 4.7 us from bias_en to the first trial; pfd_rst and preset held until
+     - lock; at least 4.7 us from bias_en to the first trial; the first trial counts a
+       settled ring; pfd_rst and preset held until
        the pump is enabled; band as ``search_band`` keeps for the trial counts, and within one
        of the table's choice; each count within 2 of 256 f(vmid) / (N fref); gate at lock and
        not before; STATUS; mean division ratio and vctrl in lock
