@@ -627,12 +627,22 @@ Corner crossings
 ----------------
 
 These come from the benches at the crossings of the corners' ranges (Corner crossings notes,
-extracted ring where the bench holds it). The divider's case is not fixed yet.
+extracted ring where the bench holds it).
 
 - **The divider miscounted with slow devices and low passives.** At ss devices, 105 C, 1.71 V and
   low R and C, the ring reaches 1607.6 MHz, and at 1688 MHz with the control 2.0 ns after fb_clk
   55 of 134 divisions were wrong. The likely cause is the control word arriving after the divider
-  reads it, about 4 oscillator cycles after fb_clk less its setup.
+  reads it, about 4 oscillator cycles after fb_clk less its setup. With the routed control at
+  1.81 ns and the present ring (1660 MHz test clock) nothing is miscounted, so the divider was
+  left as it is.
+- **band_hold misses with slow devices and low passives.** On the filtered bias the drift at a
+  fixed band and control voltage reaches 7.41% there, and band 15, a band in range, needs 0.378 V
+  when chosen cold at 1.71 V and held hot at 1.89 V. Not fixed: it stands in signoff/pending.
+- **The loop bench found no routed delays at a crossing.** The flow times the logic at tt, ss and
+  ff. Fix: a crossing takes the delays of its own devices.
+- **The quadrature search ran the ring 3.9% fast at ss, -40 C.** Its first run started from the
+  static operating point, where the ring's supply node vr sits at vdd. Fix: that run starts vr at
+  0.75 of vdd, as the loop bench does.
 - **The pump's cascode bias stayed off after power-up.** Its pb and vcas nodes held each other
   off, at every corner and crossing, and at ff with high R and C a DC sweep of the idle pump
   landed in the same state (-30.1% of up/down mismatch). vcas now has its own copy of ibias
