@@ -51,6 +51,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.report_cpu()
     except (hold.HoldError, ring.RingError, spice.SimulationError, ValueError, OSError) as error:
         print(f"band_hold bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -63,6 +63,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.report_cpu()
     except (start.StartError, spice.SimulationError, ValueError, OSError) as error:
         print(f"div2_start bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -73,6 +73,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.report_cpu()
     except (divider.DividerError, ring.RingError, spice.SimulationError, ValueError, OSError) as error:
         print(f"divider bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,8 +4,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
+sys.path.insert(0, str(ROOT))
 
 import runner  # noqa: E402
+from omel import spice  # noqa: E402
 
 
 def main():
@@ -31,6 +33,7 @@ def main():
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     print(f"checks = {bench['checks']}")
     print(f"failures = {bench['failures']}")
+    spice.report_cpu()
     return 0
 
 

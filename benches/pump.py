@@ -296,6 +296,7 @@ def clip(time, value, start, stop):
 if __name__ == "__main__":
     try:
         main()
+        spice.report_cpu()
     except (BenchError, pump.PumpError, ring.RingError, spice.SimulationError, ValueError, OSError) as error:
         print(f"pump bench: {error}", file=sys.stderr)
         sys.exit(1)

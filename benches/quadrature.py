@@ -123,6 +123,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.report_cpu()
     except (quad.QuadratureError, ring.RingError, BlockError, spice.SimulationError, ValueError, OSError) as error:
         print(f"quadrature bench: {error}", file=sys.stderr)
         sys.exit(1)

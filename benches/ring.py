@@ -55,6 +55,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.report_cpu()
     except (ring.RingError, spice.SimulationError, ValueError, OSError) as error:
         print(f"ring bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1073,6 +1073,7 @@ def model_agreement(setup, data, label, release, vstart, start_hz):
 def entry():
     try:
         main()
+        spice.report_cpu()
     except (BenchError, ring.RingError, spice.SimulationError, ValueError, OSError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -221,6 +221,7 @@ def main():
 def entry():
     try:
         main()
+        spice.report_cpu()
     except (RuntimeError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

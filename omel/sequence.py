@@ -478,6 +478,7 @@ def main(argv=None):
 def entry(argv=None):
     try:
         main(argv)
+        spice.report_cpu()
     except (loop.BenchError, ring.RingError, spice.SimulationError, ValueError, OSError) as error:
         print(f"sequence bench: {error}", file=sys.stderr)
         sys.exit(1)

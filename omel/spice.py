@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import signal
 import subprocess
 import time
@@ -150,3 +151,10 @@ def read_table(path, columns):
     if data.shape[1] != 2 * columns or data.shape[0] < 2:
         raise SimulationError(f"{path} holds {data.shape[1]} columns, not {2 * columns}")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def report_cpu():
+    """CPU minutes of the bench and of every simulation it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_min = {(own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60:.2f}")

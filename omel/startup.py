@@ -297,6 +297,7 @@ def main():
 def entry():
     try:
         main()
+        spice.report_cpu()
     except (StartupError, loop.BenchError, ring.RingError, spice.SimulationError, flow.FlowError, ValueError,
             OSError) as error:
         print(f"startup bench: {error}", file=sys.stderr)
