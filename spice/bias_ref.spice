@@ -52,7 +52,7 @@ xvstart_p1 vstart_s en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as
 xvstart_p2 vstart vss vstart_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
 xvstart_n vstart vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the length of xsense, so fully on at its running vref
 xvstart_off vstart en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds vstart low while stopped
-xvkick pvco vstart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the loop takes any leakage off xgain, as with xvco_kick
+xvkick pvco vstart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a quarter of xvco_kick's length for a strong start; off once vref is up, its leakage the loop takes off xgain
 xout_vco vco_out pvco vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 0.87 of xvco_feed, 9.6 uA at tt
 * A weak copy of the multiplier's rising current trims the slope over temperature by under 1%.
 xout_trim vco_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.33 uA of the multiplier's rising current at tt

@@ -21,7 +21,7 @@ xbypass_p bias preset_b vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 
 * TUNING
 * The transconductor runs in weak inversion, so its current rises with temperature and offsets the fall of
-* ibias_vco.* It reaches the ring's vr through one pfet mirror, never through vbp. The cascode holds the mirror diode's
+* ibias_vco. It reaches the ring's vr through one pfet mirror, never through vbp. The cascode holds the mirror diode's
 * drain near vr, where the source units' drains sit, so the ratio holds over the supply range.
 xtune fold vtune tune_s vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ weak inversion down to 0.45 V, 0.33 to 0.47 pF on vtune
 xrtune tune_s vss vss sky130_fd_pr__res_high_po w=1 l=143.5 $ about 48 kohm
