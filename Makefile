@@ -4,7 +4,7 @@ RTL     := $(wildcard rtl/*.sv)
 
 .PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start \
 	tuning_pole bias_settle \
-	layout layout_plot quadrature quadrature_plot quadrature_points crossings flow sequences $(SEQUENCE_TARGETS)
+	layout layout_plot quadrature quadrature_plot quadrature_points crossings flow sequences startup $(SEQUENCE_TARGETS)
 
 all: rtl
 
@@ -180,19 +180,26 @@ quadrature_points: layout
 
 # OUTPUT SEQUENCES
 # One target a bench, at tt unless SEQUENCE_CORNERS says otherwise, which copies its tt plot to doc/;
-# make -j3 sequences runs them side by side. The benches have their own configuration, outside CI.
+# make -j3 sequences runs them side by side. CI runs them at every corner within the sign-off run.
 SEQUENCE_TARGETS := sequence_enable sequence_ratio_step sequence_ref_loss
 SEQUENCE_CORNERS ?= tt
 
 sequences: $(SEQUENCE_TARGETS)
 
 $(SEQUENCE_TARGETS): sequence_%:
-	signoff sim signoff/sequences/omel_sequences.toml $* --corner $(SEQUENCE_CORNERS) --out build/signoff/omel.sim.$*; status=$$?; \
+	signoff sim signoff/omel.toml $* --corner $(SEQUENCE_CORNERS) --out build/signoff/omel.sim.$*; status=$$?; \
 	if [ -f build/signoff/omel.sim.$*/spec/$*/tt/sequence_$*.png ]; then \
 		cp build/signoff/omel.sim.$*/spec/$*/tt/sequence_$*.png doc/sequence_$*.png; fi; exit $$status
 
 bias_start:
 	signoff sim signoff/omel.toml bias_start --corner tt,ss,ff
+
+# START-UP
+# From enable through band search on transistors, 50 to 67 CPU minutes a corner, outside CI.
+STARTUP_CORNERS ?= tt,ss,ff
+
+startup:
+	signoff sim -j 3 signoff/sequences/omel_sequences.toml startup --corner $(STARTUP_CORNERS) --out build/signoff/startup
 
 # DATASHEET
 # RUN is the folder of a whole sign-off run. Name its commit with COMMIT when it was not made
