@@ -368,9 +368,13 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - At ss, 1.71 V, -40 C band 1's lock window reaches 0.39 V, where the V-to-I has no gain.
      - high
      - The V-to-I keeps Kvco/f of 0.16 per volt down to 0.45 V there.
-     - Open (``crossing_loop``). ``make crossings`` now runs the model and band_hold benches.
-       The ring bench at ss_cold gave Kvco/f down to 0.128 per volt with the present tuning
-       path (gain 24), and the model bench has not been run there on it.
+     - ``make crossings`` runs the ring, model, band_hold and loop benches at the four crossings
+       (Corner crossings notes, circuits of commit 9fd30a4, extracted ring). At ss_cold the
+       tuning mirror of gain 28 keeps Kvco/f at 0.169 per volt or more over lock windows from
+       0.554 to 1.113 V, and the model bench gives phase margin 65.91 deg, relock 4.76 us and
+       jitter 13.14 ps there. Phase margin is 62.47 deg or more at every crossing, and lock is
+       met at every crossing. band_hold misses at ss_rc_low (``crossing_band_hold``) and
+       model_agreement at three crossings (``crossing_model_agreement``).
    * - U6
      - model_agreement is 21.4 to 24.8% on the extracted ring.
      - medium
@@ -385,7 +389,9 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - divider_count misses at ss_rc_low.
      - medium
      - Rerun with the routed delays, and mend the divider if it still misses.
-     - Open (``crossing_divider_count``).
+     - divider_count is met at ss_rc_low with the routed control at 1.81 ns and a 1660 MHz test
+       clock (divider bench, make crossings on commit 9fd30a4), and at the other three
+       crossings.
    * - V1
      - The ring bias filter is still settling when band search starts.
      - high
@@ -393,12 +399,14 @@ were added on a second reading. Rows whose test is not built yet name their row 
        enable through band search.
      - The filter's resistor has a transmission gate across it while preset is held, and the
        ring current settles within 0.5% by 1.2 to 1.8 us at tt, ss, ff and ss_cold, with a
-       0.023 to 0.039% step when preset falls (bias_settle bench, tuning gain of 24). The
-       ``startup`` bench (project row ``startup_band``, outside CI) keeps the model's band at
-       ss on the filtered bias, with the ring's fixed current within 0.04% of its final value
-       at the first trial (commit 02550af's circuits); tt and ff were run on the former bias
-       only (``startup_bench`` in ``signoff/pending``). The model's start-up cases carry no
-       bias settling yet.
+       0.023 to 0.039% step when preset falls (bias_settle bench, tuning gain of 24; 1.45,
+       1.83 and 1.18 us at tt, ss and ff with gain 28). The ``startup`` bench (project row
+       ``startup_band``, outside CI) keeps the model's band at tt and ss on the filtered bias and
+       misses by one band at ff, where the target lies near the middle of two bands and the
+       whole circuit runs about 0.33% under the ring bench's deck; the bias is settled there
+       (``startup_bench`` in ``signoff/pending``). The logic bench's plant carries the bias
+       settling from bias_en, and its start-up cases check that the first trial counts a
+       settled ring.
    * - V2
      - A tuning pole down to 10 MHz costs 6.5 degrees at the crossover.
      - high
@@ -407,7 +415,8 @@ were added on a second reading. Rows whose test is not built yet name their row 
        and the model counts both in phase margin and jitter. The present V-to-I lags as a
        12.96 MHz pole at ss and 15.48 MHz at tt, against the plan's 33 MHz (``tuning_pole`` in
        ``signoff/pending``). Phase margin is 63.19 and 57.96 deg at tt and ss (model bench,
-       extracted ring). The crossings were not run on this V-to-I.
+       extracted ring). At the crossings the pole is 12.5 to 17.3 MHz and phase margin 62.47
+       deg or more (make crossings on commit 9fd30a4).
    * - V3
      - 60 minutes of CI cannot hold every row and fault.
      - high
