@@ -119,6 +119,12 @@ class LoopParameters:
         return 1 / self.reference_hz
 
     @property
+    def tune_lag(self):
+        """Time constant (s) of the tuning path in the time domain, the pole's plus the delay."""
+        pole = 0.0 if math.isinf(self.tune_pole) else 1 / (2 * math.pi * self.tune_pole)
+        return pole + self.tune_delay
+
+    @property
     def lead(self):
         """Mean phase error in lock: the feedback edge this long after the reference edge."""
         return (self.offset * self.period - (self.icp_up - self.icp_dn) * self.reset_width) / self.icp_up
@@ -189,7 +195,15 @@ def _phi(rates, tau):
 
 
 class Network:
-    """The R1-C1, C2, R3-C3 filter in modal form. Node order: vctrl, zero, vtune."""
+    """The R1-C1, C2, R3-C3 filter and the tuning path in modal form.
+
+    States: vctrl, zero, vtune and, when the tuning path has a lag, the ring's control u, which follows vtune as
+
+        lag du/dt = vtune - u
+
+    with lag = LoopParameters.tune_lag. The filter's modes k (rate r_k, vtune's share t_k) carry u with them
+    as w_k = t_k / (1 + r_k lag), and u's own mode decays at -1 / lag.
+    """
 
     def __init__(self, parameters, preset=False):
         p = parameters
@@ -197,27 +211,42 @@ class Network:
         conductance = np.array([[g1 + g3, -g1, -g3], [-g1, g1, 0.0], [-g3, 0.0, g3]])
         root = np.sqrt([p.c2, p.c1, p.c3])
 
+        # FILTER
         # C^(1/2) A C^(-1/2) is symmetric, so its modes are real and orthogonal.
         rates, vectors = np.linalg.eigh(-conductance / np.outer(root, root))
         rates[np.abs(rates) < 1e-9 * np.max(np.abs(rates))] = 0.0  # charge is conserved: one rate is exactly 0
         pull = 1 / p.preset_tau if preset else 0.0
-        self.rates = rates - pull
-        self.to_modes = vectors.T * root
-        self.to_nodes = vectors / root[:, None]
-        self.tune = self.to_nodes[2]
-        self.per_ampere = self.to_modes @ np.array([1 / p.c2, 0.0, 0.0])
-        self.drive = self.to_modes @ np.full(3, p.vmid * pull)
+        rates = rates - pull
+        to_modes, to_nodes = vectors.T * root, vectors / root[:, None]
+        per_ampere, drive = np.array([1 / p.c2, 0.0, 0.0]), np.full(3, p.vmid * pull)
+
+        # TUNING PATH
+        lag = p.tune_lag
+        if lag > 0:
+            if np.any(np.abs(1 + rates * lag) < 1e-9):
+                raise ModelError(f"the tuning lag of {lag:.4g} s matches a mode of the filter")
+            shares = to_nodes[2] / (1 + rates * lag)
+            to_nodes = np.block([[to_nodes, np.zeros((3, 1))], [shares, np.ones(1)]])
+            to_modes = np.block([[to_modes, np.zeros((3, 1))], [-shares @ to_modes, np.ones(1)]])
+            rates = np.append(rates, -1 / lag)
+            per_ampere, drive = np.append(per_ampere, 0.0), np.append(drive, 0.0)
+
+        self.rates, self.to_modes, self.to_nodes = rates, to_modes, to_nodes
+        self.size = rates.size
+        self.tune = to_nodes[-1]  # the ring's control: u, or vtune itself with no lag
+        self.per_ampere = to_modes @ per_ampere
+        self.drive = to_modes @ drive
 
     def segment(self, nodes, current):
         return Segment(self, self.to_modes @ nodes, self.per_ampere * current + self.drive)
 
 
 class Segment:
-    """The filter under a constant pump current: node voltages and the integral of vtune over time tau."""
+    """The network under a constant pump current: its states and the integral of the ring's control over time tau."""
 
     def __init__(self, network, modes, input):
         self.network, self.modes, self.input = network, modes, input
-        self.vtune = float(network.tune @ modes)
+        self.control = float(network.tune @ modes)
 
     def at(self, tau):
         first, second = _phi(self.network.rates, tau)
@@ -267,9 +296,11 @@ class Plant:
         self.parameters = parameters
         self._networks = {False: Network(parameters, False), True: Network(parameters, True)}
         self._band = parameters._code(band)
-        self._nodes = np.array(nodes if nodes is not None else (vctrl,) * 3, float)
-        if self._nodes.shape != (3,) or not np.all(np.isfinite(self._nodes)):
+        filtered = np.array(nodes if nodes is not None else (vctrl,) * 3, float)
+        if filtered.shape != (3,) or not np.all(np.isfinite(filtered)):
             raise ModelError(f"filter nodes {nodes!r} are not three voltages")
+        # The tuning path starts settled at vtune.
+        self._nodes = np.append(filtered, [filtered[2]] * (self._networks[False].size - 3))
         self.time = float(time)
         self.phase = 0.0  # oscillator cycles since the last feedback edge
         self.ratio = None  # length of the present division, once started
@@ -347,8 +378,13 @@ class Plant:
         return float(self._nodes[2])
 
     @property
+    def control(self):
+        """The ring's control voltage: vtune behind the tuning path's lag."""
+        return float(self._nodes[-1])
+
+    @property
     def frequency(self):
-        return self.parameters.frequency(self._band, self.vtune) * self._scale(self.time)
+        return self.parameters.frequency(self._band, self.control) * self._scale(self.time)
 
     @property
     def current(self):
@@ -378,13 +414,13 @@ class Plant:
             tau = max(0.0, stop - time)
             segment = network.segment(nodes, self._current(up, dn))
             scale = self._scale(time)
-            start_hz = p.frequency(self._band, segment.vtune) * scale
-            slope = p.gain(self._band, segment.vtune) * scale
+            start_hz = p.frequency(self._band, segment.control) * scale
+            slope = p.gain(self._band, segment.control) * scale
             if start_hz <= 0:
-                raise ModelError(f"band {self._band} at vtune {segment.vtune:.3f} V: the ring has stopped")
+                raise ModelError(f"band {self._band} at {segment.control:.3f} V of control: the ring has stopped")
 
             modes, area = segment.at(tau)
-            gained = start_hz * tau + slope * (area - segment.vtune * tau)
+            gained = start_hz * tau + slope * (area - segment.control * tau)
             if target is not None and phase + gained >= target:
                 return time + self._solve(segment, start_hz, slope, target - phase, tau)
             nodes, phase, time = network.to_nodes @ modes, phase + gained, stop
@@ -405,8 +441,8 @@ class Plant:
         tau = min(limit, remaining / start_hz)
         for _ in range(100):
             modes, area = segment.at(tau)
-            gained = start_hz * tau + slope * (area - segment.vtune * tau)
-            rate = start_hz + slope * (float(segment.network.tune @ modes) - segment.vtune)
+            gained = start_hz * tau + slope * (area - segment.control * tau)
+            rate = start_hz + slope * (float(segment.network.tune @ modes) - segment.control)
             if gained < remaining:
                 low = tau
             else:

@@ -226,6 +226,61 @@ def test_feedback_edge_follows_a_moving_control_voltage():
     assert np.trapezoid(hertz, steps) == pytest.approx(10, abs=1e-6)
 
 
+
+# TUNING PATH IN TIME
+def test_the_ring_control_lags_vtune_through_the_tuning_path():
+    p = parameters(leak=3e-6, tune_pole=20e6, tune_delay=2e-9)
+    lag = 1 / (2 * math.pi * 20e6) + 2e-9
+    assert p.tune_lag == pytest.approx(lag, rel=1e-12) and parameters().tune_lag == 0
+    plant = model.Plant(p, 10, 0.8, nodes=(0.8, 0.7, 0.9))
+    assert plant.control == plant.vtune == 0.9
+    plant.pump_en = False
+    plant.advance(40e-9)
+
+    g1, g3 = 1 / p.r1, 1 / p.r3
+    conductance = np.array([[g1 + g3, -g1, -g3], [-g1, g1, 0], [-g3, 0, g3]])
+    system = np.zeros((5, 5))
+    system[:3, :3] = -np.linalg.solve(np.diag([p.c2, p.c1, p.c3]), conductance)
+    system[0, 4] = 3e-6 / p.c2
+    system[3, 2], system[3, 3] = 1 / lag, -1 / lag
+    expected = linalg.expm(system * 40e-9) @ np.array([0.8, 0.7, 0.9, 0.9, 1.0])
+    assert [plant.vctrl, plant.zero, plant.vtune, plant.control] == pytest.approx(expected[:4], abs=1e-12)
+
+
+def test_under_preset_the_control_follows_vtune_as_a_first_order_lag():
+    p = parameters(tune_pole=1 / (2 * math.pi * 50e-9))
+    plant = model.Plant(p, 10, 0.45)
+    plant.preset, plant.pump_en = True, False
+    plant.advance(100e-9)
+    share = 50e-9 / p.preset_tau
+    expected = (math.exp(-100e-9 / p.preset_tau) - share * math.exp(-100e-9 / 50e-9)) / (1 - share)
+    assert (plant.control - p.vmid) / (0.45 - p.vmid) == pytest.approx(expected, rel=1e-9)
+    assert (plant.vtune - p.vmid) / (0.45 - p.vmid) == pytest.approx(math.exp(-100e-9 / p.preset_tau), rel=1e-9)
+
+
+def test_the_feedback_edge_integrates_the_lagged_control():
+    p = parameters(leak=2e-6, tune_pole=10e6, table=table(bend=0.0))
+    plant = model.Plant(p, 12, 0.9)
+    plant.pump_en = False
+    plant.start_division(10)
+    edge = plant.next_feedback()
+    check = model.Plant(p, 12, 0.9)
+    check.pump_en = False
+    steps = np.linspace(0, edge, 20001)
+    volts = []
+    for time in steps[1:]:
+        check.advance(time)
+        volts.append(check.control)
+    hertz = p.frequency(12, np.concatenate(([0.9], volts)))
+    assert np.trapezoid(hertz, steps) == pytest.approx(10, abs=1e-6)
+
+    # vtune rises with the leak, so the lagging ring gains its cycles later
+    plain = model.Plant(parameters(leak=2e-6, table=table(bend=0.0)), 12, 0.9)
+    plain.pump_en = False
+    plain.start_division(10)
+    assert edge > plain.next_feedback()
+
+
 # DETECTOR AND PUMP
 @pytest.mark.parametrize("reference_first", [True, False])
 def test_detector_charge_in_either_order(reference_first):
