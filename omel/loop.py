@@ -19,6 +19,7 @@ VMID = 0.85
 STEP = 2e-9  # phase step at release, feedback late
 RUN = 3e-6
 PRE_RUN = 120e-9  # free run that finds the feedback edges before the reference is placed
+FREE_RUN = 0.8e-6  # first free run, long enough for the ring's bank plates to settle
 RELEASE_AFTER = 50e-9  # the first feedback edge after this opens the loop
 STEPS_PER_CYCLE = 50
 HEADROOM = 1.02  # the phase step swings the ring about 1% above its lock frequency
@@ -55,6 +56,15 @@ SET_NODES = {
     "xpll.vr": 0.75,  # the ring's supply, which floats at vdd in the static blocks' operating point
 }
 SLOW_NODES = ("xpll.xbuf.a", "xpll.xbuf.ctl", "xpll.xbuf.lpk", "xpll.xbuf.lpkb", "xpll.vr")  # taken from the first free run
+
+# BANK PLATES
+# An off bit's plates hang between its capacitors and a weak hold device to vr. From any start they take
+# 0.5 to 1 us to settle, and until then the ring runs up to 0.7% fast, so every run after the first free run
+# starts them where that run left them. Each plate moves with its stage's output through its capacitors, so a
+# plate's start is read from a straight-line fit against that output at the output's own start; a plate set to
+# its mean beside an output set to a rail is knocked off again by the first edge.
+BANK_PLATES = {f"xpll.xring.bk{stage}_{bit}": output
+               for stage, output in enumerate(("xpll.xring.ph1", "xpll.xring.ph2", "xpll.osc"), 1) for bit in range(5)}
 START_OFFSETS = (0.0, 0.1e-3, 0.4e-3, 3e-3, 30e-3)  # start voltages of the sweep, above the lock voltage
 START_TIME = 5e-9
 ALIGN_AFTER = 10e-9
@@ -563,12 +573,12 @@ def read_waves_from(path, names):
     return time, dict(zip(names, columns))
 
 
-def oscillator_hz(time, osc, level):
-    """Mean frequency of the ring over the free run's rising edges after RELEASE_AFTER."""
+def oscillator_hz(time, osc, level, after=RELEASE_AFTER):
+    """Mean frequency of the ring over the free run's rising edges after `after`."""
     rising = edges.crossings(time, osc, level)
-    rising = rising[rising > RELEASE_AFTER]
+    rising = rising[rising > after]
     if rising.size < 20:
-        raise BenchError(f"the free run gave {rising.size} oscillator edges after {RELEASE_AFTER * 1e9:.0f} ns, too few")
+        raise BenchError(f"the free run gave {rising.size} oscillator edges after {after * 1e9:.0f} ns, too few")
     return (rising.size - 1) / (rising[-1] - rising[0])
 
 
@@ -578,6 +588,33 @@ def settled_levels(time, waves, span=20e-9):
     if inside.sum() < 10:
         raise BenchError("too few samples to read the slow nodes' levels")
     return {node: float(np.mean(waves[f"v({node})"][inside])) for node in SLOW_NODES}
+
+
+def plate_levels(time, waves, vdd, span=20e-9):
+    """Start of each bank plate: its straight-line fit against its stage's output over the last span of a
+    free run, taken at the level that SET_NODES starts the output at."""
+    inside = time >= time[-1] - span
+    if inside.sum() < 10:
+        raise BenchError("too few samples to read the bank plates")
+    levels = {}
+    for plate, output in BANK_PLATES.items():
+        swing = waves[f"v({output})"][inside]
+        if np.ptp(swing) < 0.5 * vdd:
+            raise BenchError(f"{output} swings {np.ptp(swing):.2f} V at the end of the free run, so the ring has stopped")
+        slope, offset = np.polyfit(swing, waves[f"v({plate})"][inside], 1)
+        levels[plate] = float(offset + slope * vdd * SET_NODES[output])
+    return levels
+
+
+def first_free_run(setup, vlock):
+    """The open loop at vlock for FREE_RUN: the ring's frequency over its last PRE_RUN, and the levels of the
+    slow nodes and bank plates that the later runs start from."""
+    names = [*SLOW_NODES, *BANK_PLATES, *sorted(set(BANK_PLATES.values()) - {"xpll.osc"})]
+    saves = [f"v({node})" for node in names]
+    run_loop(setup, vlock, FREE_RUN, FREE_REFERENCE, 2 * FREE_RUN, "free", saves=saves)
+    time, waves = read_waves(setup.folder, [*PROBES, *saves])
+    measured = oscillator_hz(time, waves["v(xpll.osc)"], setup.corner.vdd / 2, after=FREE_RUN - PRE_RUN)
+    return measured, {**settled_levels(time, waves), **plate_levels(time, waves, setup.corner.vdd)}
 
 
 def start_voltage(vlock, kvco_hz_per_v, measured_hz, target_hz):
@@ -942,14 +979,12 @@ def main():
             **{f"start{index}_cpu_s": cpu for index, cpu in enumerate(starts) if cpu is not None}})
 
     # FREE RUNS
-    run_loop(setup, point.vlock, PRE_RUN, FREE_REFERENCE, 2 * PRE_RUN, "free", saves=[f"v({node})" for node in SLOW_NODES])
-    time, waves = read_waves(folder, [*PROBES, *(f"v({node})" for node in SLOW_NODES)])
-    measured = oscillator_hz(time, waves["v(xpll.osc)"], corner.vdd / 2)
-    settled = settled_levels(time, waves)
+    measured, settled = first_free_run(setup, point.vlock)
     vstart = start_voltage(point.vlock, point.kvco_hz, measured, target)
     report({"free_error_pct": (measured / target - 1) * 100, "vstart_v": vstart})
 
-    # The second free run starts at the corrected voltage, with the slow nodes where the first one left them.
+    # The second free run starts at the corrected voltage, with the slow nodes and bank plates where the first
+    # one left them.
     run_loop(setup, vstart, PRE_RUN, FREE_REFERENCE, 2 * PRE_RUN, "start", settled)
     free_time, free = read_waves(folder, PROBES)
     feedback = edges.crossings(free_time, free["v(fb_clk)"], corner.vdd / 2)
@@ -1066,6 +1101,11 @@ def model_agreement(setup, data, label, release, vstart, start_hz):
                                                     reference, ratios)
     times, errors = lock.phase_errors(reference[reference > release], feedback, PERIOD)
     error = model.model_error_pct(times, errors, model_times, model_errors, STEP)
+    write_record(folder / "model_record.json", run=label, corner=corner.name, n_int=setup.n_int, n_frac=setup.n_frac,
+                 band=setup.band, release_s=release, detector_release_s=detector_release, start_edge_s=feedback[start],
+                 start_hz=start_hz, model_start_v=nodes[0], ratio_offset=offset, parameters=parameters.to_dict(),
+                 transistor_times_s=times, transistor_errors_s=errors, model_times_s=model_times,
+                 model_errors_s=model_errors)
     print(f"note: model_error_pct holds the loop model to {label}")
     report({"model_error_pct": error, "model_start_v": nodes[0], "model_cycles": int(min(times.size, model_times.size))})
 

@@ -231,11 +231,7 @@ def prepare():
     buffer, inner = loop.kit_buffer(folder)
     setup = loop.Setup(header, netlist, root, folder, buffer, corner, point.band, n_int, n_frac, inner)
 
-    slow = [f"v({node})" for node in loop.SLOW_NODES]
-    loop.run_loop(setup, point.vlock, loop.PRE_RUN, loop.FREE_REFERENCE, 2 * loop.PRE_RUN, "free", saves=slow)
-    time, waves = loop.read_waves(folder, [*loop.PROBES, *slow])
-    measured = loop.oscillator_hz(time, waves["v(xpll.osc)"], corner.vdd / 2)
-    settled = loop.settled_levels(time, waves)
+    measured, settled = loop.first_free_run(setup, point.vlock)
     vstart = loop.start_voltage(point.vlock, point.kvco_hz, measured, target)
     loop.run_loop(setup, vstart, loop.PRE_RUN, loop.FREE_REFERENCE, 2 * loop.PRE_RUN, "start", settled)
     time, waves = loop.read_waves(folder, loop.PROBES)

@@ -125,6 +125,21 @@ def test_settled_levels_are_means_of_the_last_span():
     assert all(value == pytest.approx(0.5, abs=0.01) for value in levels.values())
 
 
+
+def test_bank_plates_start_on_their_line_against_the_stage_output():
+    time = np.linspace(0, 0.8e-6, 8001)
+    swing = 0.675 + 0.675 * np.sin(2 * np.pi * 1.03e9 * time)
+    waves = {f"v({output})": swing for output in set(loop.BANK_PLATES.values())}
+    waves.update({f"v({plate})": 0.45 + 0.84 * swing + 1e-3 * np.cos(2 * np.pi * 3e9 * time) for plate in loop.BANK_PLATES})
+    levels = loop.plate_levels(time, waves, VDD)
+    assert set(levels) == set(loop.BANK_PLATES) and len(levels) == 15
+    for plate, output in loop.BANK_PLATES.items():
+        assert levels[plate] == pytest.approx(0.45 + 0.84 * VDD * loop.SET_NODES[output], abs=2e-3)
+    waves["v(xpll.osc)"] = np.full(time.size, 0.1)
+    with pytest.raises(loop.BenchError):
+        loop.plate_levels(time, waves, VDD)
+
+
 # LOGIC
 def test_logic_refuses_a_missing_wrapper(tmp_path, monkeypatch):
     (tmp_path / "rtl").mkdir()
