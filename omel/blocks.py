@@ -225,7 +225,8 @@ def spice_file(folder, name):
 
 
 # DETECTOR
-def pfd_deck(header, netlist, corner, vctrl, lag):
+def pfd_deck(header, netlist, corner, vctrl, lag, periods=6, current=False):
+    """Detector and pump on real edges; with current, the charge into vctrl is written as well."""
     vdd = corner.vdd
     first = 3e-9
     return f"""pfd with real edges and the pump as its load at {corner.name}, feedback {lag * 1e12:.0f} ps late
@@ -247,8 +248,8 @@ vhold vctrl 0 {vctrl:.4f}
 .control
 set num_threads=1
 option method=trap
-tran 2p {first + 6 * PERIOD:.4e} 0 5p
-wrdata pfd.dat v(up) v(dn)
+tran 2p {first + periods * PERIOD:.4e} 0 5p
+wrdata pfd.dat v(up) v(dn){" i(vhold)" if current else ""}
 .endc
 .end
 """
@@ -287,6 +288,58 @@ def reset_width(header, netlist, folder, corner, vctrl, lag=1.5e-9):
     spice.run(pfd_deck(header, netlist, corner, vctrl, lag), folder, "pfd")
     time, (up, dn) = spice.read_table(spice_file(folder, "pfd.dat"), 2)
     return detector_widths(time, up, dn, corner.vdd / 2, lag)
+
+
+# CHARGE OF THE PULSES
+# In lock the pump delivers its charge in pulses of about 2 ns, and its switches and the current sources'
+# own nodes take part of each pulse, so the charge per cycle is not quite the currents times the output
+# widths. It is read with the feedback late by each lag, as in lock, and averaged over whole periods that
+# begin half a period before a reference edge.
+PULSE_LAGS = (1.2e-9, 1.6e-9, 2.0e-9)
+PULSE_PERIODS = (4, 12)  # the first whole period averaged, and the run's length
+PULSE_TOLERANCE = 0.05  # largest departure from the fitted line, as a share of the charge at the widest lag
+
+
+@dataclass
+class PulseFigures:
+    charge: float  # C per cycle beyond the currents times the widths, at the lag of zero charge
+    slope: float  # A, charge per cycle per second of lag
+    zero: float  # s, the lag at which the detector and pump put no net charge on vctrl
+
+
+def cycle_charges(time, current, first=3e-9, periods=PULSE_PERIODS):
+    """Mean charge per period into vctrl from half a period before reference edge periods[0] to periods[1]."""
+    start, stop = first + (periods[0] - 0.5) * PERIOD, first + (periods[1] - 0.5) * PERIOD
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 100 or time[-1] < stop:
+        raise BlockError("the pulse run does not cover its averaging periods")
+    return float(np.trapezoid(current[inside], time[inside]) / (periods[1] - periods[0]))
+
+
+def fit_pulses(lags, charges, icp_up, icp_dn, offset, width):
+    """The zero of the straight line through the charges per cycle, and the charge that the currents times
+    the widths leave unexplained there: icp_up (zero + width) - icp_dn width - offset period."""
+    lags, charges = np.asarray(lags, float), np.asarray(charges, float)
+    slope, intercept = np.polyfit(lags, charges, 1)
+    if not slope > 0:
+        raise BlockError(f"the charge per cycle does not rise with the lag ({slope * 1e6:.3g} uA)")
+    misfit = float(np.max(np.abs(charges - (slope * lags + intercept))))
+    if misfit > PULSE_TOLERANCE * np.max(np.abs(charges)):
+        raise BlockError(f"the charge per cycle leaves its line by {misfit * 1e15:.3f} fC")
+    zero = -intercept / slope
+    if not lags[0] - 1e-9 < zero < lags[-1] + 1e-9:
+        raise BlockError(f"the detector and pump balance at {zero * 1e12:.0f} ps, far outside the lags run")
+    return PulseFigures(float(-(icp_up * (zero + width) - icp_dn * width - offset * PERIOD)), float(slope), float(zero))
+
+
+def pulse_figures(header, netlist, folder, corner, vctrl, pump, width):
+    charges = []
+    for index, lag in enumerate(PULSE_LAGS):
+        name = f"pulses{index}"
+        spice.run(pfd_deck(header, netlist, corner, vctrl, lag, PULSE_PERIODS[1], current=True), folder, name)
+        time, (_, _, current) = spice.read_table(spice_file(folder, "pfd.dat"), 3)
+        charges.append(cycle_charges(time, current))
+    return fit_pulses(PULSE_LAGS, charges, pump["icp_up_ua"] * 1e-6, pump["icp_dn_ua"] * 1e-6, pump["offset_ua"] * 1e-6, width)
 
 
 # PRESET
@@ -481,6 +534,7 @@ class Blocks:
     filter: FilterFigures
     up_width: float  # s, the up pulse with the feedback 1.5 ns late
     pole: TunePole
+    pulses: PulseFigures
 
 
 def measure(header, netlist, folder, corner, ratio=RATIO, jobs=1):
@@ -499,10 +553,10 @@ def measure(header, netlist, folder, corner, ratio=RATIO, jobs=1):
     if not ring.WINDOW[0] <= vlock <= ring.WINDOW[1]:
         raise BlockError(f"band {band} needs {vlock:.3f} V for {target / 1e6:.1f} MHz, outside the control window")
     pole = tune_pole(header, netlist, folder, corner, band, vlock)
-    parameters, pump, filtered, up_width = loop_figures(header, netlist, folder, corner, volts, table, tuple(range(ring.BANDS)), vlock,
-                                                        pole)
+    parameters, pump, filtered, up_width, pulses = loop_figures(header, netlist, folder, corner, volts, table,
+                                                                tuple(range(ring.BANDS)), vlock, pole)
     point = model.LockPoint(ratio, band, vlock, target, float(parameters.gain(band, vlock)))
-    return Blocks(parameters, point, pump, filtered, up_width, pole)
+    return Blocks(parameters, point, pump, filtered, up_width, pole, pulses)
 
 
 def measure_band(header, netlist, folder, corner, band, vlock):
@@ -512,8 +566,7 @@ def measure_band(header, netlist, folder, corner, band, vlock):
     found = ring.frequencies(header, netlist, folder / "ring", points, name="band")
     table = [[found[point] for point in points]]
     pole = tune_pole(header, netlist, folder, corner, band, vlock)
-    parameters, _, _, _ = loop_figures(header, netlist, folder, corner, TABLE_VOLTS, table, (band,), vlock, pole)
-    return parameters
+    return loop_figures(header, netlist, folder, corner, TABLE_VOLTS, table, (band,), vlock, pole)[0]
 
 
 def loop_figures(header, netlist, folder, corner, volts, table, bands, vlock, pole=None):
@@ -521,6 +574,7 @@ def loop_figures(header, netlist, folder, corner, volts, table, bands, vlock, po
     pump = loop.pump_currents(header, netlist, folder, loop.Corner(corner.name, corner.vdd), vlock)
     filtered = filter_figures(header, netlist, folder, corner, vlock)
     width, up_width = reset_width(header, netlist, folder, corner, vlock)
+    pulses = pulse_figures(header, netlist, folder, corner, vlock, pump, width)
     tau, vmid = preset_figures(header, netlist, folder, corner)
     parameters = model.LoopParameters(
         corner=corner.name, vdd=corner.vdd, temperature=corner.temperature,
@@ -528,5 +582,6 @@ def loop_figures(header, netlist, folder, corner, volts, table, bands, vlock, po
         leak=filtered.leak, reset_width=width,
         r1=filtered.r1, c1=filtered.c1, c2=filtered.c2, r3=filtered.r3, c3=filtered.c3,
         preset_tau=tau, volts=tuple(volts), table=tuple(map(tuple, table)), vmid=vmid, reference_hz=REFERENCE_HZ,
-        bands=tuple(bands), tune_pole=pole.hertz if pole else math.inf, tune_delay=pole.delay if pole else 0.0)
-    return parameters, pump, filtered, up_width
+        bands=tuple(bands), tune_pole=pole.hertz if pole else math.inf, tune_delay=pole.delay if pole else 0.0,
+        pulse_charge=pulses.charge)
+    return parameters, pump, filtered, up_width, pulses

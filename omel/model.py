@@ -48,6 +48,7 @@ class LoopParameters:
     bands: tuple = tuple(range(BANDS))  # the band code of each row of table; every band unless a bench needs fewer
     tune_pole: float = math.inf  # Hz, the V-to-I's real pole from vtune to the ring current
     tune_delay: float = 0.0  # s, the rest of the V-to-I's phase lag near the crossover
+    pulse_charge: float = 0.0  # C into vctrl each detector cycle beyond the pump's currents times its output widths
 
     def __post_init__(self):
         object.__setattr__(self, "volts", tuple(float(v) for v in self.volts))
@@ -66,6 +67,8 @@ class LoopParameters:
                 raise ModelError(f"{name} must be zero or more, not {value!r}")
         if not math.isfinite(self.leak):
             raise ModelError(f"leak must be a number, not {self.leak!r}")
+        if not abs(self.pulse_charge) < self.icp_up * self.period / 2:
+            raise ModelError(f"pulse_charge {self.pulse_charge!r} C is not a small share of a cycle's up charge")
         try:
             ring.check_table(self.volts, self.table, least=1)
         except ring.RingError as error:
@@ -126,8 +129,11 @@ class LoopParameters:
 
     @property
     def lead(self):
-        """Mean phase error in lock: the feedback edge this long after the reference edge."""
-        return (self.offset * self.period - (self.icp_up - self.icp_dn) * self.reset_width) / self.icp_up
+        """Mean phase error in lock: the feedback edge this long after the reference edge.
+
+        Each cycle the up branch delivers icp_up (lead + reset_width), the down branch icp_dn reset_width and
+        the pulses pulse_charge, against the offset's offset period."""
+        return (self.offset * self.period - (self.icp_up - self.icp_dn) * self.reset_width - self.pulse_charge) / self.icp_up
 
     def lock_voltage(self, band, hertz):
         """Control voltage at which the band runs at hertz."""
@@ -143,7 +149,7 @@ class LoopParameters:
     @classmethod
     def from_dict(cls, data):
         names = {field.name for field in fields(cls)}
-        optional = ("vmid", "reference_hz", "bands", "tune_pole", "tune_delay")
+        optional = ("vmid", "reference_hz", "bands", "tune_pole", "tune_delay", "pulse_charge")
         if missing := sorted(name for name in names if name not in data and name not in optional):
             raise ModelError(f"loop parameters lack {', '.join(missing)}")
         return cls(**{name: value for name, value in data.items() if name in names})
@@ -465,6 +471,9 @@ class Plant:
             self.dn = True
         if self.up and self.dn:
             self._reset_end = self.time + self.parameters.reset_width
+            if self._pump_en:
+                self._nodes = self._nodes + np.eye(self._nodes.size)[0] * self.parameters.pulse_charge / self.parameters.c2
+                self._next = None
 
     def advance(self, time):
         time = float(time)

@@ -114,6 +114,32 @@ def test_detector_widths_refuse_swapped_outputs_and_uneven_pulses():
 
 
 # PRESET
+def test_pulse_charge_is_what_the_currents_and_widths_leave_at_the_balance():
+    icp_up, icp_dn, offset, width = 12.6e-6, 12.66e-6, 1.908e-6, 290e-12
+    lost = -2.5e-15  # the pump's switches take this much of each cycle's up charge
+
+    def charge(lag):
+        return icp_up * (lag + width) - icp_dn * width - offset * blocks.PERIOD + lost
+
+    figures = blocks.fit_pulses(blocks.PULSE_LAGS, [charge(lag) for lag in blocks.PULSE_LAGS], icp_up, icp_dn, offset, width)
+    assert figures.charge == pytest.approx(lost, rel=1e-6)
+    assert figures.slope == pytest.approx(icp_up, rel=1e-9)
+    assert figures.zero == pytest.approx((offset * blocks.PERIOD + (icp_dn - icp_up) * width - lost) / icp_up, abs=1e-15)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_pulses(blocks.PULSE_LAGS, [-charge(lag) for lag in blocks.PULSE_LAGS], icp_up, icp_dn, offset, width)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_pulses(blocks.PULSE_LAGS, [1e-15, 4e-15, 2e-15], icp_up, icp_dn, offset, width)
+
+
+def test_cycle_charges_average_whole_periods():
+    time = np.linspace(0, 3e-9 + 12 * blocks.PERIOD, 200001)
+    phase = (time - 3e-9) % blocks.PERIOD
+    current = np.where(phase < 2e-9, 10e-6, -2e-6)  # 20 fC in, 16 fC out each period
+    assert blocks.cycle_charges(time, current) == pytest.approx(4e-15, rel=1e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.cycle_charges(time[time < 100e-9], current[time < 100e-9])
+
+
 def test_decay_time_known_answer():
     time = np.linspace(0, 12e-6, 1201)
     value = 0.85 + 0.4 * np.exp(-np.maximum(time - 1e-9, 0) / 0.55e-6)

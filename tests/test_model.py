@@ -318,6 +318,22 @@ def test_reset_input_holds_the_detector_and_the_pump_enable_gives_the_leak():
     assert plant.current == -2e-9
 
 
+def test_each_detector_cycle_adds_the_pulse_charge():
+    p = parameters(pulse_charge=-3e-15, reset_width=300e-12)
+    plant = model.Plant(p, 10, 0.85)
+    plant.start_division(10)
+    before = charge(plant)
+    plant.reference_edge(1e-9)
+    edge = plant.next_feedback()
+    plant.feedback_edge()
+    plant.advance(edge + 1e-9)
+    expected = p.icp_up * (edge - 1e-9 + 300e-12) - p.icp_dn * 300e-12 - p.offset * (edge + 1e-9) - 3e-15
+    assert charge(plant) - before == pytest.approx(expected, rel=1e-9)
+    assert p.lead - parameters(reset_width=300e-12).lead == pytest.approx(3e-15 / p.icp_up, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        parameters(pulse_charge=p.icp_up * p.period)
+
+
 def test_the_locked_loop_settles_at_its_lead():
     p = parameters(icp_up=30e-6, icp_dn=33e-6, offset=4.5e-6)
     point = model.lock_point(p, 10.0)
