@@ -2,7 +2,7 @@ PYTHON  ?= .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(wildcard rtl/*.sv)
 
-.PHONY: all rtl test signoff check loop loop85 ring noise pump pending clean nominal phase_noise band_hold bias_start \
+.PHONY: all rtl test signoff check loop loop85 agreement ring noise pump pending clean nominal phase_noise band_hold bias_start \
 	tuning_pole bias_settle \
 	layout layout_plot quadrature quadrature_plot quadrature_points crossings flow sequences $(SEQUENCE_TARGETS)
 
@@ -83,6 +83,13 @@ loop:
 
 loop85:
 	OMEL_N_INT=8 OMEL_N_FRAC=32768 signoff sim signoff/omel.toml loop --corner tt --out build/signoff/omel.sim.loop85
+
+# The loop bench's step response on transistors against the model, cycle by cycle, from the run's
+# model_record.json. AGREEMENT names the corner folders of one or more loop runs.
+AGREEMENT ?= build/signoff/omel.sim.loop/spec/loop/tt
+
+agreement:
+	$(PYTHON) benches/agreement.py $(AGREEMENT)
 
 ring:
 	signoff sim signoff/omel.toml ring --corner tt
