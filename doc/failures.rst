@@ -599,6 +599,22 @@ Loop model
   that band 0 ran at 0.92 of the target at the middle voltage. With Kvco/f at 0.21 to 0.23 per
   volt band 0 then reached 1030.7 MHz at 1.25 V against a 1030.0 MHz target. Fix: the case
   scales from band 0 at 1.25 V to 0.97 of the target, so calibration still cannot succeed.
+- **The loop runs started the ring's bank plates at 0 V.** Nothing set them under ``uic``, so
+  the transistor ring ran up to 0.7% fast and slowed over 0.5 to 1 us, through the whole step
+  response (free_error_pct +0.42% at ss). The model has no such drift, and model_agreement read
+  26.15% at tt and 39.73% at ss. Fix: a first free run of 0.8 us, whose end sets the plates.
+- **A plate set to its mean beside an output started at a rail was knocked off by the first
+  edge.** The drift came back at 0.15% for 0.5 us. Fix: each plate starts on its straight-line
+  fit against its stage's output (slope 0.60 to 0.84), taken at that output's start level.
+- **The model's lead left out the pump's pulse charge.** It gave 1515.8 ps against 1723 ps on
+  transistors at tt, a steady gap of about 13% of the step once the drift was gone. Fix: the
+  parameter pulse_charge, read by running the detector and pump on real edges at three lags
+  (-2.62, -2.74 and -2.72 fC a cycle at tt, ss and ff), which enters the lead and is added at
+  each detector reset. model_agreement is then 3.23, 3.77 and 3.19% at tt, ss and ff (loop
+  bench, extracted ring, commit 921966d).
+- **The time-domain model had no tuning path.** It cost about 2.6% of the step in the first
+  cycles at tt. Fix: the ring follows vtune through one lag of 1/(2 pi pole) plus the excess
+  delay (10.2, 12.3 and 9.5 ns at tt, ss and ff), a fourth state of the filter's modal form.
 
 Noise estimate
 --------------
