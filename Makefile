@@ -216,7 +216,7 @@ COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) doc/datasheet.py $(RUN) --commit $(COMMIT)
+	$(PYTHON) doc/datasheet.py $(RUN) --commit $(COMMIT) --readme README.md
 
 # CORNER CROSSINGS
 # Slow devices cold, fast devices hot at low supply, and each device corner with the other's

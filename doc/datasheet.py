@@ -927,6 +927,33 @@ def datasheet(run, commit, images, generator):
     return "\n".join(lines) + "\n"
 
 
+README_START = "<!-- results table: written by doc/datasheet.py --readme from the run named below; do not edit -->"
+README_END = "<!-- end of the results table -->"
+
+
+def readme_table(run, commit):
+    """Every row over the corners as a Markdown table, for the top of the README."""
+    corners = run.config.corners
+    lines = [f"Sign-off run of {run.report['name']!r} at commit {commit}: {run.report['verdict']}.", "",
+             f"| row | limit | {' | '.join(corners)} | source | status |",
+             f"|---|---|{'---|' * len(corners)}---|---|"]
+    for row in run.config.rows:
+        values = run.values.get(row.name, [])
+        cells = [figure_cell(values, corner, corners) if corner in row.corners else "" for corner in corners]
+        lines.append(f"| {row.name} | {run.limit(row)} | {' | '.join(cells)} | {source(run.config, row.bench)} "
+                     f"| {run.status(row)} |")
+    return lines
+
+
+def write_readme(path, lines):
+    text = Path(path).read_text()
+    if text.count(README_START) != 1 or text.count(README_END) != 1:
+        raise DatasheetError(f"{path} needs one {README_START!r} and one {README_END!r} line")
+    head, rest = text.split(README_START)
+    _, tail = rest.split(README_END)
+    Path(path).write_text(head + README_START + "\n" + "\n".join(lines) + "\n" + README_END + tail)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write the datasheet from a whole sign-off run.")
     parser.add_argument("run", type=Path, help="folder of the run (build/signoff/omel)")
@@ -934,10 +961,14 @@ def main(arguments=None):
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "omel.toml")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.rst")
+    parser.add_argument("--readme", type=Path, help="also write the results table into this README")
     options = parser.parse_args(arguments)
 
     config = read_config(options.config)
     run = Run(options.run, config, read_pending(options.pending))
+    if options.readme:
+        write_readme(options.readme, readme_table(run, options.commit))
+        print(f"wrote the results table of {options.readme}")
     text = datasheet(run, options.commit, options.out.parent / IMAGES, "doc/datasheet.py")
     options.out.write_text(text)
     print(f"wrote {options.out}")

@@ -181,3 +181,24 @@ def test_unreadable_bench_line_fails(tmp_path):
         handle.write("jitter_pump_ps = lots\n")
     result = generate(run, tmp_path / "datasheet.rst")
     assert result.returncode == 1 and "cannot read" in result.stderr
+
+
+# README TABLE
+def test_readme_table_replaces_only_what_lies_between_its_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# Omel\n\nintro\n{datasheet.README_START}\nold\n{datasheet.README_END}\n\nrest\n")
+    result = subprocess.run([sys.executable, str(GENERATOR), str(CASE / "run"), "--commit", "abc1234",
+                             "--config", str(CASE / "omel.toml"), "--pending", str(CASE / "pending"),
+                             "--out", str(tmp_path / "datasheet.rst"), "--readme", str(readme)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = readme.read_text()
+    assert text.startswith("# Omel\n\nintro\n") and text.endswith("\n\nrest\n") and "\nold\n" not in text
+    assert "at commit abc1234" in text and "| row | limit |" in text
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# Omel\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write_readme(readme, ["| row |"])
