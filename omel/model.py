@@ -115,7 +115,9 @@ class LoopParameters:
     def scaled(self, loop_gain):
         if not loop_gain > 0:
             raise ModelError(f"loop gain {loop_gain!r} must be positive")
-        return replace(self, icp_up=self.icp_up * loop_gain, icp_dn=self.icp_dn * loop_gain, offset=self.offset * loop_gain)
+        # The pulse charge is the pump's own, so it scales with the currents and the lead stays put.
+        return replace(self, icp_up=self.icp_up * loop_gain, icp_dn=self.icp_dn * loop_gain, offset=self.offset * loop_gain,
+                       pulse_charge=self.pulse_charge * loop_gain)
 
     @property
     def period(self):

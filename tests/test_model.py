@@ -82,9 +82,10 @@ def test_a_table_of_nine_points_gives_the_local_gain():
 
 
 def test_scaled_multiplies_the_pump_only():
-    p = parameters(icp_dn=33e-6)
+    p = parameters(icp_dn=33e-6, pulse_charge=-2.6e-15)
     q = p.scaled(1.5)
-    assert (q.icp_up, q.icp_dn, q.offset) == pytest.approx((46.5e-6, 49.5e-6, 6.975e-6))
+    assert (q.icp_up, q.icp_dn, q.offset, q.pulse_charge) == pytest.approx((46.5e-6, 49.5e-6, 6.975e-6, -3.9e-15))
+    assert q.lead == pytest.approx(p.lead)
     assert (q.r1, q.c1, q.leak, q.table) == (p.r1, p.c1, p.leak, p.table)
     with pytest.raises(model.ModelError):
         p.scaled(0)
