@@ -242,7 +242,7 @@ def circuit(netlist, band, vtune):
         "* DIVIDER AND GATE",
         "* The gate is held open through 1 kohm. The divider's first cell loads clk, toggling",
         "* with p low and its mod input idle.",
-        blocks.instance("xquad", quad, "div2_quad", vdd="vdd", vss="0", clk="clk", clkb="clkb", i="i", q="q", ib="ib", qb="qb"),
+        blocks.instance("xquad", quad, "div2_quad", vdd="vdd", vss="0", clk="clk", clkb="clkb", preset="0", i="i", q="q", ib="ib", qb="qb"),
         "venable enable_source 0 {vdd}",
         "renable enable_source gate_en 1k",
         blocks.instance("xgate", netlist, "clock_gate", vdd="vdd", vss="0", i="i", q="q", ib="ib", qb="qb", gate_en="gate_en",

@@ -15,6 +15,13 @@ SOURCE_OHMS = 1000
 SOURCE_EDGE = 0.2
 STEPS_PER_CYCLE = 50
 
+# PRESET
+# The sequencer holds preset for 2.88 us or more before the gate can open. The bench releases
+# it much sooner, so a set that breaks i = ib only slowly still shows, and each case releases it
+# in another quarter of the clock period, since the phase of the release decides how it starts.
+PRESET_S = 10e-9
+PRESET_EDGE = 100e-12
+
 # ORDER
 # An edge is in order when it is the next phase of i, q, ib, qb and comes a quarter output
 # period after the one before, within an eighth. The order must then hold for the rest of the
@@ -31,12 +38,15 @@ class NotInOrder(StartError):
     """The run ended before the divider had held its order long enough."""
 
 
-def deck(header, netlist, f_osc, level, stop, name):
-    """vco_buf, div2_quad and their loads, with i = ib = level and q = qb = the other rail at the start."""
+def deck(header, netlist, f_osc, level, stop, name, release=PRESET_S):
+    """vco_buf, div2_quad and their loads, with i = ib = level and q = qb = the other rail at the start and
+    preset held high until release."""
     if level not in (0, 1):
         raise StartError(f"start level {level} is not 0 or 1")
     if not f_osc > 0 or not stop > 0:
         raise StartError("the clock frequency and the run length must be positive")
+    if not 0 <= release < stop:
+        raise StartError(f"preset is released at {release * 1e9:.3f} ns, outside the run")
     period = 1 / f_osc
     edge = SOURCE_EDGE * period
     high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
@@ -55,7 +65,7 @@ def deck(header, netlist, f_osc, level, stop, name):
         "",
         "* CLOCK PATH",
         "xbuf vdd 0 osc clk clkb vco_buf",
-        "xquad vdd 0 clk clkb i q ib qb div2_quad",
+        "xquad vdd 0 clk clkb preset i q ib qb div2_quad",
         "",
         "* LOADS",
         "* The gate stays closed through the start, as it does until after band search. The",
@@ -69,6 +79,9 @@ def deck(header, netlist, f_osc, level, stop, name):
         "cgqb gqb 0 5f",
         "xfirst vdd 0 clk 0 vdd vdd first_out first_mod tspc23",
         "cfirst first_out 0 13f $ the second cell's clock input",
+        "",
+        "* PRESET",
+        f"vpreset preset 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + PRESET_EDGE:.6g} 0)",
         "",
         "* START",
         "* The buffer's input and duty integrator start near their operating point, as in the ring",
@@ -125,6 +138,20 @@ def order_time(time, waves, supply, f_osc):
         raise NotInOrder(f"the order holds for {held:.1f} output periods at the end of the run, "
                          f"under {HELD_PERIODS}: not in quadrature by {time[-1] * 1e9:.1f} ns")
     return float(found[first][0])
+
+
+def break_time(time, waves, supply):
+    """First time at which i and ib, and q and qb, are each more than half the supply apart."""
+    time = np.asarray(time, float)
+    apart = np.ones(time.shape, bool)
+    for true, complement in (("i", "ib"), ("q", "qb")):
+        for phase in (true, complement):
+            if phase not in waves:
+                raise StartError(f"no waveform for {phase}")
+        apart &= np.abs(np.asarray(waves[true], float) - np.asarray(waves[complement], float)) > supply / 2
+    if not apart.any():
+        raise NotInOrder("i and ib, or q and qb, never part by half the supply")
+    return float(time[np.argmax(apart)])
 
 
 def mean_levels(time, waves, f_osc):

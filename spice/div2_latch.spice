@@ -1,4 +1,4 @@
-.subckt div2_latch vdd vss d db ck ckb q qb
+.subckt div2_latch vdd vss d db ck ckb set q qb
 
 * FORWARD CLOCKED INVERTERS
 xfq_p1 fq_p db vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 3x nfet, two in series
@@ -12,16 +12,27 @@ xfqb_n1 fqb_n d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 
 * CLOCKED KEEPER
 * The keeper is off while the latch is open and does not fight the forward path.
-* The qb keeper is twice as wide as the q keeper. From a start with q equal to qb it moves
-* qb first, which breaks a state that the forward paths of div2_quad would otherwise keep.
-xkq_p1 kq_p qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds only
-xkq_p2 q ck kq_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds only
-xkq_n2 q ckb kq_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds only
-xkq_n1 kq_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds only
-xkqb_p1 kqb_p q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the q keeper, sets the start state
-xkqb_p2 qb ck kqb_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the q keeper, sets the start state
-xkqb_n2 qb ckb kqb_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the q keeper, sets the start state
-xkqb_n1 kqb_n q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the q keeper, sets the start state
+xkq_p1 kq_p qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ equal keepers, same clock load as the 1:2 pair before
+xkq_p2 q ck kq_p vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ equal keepers, same clock load as the 1:2 pair before
+xkq_n2 q ckb kq_n vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ equal keepers, same clock load as the 1:2 pair before
+xkq_n1 kq_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ equal keepers, same clock load as the 1:2 pair before
+xkqb_p1 kqb_p q vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ equal keepers, same clock load as the 1:2 pair before
+xkqb_p2 qb ck kqb_p vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ equal keepers, same clock load as the 1:2 pair before
+xkqb_n2 qb ckb kqb_n vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ equal keepers, same clock load as the 1:2 pair before
+xkqb_n1 kqb_n q vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ equal keepers, same clock load as the 1:2 pair before
+
+* START SET
+* While set is high, q is pulled high and qb low beside the forward path. In the open master
+* this only drags i and ib towards each other (to about 0.7 V at ss), but the slave opens only
+* while the master holds, so it keeps full levels, and a release in any clock phase starts from
+* it. A minimum set let the master toggle, and some release phases then left i near ib for
+* several nanoseconds. Each set device has an off twin on the other output for equal loads.
+xset_inv_p setb set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, 2x nfet
+xset_inv_n setb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+xset_p q setb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of this let the master toggle through preset
+xset_n qb set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of this let the master toggle through preset
+xtwin_p qb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off, loads qb as xset_p loads q
+xtwin_n q vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off, loads q as xset_n loads qb
 
 * ESTIMATED WIRE LOADS
 cw_fq_p fq_p vss 1f
@@ -32,6 +43,7 @@ cw_kq_p kq_p vss 1f
 cw_kq_n kq_n vss 1f
 cw_kqb_p kqb_p vss 1f
 cw_kqb_n kqb_n vss 1f
+cw_setb setb vss 1f
 cw_q q vss 1.5f
 cw_qb qb vss 1.5f
 .ends div2_latch

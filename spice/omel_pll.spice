@@ -17,7 +17,7 @@ xbuf vdd vss osc clk clkb vco_buf
 xdivider vdd vss clk div_p3 div_p2 div_p1 div_p0 div_ext1 div_ext0 fb_clk fb_divider
 
 * QUADRATURE OUTPUTS
-xquad vdd vss clk clkb i q ib qb div2_quad
+xquad vdd vss clk clkb preset i q ib qb div2_quad
 xgate vdd vss i q ib qb gate_en gi gq gib gqb clock_gate
 xout0 vdd vss gi clk_0 out_buffer
 xout90 vdd vss gq clk_90 out_buffer

@@ -103,3 +103,25 @@ def test_mean_levels_of_a_stuck_divider():
     levels = start.mean_levels(time, waves, F_OSC)
     assert levels["i"] == pytest.approx(SUPPLY) and levels["qb"] == 0.0
     assert levels["q"] == pytest.approx(SUPPLY / 2, rel=0.01)
+
+
+def test_deck_holds_preset_until_the_release():
+    text = start.deck("header.spice", "cells.spice", 850e6, 1, 40e-9, "run", release=12e-9)
+    assert "xquad vdd 0 clk clkb preset i q ib qb div2_quad" in text
+    assert "vpreset preset 0 pwl(0 {vdd} 1.2e-08 {vdd} 1.21e-08 0)" in text
+    with pytest.raises(start.StartError):
+        start.deck("header.spice", "cells.spice", 850e6, 1, 40e-9, "run", release=50e-9)
+
+
+def test_break_time_when_both_pairs_part():
+    time = np.arange(0, 10e-9, 1e-11)
+    waves = {"i": np.full(time.shape, SUPPLY), "ib": np.where(time < 2e-9, SUPPLY, 0.0),
+             "q": np.where(time < 3e-9, 0.0, SUPPLY), "qb": np.zeros(time.shape)}
+    assert start.break_time(time, waves, SUPPLY) == pytest.approx(3e-9, abs=2e-11)
+
+
+def test_pairs_that_never_part_fail():
+    time = np.arange(0, 10e-9, 1e-11)
+    waves = {phase: np.full(time.shape, SUPPLY if phase in ("i", "ib") else 0.0) for phase in start.PHASES}
+    with pytest.raises(start.NotInOrder):
+        start.break_time(time, waves, SUPPLY)
