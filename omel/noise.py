@@ -169,7 +169,8 @@ def oscillator(cells, vdd, band, vtune, held=False):
     ring_ports, ring_text = opened_ring(cells)
     nets = {"vdd": "vdd", "vss": 0, "vtune": "vtune", "ibias": "ibias_vco", "vbn": "vbn_v2i", "vbp": "vbp_v2i",
             "preset": 0, "vr": "vr", "osc": "osc", "en": "vdd", "ibias_vco": "ibias_vco", "ibias_pump": "ibias_pump",
-            "up": 0, "upb": "vdd", "dn": 0, "dnb": "vdd", "vctrl": "vctrl_load", "clk": "clk", "clkb": "clkb"}
+            "up": 0, "upb": "vdd", "dn": 0, "dnb": "vdd", "vctrl": "vctrl_load", "clk": "clk", "clkb": "clkb",
+            "clk_div": "clk_div"}
     nets.update({f"band{bit}": f"band{bit}" for bit in range(ring.BITS)})
     nets.update({node: node for node in RING_NODES})
     lines = [ring_text, "", "* OSCILLATOR CORE", f"vtune vtune 0 dc {vtune:.6f} ac 1", *band_sources(band, vdd)]
@@ -190,7 +191,8 @@ def oscillator(cells, vdd, band, vtune, held=False):
     if not held:
         lines += [instance("xbuf", BUFFER_CELL, need(cells, BUFFER_CELL)[0], nets),
                   f"cclk clk 0 {ring.CLOCK_LOAD}",
-                  f"cclkb clkb 0 {ring.CLOCK_LOAD}"]
+                  f"cclkb clkb 0 {ring.CLOCK_LOAD}",
+                  f"cclk_div clk_div 0 {ring.DIVIDER_LOAD}"]
     return lines
 
 

@@ -63,6 +63,11 @@ START_RETRIES = 3
 START_NUDGE = 0.5e-3  # V of ctl
 KICK_CURRENT = "250u"
 KICK_WIDTH = "40p"
+# The ring's first cycles can carry a runt clock, which threw some samples' dividers into the
+# state with i equal to ib, where equal latches stay. preset is held over them, as the sequencer
+# holds it through start-up, and released well before the window.
+PRESET_CYCLES = 4  # oscillator cycles
+PRESET_EDGE = 100e-12
 
 
 # NOMINAL POINTS
@@ -219,9 +224,9 @@ def by_name(lines, netlist):
 
 
 def core(netlist):
-    """The ring bench's oscillator core on one supply, without its stand-in loads on clk and clkb."""
+    """The ring bench's oscillator core on one supply, without its stand-in loads on clk, clkb and clk_div."""
     lines = ring.core_lines(supply="vdd", buffer_supply="vdd")
-    return [line for line in by_name(lines, netlist) if not line.startswith(("cclk ", "cclkb "))]
+    return [line for line in by_name(lines, netlist) if not line.startswith(("cclk ", "cclkb ", "cclk_div "))]
 
 
 def circuit(netlist, band, vtune):
@@ -240,14 +245,14 @@ def circuit(netlist, band, vtune):
     lines += [
         "",
         "* DIVIDER AND GATE",
-        "* The gate is held open through 1 kohm. The divider's first cell loads clk, toggling",
+        "* The gate is held open through 1 kohm. The divider's first cell loads clk_div, toggling",
         "* with p low and its mod input idle.",
-        blocks.instance("xquad", quad, "div2_quad", vdd="vdd", vss="0", clk="clk", clkb="clkb", preset="0", i="i", q="q", ib="ib", qb="qb"),
+        blocks.instance("xquad", quad, "div2_quad", vdd="vdd", vss="0", clk="clk", clkb="clkb", preset="preset", i="i", q="q", ib="ib", qb="qb"),
         "venable enable_source 0 {vdd}",
         "renable enable_source gate_en 1k",
         blocks.instance("xgate", netlist, "clock_gate", vdd="vdd", vss="0", i="i", q="q", ib="ib", qb="qb", gate_en="gate_en",
                         gi="gi", gq="gq", gib="gib", gqb="gqb"),
-        blocks.instance("xfirst", netlist, "tspc23", vdd="vdd", vss="0", ck="clk", p="0", mod_in="vdd", ext="vdd",
+        blocks.instance("xfirst", netlist, "tspc23", vdd="vdd", vss="0", ck="clk_div", p="0", mod_in="vdd", ext="vdd",
                         ck_out="first_out", mod_out="first_mod"),
         "cfirst first_out 0 13f $ the second cell's clock input",
         "",
@@ -313,6 +318,8 @@ def deck(header, netlist, band, point, steps, settle, cycles, outputs, name, off
         lpk,
         f"vhold_lpkb xbuf.lpkb 0 {point.common:.5f}",
         "",
+        f"vpreset preset 0 pwl(0 {{vdd}} {PRESET_CYCLES / point.hertz:.6g} {{vdd}} "
+        f"{PRESET_CYCLES / point.hertz + PRESET_EDGE:.6g} 0)",
         start_line(point.start, bias),
         "* One 10 fC kick takes the ring off its balance point at once.",
         f"ikick 0 xring.ph1 pulse(0 {KICK_CURRENT} 0 10p 10p {KICK_WIDTH} 1)",

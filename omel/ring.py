@@ -17,6 +17,7 @@ COUNT_RESOLUTION = 0.0048  # 256-cycle count, each end moved up to one oscillato
 COMMIT = 0.011  # ratio commit kept without a new band search
 DRIFT = 0.02  # band drift over supply and temperature
 CLOCK_LOAD = "20f"  # each of clk and clkb
+DIVIDER_LOAD = "18f"  # clk_div: the first TSPC cell's input and its route
 PUMP_LOAD = "w=4 l=4 m=32 mult=32"  # the pump's input units, xnb of charge_pump
 THERMOMETER_TC = 0.01  # per kelvin, referred to 27 C
 TEMPERATURE_TOLERANCE = 0.5
@@ -72,9 +73,10 @@ def core_lines(supply="vdd_core", buffer_supply="vdd_buf", vtune="vtune", enable
         f"xpump_load ibias_pump ibias_pump 0 0 sky130_fd_pr__nfet_01v8 {PUMP_LOAD}",
         f"xv2i {supply} 0 {vtune} ibias_vco {preset} vbn vbp vr vco_v2i",
         f"xring {supply} 0 vbn vbp vr {' '.join(bands)} osc vco_ring",
-        f"xbuf {buffer_supply} 0 osc clk clkb vco_buf",
+        f"xbuf {buffer_supply} 0 osc clk clkb clk_div vco_buf",
         f"cclk clk 0 {CLOCK_LOAD}",
         f"cclkb clkb 0 {CLOCK_LOAD}",
+        f"cclk_div clk_div 0 {DIVIDER_LOAD}",
         "cw_ibias_vco ibias_vco 0 8f",
         "cw_ibias_pump ibias_pump 0 5f",
     ]

@@ -3,20 +3,20 @@
 * INPUT STAGES
 * Every phase pin drives the same two inverters and nothing else, so the divider sees
 * four equal loads whatever the latches hold. The output path shares no net with the control.
-xpath_ip path_n_i i vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ strong pull-up evens the gate's duty
-xpath_in path_n_i i vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one NOR input
+xpath_ip path_n_i i vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 2x nfet, keeps the gate's duty
+xpath_in path_n_i i vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matching, 9.5 mV sigma where 0.84 um gave 24, the largest source
 xclock_n_ip clock_n_i i vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
 xclock_n_in clock_n_i i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, less pin coupling from the unequal clock loads
-xpath_qp path_n_q q vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ strong pull-up evens the gate's duty
-xpath_qn path_n_q q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one NOR input
+xpath_qp path_n_q q vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 2x nfet, keeps the gate's duty
+xpath_qn path_n_q q vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matching, 9.5 mV sigma where 0.84 um gave 24, the largest source
 xclock_n_qp clock_n_q q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
 xclock_n_qn clock_n_q q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, less pin coupling from the unequal clock loads
-xpath_ibp path_n_ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ strong pull-up evens the gate's duty
-xpath_ibn path_n_ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one NOR input
+xpath_ibp path_n_ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 2x nfet, keeps the gate's duty
+xpath_ibn path_n_ib ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matching, 9.5 mV sigma where 0.84 um gave 24, the largest source
 xclock_n_ibp clock_n_ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
 xclock_n_ibn clock_n_ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, less pin coupling from the unequal clock loads
-xpath_qbp path_n_qb qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ strong pull-up evens the gate's duty
-xpath_qbn path_n_qb qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one NOR input
+xpath_qbp path_n_qb qb vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 2x nfet, keeps the gate's duty
+xpath_qbn path_n_qb qb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matching, 9.5 mV sigma where 0.84 um gave 24, the largest source
 xclock_n_qbp clock_n_qb qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
 xclock_n_qbn clock_n_qb qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, less pin coupling from the unequal clock loads
 
@@ -74,21 +74,21 @@ xhold_qbn hold_n_qb enable_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 * OUTPUT GATES
 * Each output is its phase AND its latch, built as a NOR of the inverted phase and the
 * inverted latch. The static latch input sits at the rail end of the pfet stack.
-xnor_i_p_hold stack_i hold_n_i vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rise matched to fall
-xnor_i_p_phase gi path_n_i stack_i vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rise matched to fall
-xnor_i_n_phase gi path_n_i vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives out_buffer input
+xnor_i_p_hold stack_i hold_n_i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, rise matched to fall
+xnor_i_p_phase gi path_n_i stack_i vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, rise matched to fall
+xnor_i_n_phase gi path_n_i vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matching, 9.5 mV sigma where 0.84 um gave 24
 xnor_i_n_hold gi hold_n_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the output low
-xnor_q_p_hold stack_q hold_n_q vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rise matched to fall
-xnor_q_p_phase gq path_n_q stack_q vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rise matched to fall
-xnor_q_n_phase gq path_n_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives out_buffer input
+xnor_q_p_hold stack_q hold_n_q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, rise matched to fall
+xnor_q_p_phase gq path_n_q stack_q vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, rise matched to fall
+xnor_q_n_phase gq path_n_q vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matching, 9.5 mV sigma where 0.84 um gave 24
 xnor_q_n_hold gq hold_n_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the output low
-xnor_ib_p_hold stack_ib hold_n_ib vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rise matched to fall
-xnor_ib_p_phase gib path_n_ib stack_ib vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rise matched to fall
-xnor_ib_n_phase gib path_n_ib vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives out_buffer input
+xnor_ib_p_hold stack_ib hold_n_ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, rise matched to fall
+xnor_ib_p_phase gib path_n_ib stack_ib vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, rise matched to fall
+xnor_ib_n_phase gib path_n_ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matching, 9.5 mV sigma where 0.84 um gave 24
 xnor_ib_n_hold gib hold_n_ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the output low
-xnor_qb_p_hold stack_qb hold_n_qb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rise matched to fall
-xnor_qb_p_phase gqb path_n_qb stack_qb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, rise matched to fall
-xnor_qb_n_phase gqb path_n_qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives out_buffer input
+xnor_qb_p_hold stack_qb hold_n_qb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, rise matched to fall
+xnor_qb_p_phase gqb path_n_qb stack_qb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, rise matched to fall
+xnor_qb_n_phase gqb path_n_qb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ matching, 9.5 mV sigma where 0.84 um gave 24
 xnor_qb_n_hold gqb hold_n_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the output low
 
 * ESTIMATED WIRE LOADS

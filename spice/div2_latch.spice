@@ -1,14 +1,14 @@
 .subckt div2_latch vdd vss d db ck ckb set q qb
 
 * FORWARD CLOCKED INVERTERS
-xfq_p1 fq_p db vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 3x nfet, two in series
-xfq_p2 q ckb fq_p vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 3x nfet, two in series
-xfq_n2 q ck fq_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ toggles to 2.2 GHz at ss
-xfq_n1 fq_n db vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ toggles to 2.2 GHz at ss
-xfqb_p1 fqb_p d vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 3x nfet, two in series
-xfqb_p2 qb ckb fqb_p vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 3x nfet, two in series
-xfqb_n2 qb ck fqb_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ toggles to 2.2 GHz at ss
-xfqb_n1 fqb_n d vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ toggles to 2.2 GHz at ss
+xfq_p1 fq_p db vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, 2x nfet, for 49 to 50% output duty
+xfq_p2 q ckb fq_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matching, 5.8 mV sigma; the clock load stays under the former TSPC and dummy
+xfq_n2 q ck fq_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matching, sets the falling edge, 8 mV sigma where 1.5 um gave 14
+xfq_n1 fq_n db vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as the clocked nfet, keeps the stack fast
+xfqb_p1 fqb_p d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series, 2x nfet, for 49 to 50% output duty
+xfqb_p2 qb ckb fqb_p vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matching, 5.8 mV sigma; the clock load stays under the former TSPC and dummy
+xfqb_n2 qb ck fqb_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matching, sets the falling edge, 8 mV sigma where 1.5 um gave 14
+xfqb_n1 fqb_n d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as the clocked nfet, keeps the stack fast
 
 * CLOCKED KEEPER
 * The keeper is off while the latch is open and does not fight the forward path.

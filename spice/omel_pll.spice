@@ -11,10 +11,10 @@ xfilter vdd vss vctrl vtune preset loop_filter
 * OSCILLATOR
 xv2i vdd vss vtune ibias_vco preset vbn vbp vr vco_v2i
 xring vdd vss vbn vbp vr band4 band3 band2 band1 band0 osc vco_ring
-xbuf vdd vss osc clk clkb vco_buf
+xbuf vdd vss osc clk clkb clk_div vco_buf
 
 * FEEDBACK
-xdivider vdd vss clk div_p3 div_p2 div_p1 div_p0 div_ext1 div_ext0 fb_clk fb_divider
+xdivider vdd vss clk_div div_p3 div_p2 div_p1 div_p0 div_ext1 div_ext0 fb_clk fb_divider
 
 * QUADRATURE OUTPUTS
 xquad vdd vss clk clkb preset i q ib qb div2_quad
@@ -40,6 +40,7 @@ cw_vbn vbn vss 2f
 cw_vbp vbp vss 2f
 cw_clk clk vss 5f
 cw_clkb clkb vss 5f
+cw_clk_div clk_div vss 5f
 cw_i i vss 2f
 cw_q q vss 2f
 cw_ib ib vss 2f

@@ -1,4 +1,4 @@
-.subckt vco_buf vdd vss osc clk clkb
+.subckt vco_buf vdd vss osc clk clkb clk_div
 
 * INPUT COUPLING
 xcin a osc sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, about 6 fF seen by the ring
@@ -39,12 +39,18 @@ xx2_p p2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 xx2_n p2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ most of a branch stage, pulls crossings together
 
 * OUTPUT DRIVERS
-xk_p clk n1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2x nfet
-xk_n clk n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ fanout near 3 into two latches, TSPC and wire
-xkb_p clkb p2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2x nfet
+* clk and clkb drive div2_quad alone, and clk_div the divider's first TSPC cell. That cell's input
+* load changes with its state, and on clk it moved the falling edges of clk and clkb 7 ps apart.
+xk_p clk n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=2 ad=0.7975 as=1.595 pd=6.08 ps=12.16 $ under 2x nfet, so clk crosses mid-rail at 50% duty
+xk_n clk n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ fanout near 2 into two latches and wire
+xkb_p clkb p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=2 ad=0.7975 as=1.595 pd=6.08 ps=12.16 $ same as clk driver
 xkb_n clkb p2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ same as clk driver
-* clkb carries a dummy for the divider's TSPC input and the longer clk wire, to keep both outputs equally loaded.
-xdummy clkb vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 16 fF, the divider clock input (13 fF measured) plus 3 fF of extra clk wire
+xd_p clk_div n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2x nfet
+xd_n clk_div n1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ fanout near 4 into the TSPC input and route
+* A twin of the divider driver on p2 keeps n1 and p2 equally loaded.
+xdt_p div_twin p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ same as divider driver
+xdt_n div_twin p2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same as divider driver
+xdt_load div_twin vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ 18 fF, the TSPC input (13 fF measured) and its route
 
 * DUTY SENSE FILTERS
 * The loop compares the averages of clk and clkb. It makes their high times equal but cannot see a delay
@@ -72,8 +78,10 @@ cw_p1 p1 vss 1f
 cw_p2 p2 vss 1f
 cw_n0 n0 vss 1f
 cw_n1 n1 vss 1f
-cw_clk clk vss 6f
+cw_clk clk vss 3f
 cw_clkb clkb vss 3f
+cw_clk_div clk_div vss 1f
+cw_div_twin div_twin vss 1f
 cw_lpk lpk vss 1f
 cw_lpkb lpkb vss 1f
 cw_nb nb vss 1f

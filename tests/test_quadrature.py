@@ -150,12 +150,29 @@ def test_frequency_guess_follows_the_inverse_line():
 # DECKS
 def test_instances_follow_the_simulated_port_order(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt vco_buf clkb clk osc vss vdd\n.ends vco_buf\n")
-    lines = quad.by_name(["xbuf vdd_buf 0 osc clk clkb vco_buf", "cclk clk 0 20f"], netlist)
-    assert lines == ["xbuf clkb clk osc 0 vdd_buf vco_buf", "cclk clk 0 20f"]
-    netlist.write_text(".subckt vco_buf vdd vss osc clk\n.ends vco_buf\n")
+    netlist.write_text(".subckt vco_buf clk_div clkb clk osc vss vdd\n.ends vco_buf\n")
+    lines = quad.by_name(["xbuf vdd_buf 0 osc clk clkb clk_div vco_buf", "cclk clk 0 20f"], netlist)
+    assert lines == ["xbuf clk_div clkb clk osc 0 vdd_buf vco_buf", "cclk clk 0 20f"]
+    netlist.write_text(".subckt vco_buf vdd vss osc clk clkb\n.ends vco_buf\n")
     with pytest.raises(quad.QuadratureError):
-        quad.by_name(["xbuf vdd_buf 0 osc clk clkb vco_buf"], netlist)
+        quad.by_name(["xbuf vdd_buf 0 osc clk clkb clk_div vco_buf"], netlist)
+
+
+def test_the_circuit_releases_preset_and_clocks_the_divider_from_clk_div(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} {ports}\n.ends {cell}\n" for cell, ports in (
+        ("bias_ref", "vdd vss en ibias_pump ibias_vco"), ("vco_v2i", "vdd vss vtune ibias preset vbn vbp vr"),
+        ("vco_ring", "vdd vss vbn vbp vr band4 band3 band2 band1 band0 osc"), ("vco_buf", "vdd vss osc clk clkb clk_div"),
+        ("clock_gate", "vdd vss i q ib qb gate_en gi gq gib gqb"), ("tspc23", "vdd vss ck p mod_in ext ck_out mod_out"),
+        ("out_buffer", "vdd vss in out"))))
+    point = quad.Point(0.8, 0.65, 1.15e9, 0.85, {"vr": 1.3})
+    text = quad.deck("header.spice", netlist, 5, point, 100, 8, 14, ("clk",), "run")
+    assert "xquad vdd 0 clk clkb preset i q ib qb div2_quad" in text
+    assert "xfirst vdd 0 clk_div 0 vdd vdd first_out first_mod tspc23" in text
+    release = float(text.split("vpreset preset 0 pwl(0 {vdd} ")[1].split()[0])
+    assert release == pytest.approx(quad.PRESET_CYCLES / point.hertz, rel=1e-4)
+    assert release < 8 / point.hertz
+    assert "cclk" not in text
 
 
 # SAMPLES
