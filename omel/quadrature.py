@@ -699,6 +699,9 @@ class Result:
     clk_duty: float
     clkb_duty: float
     osc_duty: float
+    crossing_duty: float  # percent, clk above clkb
+    rise_skew: float  # s, clk rising after clkb falling at mid-rail
+    fall_skew: float  # s, clk falling after clkb rising
 
 
 def measured_run(header, netlist, folder, band, point, supply, history):
@@ -723,12 +726,27 @@ def measured_run(header, netlist, folder, band, point, supply, history):
     start = held.window[0]
     found = spacing(time, {phase: waves[phase] for phase in PHASES}, supply / 2)
     osc_level = supply_level(waves["osc"])
+    cycles = 2 * MEASURE_CYCLES
     return Result(
         band, held, found,
-        duty(time, waves["clk"], supply / 2, 2 * MEASURE_CYCLES, "clk", start),
-        duty(time, waves["clkb"], supply / 2, 2 * MEASURE_CYCLES, "clkb", start),
-        duty(time, waves["osc"], osc_level, 2 * MEASURE_CYCLES, "osc", start),
+        duty(time, waves["clk"], supply / 2, cycles, "clk", start),
+        duty(time, waves["clkb"], supply / 2, cycles, "clkb", start),
+        duty(time, waves["osc"], osc_level, cycles, "osc", start),
+        duty(time, np.asarray(waves["clk"]) - np.asarray(waves["clkb"]), 0.0, cycles, "clk - clkb", start),
+        edge_skew(time, waves["clk"], waves["clkb"], supply / 2, cycles, start, rising=True),
+        edge_skew(time, waves["clk"], waves["clkb"], supply / 2, cycles, start, rising=False),
     )
+
+
+def edge_skew(time, wave, other, level, count, start, rising):
+    """Mean time from each edge of other to the opposite edge of wave nearest it, over count edges of wave."""
+    edges_of = edges.crossings(*check_wave(time, wave, "clk"), level, rising=rising)
+    edges_of = edges_of[edges_of >= start][:count]
+    opposite = edges.crossings(*check_wave(time, other, "clkb"), level, rising=not rising)
+    if edges_of.size < count or opposite.size == 0:
+        raise QuadratureError(f"clk has {edges_of.size} {'rising' if rising else 'falling'} edges where {count} are measured")
+    nearest = opposite[np.abs(opposite[None, :] - edges_of[:, None]).argmin(axis=1)]
+    return float(np.mean(edges_of - nearest))
 
 
 # NOMINAL SEARCH

@@ -111,6 +111,16 @@ def test_duty_and_average_of_a_known_clock():
         quad.average(time, wave, start, 30 * PERIOD)
 
 
+def test_edge_skew_of_a_late_falling_clock():
+    time = np.arange(0, 20 * PERIOD, STEP)
+    clk = square(time, 0.0, 0.5 * PERIOD + 6e-12)
+    clkb = square(time, 0.5 * PERIOD, 0.5 * PERIOD)
+    assert quad.edge_skew(time, clk, clkb, SUPPLY / 2, 10, PERIOD / 4, rising=True) == pytest.approx(0, abs=STEP)
+    assert quad.edge_skew(time, clk, clkb, SUPPLY / 2, 10, PERIOD / 4, rising=False) == pytest.approx(6e-12, abs=STEP)
+    with pytest.raises(quad.QuadratureError):
+        quad.edge_skew(time, clk, clkb, SUPPLY / 2, 30, 0.0, rising=True)
+
+
 def test_a_stuck_clock_has_no_duty():
     time = np.arange(0, 20 * PERIOD, STEP)
     with pytest.raises(quad.QuadratureError):
