@@ -59,6 +59,9 @@ FREE_NODES = ("xbuf.a",)  # nodeset only
 # search's first run starts it here, as a share of vdd (as the loop bench does).
 VR_START = 0.75
 BIAS_SHIFT = 0.05  # V from the forced start, where a sample's own bias lies within about 20 mV
+# A transient start can also leave the ring's supply and bias off (vr 68 mV low and the ring 16% slow
+# in one ff sample), so those are checked after it as well. Runs that start well settle within 8 mV.
+STARTED_NODES = (*BIAS_NODES, "vr", "vbn", "vbp")
 START_RETRIES = 3
 START_NUDGE = 0.5e-3  # V of ctl
 KICK_CURRENT = "250u"
@@ -277,12 +280,13 @@ def header_lines(title, header, netlist):
 
 
 def start_line(values, bias=False):
-    """The divider's latches start in one state of their sequence, and the slow nodes at values.
+    """The divider's latches start in the state that preset sets, and the slow nodes at values.
 
     vco_buf's input gets a nodeset only. With it or the ring's stages forced, ngspice under
     ngbehavior=hsa found no operating point at ff, and its transient operating point did not
-    finish in ten minutes. bias_ref's nodes are forced only with bias."""
-    forced = {"i": "{vdd}", "q": "0", "ib": "0", "qb": "{vdd}"}
+    finish in ten minutes. bias_ref's nodes are forced only with bias. A start against the set
+    (q low) sent more ff runs to the transient operating point."""
+    forced = {"i": "{vdd}", "q": "{vdd}", "ib": "0", "qb": "0"}
     forced.update({node: f"{value:.5f}" for node, value in values.items()
                    if node not in FREE_NODES and (bias or node not in BIAS_NODES)})
     hinted = {**forced, **{node: f"{value:.5f}" for node, value in values.items() if node in FREE_NODES}}
@@ -613,12 +617,12 @@ def held_run(header, netlist, folder, band, point, steps, settle, cycles, name, 
             if not fell_back(run) or attempt == START_RETRIES:
                 raise
         else:
-            short = [node for node in BIAS_NODES if node in point.start and abs(averages[node] - point.start[node]) > BIAS_SHIFT]
-            if not (fell_back(run) and short):
+            moved = [node for node in STARTED_NODES if node in point.start and abs(averages[node] - point.start[node]) > BIAS_SHIFT]
+            if not (fell_back(run) and moved):
                 break
             if attempt == START_RETRIES:
-                raise QuadratureError(f"band {band}: bias_ref did not come up in the transient start ({', '.join(short)} "
-                                      f"off by more than {1e3 * BIAS_SHIFT:.0f} mV) after {START_RETRIES} retries")
+                raise QuadratureError(f"band {band}: the transient start left {', '.join(moved)} off by more than "
+                                      f"{1e3 * BIAS_SHIFT:.0f} mV after {START_RETRIES} retries")
         point = Point(point.vtune, point.control + START_NUDGE, point.hertz, point.common, point.start)
     if offset is None:
         offset = integrator_offset(run.values["integrator_plus"], run.values["integrator_minus"])

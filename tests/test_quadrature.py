@@ -341,23 +341,25 @@ def test_frequency_beyond_the_limit_fails():
 
 
 # HELD RUNS
-def held_waves(folder, name, ringing, bias=0.75):
+def held_waves(folder, name, ringing, bias=0.75, supply_node=1.0):
     step = 1 / (100 * 850e6)
     time = np.arange(0, 30 / 850e6, step)
     clock = square(time, 0.2e-9, 0.5 / 850e6, period=1 / 850e6) if ringing else np.full(time.shape, SUPPLY)
-    columns = [clock, SUPPLY - clock, clock] + [np.full(time.shape, bias if node in quad.BIAS_NODES else 1.0)
-                                                for node in quad.SLOW_NODES]
+    levels = {node: bias if node in quad.BIAS_NODES else 1.0 for node in quad.SLOW_NODES}
+    levels["vr"] = supply_node
+    columns = [clock, SUPPLY - clock, clock] + [np.full(time.shape, levels[node]) for node in quad.SLOW_NODES]
     np.savetxt(folder / name, np.column_stack([value for column in columns for value in (time, column)]))
 
 
-@pytest.mark.parametrize("first", ["still", "short", "settled"])
+@pytest.mark.parametrize("first", ["still", "short", "supply", "settled"])
 def test_a_run_left_still_by_the_transient_start_is_repeated(tmp_path, monkeypatch, first):
     names = []
 
     def run(text, folder, name, expect=()):
         names.append(name)
         bad = len(names) == 1
-        held_waves(folder, name, ringing=not (bad and first == "still"), bias=0.5 if bad and first == "short" else 0.75)
+        held_waves(folder, name, ringing=not (bad and first == "still"), bias=0.5 if bad and first == "short" else 0.75,
+                   supply_node=0.93 if bad and first == "supply" else 1.0)
         log = "Note: Transient op started\n" if bad else ""
         return quad.spice.Run(log, {"integrator_plus": 1e-6, "integrator_minus": -1e-6})
 
