@@ -59,10 +59,18 @@ FREE_NODES = ("xbuf.a",)  # nodeset only
 # search's first run starts it here, as a share of vdd (as the loop bench does).
 VR_START = 0.75
 BIAS_SHIFT = 0.05  # V from the forced start, where a sample's own bias lies within about 20 mV
+# A transient start can also leave the ring's supply and bias off (vr 68 mV low and the ring 16% slow
+# in one ff sample), so those are checked after it as well. Runs that start well settle within 8 mV.
+STARTED_NODES = (*BIAS_NODES, "vr", "vbn", "vbp")
 START_RETRIES = 3
 START_NUDGE = 0.5e-3  # V of ctl
 KICK_CURRENT = "250u"
 KICK_WIDTH = "40p"
+# The ring's first cycles can carry a runt clock, which threw some samples' dividers into the
+# state with i equal to ib, where equal latches stay. preset is held over them, as the sequencer
+# holds it through start-up, and released well before the window.
+PRESET_CYCLES = 4  # oscillator cycles
+PRESET_EDGE = 100e-12
 
 
 # NOMINAL POINTS
@@ -219,9 +227,9 @@ def by_name(lines, netlist):
 
 
 def core(netlist):
-    """The ring bench's oscillator core on one supply, without its stand-in loads on clk and clkb."""
+    """The ring bench's oscillator core on one supply, without its stand-in loads on clk, clkb and clk_div."""
     lines = ring.core_lines(supply="vdd", buffer_supply="vdd")
-    return [line for line in by_name(lines, netlist) if not line.startswith(("cclk ", "cclkb "))]
+    return [line for line in by_name(lines, netlist) if not line.startswith(("cclk ", "cclkb ", "cclk_div "))]
 
 
 def circuit(netlist, band, vtune):
@@ -240,14 +248,14 @@ def circuit(netlist, band, vtune):
     lines += [
         "",
         "* DIVIDER AND GATE",
-        "* The gate is held open through 1 kohm. The divider's first cell loads clk, toggling",
+        "* The gate is held open through 1 kohm. The divider's first cell loads clk_div, toggling",
         "* with p low and its mod input idle.",
-        blocks.instance("xquad", quad, "div2_quad", vdd="vdd", vss="0", clk="clk", clkb="clkb", i="i", q="q", ib="ib", qb="qb"),
+        blocks.instance("xquad", quad, "div2_quad", vdd="vdd", vss="0", clk="clk", clkb="clkb", preset="preset", i="i", q="q", ib="ib", qb="qb"),
         "venable enable_source 0 {vdd}",
         "renable enable_source gate_en 1k",
         blocks.instance("xgate", netlist, "clock_gate", vdd="vdd", vss="0", i="i", q="q", ib="ib", qb="qb", gate_en="gate_en",
                         gi="gi", gq="gq", gib="gib", gqb="gqb"),
-        blocks.instance("xfirst", netlist, "tspc23", vdd="vdd", vss="0", ck="clk", p="0", mod_in="vdd", ext="vdd",
+        blocks.instance("xfirst", netlist, "tspc23", vdd="vdd", vss="0", ck="clk_div", p="0", mod_in="vdd", ext="vdd",
                         ck_out="first_out", mod_out="first_mod"),
         "cfirst first_out 0 13f $ the second cell's clock input",
         "",
@@ -272,12 +280,13 @@ def header_lines(title, header, netlist):
 
 
 def start_line(values, bias=False):
-    """The divider's latches start in one state of their sequence, and the slow nodes at values.
+    """The divider's latches start in the state that preset sets, and the slow nodes at values.
 
     vco_buf's input gets a nodeset only. With it or the ring's stages forced, ngspice under
     ngbehavior=hsa found no operating point at ff, and its transient operating point did not
-    finish in ten minutes. bias_ref's nodes are forced only with bias."""
-    forced = {"i": "{vdd}", "q": "0", "ib": "0", "qb": "{vdd}"}
+    finish in ten minutes. bias_ref's nodes are forced only with bias. A start against the set
+    (q low) sent more ff runs to the transient operating point."""
+    forced = {"i": "{vdd}", "q": "{vdd}", "ib": "0", "qb": "0"}
     forced.update({node: f"{value:.5f}" for node, value in values.items()
                    if node not in FREE_NODES and (bias or node not in BIAS_NODES)})
     hinted = {**forced, **{node: f"{value:.5f}" for node, value in values.items() if node in FREE_NODES}}
@@ -313,6 +322,8 @@ def deck(header, netlist, band, point, steps, settle, cycles, outputs, name, off
         lpk,
         f"vhold_lpkb xbuf.lpkb 0 {point.common:.5f}",
         "",
+        f"vpreset preset 0 pwl(0 {{vdd}} {PRESET_CYCLES / point.hertz:.6g} {{vdd}} "
+        f"{PRESET_CYCLES / point.hertz + PRESET_EDGE:.6g} 0)",
         start_line(point.start, bias),
         "* One 10 fC kick takes the ring off its balance point at once.",
         f"ikick 0 xring.ph1 pulse(0 {KICK_CURRENT} 0 10p 10p {KICK_WIDTH} 1)",
@@ -606,12 +617,12 @@ def held_run(header, netlist, folder, band, point, steps, settle, cycles, name, 
             if not fell_back(run) or attempt == START_RETRIES:
                 raise
         else:
-            short = [node for node in BIAS_NODES if node in point.start and abs(averages[node] - point.start[node]) > BIAS_SHIFT]
-            if not (fell_back(run) and short):
+            moved = [node for node in STARTED_NODES if node in point.start and abs(averages[node] - point.start[node]) > BIAS_SHIFT]
+            if not (fell_back(run) and moved):
                 break
             if attempt == START_RETRIES:
-                raise QuadratureError(f"band {band}: bias_ref did not come up in the transient start ({', '.join(short)} "
-                                      f"off by more than {1e3 * BIAS_SHIFT:.0f} mV) after {START_RETRIES} retries")
+                raise QuadratureError(f"band {band}: the transient start left {', '.join(moved)} off by more than "
+                                      f"{1e3 * BIAS_SHIFT:.0f} mV after {START_RETRIES} retries")
         point = Point(point.vtune, point.control + START_NUDGE, point.hertz, point.common, point.start)
     if offset is None:
         offset = integrator_offset(run.values["integrator_plus"], run.values["integrator_minus"])
@@ -692,6 +703,9 @@ class Result:
     clk_duty: float
     clkb_duty: float
     osc_duty: float
+    crossing_duty: float  # percent, clk above clkb
+    rise_skew: float  # s, clk rising after clkb falling at mid-rail
+    fall_skew: float  # s, clk falling after clkb rising
 
 
 def measured_run(header, netlist, folder, band, point, supply, history):
@@ -716,12 +730,27 @@ def measured_run(header, netlist, folder, band, point, supply, history):
     start = held.window[0]
     found = spacing(time, {phase: waves[phase] for phase in PHASES}, supply / 2)
     osc_level = supply_level(waves["osc"])
+    cycles = 2 * MEASURE_CYCLES
     return Result(
         band, held, found,
-        duty(time, waves["clk"], supply / 2, 2 * MEASURE_CYCLES, "clk", start),
-        duty(time, waves["clkb"], supply / 2, 2 * MEASURE_CYCLES, "clkb", start),
-        duty(time, waves["osc"], osc_level, 2 * MEASURE_CYCLES, "osc", start),
+        duty(time, waves["clk"], supply / 2, cycles, "clk", start),
+        duty(time, waves["clkb"], supply / 2, cycles, "clkb", start),
+        duty(time, waves["osc"], osc_level, cycles, "osc", start),
+        duty(time, np.asarray(waves["clk"]) - np.asarray(waves["clkb"]), 0.0, cycles, "clk - clkb", start),
+        edge_skew(time, waves["clk"], waves["clkb"], supply / 2, cycles, start, rising=True),
+        edge_skew(time, waves["clk"], waves["clkb"], supply / 2, cycles, start, rising=False),
     )
+
+
+def edge_skew(time, wave, other, level, count, start, rising):
+    """Mean time from each edge of other to the opposite edge of wave nearest it, over count edges of wave."""
+    edges_of = edges.crossings(*check_wave(time, wave, "clk"), level, rising=rising)
+    edges_of = edges_of[edges_of >= start][:count]
+    opposite = edges.crossings(*check_wave(time, other, "clkb"), level, rising=not rising)
+    if edges_of.size < count or opposite.size == 0:
+        raise QuadratureError(f"clk has {edges_of.size} {'rising' if rising else 'falling'} edges where {count} are measured")
+    nearest = opposite[np.abs(opposite[None, :] - edges_of[:, None]).argmin(axis=1)]
+    return float(np.mean(edges_of - nearest))
 
 
 # NOMINAL SEARCH

@@ -111,6 +111,16 @@ def test_duty_and_average_of_a_known_clock():
         quad.average(time, wave, start, 30 * PERIOD)
 
 
+def test_edge_skew_of_a_late_falling_clock():
+    time = np.arange(0, 20 * PERIOD, STEP)
+    clk = square(time, 0.0, 0.5 * PERIOD + 6e-12)
+    clkb = square(time, 0.5 * PERIOD, 0.5 * PERIOD)
+    assert quad.edge_skew(time, clk, clkb, SUPPLY / 2, 10, PERIOD / 4, rising=True) == pytest.approx(0, abs=STEP)
+    assert quad.edge_skew(time, clk, clkb, SUPPLY / 2, 10, PERIOD / 4, rising=False) == pytest.approx(6e-12, abs=STEP)
+    with pytest.raises(quad.QuadratureError):
+        quad.edge_skew(time, clk, clkb, SUPPLY / 2, 30, 0.0, rising=True)
+
+
 def test_a_stuck_clock_has_no_duty():
     time = np.arange(0, 20 * PERIOD, STEP)
     with pytest.raises(quad.QuadratureError):
@@ -150,12 +160,29 @@ def test_frequency_guess_follows_the_inverse_line():
 # DECKS
 def test_instances_follow_the_simulated_port_order(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt vco_buf clkb clk osc vss vdd\n.ends vco_buf\n")
-    lines = quad.by_name(["xbuf vdd_buf 0 osc clk clkb vco_buf", "cclk clk 0 20f"], netlist)
-    assert lines == ["xbuf clkb clk osc 0 vdd_buf vco_buf", "cclk clk 0 20f"]
-    netlist.write_text(".subckt vco_buf vdd vss osc clk\n.ends vco_buf\n")
+    netlist.write_text(".subckt vco_buf clk_div clkb clk osc vss vdd\n.ends vco_buf\n")
+    lines = quad.by_name(["xbuf vdd_buf 0 osc clk clkb clk_div vco_buf", "cclk clk 0 20f"], netlist)
+    assert lines == ["xbuf clk_div clkb clk osc 0 vdd_buf vco_buf", "cclk clk 0 20f"]
+    netlist.write_text(".subckt vco_buf vdd vss osc clk clkb\n.ends vco_buf\n")
     with pytest.raises(quad.QuadratureError):
-        quad.by_name(["xbuf vdd_buf 0 osc clk clkb vco_buf"], netlist)
+        quad.by_name(["xbuf vdd_buf 0 osc clk clkb clk_div vco_buf"], netlist)
+
+
+def test_the_circuit_releases_preset_and_clocks_the_divider_from_clk_div(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} {ports}\n.ends {cell}\n" for cell, ports in (
+        ("bias_ref", "vdd vss en ibias_pump ibias_vco"), ("vco_v2i", "vdd vss vtune ibias preset vbn vbp vr"),
+        ("vco_ring", "vdd vss vbn vbp vr band4 band3 band2 band1 band0 osc"), ("vco_buf", "vdd vss osc clk clkb clk_div"),
+        ("clock_gate", "vdd vss i q ib qb gate_en gi gq gib gqb"), ("tspc23", "vdd vss ck p mod_in ext ck_out mod_out"),
+        ("out_buffer", "vdd vss in out"))))
+    point = quad.Point(0.8, 0.65, 1.15e9, 0.85, {"vr": 1.3})
+    text = quad.deck("header.spice", netlist, 5, point, 100, 8, 14, ("clk",), "run")
+    assert "xquad vdd 0 clk clkb preset i q ib qb div2_quad" in text
+    assert "xfirst vdd 0 clk_div 0 vdd vdd first_out first_mod tspc23" in text
+    release = float(text.split("vpreset preset 0 pwl(0 {vdd} ")[1].split()[0])
+    assert release == pytest.approx(quad.PRESET_CYCLES / point.hertz, rel=1e-4)
+    assert release < 8 / point.hertz
+    assert "cclk" not in text
 
 
 # SAMPLES
@@ -314,23 +341,25 @@ def test_frequency_beyond_the_limit_fails():
 
 
 # HELD RUNS
-def held_waves(folder, name, ringing, bias=0.75):
+def held_waves(folder, name, ringing, bias=0.75, supply_node=1.0):
     step = 1 / (100 * 850e6)
     time = np.arange(0, 30 / 850e6, step)
     clock = square(time, 0.2e-9, 0.5 / 850e6, period=1 / 850e6) if ringing else np.full(time.shape, SUPPLY)
-    columns = [clock, SUPPLY - clock, clock] + [np.full(time.shape, bias if node in quad.BIAS_NODES else 1.0)
-                                                for node in quad.SLOW_NODES]
+    levels = {node: bias if node in quad.BIAS_NODES else 1.0 for node in quad.SLOW_NODES}
+    levels["vr"] = supply_node
+    columns = [clock, SUPPLY - clock, clock] + [np.full(time.shape, levels[node]) for node in quad.SLOW_NODES]
     np.savetxt(folder / name, np.column_stack([value for column in columns for value in (time, column)]))
 
 
-@pytest.mark.parametrize("first", ["still", "short", "settled"])
+@pytest.mark.parametrize("first", ["still", "short", "supply", "settled"])
 def test_a_run_left_still_by_the_transient_start_is_repeated(tmp_path, monkeypatch, first):
     names = []
 
     def run(text, folder, name, expect=()):
         names.append(name)
         bad = len(names) == 1
-        held_waves(folder, name, ringing=not (bad and first == "still"), bias=0.5 if bad and first == "short" else 0.75)
+        held_waves(folder, name, ringing=not (bad and first == "still"), bias=0.5 if bad and first == "short" else 0.75,
+                   supply_node=0.93 if bad and first == "supply" else 1.0)
         log = "Note: Transient op started\n" if bad else ""
         return quad.spice.Run(log, {"integrator_plus": 1e-6, "integrator_minus": -1e-6})
 
