@@ -253,13 +253,16 @@ its numbers with a small loop model and a bit-exact MASH 1-1.
      - In div2_quad a state with i equal to ib is kept by the forward paths, and only the
        minimum keepers break it.
      - high
-     - The qb keeper is doubled, so the latch leaves the balanced state within a few cycles.
-     - The project row ``div2_start``: start from i = ib and q = qb with 20 mismatch samples at
-       every corner, and the time until the quadrature is right. The quadrature is right within 1.31, 2.02 and
-       1.11 ns at tt, ss and ff (div2_start bench, schematic). The planted fault
-       ``div2_slave_clock_swap`` swaps the slave latch's clocks, and the row then fails at tt
-       with 1018.8 ns, the length of the run, in all 20 samples (div2_start bench,
-       patch applied to a copy).
+     - The keepers are equal, and preset sets both latches (i and q high) while the sequencer
+       holds it. The set is strong enough that the slave keeps full levels through preset, so a
+       release in any clock phase starts from it.
+     - The project row ``div2_start``: start from i = ib and q = qb with preset held to 10 ns and
+       released in a different quarter of the clock period in each case, 20 mismatch samples at
+       tt, ss and ff. The quadrature is right 0.51, 0.41 and 0.42 ns after the release at worst
+       (start_ns 10.95, 11.06 and 10.86 ns, div2_start bench, schematic, commit f18faa0). The
+       planted fault ``div2_slave_clock_swap`` swaps the slave latch's clocks, and the row then
+       fails with 1018.8 ns, the length of the run (div2_start bench at tt without mismatch,
+       patch applied to a copy of commit f18faa0).
    * - T6
      - At ff the whole-loop deck had no operating point that ngspice found reliably.
      - high
@@ -361,9 +364,11 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - high
      - The lock's quadrature row names tt, ss and ff. Each sample runs at its corner's nominal
        band and vtune. div2_quad's latches are made equal, with a defined start.
-     - The ``quadrature`` row at tt, ss and ff in CI: 4.61, 7.49 and 2.76 deg, every sample
-       with a figure (quadrature bench, extracted ring, clean-clone CI run of commit a092561).
-       Open at ss (``omel:spec:quadrature``); the divider change is not made yet.
+     - The ``quadrature`` row at tt, ss and ff: 1.81, 2.32 and 1.51 deg, every sample with a
+       figure, against 4.61, 7.49 and 2.76 deg before the change (quadrature bench, extracted
+       ring, 20 samples a corner, signoff sim on commit f18faa0; before, the clean-clone CI run of
+       commit a092561). The systematic part is -0.33 deg at each corner, and the largest 3 sigma of
+       one pair is 2.09 deg at ss.
    * - U5
      - At ss, 1.71 V, -40 C band 1's lock window reaches 0.39 V, where the V-to-I has no gain.
      - high
@@ -416,8 +421,14 @@ were added on a second reading. Rows whose test is not built yet name their row 
    * - V4
      - Growing div2_latch for matching loads clk and clkb.
      - medium
-     - The matching area goes into the latches' data devices, the gates and the buffers.
-     - Open (``omel:spec:quadrature``).
+     - vco_buf drives the divider's first TSPC cell from its own driver (``clk_div``), so clk
+       and clkb carry div2_quad alone. The latches' clocked devices then grow too, since the
+       mismatch of the clocked nfet set the latch's share, and clk still carries less than it
+       did with the TSPC cell and its dummy.
+     - vco_buf's clk and clkb duty within 49.2 to 50.9% and its crossing duty (clk against clkb)
+       within 49.7 to 50.2% at 3 sigma over tt, ss and ff (quadrature bench, extracted ring, commit
+       f18faa0). ``divider_count`` is 0 at tt, ss and ff (divider bench, commit f18faa0); the
+       crossings were not rerun.
    * - V5
      - On the plan's own scale the filtered oscillator is about 7.9 ps, so the total is near
        12.6 ps.
