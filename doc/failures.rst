@@ -362,6 +362,33 @@ Clock path
   after a failed start), so its second run stayed off (commit 5f8e7cd). Fix: the measured run's
   secant takes every run's clk and clkb balance against its own offset, and falls back to the
   guessed slope for runs closer than 2 mV.
+- **Equal keepers alone did not bring quadrature in at ss.** With the keepers made equal and
+  nothing else changed, ss still gave 5.53 deg over 20 samples, with a -2.44 deg systematic
+  part. The divider's first TSPC cell sat on clk, and its input load changes with its state,
+  which a fixed 16 fF dummy on clkb could not balance: the falling edges of clk and clkb were 7
+  to 9 ps apart. With that cell replaced by a plain capacitor, ss gave 1.0 deg. Fix: vco_buf
+  drives the divider from its own output (clk_div), with a loaded twin on the other side.
+- **A weak set left i near ib after some releases.** A single minimum nfet on qb let the master
+  toggle while preset was held, and one release phase in 16 came into order 4.3 ns late at tt
+  (another 7 ns). A set through the keeper path was 3.9 ns late. Fix: a 2 um pfet and 1 um nfet
+  set on each latch, with off twins on the other output for equal loads. The latest of 16
+  release phases is then 0.75 ns at 850 and 1150 MHz at tt, ss and ff.
+- **The mismatch was in the minimum nfets, not the latches' data devices.** A sensitivity run at
+  ss and 575 MHz put about 1.1 to 1.2 deg (1 sigma a pair) in the latches, gates and buffers, the
+  largest parts in clock_gate's path nfets (0.33 deg each), out_buffer's first nfet and the NOR
+  nfets (0.23 deg) and the latches' clocked nfets (0.22 deg). The data devices gave under 0.08
+  deg, because the clocked device sets the edge. Fix: the area went to those devices (1.85
+  times the width of the path, not 3.4), and the figure fell to 0.41 to 0.61 deg.
+- **A runt clock at start trapped the equal latches.** 5 of 20 samples at ss gave no figure: the
+  ring's first cycles carried a runt that put div2_quad into i = ib, which equal latches keep
+  (one sample for over 40 ns). Fix: the quadrature bench holds preset over the ring's first 4
+  cycles, as the sequencer does through band search.
+- **Four samples at ff did not start.** 16 of 145 runs fell back to ngspice's transient start,
+  because the forced start put q low against the set, and a retry checked only bias_ref's nodes
+  (sample 17's vr was 68 mV low and its ring 16% slow). Fix: the runs start the latches in the
+  set state, and a retry checks vr, vbn and vbp as well. Every one of the 20 samples gives a
+  figure, with 11 fallbacks in 167 runs. These figures are from quadrature runs at tt, ss and
+  ff on commit f18faa0 (extracted ring, 20 samples a corner).
 
 Feedback divider
 ----------------
