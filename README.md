@@ -97,26 +97,25 @@ to Lmin, and the low bits' units grew (`doc/failures.rst`, ring layout).
 ### Lock on transistors
 
 The loop bench starts the whole transistor loop from the lock point with a 2 ns phase step, the
-modulator at a mean ratio of 10.3 and omel_ctrl co-simulated in its locked state. Its first
-0.3 us projected more than 30 CPU minutes at every corner, so it took the split that the
-specification allows: the transistor run goes on to 1.5 us, the settling run follows with a
-behavioural oscillator and dividers fitted to their benches at the corner, and ten reference
-cycles then run on transistors from the settled point. The lock error comes from the settling
-run; the count and correction from the ten transistor cycles. These figures are from the filter and
-pump count before the loop choice (Loop model below); the loop bench has not been run since.
+modulator at a mean ratio of 10.3 and omel_ctrl co-simulated in its locked state. A first free
+run of 0.8 us sets the ring's bank plates, each on its line against its stage's output, since
+plates started at 0 V slowed the ring by 0.2 to 0.4% through the step response. The lock run
+then goes on for 3 us on transistors, and none projected past 30 CPU minutes, so none took the
+split. The model is held to the same step with the same modulator sequence, cycle by cycle.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lock error (`lock_typical`, `lock`) | 100 ps | 28.7 ps | 28.2 ps | 27.4 ps | loop, settling run |
-| model against transistors (`model_agreement`) | 20% | 23.0%, not met | 24.8%, not met | 21.4%, not met | loop |
-| power in lock, four outputs into 100 fF (`power`) | 70 mW | 4.90 mW | 4.30 mW | 5.77 mW | loop, ten cycles |
-| IP power, the loop's plus the routed logic's (goal `ip_power_mw`) | 70 mW | 12.97 mW | | | sum of the loop's figure above and flow's 8.07 mW |
-| miscounted divisions, correction of the ten cycles | | 0, +22.9 uA | 0, +21.0 uA | 0, +25.3 uA | loop, ten cycles |
-| settling of the 10-cycle mean to within 100 ps | | 1.41 us | 1.10 us | 1.59 us | loop, settling run |
-| lead in lock, vctrl in lock | 1.5 ns (plan) | 1.68 ns, 0.794 V | 1.63 ns, 0.943 V | 1.68 ns, 0.876 V | loop |
-| band chosen, Kvco at the lock point | | 8, 196 MHz/V (0.191/V) | 3, 187 MHz/V (0.182/V) | 19, 204 MHz/V (0.198/V) | loop |
-| icp up / down, offset | 25 uA, 15% (plan) | 25.2 / 25.3 uA, 3.81 uA | 25.4 / 25.6 uA, 3.85 uA | 24.8 / 25.0 uA, 3.76 uA | loop |
-| CPU minutes: transistor 1.5 us, settling, ten cycles | 30 (a run) | 36.4, 3.6, 2.5 | 36.5, 3.8, 1.8 | 37.1, 4.2, 3.6 | loop |
+| lock error (`lock_typical`, `lock`) | 100 ps | 31.98 ps | 30.66 ps | 27.33 ps | loop |
+| model against transistors (`model_agreement`) | 20% | 3.16% | 3.79% | 3.23% | loop |
+| power in lock, four outputs into 100 fF (`power`) | 70 mW | 5.39 mW | 4.64 mW | 6.25 mW | loop |
+| IP power, the loop's plus the routed logic's (goal `ip_power_mw`) | 70 mW | 13.46 mW | | | loop and flow (8.07 mW) |
+| settling of the 10-cycle mean to within 100 ps, overshoot | | 1.45 us, 10.3% | 1.25 us, 11.9% | 1.31 us, 7.7% | loop |
+| lead in lock, vctrl in lock | 1.5 ns (plan) | 1.72 ns, 0.859 V | 1.72 ns, 0.799 V | 1.76 ns, 0.848 V | loop |
+| band chosen, Kvco at the lock point | | 8, 228.5 MHz/V (0.222/V) | 2, 219.8 MHz/V (0.213/V) | 18, 236.2 MHz/V (0.229/V) | loop |
+| icp up / down, offset | | 12.60 / 12.66 uA, 1.91 uA | 12.76 / 12.80 uA, 1.93 uA | 12.43 / 12.51 uA, 1.89 uA | loop |
+| time points and CPU minutes of the lock run, whole bench | 30 (a run) | 173,279, 18.0, 22.5 | 162,764, 16.9, 20.8 | 183,611, 19.5, 25.4 | loop |
+
+The table comes from the clean-clone CI run of commit a6ec6bd (extracted ring).
 
 ### Loop model
 
@@ -220,83 +219,66 @@ and 15 ps at ss. The first row's crossover at ss is 10% above the choice's targe
 
 ### Quadrature over mismatch
 
+div2_quad is two equal static latches, equal in keepers and loads on q and qb, i and ib. Equal
+latches would keep a state with i equal to ib, so preset, which the sequencer holds from IDLE
+through band search while the output gate is closed, sets both latches (i and q high), and each
+set device has an off twin on the other output. vco_buf drives div2_quad alone on clk and clkb,
+and the divider's first TSPC cell from its own output clk_div, with a loaded twin on the other
+side, since that cell's input load changes with its state and put the falling edges of clk and
+clkb 7 to 9 ps apart. The latches' clocked devices, clock_gate's path and out_buffer are sized
+for matching where a sensitivity run at ss put the mismatch.
+
 The quadrature bench runs the ring bench's oscillator core (bias_ref, vco_v2i, vco_ring and
-vco_buf) into div2_quad, with the divider's first tspc23 cell on clk, the clock_gate held open
-and four out_buffer instances into 100 fF. Each of the row's 20 mismatch samples runs at the
-band and vtune that the corner's nominal run gives for 850 and 1150 MHz, and measures the four
-outputs over six output cycles at 100 steps an oscillator cycle. Its figure is the largest
-departure of adjacent phases from 90 degrees, on rising and falling edges, over both bands. The
-row judges the mean plus 3 sigma of that figure.
+vco_buf) into div2_quad, with the divider's first tspc23 cell on clk_div, the clock_gate held
+open and four out_buffer instances into 100 fF. preset is held over the ring's first four
+cycles, as in the IP, and the latches start in its set state. Each of the row's 20 mismatch
+samples runs at the band and vtune that the corner's nominal run gives for 850 and 1150 MHz, and
+measures the four outputs over six output cycles at 100 steps an oscillator cycle. Its figure
+is the largest departure of adjacent phases from 90 degrees, on rising and falling edges, over
+both bands. The row judges the mean plus 3 sigma of that figure.
 
 The nominal points are design data in `omel/quadrature_points.json`, which `make
 quadrature_points` writes. The target runs the bench without mismatch at tt, ss and ff on the
 extracted ring, with `OMEL_QUADRATURE_SEARCH=1`. There the bench makes the logic's band search on
 the ring alone at vmid, sets vtune on the ring alone, and then moves vtune until the whole
-circuit's measured run lies within 0.5% of its target. The table also keeps the nominal duty-loop
-balance and slow-node voltages, from which every sample's first run starts. It carries a SHA-256
-stamp of the sources that set the ring's frequency (the bias_ref, vco_v2i, vco_ring and vco_buf
-schematics, `layout/vco_ring.tcl` and `layout/merge_fingers.py`). When the stamp does not match
-the checkout, every sample fails with a message that names the target, so the table must be
-remade after any change to those files. The target takes about 1.5 CPU minutes a corner. The
-committed points below come from `make quadrature_points` at commit ff72467 (extracted ring).
+circuit's measured run lies within 0.5% of its target. Its first run starts the ring's supply
+node vr at 0.75 of vdd, since the static operating point leaves it at vdd and the ring ran 3.9%
+fast from there at ss, -40 C. The table keeps the nominal duty-loop balance and slow-node
+voltages, from which every sample's first run starts, and a SHA-256 stamp of the sources that
+set the ring's frequency (the bias_ref, vco_v2i, vco_ring and vco_buf schematics,
+`layout/vco_ring.tcl` and `layout/merge_fingers.py`). When the stamp does not match the checkout,
+every sample fails with a message that names the target. The committed points come from `make
+quadrature_points` at commit a6ec6bd (extracted ring), about 1.5 CPU minutes a corner.
 
 | corner | 425 MHz out | 575 MHz out |
 |---|---|---|
-| tt | band 15 at 0.8125 V | band 5 at 0.9044 V |
-| ss | band 8 at 0.9483 V | band 0 at 0.8398 V |
-| ff | band 29 at 0.8694 V | band 15 at 0.9756 V |
-
-At the table's vtune a sample's oscillator runs where its mismatch puts it, and the bench prints
-that frequency against the target (`osc_mhz_*`, `osc_offset_*_pct`). Over the 60 samples the
-offset had a sigma of 2.2 to 2.8% and reached 5.2%. A sample more than 10% from its target fails
-instead of giving a figure, which stops a run on the schematic ring (about 30% fast) or on
-another corner's points (five bands or more away, about 14%). Skew parts of the figure scale with
-frequency, so a sample 5% slow reads them 5% low, about 0.14 degree on the largest.
+| tt | band 15 at 0.8551 V | band 5 at 0.9293 V |
+| ss | band 7 at 0.8319 V | band 0 at 0.9012 V |
+| ff | band 28 at 0.8539 V | band 14 at 0.8950 V |
 
 vco_buf's duty loop rings for over 400 ns after any start, far longer than a sample can run.
 The bench therefore holds the loop's integrator output (ctl) with a source at the loop's own
-equilibrium. Short runs find it: in the first, lpk steps 5 mV either side of lpkb halfway
-through, and the integrator's current into the held ctl gives its offset. The runs' clk and
-clkb averages then move ctl by a secant until the two agree within 1.5 mV. The measured run
-checks that balance again (`residual_*_mv`, within 2.5 mV, about 0.12 degree of spacing).
+equilibrium, found by short runs and a secant on the clk and clkb averages. When ngspice's
+operating point fails and its transient start leaves bias_ref, vr, vbn or vbp off, the run is
+repeated with those nodes forced.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| largest departure from 90 deg, mean + 3 sigma (`quadrature`) | 5 deg | 3.34 deg | 5.80 deg, not met | 2.38 deg | quadrature, extracted ring |
+| largest departure from 90 deg, mean + 3 sigma (`quadrature`) | 5 deg | 1.81 deg | 2.32 deg | 1.51 deg | quadrature, extracted ring |
 | samples that gave figures, of 20 | | 20 | 20 | 20 | quadrature |
-| the same figure, mean of the samples | | 1.83 deg | 3.52 deg | 1.08 deg | quadrature |
-| largest systematic part (mean signed departure of one pair) | 1.3 + 0.8 deg (plan) | -1.34 deg (575 MHz, rising, clk_180 to clk_270) | -2.79 deg (575 MHz, rising, clk_180 to clk_270) | +0.77 deg (575 MHz, falling, clk_270 to clk_0) | quadrature |
-| largest 3 sigma of one pair | 2.5 deg (plan) | 3.14 deg (575 MHz, rising, clk_90 to clk_180) | 4.48 deg (575 MHz, falling, clk_0 to clk_90) | 2.24 deg (575 MHz, rising, clk_90 to clk_180) | quadrature |
-| output duty, means over the phases (3 sigma up to) | | 48.8 to 49.5% (0.9%) | 49.3 to 50.6% (1.2%) | 48.7 to 49.2% (0.6%) | quadrature |
-| vco_buf clk duty, mean (3 sigma), 425 and 575 MHz | 50 +/- 0.7% (plan) | 49.95% (0.33%), 49.96% (0.41%) | 49.90% (0.44%), 49.90% (0.64%) | 50.12% (0.28%), 50.17% (0.34%) | quadrature |
-| ring osc duty at mid-swing, 425 and 575 MHz | | 50.01%, 49.78% | 50.65%, 50.36% | 49.34%, 49.14% | quadrature |
-| oscillator frequency over the samples, 425 and 575 MHz | | 814.1 to 884.8, 1110.4 to 1202.5 MHz | 823.0 to 884.4, 1108.5 to 1191.3 MHz | 814.8 to 891.8, 1107.2 to 1209.7 MHz | quadrature |
-| the same, sigma of the offset from target | | 2.52%, 2.44% | 2.18%, 2.15% | 2.77%, 2.71% | quadrature |
-| CPU minutes a sample | | 0.76 to 1.10 | 0.66 to 1.05 | 1.00 to 3.04 | quadrature |
+| the same figure, mean of the samples | | 0.77 deg | 1.00 deg | 0.61 deg | quadrature |
+| largest systematic part (mean signed departure of one pair) | 0.8 deg (plan) | -0.33 deg | -0.33 deg | -0.33 deg | quadrature |
+| largest 3 sigma of one pair | 2.5 deg (plan) | 1.56 deg | 2.09 deg | 1.20 deg | quadrature |
+| vco_buf crossing duty (clk against clkb), 3 sigma range | 50 +/- 0.7% (plan) | within 49.7 to 50.2% | | | quadrature, every corner |
+| CPU minutes of the 20 samples | | 20.4 | 19.4 | 27.7 | quadrature |
 
-The table comes from `signoff sim -j 2 signoff/omel.toml quadrature --corner C --samples 20
---out build/quad.C` with the row's own seeds on the extracted ring, at commit 632442d and its
-nominal points, two samples at a time with other benches on the machine. The 60 samples took
-67 CPU minutes, where a band search of their own had taken 1.5 to 5.8 CPU minutes a sample. The
-row is judged at tt, ss and ff, and ss misses it. Every sample gave a figure. The clean-clone CI
-run of commit a092561, after bias_ref got its start-up and the points were remade, gave 4.61,
-7.49 and 2.76 deg at tt, ss and ff (means 2.06, 3.84 and 1.25 deg), again with a figure from
-every sample; the difference from the table above has not been looked into.
-
-At ff ngspice's operating point fails now and then, and the transient start that it falls back
-to can leave bias_ref short of its current and the ring still. The bench repeats such a run
-with bias_ref's nodes forced from the nominal points or the run before, and ctl 0.5 mV away,
-up to three times. At ff 26 of 175 runs took the transient start and 13 were repeated, which is
-why a sample there takes up to 3 CPU minutes. At tt and ss one run took it and none was repeated.
-
-At ss the row is missed, and the largest parts lie in the divider, gates and output buffers.
-vco_buf keeps its clk duty within 0.64% (3 sigma), inside its share. The pairs' systematic parts
-alternate in sign around the cycle (q and qb early and late on i and ib by turns), which is
-div2_quad's skew between its master and slave outputs, and at 2.8 degrees it exceeds the
-0.8 degree given to crossing and latch skew. The largest 3 sigma of one pair is 4.48 degrees
-against the 2.5 degrees given to mismatch, and it is 3.14 degrees at tt as well.
-
-![Quadrature over mismatch](doc/quadrature_mismatch.png)
+The table comes from `signoff sim signoff/omel.toml quadrature --corner C` with the row's own
+seeds on the extracted ring at commit f18faa0, three samples at a time. The former divider, with
+keepers of 1:2 and the divider's first cell on clk, gave 4.61, 7.49 and 2.76 deg in the
+clean-clone CI run of commit a092561. vco_buf's single-ended clk and clkb duty at mid-rail spans
+49.2 to 50.9% at 3 sigma, past its 0.7% share at ff, where edges rise faster than they fall at
+-40 C, while the crossing duty that its loop holds stays within 0.3% (`vco_buf_duty_share` in
+`signoff/pending`). The results table at the top gives the same row from the CI run.
 
 ### Output sequences
 
@@ -309,11 +291,13 @@ pump_en and the phase order.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| shortest high or low time, out_en low and high (`pulse_enable`) | 40% | 48.76% | 49.31% | 48.73% | enable, extracted ring |
-| the same through 1% ratio steps up and down (`pulse_ratio_step`) | 40% | 48.23% | 48.74% | 48.11% | ratio_step, extracted ring |
-| the same through a 1 us reference loss, worse of held high and low (`pulse_ref_loss`) | 40% | 48.76% | 49.31% | 48.73% | ref_loss, extracted ring |
+| shortest high or low time, out_en low and high (`pulse_enable`) | 40% | 49.14% | 49.92% | 48.95% | enable, extracted ring |
+| the same through 1% ratio steps up and down (`pulse_ratio_step`) | 40% | 48.55% | 49.34% | 48.37% | ratio_step, extracted ring |
+| the same through a 1 us reference loss, worse of held high and low (`pulse_ref_loss`) | 40% | 49.14% | 49.92% | 48.99% | ref_loss, extracted ring |
 | phase order errors, pump_en low where it must be high | 0 | 0, 0 ns | 0, 0 ns | 0, 0 ns | all three |
-| CPU minutes of the transistor runs | | 4.5, 16.1, 15.5 + 15.4 | 3.6, 15.5, 14.9 + 14.7 | 3.9, 14.9, 11.8 + 11.8 | enable, ratio_step, ref_loss |
+| CPU minutes of the bench (bench_cpu_min) | | 6.5, 11.8, 17.6 | 6.0, 10.6, 17.0 | 7.0, 13.1, 20.8 | enable, ratio_step, ref_loss |
+
+The table comes from the clean-clone CI run of commit a6ec6bd.
 
 The sign-off run measures the three benches at tt, ss and ff, so CI judges the pulse rows.
 
