@@ -278,7 +278,10 @@ keepers of 1:2 and the divider's first cell on clk, gave 4.61, 7.49 and 2.76 deg
 clean-clone CI run of commit a092561. vco_buf's single-ended clk and clkb duty at mid-rail spans
 49.2 to 50.9% at 3 sigma, past its 0.7% share at ff, where edges rise faster than they fall at
 -40 C, while the crossing duty that its loop holds stays within 0.3% (`vco_buf_duty_share` in
-`signoff/pending`). The results table at the top gives the same row from the CI run.
+`signoff/pending`). The results table at the top gives the same row from the CI run, and the
+plot below comes from that run's samples (clean-clone CI run of commit a6ec6bd).
+
+![Quadrature over mismatch](doc/quadrature_mismatch.png)
 
 ### Output sequences
 
