@@ -210,8 +210,8 @@ def test_band_change_acts_from_the_present_time():
     assert plant.next_feedback() == pytest.approx(2e-9 + (10 - done) / p.frequency(13, 0.9), abs=1e-16)
 
 
-def test_feedback_edge_follows_a_moving_control_voltage():
-    p = parameters(leak=2e-6)
+def cycles_to_the_edge(p, node):
+    """The plant's next feedback edge after 10 cycles, and the cycles that a fine sampling of node gives up to it."""
     plant = model.Plant(p, 12, 0.9)
     plant.pump_en = False
     plant.start_division(10)
@@ -222,9 +222,14 @@ def test_feedback_edge_follows_a_moving_control_voltage():
     volts = []
     for time in steps[1:]:
         check.advance(time)
-        volts.append(check.vtune)
+        volts.append(getattr(check, node))
     hertz = p.frequency(12, np.concatenate(([0.9], volts)))
-    assert np.trapezoid(hertz, steps) == pytest.approx(10, abs=1e-6)
+    return edge, np.trapezoid(hertz, steps)
+
+
+def test_feedback_edge_follows_a_moving_control_voltage():
+    _, cycles = cycles_to_the_edge(parameters(leak=2e-6), "vtune")
+    assert cycles == pytest.approx(10, abs=1e-6)
 
 
 
@@ -261,19 +266,8 @@ def test_under_preset_the_control_follows_vtune_as_a_first_order_lag():
 
 def test_the_feedback_edge_integrates_the_lagged_control():
     p = parameters(leak=2e-6, tune_pole=10e6, table=table(bend=0.0))
-    plant = model.Plant(p, 12, 0.9)
-    plant.pump_en = False
-    plant.start_division(10)
-    edge = plant.next_feedback()
-    check = model.Plant(p, 12, 0.9)
-    check.pump_en = False
-    steps = np.linspace(0, edge, 20001)
-    volts = []
-    for time in steps[1:]:
-        check.advance(time)
-        volts.append(check.control)
-    hertz = p.frequency(12, np.concatenate(([0.9], volts)))
-    assert np.trapezoid(hertz, steps) == pytest.approx(10, abs=1e-6)
+    edge, cycles = cycles_to_the_edge(p, "control")
+    assert cycles == pytest.approx(10, abs=1e-6)
 
     # vtune rises with the leak, so the lagging ring gains its cycles later
     plain = model.Plant(parameters(leak=2e-6, table=table(bend=0.0)), 12, 0.9)
