@@ -414,7 +414,7 @@ def source(config, bench):
         return ", ".join(["model", *drawn])
     if drawn:
         return ", ".join(drawn)
-    return "schematic" if cells else "RTL"
+    return "schematic" if cells or "deck" in config.benches[bench] else "RTL"
 
 
 def run_of(run, row):

@@ -24,7 +24,43 @@ mismatch cannot fold quantisation noise into the band.
 ## Results
 
 <!-- results table: written by doc/datasheet.py --readme from the run named below; do not edit -->
+Sign-off run of 'omel' at commit a6ec6bd: FAIL.
+
+| row | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| vco_low | at most 850 MHz | 550.4 | 421.4 | 746.4 | extracted ring | met |
+| vco_high | at least 1150 MHz | 1479 | 1235 | 1830 | extracted ring | met |
+| band_overlap | at least 10 % | 78.02 | 73.4 | 81.07 | extracted ring | met |
+| quadrature | at most 5 deg | -0.2751 to 1.812 (3sigma of 20 samples) | -0.3128 to 2.319 (3sigma of 20 samples) | -0.2944 to 1.514 (3sigma of 20 samples) | extracted ring | met |
+| pulse_enable | at least 40 % | 49.14 | 49.92 | 48.95 | extracted ring | met |
+| pulse_ratio_step | at least 40 % | 48.55 | 49.34 | 48.37 | extracted ring | met |
+| pulse_ref_loss | at least 40 % | 49.14 | 49.92 | 48.99 | extracted ring | met |
+| relock | at most 20 us | 3.5 | 3.9 | 3.15 | model, extracted ring | met |
+| phase_margin | at least 55 deg | 63.19 | 57.96 | 65.34 | model, extracted ring | met |
+| jitter | at most 15 ps |  | 11.89 |  | model, extracted ring | met |
+| jitter_stretch | at most 12 ps |  | 11.89 |  | model, extracted ring | met, stretch |
+| ref_spur | at most -35 dBc |  | -54.79 |  | extracted ring | met |
+| power | at most 70 mW | 5.391 |  |  | extracted ring | met |
+| logic_power | at most 70 mW | 8.069 |  |  | RTL | met |
+| lock_typical | at most 100 ps | 31.98 |  |  | extracted ring | met |
+| lock | at most 100 ps | 31.98 | 30.66 | 27.33 | extracted ring | met |
+| model_agreement | at most 20 % | 3.164 | 3.785 | 3.231 | extracted ring | met |
+| logic_bench | at most 0 | 0 |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  | RTL | met |
+| logic_setup | at least 0 ns | 0.1948 |  |  | RTL | met |
+| logic_hold | at least 0 ns | 0.1627 |  |  | RTL | met |
+| logic_routing | at most 0 | 0 |  |  | RTL | met |
+| divider_count | at most 0 | 0 | 0 | 0 | extracted ring | met |
+| div2_start | at most 1000 ns | 10.92 to 10.95 (20 samples) | not measured | not measured | schematic | met |
+| bias_start | at most 2 us | 0.6361 | 0.8314 | 0.4729 | schematic | met |
+| pump_start | at least 0.9 | 1 | 1 | 1 | schematic | met |
+| band_hold | at least 0 V | 0.0532 | 0.0357 | 0.1186 | extracted ring | met |
 <!-- end of the results table -->
+
+That run's FAIL came from its spec check alone, which failed only because five rows still stood
+in `signoff/pending` (model_agreement, quadrature and the three pulse rows) while the run met
+them; they are off the list since. Its faults check caught all three of its planted faults, and
+signoff/vco_ring.toml gave its own verdict in the same CI run. div2_start is judged at tt only.
 
 The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, registers and start-up
 sequence, and every row over the corners from one whole sign-off run. `make datasheet RUN=FOLDER
