@@ -441,24 +441,40 @@ planted layout fault `bank_plate_open` that LVS must catch.
 
 Once every row has run, `signoff run signoff/omel.toml` plants each fault of that configuration
 in a copy of the project, one after another, and reruns the fault's row at every corner of the
-row. The two circuit faults carry `release = true`, so only `signoff run --release` plants them:
-together they rerun the model bench at three corners and 20 div2_start samples of 1 us, about
-30 minutes that CI does not have (`signoff/pending`, fault_circuit_model and fault_circuit). Each fault must fail its row, and each patch under `signoff/faults/` begins by saying that
-it is a deliberate test bug. signoff has no way to run one fault alone (`--only faults` runs all
-three), so the two circuit faults were measured with the patch applied to a scratch copy.
+row. Each fault must fail its row, and each patch under `signoff/faults/` begins by saying that
+it is a deliberate test bug. In the clean-clone CI run of commit a6ec6bd the faults check caught
+all three in 879 s:
 
-| planted fault | slip | row that must fail | without, with the fault (applied copy at tt) |
+| planted fault | slip | row that must fail | with the fault (CI run of commit a6ec6bd) |
 |---|---|---|---|
-| `monitor_toggle_capture` | the reference monitor captures reference edges with a toggle in place of a Gray count | `logic_bench` | not run in this session |
-| `loop_filter_short_zero` | R1 drawn 16 um long, a quarter of its length (3.96 kohm measured) | `phase_margin` | 65.15 deg, 33.27 deg (band 2), model bench |
-| `div2_slave_clock_swap` | div2_quad's slave latch takes clk and clkb in the master's order | `div2_start` | 1.305 ns, 1018.8 ns (out of order to the end of the run), div2_start bench, 20 samples |
+| `monitor_toggle_capture` | the reference monitor captures reference edges with a toggle in place of a Gray count | `logic_bench` | 177 failed checks |
+| `loop_filter_short_zero` | R1 drawn 24.4 um long, a quarter of its length | `phase_margin` | 36.46 deg at tt, 43.19 deg at ss, model bench |
+| `div2_slave_clock_swap` | div2_quad's slave latch takes clk and clkb in the master's order | `div2_start` | 1018.8 ns in every sample read, 20 samples at tt |
 
-The model bench with the fault took 10.9 minutes of wall time and 18.1 CPU minutes at tt. The
-fault also runs it at ss, where the noise estimate is made, and at ff. A div2_start case that is
-still out of order at the end of its 1 us run gives the run's length as its start time, which
-fails the row, prints its outputs' mean levels and ends the sample. With the clocks swapped,
-i stays high in every sample and the 20 samples took 23.1 minutes of wall time and 45.6 CPU
-minutes at tt, two at a time, against 4.9 and 9.2 minutes without the fault.
+### CPU minutes by bench
+
+Each command bench prints bench_cpu_min, its own CPU time and that of the simulations it waited
+for. The clean-clone CI run of commit a6ec6bd took 78 min 37 s of wall time on eight cores,
+59 minutes of it in the rows and 15 in the faults.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| ring | 5.0 | 4.6 | 6.0 |
+| band_hold | 17.9 | 17.2 | 18.4 |
+| model | 11.2 | 15.9 | 12.9 |
+| loop | 22.5 | 20.8 | 25.4 |
+| enable | 6.5 | 6.0 | 7.0 |
+| ratio_step | 11.8 | 10.6 | 13.1 |
+| ref_loss | 17.6 | 17.0 | 20.8 |
+| quadrature, 20 samples | 18.3 | 18.9 | 24.5 |
+| divider | 4.5 | 4.4 | 4.7 |
+| pump | | 1.0 | |
+| div2_start, 20 samples | 6.2 | | |
+| flow | 10.9 | | |
+| logic | 1.9 | | |
+
+bias_start and pump_start are ngspice decks with no command of their own, so they print no CPU
+time.
 
 ## Layout of the repository
 
