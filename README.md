@@ -448,8 +448,8 @@ all three in 879 s:
 | planted fault | slip | row that must fail | with the fault (CI run of commit a6ec6bd) |
 |---|---|---|---|
 | `monitor_toggle_capture` | the reference monitor captures reference edges with a toggle in place of a Gray count | `logic_bench` | 177 failed checks |
-| `loop_filter_short_zero` | R1 drawn 24.4 um long, a quarter of its length | `phase_margin` | 36.46 deg at tt, 43.19 deg at ss, model bench |
-| `div2_slave_clock_swap` | div2_quad's slave latch takes clk and clkb in the master's order | `div2_start` | 1018.8 ns in every sample read, 20 samples at tt |
+| `loop_filter_short_zero` | R1 drawn 24.4 um long, a quarter of its length | `phase_margin` | 36.46, 43.19 and 28.93 deg at tt, ss and ff, model bench |
+| `div2_slave_clock_swap` | div2_quad's slave latch takes clk and clkb in the master's order | `div2_start` | 1018.8 ns in all 20 samples at tt |
 
 ### CPU minutes by bench
 
