@@ -1,6 +1,5 @@
 import json
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -118,8 +117,6 @@ def main():
     error, (sense, first, second) = errors[tag]
     print(f"error_deg = {error:.3f}")
     print(f"worst: band {results[tag].band} ({tag}), {sense} {first} to {second}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime + time.process_time():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
 
 

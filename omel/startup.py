@@ -1,7 +1,6 @@
 """Start-up on transistors: ring bias, ring and divider from enable through band search, omel_ctrl co-simulated."""
 
 import os
-import resource
 import sys
 import time as clock
 from dataclasses import dataclass
@@ -208,11 +207,6 @@ def release_step(time, current, release, settle=20e-9):
     return before, after, (after / before - 1) * 100
 
 
-def cpu_minutes():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime + clock.process_time()) / 60
-
-
 def main():
     started = clock.time()
     header, netlist = spice.signoff_files()
@@ -288,7 +282,6 @@ def main():
     before, after, step = release_step(time, current, release)
     print(f"ring_ua_before_release = {before * 1e6:.2f}")
     print(f"release_step_pct = {step:.4f}")
-    print(f"cpu_min = {cpu_minutes():.2f}")
     print(f"wall_min = {(clock.time() - started) / 60:.2f}")
     if kept is not None and kept != code:
         print(f"note: the last trial's band {kept} is not the band held after the release")
