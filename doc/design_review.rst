@@ -42,8 +42,8 @@ First review
      - Jitter budgeted at ratio 8.5 with 10.5 ps for the modulator and 10 ps for the
        oscillator (L(1 MHz) of -96 dBc/Hz at 850 MHz), bandwidth set at ss in the lowest band.
      - The model's ``jitter`` row at ss, and a unit test of the modulator noise against its
-       closed form (``tests/test_model.py``). See also S5 and T8. The row is not met: the
-       oscillator's bias path sets it (``omel:spec:jitter`` in ``signoff/pending``).
+       closed form (``tests/test_model.py``). See also S5 and T8. The row is met: 11.89 ps at
+       ss (model bench, clean-clone CI run of commit a6ec6bd).
    * - R3
      - With 16 bands a band's lock window needed 0.25 to 1.45 V, outside the 0.45 to 1.25 V
        control window. Extraction adds fixed capacitance and shrinks the bank's ratio.
@@ -62,10 +62,9 @@ First review
      - vco_buf duty under 0.7% (1.3 degrees), crossing and latch skew under 4 ps (0.8
        degrees), 3 sigma mismatch under 12 ps (2.5 degrees) at 575 MHz.
      - The quadrature bench (row ``quadrature``, 20 mismatch samples at tt, ss and ff, each at
-       the corner's nominal band and vtune). It gave 4.61, 7.49 and 2.76 deg on the extracted
-       ring (clean-clone CI run of commit a092561), so ss misses it over div2_quad's skew share
-       and the mismatch share of the latches, gates and buffers (``omel:spec:quadrature`` in
-       ``signoff/pending``).
+       the corner's nominal band and vtune). With equal latches, vco_buf's own divider driver
+       and matching sizes it gives 1.81, 2.32 and 1.51 deg at tt, ss and ff, every sample with a
+       figure (extracted ring, clean-clone CI run of commit a6ec6bd); it was 7.49 deg at ss.
    * - R5
      - One synchronised enable cannot meet four gate latches that close a quarter period
        apart. Clock-to-Q plus setup of 0.44 ns at tt and 0.92 ns at ss lands on the 90 or
@@ -98,9 +97,9 @@ First review
        lock run takes 3 us, and every long bench prints its step count and CPU time.
      - The loop bench prints its step count and CPU time at every corner, and decides on the
        split from its own step rate (T11). The enable, ratio_step and ref_loss benches run
-       0.36, 1.36 and twice 1.4 us and print their step counts and CPU times. Together they
-       take about 160 CPU minutes over the three corners, so they run outside CI
-       (``make sequences``) and the pulse rows stand in ``signoff/pending``.
+       0.36, 1.36 and twice 1.4 us and print their step counts and CPU times. They run in the
+       sign-off run at tt, ss and ff, about 110 CPU minutes in all in the clean-clone CI run of
+       commit a6ec6bd, whose pulse rows gave 48.37% or more.
    * - R8
      - A 1% ratio step down makes the feedback edge lead on about a quarter of the cycles near
        the peak, so a detector that needs a count of exactly 32 drops lock on a third to half
@@ -285,8 +284,8 @@ its numbers with a small loop model and a bit-exact MASH 1-1.
      - icp 25 uA with a 15% offset, set from the measured Kvco. The modulator term is scanned
        over n_frac in steps of 1/256 from 8.5 to 11.5.
      - The model's ``jitter`` row at ss at the worst fraction, 8.5 and 11.5, and
-       ``tests/test_model.py`` at n_frac 0x8001 and 0x9800 with the plan's loop. Not met: 58.0 ps at ss, set by the
-       oscillator's bias path (``omel:spec:jitter`` in ``signoff/pending``).
+       ``tests/test_model.py`` at n_frac 0x8001 and 0x9800 with the plan's loop. Met: 11.89 ps at ss
+       (clean-clone CI run of commit a6ec6bd), where it was 58.0 ps before the filtered bias.
    * - T9
      - band_hold as first written asked only for the frequency that vmid gives elsewhere, which
        a 2% drift passes at 0.142/V.
@@ -384,12 +383,19 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - model_agreement is 21.4 to 24.8% on the extracted ring.
      - medium
      - Find and model the dynamic the model lacks.
-     - Open (``omel:spec:model_agreement``).
+     - The loop runs start the bank plates from a 0.8 us free run, and the time-domain model
+       carries the tuning path's lag and the pump's pulse charge (``make agreement`` prints both
+       step responses cycle by cycle). model_agreement is 3.16, 3.79 and 3.23% at tt, ss and ff
+       (loop bench, extracted ring, clean-clone CI run of commit a6ec6bd). The crossings were
+       run before the change (``crossing_model_agreement``).
    * - U7
      - The pulse rows and two faults run outside CI.
      - high
      - Every row and fault in CI within 90 minutes.
-     - Open (``omel:spec:pulse_enable``, ``fault_circuit``, ``fault_circuit_model``).
+     - The sign-off run measures the three pulse rows and quadrature at tt, ss and ff and plants
+       the three faults of signoff/omel.toml, none release-only; signoff/vco_ring.toml plants the
+       layout fault. The clean-clone CI run of commit a6ec6bd took 78 min 37 s and caught every
+       fault, and each command bench printed its CPU minutes (README, CPU minutes by bench).
    * - U8
      - divider_count misses at ss_rc_low.
      - medium
@@ -426,7 +432,9 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - 60 minutes of CI cannot hold every row and fault.
      - high
      - CI within 90 minutes on 8 cores with a per-bench CPU table.
-     - Open (``omel:spec:pulse_enable``).
+     - As U7: 78 min 37 s on eight cores with every row and fault (clean-clone CI run of
+       commit a6ec6bd), and the README's CPU table by bench and corner from that run. Each
+       sequence run stays within 2.5 us of transistor run.
    * - V4
      - Growing div2_latch for matching loads clk and clkb.
      - medium
