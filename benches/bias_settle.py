@@ -12,7 +12,6 @@ RELEASE_US = 8.0  # preset falls after the search
 EDGE_US = 0.001
 STOP_US = 40.0  # long enough for the filter to settle after the release
 STEP_NS = 10
-VR_SHARE = 0.75  # the ring's supply node, held where it sits near vmid
 SETTLED = 0.005  # a ring current within 0.5% of final counts as settled
 
 
@@ -35,7 +34,7 @@ def deck(header, netlist, vdd):
         "xv2i vdd 0 vtune ibias_vco preset vbn vbp vr_v2i vco_v2i",
         "xsrc vr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 m=19 mult=19",
         "vsense vr_v2i vr 0",
-        f"vring vr 0 {VR_SHARE * vdd:.4f}",
+        f"vring vr 0 {ring.VR_SHARE * vdd:.4f}",
         "",
         ".control",
         "set num_threads=1",

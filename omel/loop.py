@@ -53,7 +53,7 @@ SET_NODES = {
     "xpll.xbuf.a": 0.57, "xpll.xbuf.ctl": 0.38,  # near their operating point, since the duty loop settles in about 100 ns
     "xpll.xbuf.lpk": 0.5, "xpll.xbuf.lpkb": 0.5,
     "xpll.i": 0, "xpll.ib": 1, "xpll.q": 0, "xpll.qb": 1,  # the divide-by-two keeps a state with i equal to ib
-    "xpll.vr": 0.75,  # the ring's supply, which floats at vdd in the static blocks' operating point
+    "xpll.vr": ring.VR_SHARE,  # the ring's supply, which floats at vdd in the static blocks' operating point
 }
 SLOW_NODES = ("xpll.xbuf.a", "xpll.xbuf.ctl", "xpll.xbuf.lpk", "xpll.xbuf.lpkb", "xpll.vr")  # taken from the first free run
 

@@ -55,9 +55,6 @@ MEASURE_CYCLES = 6  # output cycles
 BIAS_NODES = ("xbias.pbias", "xbias.nbias", "xbias.pvco", "xbias.sense", "ibias_vco")
 SLOW_NODES = ("vr", "vbn", "vbp", "xbuf.a", *BIAS_NODES)
 FREE_NODES = ("xbuf.a",)  # nodeset only
-# The static operating point leaves the ring's supply node at vdd, where the ring runs about 4% fast, so a
-# search's first run starts it here, as a share of vdd (as the loop bench does).
-VR_START = 0.75
 BIAS_SHIFT = 0.05  # V from the forced start, where a sample's own bias lies within about 20 mV
 # A transient start can also leave the ring's supply and bias off (vr 68 mV low and the ring 16% slow
 # in one ff sample), so those are checked after it as well. Runs that start well settle within 8 mV.
@@ -663,7 +660,7 @@ def operating_point(header, netlist, folder, band, vtune, target, supply, contro
     Without limit, vtune follows the whole circuit to target (the nominal search). With it, vtune
     stays, and a run more than limit from target is an error."""
     point = Point(vtune, CONTROL_GUESS * supply if control is None else control, target,
-                  supply / 2 if common is None else common, dict(start or {"vr": VR_START * supply}))
+                  supply / 2 if common is None else common, dict(start or {"vr": ring.VR_SHARE * supply}))
     history = []
     for index in range(TRIALS):
         # The offset moves about 0.1 mV for 10 mV of ctl, so the first run's serves the others.

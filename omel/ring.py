@@ -10,6 +10,9 @@ from . import edges, spice
 
 VMID = 0.85
 WINDOW = (0.45, 1.25)
+# The ring's supply node vr runs near this share of vdd; the static operating point leaves it at vdd, where
+# the ring runs about 4% fast, so runs that start from one set it here.
+VR_SHARE = 0.75
 BANDS = 32
 BITS = 5
 CURVE_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
