@@ -187,8 +187,8 @@ quadrature_points: layout
 
 # OUTPUT SEQUENCES
 # One target a bench, at tt unless SEQUENCE_CORNERS says otherwise, which copies its tt plot to doc/;
-# make -j3 sequences runs them side by side. CI runs them at every corner within the sign-off run.
-SEQUENCE_TARGETS := sequence_enable sequence_ratio_step sequence_ref_loss
+# make -j4 sequences runs them side by side. CI runs them at every corner within the sign-off run.
+SEQUENCE_TARGETS := sequence_enable sequence_ratio_step sequence_ref_loss sequence_closing
 SEQUENCE_CORNERS ?= tt
 
 sequences: $(SEQUENCE_TARGETS)

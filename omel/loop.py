@@ -386,19 +386,22 @@ def ic_lines(start):
 
 
 # WHOLE LOOP
-def stimulus(vdd, reference, gap=None):
+def stimulus(vdd, reference, gap=None, step=None):
     """Supplies, and the reference and reset through 50 ohm; the reference's edges run from the start.
 
     gap = (start, stop, level, end) stops the reference from start to stop, held at level (0 or 1),
-    and brings it back on the same grid of edges until end.
+    and brings it back on the same grid of edges until end. step = (at, factor, end) runs the reference
+    factor times faster from its first rising edge at or after at until end.
     """
+    if gap is not None and step is not None:
+        raise BenchError("a run takes a reference gap or a reference step, not both")
     delay = reference % PERIOD
     if delay < 1e-9:
         delay += PERIOD
-    if gap is None:
+    if gap is None and step is None:
         source = f"vsource source 0 pulse(0 {vdd} {delay:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})"
     else:
-        points = reference_with_gap(vdd, delay, *gap)
+        points = reference_with_gap(vdd, delay, *gap) if gap is not None else reference_with_step(vdd, delay, *step)
         lines = [" ".join(f"{moment:.6e} {value:g}" for moment, value in points[index:index + 4])
                  for index in range(0, len(points), 4)]
         source = "vsource source 0 pwl(\n+ " + "\n+ ".join(lines) + ")"
@@ -433,6 +436,21 @@ def reference_with_gap(vdd, first, start, stop, level, end, edge=100e-12):
         points += [(after[0] - PERIOD / 2, vdd), (after[0] - PERIOD / 2 + edge, 0.0)]
     for rise in after:
         points += [(rise, 0.0), (rise + edge, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + edge, 0.0)]
+    return points
+
+
+def reference_with_step(vdd, first, at, factor, end, edge=100e-12):
+    """PWL points of the reference on its grid until at, then factor times faster from its next grid edge."""
+    if not first < at < end or not 0.5 <= factor <= 2:
+        raise BenchError(f"a reference step by {factor:g} at {at:g} s does not fit a run from {first:g} to {end:g} s")
+    rises = first + PERIOD * np.arange(int((at - first) / PERIOD) + 2)
+    before = rises[rises < at]
+    start = rises[rises >= at][0]
+    fast = PERIOD / factor
+    after = start + fast * np.arange(int((end - start) / fast) + 2)
+    points = [(0.0, 0.0)]
+    for rise, period in [*((rise, PERIOD) for rise in before), *((rise, fast) for rise in after)]:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd), (rise + period / 2 + edge, 0.0)]
     return points
 
 
@@ -476,7 +494,8 @@ def control_start(setup, pins):
     return start
 
 
-def loop_deck(setup, vstart, stop, reference, logic, analog, settled=None, watch=False, saves=(), gap=None):
+def loop_deck(setup, vstart, stop, reference, logic, analog, settled=None, watch=False, saves=(), gap=None,
+              step=None):
     """The whole transistor loop with omel_ctrl in d_cosim, started from initial conditions.
 
     reference is the time of a first reference edge; the edges run from the start. Until the
@@ -517,7 +536,7 @@ def loop_deck(setup, vstart, stop, reference, logic, analog, settled=None, watch
 {includes}
 .include {setup.buffer}
 
-{stimulus(vdd, reference, gap)}
+{stimulus(vdd, reference, gap, step)}
 xpll {" ".join(port if port != "vss" else "0" for port in ports)} omel_pll
 {loads}
 
@@ -542,14 +561,15 @@ rusage all
 
 
 def run_loop(setup, vstart, stop, reference, release, name, settled=None, watch=None, saves=(), parameters=None,
-             gap=None):
+             gap=None, step=None):
     """Build the logic and the deck for one transistor run, and run it; watch(text) may stop it.
 
-    parameters go to the logic's wrapper (register writes), and gap stops the reference as stimulus() says.
+    parameters go to the logic's wrapper (register writes), and gap and step shape the reference as
+    stimulus() says.
     """
     logic = build_logic(setup, name, release, parameters=parameters)
     analog = analog_start(setup, vstart, f"{name}_static")
-    deck = loop_deck(setup, vstart, stop, reference, logic, analog, settled, watch is not None, saves, gap)
+    deck = loop_deck(setup, vstart, stop, reference, logic, analog, settled, watch is not None, saves, gap, step)
     if watch is None:
         return checked(spice.run(deck, setup.folder, name), name)
     run = spice.run_watched(deck, setup.folder, name, "projection.txt", watch, until="step.txt")

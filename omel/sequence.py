@@ -12,7 +12,7 @@ import numpy as np
 from . import edges, flow, lock, loop, mash, ring, spice
 
 OUTPUTS = ("clk_0", "clk_90", "clk_180", "clk_270")  # from i, q, ib, qb, in the order they must start and stop
-CONTROLS = ("gate_en", "pump_en")
+CONTROLS = ("gate_en", "pump_en", "preset")
 SAVES = tuple(f"v({name})" for name in (*OUTPUTS, *CONTROLS))  # beside the loop bench's probes
 MIN_PULSES = 20  # complete high and low times of each output, fewer cannot be judged
 
@@ -32,6 +32,12 @@ STEP_SPAN = 0.6e-6  # the mean phase error peaks about 0.35 us after a 1% step a
 LOSS_AT = 0.1e-6  # from the start of the run
 LOSS = 1e-6
 RETURN_SPAN = 0.3e-6  # the pump is released 5 feedback edges after the return
+FAR_STEP = 0.02  # over the 1.1% that keeps the band, so band search runs again
+STEP_LEAD = 20e-9  # from the release to the reference step
+LOSS_FACTOR = 1.25  # reference frequency after the step, beyond any band's lock window
+LOSS_WINDOWS = 2.5  # lock windows at the stepped reference until the loss has come (2.2 at tt)
+HELD_SPAN = 0.3e-6  # preset held after the gate closes
+STOP_PERIODS = 4  # output periods from gate_en's fall to the last output's last falling edge
 JOBS = 2
 
 # RULES OF THE LOGIC
@@ -39,6 +45,7 @@ JOBS = 2
 TRISTATE_EMPTY = 2
 LOSS_EMPTY = 8
 RETURN_PRESENT = 4
+LOCK_WINDOW = 32  # reference cycles a lock_detect window
 
 
 def control_delay(setup):
@@ -167,6 +174,32 @@ def phase_order(time, waves, level, period, start, stop):
     return events, errors
 
 
+# CLOSING
+def close_figures(time, waves, level, period, closed_at):
+    """How the four outputs stop after gate_en falls at closed_at: the latest last falling edge in output
+    periods after it, crossings of the level later than STOP_PERIODS after it, and outputs high at the end."""
+    time = np.asarray(time, float)
+    if not time[0] < closed_at < time[-1] - STOP_PERIODS * period:
+        raise loop.BenchError(f"gate_en falls at {closed_at * 1e6:.4f} us, too late in the run to see the outputs stop")
+    settled = closed_at + STOP_PERIODS * period
+    latest, late, high = -np.inf, 0, 0
+    for name in OUTPUTS:
+        if name not in waves:
+            raise loop.BenchError(f"no wave for {name}")
+        wave = np.asarray(waves[name], float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise loop.BenchError(f"{name} needs finite samples, as many as its times")
+        rising = edges.crossings(time, wave, level)
+        falling = edges.crossings(time, wave, level, rising=False)
+        falling_after = falling[falling > closed_at]
+        if falling_after.size:
+            latest = max(latest, falling_after[-1])
+        late += int(np.sum(rising > settled) + np.sum(falling > settled))
+        high += int(wave[-1] > level)
+    stop = (latest - closed_at) / period if np.isfinite(latest) else np.nan
+    return {"stop_periods": stop, "late_crossings": late, "high_at_end": high}
+
+
 # RULES
 def stays(time, wave, level, start, stop, high=True):
     """Time in s that a control spends on the wrong side of level between start and stop."""
@@ -241,12 +274,12 @@ def prepare():
     return setup, vstart, settled, first, release, target
 
 
-def transistor_run(setup, vstart, settled, first, release, stop, name, schedule=(), gap=None):
+def transistor_run(setup, vstart, settled, first, release, stop, name, schedule=(), gap=None, step=None):
     """One whole-loop run from the lock point in its own folder, with its waves."""
     own = dataclasses.replace(setup, folder=setup.folder / name)
     own.folder.mkdir(parents=True, exist_ok=True)
     run = loop.run_loop(own, vstart, stop, first, release, name, settled, saves=SAVES,
-                        parameters=writes(schedule), gap=gap)
+                        parameters=writes(schedule), gap=gap, step=step)
     time, waves = loop.read_waves(own.folder, [*loop.PROBES, *SAVES])
     if time[-1] < 0.999 * stop:
         raise loop.BenchError(f"{name} stopped at {time[-1] * 1e6:.3f} us of {stop * 1e6:.3f}")
@@ -411,7 +444,61 @@ def ref_loss(setup, vstart, settled, first, release, target, jobs=JOBS):
     return figures, results
 
 
-SEQUENCES = {"enable": enable, "ratio_step": ratio_step, "ref_loss": ref_loss}
+def closing_rules(result, setup, period):
+    """Where gate_en and preset move after the release, and how the outputs stop."""
+    level = setup.corner.vdd / 2
+    time, waves = result.time, result.waves
+    closed_at = first_crossing(time, waves["gate_en"], level, result.release, rising=False)
+    preset_at = first_crossing(time, waves["preset"], level, result.release, rising=True)
+    if np.isnan(closed_at) or np.isnan(preset_at):
+        raise loop.BenchError(f"{result.name}: the logic did not close the gate and raise preset "
+                              f"(gate_en fall {closed_at:g} s, preset rise {preset_at:g} s)")
+    if time[-1] - closed_at < HELD_SPAN / 2:
+        raise loop.BenchError(f"{result.name}: gate_en fell {(time[-1] - closed_at) * 1e6:.3f} us before the end, "
+                              f"under the {HELD_SPAN / 2 * 1e6:.2f} us that the held outputs need")
+    figures = close_figures(time, waves, level, period, closed_at)
+    figures["gate_en_fall_us"] = closed_at * 1e6
+    figures["preset_after_gate_ns"] = (preset_at - closed_at) * 1e9
+    figures["held_us"] = (time[-1] - closed_at) * 1e6
+    return figures
+
+
+def closing(setup, vstart, settled, first, release, target, jobs=JOBS):
+    """A far ratio commit and a loss of lock, each from lock into band search's preset."""
+    period = 2 / target
+    commit_at = release + LEAD_IN
+    far = stepped(setup.n_int, setup.n_frac, 1 + FAR_STEP)
+    step_at = release + STEP_LEAD
+    loss_by = step_at + LOSS_WINDOWS * LOCK_WINDOW * loop.PERIOD / LOSS_FACTOR
+
+    def one(case):
+        if case == "far_commit":
+            return transistor_run(setup, vstart, settled, first, release, commit_at + HELD_SPAN, case,
+                                  commit(commit_at, setup.n_int, *far))
+        return transistor_run(setup, vstart, settled, first, release, loss_by + HELD_SPAN, case,
+                              step=(step_at, LOSS_FACTOR, loss_by + HELD_SPAN))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, ("far_commit", "lock_loss")))
+    figures = {}
+    for result in results:
+        tag = result.name.removesuffix("_commit").removesuffix("_loss")
+        found = run_figures(result, setup, period)
+        found.update(closing_rules(result, setup, period))
+        found["rule_breaks"] = found["late_crossings"] + found["high_at_end"] + found["phase_order_errors"]
+        figures.update({f"{tag}_{key}": value for key, value in found.items()})
+    figures["ratio_far"] = far[0] + far[1] / mash.MODULUS
+    figures["min_pulse_pct"] = min(figures["far_min_pulse_pct"], figures["lock_min_pulse_pct"])
+    figures["rule_breaks"] = figures["far_rule_breaks"] + figures["lock_rule_breaks"]
+    figures["cpu_min"] = figures["far_cpu_min"] + figures["lock_cpu_min"]
+    print(f"note: far_commit commits a mean ratio {FAR_STEP:.0%} from the searched one and lock_loss steps the "
+          f"reference to {LOSS_FACTOR:g} times its frequency, so lock_detect declares the loss; both enter PRESET. "
+          f"Every output must stop in its own low phase within {STOP_PERIODS} output periods of gate_en's fall and "
+          "stay low to the end, with preset held; a crossing later than that or an output high at the end breaks a rule")
+    return figures, results
+
+
+SEQUENCES = {"enable": enable, "ratio_step": ratio_step, "ref_loss": ref_loss, "closing": closing}
 
 
 # PLOT
@@ -437,7 +524,7 @@ def plot(path, results, setup, period):
         pulse_axis.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), fontsize=7, markerscale=5, ncol=4,
                           frameon=False, borderaxespad=0.1)
         pulse_axis.grid(True, alpha=0.3)
-        for offset, name in enumerate(("gate_en", "pump_en")):
+        for offset, name in enumerate(CONTROLS):
             control_axis.plot(time, result.waves[name] / setup.corner.vdd + 1.3 * offset, linewidth=0.8)
             control_axis.text(time[0], 1.3 * offset + 0.35, name.replace("_", " "), fontsize=7)
         if result.gap:
@@ -445,8 +532,9 @@ def plot(path, results, setup, period):
             control_axis.legend(loc="upper right", fontsize=7)
         for moment, register, value in result.schedule:
             control_axis.axvline(moment * 1e6, color="0.5", linestyle=":", linewidth=0.8)
-            control_axis.text(moment * 1e6, 2.35, f" {REGISTER_NAMES[register]} {value:#06x}", fontsize=6, va="top")
-        control_axis.set_ylim(-0.2, 2.5)
+            control_axis.text(moment * 1e6, 1.3 * len(CONTROLS) - 0.25, f" {REGISTER_NAMES[register]} {value:#06x}",
+                              fontsize=6, va="top")
+        control_axis.set_ylim(-0.2, 1.3 * len(CONTROLS) - 0.1)
         control_axis.set_yticks([])
         vctrl_axis.plot(time, result.waves["xpll.vctrl"], linewidth=0.8)
         vctrl_axis.set_ylabel("vctrl (V)")
@@ -463,7 +551,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS)
     args = parser.parse_args(argv)
     setup, vstart, settled, first, release, target = prepare()
-    extra = {"jobs": args.jobs} if args.sequence == "ref_loss" else {}
+    extra = {"jobs": args.jobs} if args.sequence in ("ref_loss", "closing") else {}
     figures, results = SEQUENCES[args.sequence](setup, vstart, settled, first, release, target, **extra)
     period = 2 / target
     plot(setup.folder / f"sequence_{args.sequence}.png", results, setup, period)

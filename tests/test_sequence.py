@@ -197,3 +197,69 @@ def test_no_return_gives_no_release():
     actions = sequence.monitor_actions(reference, feedback, start=20e-9)
     assert actions["tristate"] == pytest.approx(121.5e-9)
     assert np.isnan(actions["release"])
+
+
+# CLOSING
+def closed_outputs(time, closed_at, stops=(0, 1, 2, 3)):
+    """The four outputs, each held low from its own rising edge after closed_at plus stops[index] periods."""
+    waves = outputs(time)
+    for index, name in enumerate(sequence.OUTPUTS):
+        held = closed_at + stops[index] * PERIOD + (index + 1) * PERIOD / 4
+        waves[name] = np.where(time >= held - 1e-12, 0.0, waves[name])
+    return waves
+
+
+def test_outputs_that_stop_in_their_low_phase_break_no_rule():
+    figures = sequence.close_figures(TIME, closed_outputs(TIME, 100e-9, stops=(1, 1, 1, 1)), LEVEL, PERIOD, 100e-9)
+    # clk_270's last pulse rises at 102 ns and falls at 103 ns, 1.5 periods after the close.
+    assert figures["stop_periods"] == pytest.approx(1.5 + 25e-12 / PERIOD, abs=1e-3)
+    assert figures["late_crossings"] == 0
+    assert figures["high_at_end"] == 0
+
+
+def test_a_late_stop_counts_its_crossings_on_any_output():
+    # Past 108 ns clk_0 still rises at 108.5 and 110.5 ns, and clk_270 at 108, 110 and 112 ns.
+    for late, crossings, stop in ((0, 4, 5.75), (3, 6, 6.5)):
+        stops = [1, 1, 1, 1]
+        stops[late] = 6
+        figures = sequence.close_figures(TIME, closed_outputs(TIME, 100e-9, stops), LEVEL, PERIOD, 100e-9)
+        assert figures["late_crossings"] == crossings
+        assert figures["stop_periods"] == pytest.approx(stop + 25e-12 / PERIOD, abs=1e-3)
+
+
+def test_an_output_left_high_is_counted_and_an_early_one_is_not():
+    waves = closed_outputs(TIME, 100e-9, stops=(1, 1, 1, 1))
+    waves["clk_90"] = np.where(TIME > 101e-9, VDD, waves["clk_90"])
+    figures = sequence.close_figures(TIME, waves, LEVEL, PERIOD, 100e-9)
+    assert figures["high_at_end"] == 1
+    assert figures["late_crossings"] == 0
+
+
+def test_a_close_too_near_the_end_or_a_garbled_output_fails():
+    waves = closed_outputs(TIME, 100e-9)
+    with pytest.raises(loop.BenchError):
+        sequence.close_figures(TIME, waves, LEVEL, PERIOD, TIME[-1] - 2 * PERIOD)
+    broken = dict(waves)
+    broken["clk_180"] = broken["clk_180"][:-1]
+    with pytest.raises(loop.BenchError):
+        sequence.close_figures(TIME, broken, LEVEL, PERIOD, 100e-9)
+    del broken["clk_180"]
+    with pytest.raises(loop.BenchError):
+        sequence.close_figures(TIME, broken, LEVEL, PERIOD, 100e-9)
+
+
+def test_the_reference_runs_faster_from_its_step():
+    points = loop.reference_with_step(VDD, 3e-9, 100e-9, 1.25, 400e-9)
+    moments = np.array([moment for moment, _ in points])
+    values = np.array([value for _, value in points])
+    assert np.all(np.diff(moments) > 0)
+    time = np.arange(0, 400e-9, 20e-12)
+    rising = sequence.edges.crossings(time, np.interp(time, moments, values), LEVEL)
+    assert rising[rising < 100e-9][-1] == pytest.approx(93.05e-9, abs=1e-12)
+    assert rising[rising > 100e-9][0] == pytest.approx(103.05e-9, abs=1e-12)
+    assert np.diff(rising[rising > 100e-9]) == pytest.approx(8e-9, abs=1e-12)
+    assert np.diff(rising[rising < 100e-9]) == pytest.approx(10e-9, abs=1e-12)
+    with pytest.raises(loop.BenchError):
+        loop.reference_with_step(VDD, 3e-9, 100e-9, 0, 400e-9)
+    with pytest.raises(loop.BenchError):
+        loop.stimulus(VDD, 3e-9, gap=(100e-9, 200e-9, 0, 400e-9), step=(100e-9, 1.25, 400e-9))
