@@ -4,7 +4,7 @@ RTL     := $(wildcard rtl/*.sv)
 
 .PHONY: all rtl test signoff check loop loop85 agreement ring noise pump pending clean nominal phase_noise band_hold bias_start \
 	tuning_pole bias_settle \
-	layout layout_plot quadrature quadrature_plot quadrature_points crossings flow sequences startup $(SEQUENCE_TARGETS)
+	layout layout_plot quadrature quadrature_plot quadrature_points crossings flow sequences startup gate_arrivals $(SEQUENCE_TARGETS)
 
 all: rtl
 
@@ -200,6 +200,10 @@ $(SEQUENCE_TARGETS): sequence_%:
 
 bias_start:
 	signoff sim signoff/omel.toml bias_start --corner tt,ss,ff
+
+# Gate arrivals at every corner; CI runs tt alone.
+gate_arrivals:
+	signoff sim -j 3 signoff/omel.toml gate_arrivals --corner tt,ss,ff --out build/signoff/omel.sim.gate_arrivals
 
 # START-UP
 # From enable through band search on transistors, 50 to 67 CPU minutes a corner, outside CI.

@@ -69,6 +69,11 @@ SEQUENCES = (
      "When the reference stops, the pump is tristated after two empty feedback periods and the loss is "
      "declared after eight, which stops the outputs in their low phases. When the reference returns, the "
      "loop relocks on the old band and the outputs restart after lock."),
+    ("pulse_closing", "Band search from lock",
+     "A commit more than 1.1% from the searched ratio, or a loss of lock, closes the gate and raises preset "
+     "on the same reference edge. preset closes the gate through its synchroniser, and the gate sets the "
+     "divide-by-two only about 40 ns later, once every output has stopped in its own low phase, and holds "
+     "itself closed while preset is held."),
 )
 
 JITTER_SOURCES = {
@@ -487,7 +492,8 @@ DIAGRAM = r"""
 
 CONTROLS = (
     ("bias_en", "bias_ref", "ref_clk", "bias reference on"),
-    ("preset", "loop_filter", "ref_clk", "filter held at vmid"),
+    ("preset", "loop_filter, vco_v2i, clock_gate", "ref_clk",
+     "filter held at vmid and the ring bias's filter bypassed; the gate closes, and sets div2_quad 37 to 55 ns later"),
     ("pfd_rst", "pfd", "both", "detector held in reset"),
     ("pump_en", "charge_pump", "both", "pump enabled, tristated when low"),
     ("band[4:0]", "vco_ring", "ref_clk", "capacitor bank code, a higher code is a slower band"),

@@ -454,3 +454,9 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - The oscillator reaches -95.97 dBc/Hz at ss (noise estimate, schematic ring), and jitter
        is 11.89 ps: modulator 8.47, bias path 7.48, ring 2.68, pump 2.27, R1 1.01 and R3
        0.51 ps (model bench at ss, extracted ring).
+   * - V6
+     - preset rose with gate_en's fall and stopped the divider before the gate had closed, so
+       clk_0 ran on.
+     - high
+     - The gate closes on preset and sets the divider 37 to 55 ns later.
+     - Rows ``pulse_closing``, ``closing_rules``, ``gate_arrival_pulse``, ``gate_arrival_misses``.

@@ -581,6 +581,31 @@ Output sequences
   with every trial within 0.07% (commit 1e8cb67). The ring bench's tuning table is read the
   same way, so its frequencies are high by the same 0.1 to 0.55%.
 
+- **The gate stayed open when preset came with the close.** On leaving LOCKED for band search
+  (a commit more than 1.1% away, or a loss of lock), the sequencer clears gate_en and raises
+  preset on one reference edge. preset set div2_quad at once, so q and qb stopped and i and ib
+  swung only part way. The gate's synchroniser and retiming latches are dynamic and move only on
+  full phase edges, so they kept the open state, and the i gate passed the partial swings of i
+  at the oscillator rate. In the closing bench at tt (commit 7dee326's circuits) clk_0 ran on
+  with pulses down to 9.2% of the period after a far commit and 3.2% after a loss of lock, with
+  707 and 1237 crossings after the close and one output left high in each. The gate arrivals
+  bench on the same gate failed all ten cases that it ran at tt (gate_en and preset together at
+  three phases and two frequencies, and the stuck and stopped cases), with pulses down to 7.0%
+  and 108 to 149 edges in each hold. No earlier bench moved from LOCKED to PRESET on transistors: the
+  enable bench clears out_en with preset low, ratio_step keeps the band, and ref_loss goes to
+  RELOCK. The logic bench checks gate_en itself, not the outputs.
+  Fix: clock_gate takes preset. preset closes the gate through the synchroniser, as gate_en
+  does, and the gate drives div2_quad's set itself, from an RC delay of 37 to 55 ns over the
+  corners. That is well past the slowest close, about 2.6 output periods (6.2 ns). While the
+  delayed set is high, every dynamic node of the gate is held at its closed level, which also
+  closes the gate at the first start from idle, where the idle operating point had left
+  sync2_q open at 1.66 V (it is now under 5 uV at tt, ss and ff, with every hold_n node at
+  vdd). A release pfet clears the set within 0.75 ns when preset falls. The figures are from
+  the gate arrivals bench at tt, ss and ff (schematic).
+  An earlier run of the whole circuit with preset raised 30 ns after gate_en fell closed every
+  output in its own low phase within two cycles, but an order set in the logic alone would leave
+  the first start to the dynamic nodes, and the gate to whatever order its controls arrive in.
+
 Loop model
 ----------
 

@@ -4,7 +4,7 @@ Output sequences
 The four outputs pass through ``clock_gate``, which synchronises gate_en on clk_0 and retimes it
 phase by phase, so each output starts and stops in its own low phase and the phases start and
 stop in the order i, q, ib, qb (clk_0, clk_90, clk_180, clk_270). gate_en is the sequencer's
-gate (LOCKED and out_en) with the reference monitor's suspend term. Three sequences move it or
+gate (LOCKED and out_en) with the reference monitor's suspend term. Four sequences move it or
 the loop while the outputs run:
 
 - out_en written low and high again, which closes and opens the gate at an arbitrary moment;
@@ -12,6 +12,14 @@ the loop while the outputs run:
   follows the step;
 - a reference loss, where the monitor tristates the pump, freezes band and modulator and
   closes the gate, and releases the pump when the reference returns.
+- a commit more than 1.1% from the searched ratio, or a loss of lock, which closes the gate and
+  raises preset on the same reference edge, so that band search runs again.
+
+preset also reaches the gate. It closes the gate through the synchroniser, as gate_en does,
+and the gate passes it on to div2_quad's set only after an RC delay of 37 to 55 ns, once every
+output has stopped in its own low phase. While that delayed set is high, the gate's dynamic
+nodes are held at their closed levels, so the gate stays closed through band search with the
+divider stopped, and at the first start from idle whatever those nodes held before.
 
 The specification asks that no output high or low time falls under 40% of the period through
 any of them, on transistors with the logic co-simulated.
@@ -19,7 +27,7 @@ any of them, on transistors with the logic co-simulated.
 Testbenches
 -----------
 
-Each sequence has a command bench (``enable``, ``ratio_step``, ``ref_loss``) of the models
+Each sequence has a command bench (``enable``, ``ratio_step``, ``ref_loss``, ``closing``) of the models
 configuration, run by ``benches/sequence.py``. A bench starts as the loop bench starts its lock
 run:
 
@@ -54,6 +62,11 @@ presented 1 ps after the first ref_clk edge at or after its time and held for on
      - no rising reference edge from 0.1 to 1.1 us of the run, the source held high in one run
        and low in the other, then edges again on the same grid
      - 1.4 us, two runs side by side
+   * - closing
+     - far_commit: N_FRAC for 2% up after 0.1 us (10.3 to 10.506). lock_loss: the reference
+       runs at 125 MHz from 20 ns on, beyond any band's lock window, so two lock windows in a
+       row count off and the loss is declared about 0.56 us after the step
+     - 0.46 us and 1.02 us, side by side
 
 The 0.6 us after each commit is past the peak of the phase error. At tt its 10-cycle mean
 peaks at 3.43 ns, 0.36 us after the commit up, and single cycles stay within 0.61 to 3.89 ns, so
@@ -95,11 +108,18 @@ pump_en is read at the pump's input and gate_en at the gate's, after their kit b
   ``pump_en_rise_ns``), and pump_en must be high from the release to the tristate and after its
   rise.
 
-``rule_breaks`` counts what departs from these rules. It is printed and judged by no row.
+- closing: every output must stop within 4 output periods of gate_en's fall, and no output may
+  cross mid-supply after that or stand high at the end of the run (``stop_periods``,
+  ``late_crossings``, ``high_at_end``). The last falling edges must come in the phase order
+  above. Each run goes on for at least 0.25 us after the close with preset held.
+
+``rule_breaks`` counts what departs from these rules. In enable, ratio_step and ref_loss it is
+printed and judged by no row. In closing it is the project row ``closing_rules`` (at most 0),
+beside ``pulse_closing`` for the shortest time (at least 40%).
 
 Each bench writes ``sequence_BENCH.png`` into its run folder: the high and low times of the four
-outputs against time, gate_en and pump_en, and vctrl. ``make sequences`` runs the three at tt and
-copies the plots to ``doc/``.
+outputs against time, gate_en, pump_en and preset, and vctrl. ``make sequences`` runs the four at
+tt and copies the plots to ``doc/``.
 
 Results
 -------
@@ -172,10 +192,99 @@ sets it:
   before the pump is tristated. The ring slows, and the pulses widen to 52.8% before the gate
   closes.
 
+The closing bench was run the same way on the mended gate, one bench a corner with up to seven
+ngspice runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``min_pulse_pct``, worse of far_commit and lock_loss (row ``pulse_closing``, at least 40%)
+     - 47.68%
+     - 48.43%
+     - 47.49%
+   * - far_commit, lock_loss: gate_en's fall
+     - 0.2075, 0.6395 us
+     - 0.2086, 0.6406 us
+     - 0.2071, 0.6391 us
+   * - last output stop after gate_en's fall (``stop_periods``)
+     - 1.83, 2.04 periods
+     - 2.38, 2.40 periods
+     - 2.05, 1.97 periods
+   * - late crossings, outputs high at the end, order errors (row ``closing_rules``)
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - steps and CPU minutes of the two runs, whole bench
+     - 25,430, 2.9 and 57,223, 6.4; 14.7
+     - 24,787, 2.8 and 55,479, 5.9; 14.0
+     - 26,135, 2.7 and 59,083, 5.8; 14.5
+
+In lock_loss the shortest time is a high time while the ring runs about 2.5% fast behind the
+stepped reference. On the former gate the same bench at tt gave 9.20% and 3.23%, with 707 and
+1237 late crossings and one output left high in each run (Design failures, Output sequences).
+
+Gate arrivals
+-------------
+
+The ``gate_arrivals`` bench drives vco_buf from a source through 1 kohm with edges of a fifth of
+the period, at 850 and 1150 MHz, into div2_quad, clock_gate wired as in omel_pll, the divider's
+first tspc23 cell and four out_buffer into 100 fF. gate_en and preset come through 1 kohm with
+100 ps edges. Each case opens the gate, closes it with preset's rise 2 ns before gate_en's fall,
+together, 0.1 ns after or 2 ns after, at three closing phases a third of an output period
+apart, holds preset 65 ns past the delayed set, releases it and opens the gate again 20 ns
+later. Two more cases at each frequency raise preset with the gate open on a divider stuck at
+i = ib, or with the clock stopped. A case misses where an output stops later than 4 output
+periods after the close, moves in the hold, stops or starts out of order, stands above a tenth
+of the supply at the end of the hold, or where set rises under 25 ns after preset. The rows
+``gate_arrival_pulse`` and ``gate_arrival_misses`` judge it at tt in CI, and ``make
+gate_arrivals`` runs tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - shortest high or low time outside the holds
+     - 48.92%
+     - 49.81%
+     - 48.66%
+   * - latest stop after the close
+     - 2.62 periods (6.17 ns)
+     - 2.53 periods (5.96 ns)
+     - 2.56 periods (6.03 ns)
+   * - set after preset, set's fall after preset's fall
+     - 46.0 to 46.3 ns, 0.57 ns
+     - 55.0 to 55.3 ns, 0.75 ns
+     - 36.7 to 36.9 ns, 0.44 ns
+   * - edges in the holds, order errors, cases that miss
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - stuck cases where set found the divider still at i = ib
+     - 1150 MHz
+     - both
+     - neither
+   * - steps, CPU minutes
+     - 278,712, 11.0
+     - 286,190, 9.6
+     - 276,124, 11.3
+
+These come from ``signoff sim`` of a configuration holding the bench alone, on the circuits of
+this revision (schematic). The former gate, with preset on the divider, missed every one of the
+ten cases it ran at tt (preset and gate_en together, and the stuck and stopped cases).
+
 .. image:: sequence_enable.png
 
 .. image:: sequence_ratio_step.png
 
 .. image:: sequence_ref_loss.png
 
-The plots are the tt runs of ``make sequences``.
+.. image:: sequence_closing.png
+
+The plots are the tt runs of ``make sequences``, and the closing plot that of the run above.

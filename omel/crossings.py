@@ -43,6 +43,8 @@ BENCHES = {
     "div2_start": Bench("div2_latch, clock_gate", ("start_850_high_ns", "start_850_low_ns", "start_1150_high_ns",
                                                     "start_1150_low_ns", "start_ns"), ("--samples", "0"),
                         sampled="div2_start"),
+    "gate_arrivals": Bench("clock_gate", ("set_delay_min_ns", "set_delay_max_ns", "close_periods_max", "hold_edges",
+                                          "order_errors", "held_end_v_max", "unshown", "misses", "min_pulse_pct"), cores=3),
     "quadrature": Bench("out_buffer", ("band_low", "band_high", "osc_mhz_low", "osc_mhz_high", "error_deg"),
                         ("--samples", "0"), sampled="quadrature", environment={"OMEL_QUADRATURE_SEARCH": "1"}),
     "bias_start": Bench("bias_ref", ("pump_start_max_us", "vco_start_max_us", "start_max_us", "pump_min_ua",

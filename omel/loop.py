@@ -53,6 +53,7 @@ SET_NODES = {
     "xpll.xbuf.a": 0.57, "xpll.xbuf.ctl": 0.38,  # near their operating point, since the duty loop settles in about 100 ns
     "xpll.xbuf.lpk": 0.5, "xpll.xbuf.lpkb": 0.5,
     "xpll.i": 0, "xpll.ib": 1, "xpll.q": 0, "xpll.qb": 1,  # the divide-by-two keeps a state with i equal to ib
+    "xpll.xgate.preset_b": 1, "xpll.xgate.delay": 1, "xpll.xgate.hold_b": 1,  # the gate's delayed set, released
     "xpll.vr": ring.VR_SHARE,  # the ring's supply, which floats at vdd in the static blocks' operating point
 }
 SLOW_NODES = ("xpll.xbuf.a", "xpll.xbuf.ctl", "xpll.xbuf.lpk", "xpll.xbuf.lpkb", "xpll.vr")  # taken from the first free run

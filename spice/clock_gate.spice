@@ -1,4 +1,4 @@
-.subckt clock_gate vdd vss i q ib qb gate_en gi gq gib gqb
+.subckt clock_gate vdd vss i q ib qb gate_en preset gi gq gib gqb set
 
 * INPUT STAGES
 * Every phase pin drives the same two inverters and nothing else, so the divider sees
@@ -25,9 +25,13 @@ xclock_n_qbn clock_n_qb qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 * when the new value arrives and has half a period before it closes.
 * The last stages of sync1 and sync2 differ on purpose. While enabled, the nodes of sync2
 * stand still, and sync1 glitches only as the clock falls, when the input of sync2 is closed.
-xsync1_in_n sync1_stack_x gate_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, half a period to settle
+* sync1 samples gate_en AND NOT preset, so preset alone closes the gate, each output in its
+* own low phase.
+xsync1_in_n sync1_stack_x gate_en sync1_stack_preset vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, half a period to settle
+xsync1_in_preset sync1_stack_preset preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while the gate runs
 xsync1_in_clock sync1_x clock_n_ib sync1_stack_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light clock load
 xsync1_in_p sync1_x gate_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xsync1_in_preset_p sync1_x preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet, preset closes the gate as gate_en low does
 xsync1_eval_pre sync1_y clock_n_ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, discharge only
 xsync1_eval_p sync1_y sync1_x sync1_stack_y vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, fast enough at ss
 xsync1_eval_clock sync1_stack_y clock_n_ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, fast enough at ss
@@ -70,6 +74,37 @@ xlatch_qbp enable_qb store_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 xlatch_qbn enable_qb store_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
 xhold_qbp hold_n_qb enable_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
 xhold_qbn hold_n_qb enable_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one NOR
+
+* PRESET AND DELAYED SET
+* The divider's set follows preset only after the RC delay, 37 to 55 ns over the corners, so the
+* phases keep running while the synchroniser closes the gate (three output periods, 14 ns at the
+* slowest ring). The release pfet charges delay at once when preset falls, so set falls within
+* 0.75 ns. hold rises over 8 to 15 ns, since its input ramps slowly, and set is buffered from
+* hold_b to give the divider a sharp edge.
+xpreset_inv_p preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xpreset_inv_n preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static signal
+xdelay_r preset_b delay vss sky130_fd_pr__res_high_po w=0.35 l=130 $ 130 kohm at tt, the same strip as vco_buf's feedback resistor
+xdelay_c delay vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, with the resistor 46 ns at tt, 37 ns at ff and 55 ns at ss
+xdelay_release delay preset vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.44 to 0.75 ns release, where 4 um took up to 1 ns
+xdelay_out_p hold delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xdelay_out_n hold delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little crowbar current while its input ramps
+xhold_out_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xhold_out_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sharpens the edge of hold
+xset_out_p set hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+xset_out_n set hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the divider's set is about 5 um of gate
+
+* HELD CLOSED
+* While hold is high every dynamic node of the control is forced to its closed level, which is
+* also what its own drivers give with gate_en and preset closing the gate, so nothing fights.
+* This holds the gate whether or not the phases run, as at the start from idle.
+xheld_sync1_y sync1_y hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static hold
+xheld_sync1_qn sync1_qn hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet, static hold
+xheld_sync2_x sync2_x hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static hold
+xheld_sync2_q sync2_q hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static hold
+xheld_store_i store_i hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static hold
+xheld_store_q store_q hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet, static hold
+xheld_store_ib store_ib hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static hold
+xheld_store_qb store_qb hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet, static hold
 
 * OUTPUT GATES
 * Each output is its phase AND its latch, built as a NOR of the inverted phase and the
@@ -130,4 +165,10 @@ cw_stack_ib stack_ib vss 1f
 cw_gib gib vss 2f
 cw_stack_qb stack_qb vss 1f
 cw_gqb gqb vss 2f
+cw_sync1_stack_preset sync1_stack_preset vss 1f
+cw_preset_b preset_b vss 2f
+cw_delay delay vss 2f
+cw_hold hold vss 2f
+cw_hold_b hold_b vss 2f
+cw_set set vss 1f
 .ends clock_gate

@@ -17,8 +17,9 @@ xbuf vdd vss osc clk clkb clk_div vco_buf
 xdivider vdd vss clk_div div_p3 div_p2 div_p1 div_p0 div_ext1 div_ext0 fb_clk fb_divider
 
 * QUADRATURE OUTPUTS
-xquad vdd vss clk clkb preset i q ib qb div2_quad
-xgate vdd vss i q ib qb gate_en gi gq gib gqb clock_gate
+* The gate takes preset and sets the divider only after the outputs have stopped.
+xquad vdd vss clk clkb quad_set i q ib qb div2_quad
+xgate vdd vss i q ib qb gate_en preset gi gq gib gqb quad_set clock_gate
 xout0 vdd vss gi clk_0 out_buffer
 xout90 vdd vss gq clk_90 out_buffer
 xout180 vdd vss gib clk_180 out_buffer
@@ -45,6 +46,7 @@ cw_i i vss 2f
 cw_q q vss 2f
 cw_ib ib vss 2f
 cw_qb qb vss 2f
+cw_quad_set quad_set vss 2f
 cw_gi gi vss 2f
 cw_gq gq vss 2f
 cw_gib gib vss 2f

@@ -100,7 +100,7 @@ def test_model_run_split_and_jitter_sources(sheet, prose):
 def test_benches_not_in_the_run_are_said_not_run(prose):
     assert "The enable bench did not run in this run, so this sequence is not measured. On the pending list: " \
            "the enable bench is not built yet." in prose
-    for bench in ("ratio_step", "ref_loss", "quadrature"):
+    for bench in ("ratio_step", "ref_loss", "closing", "quadrature"):
         assert f"The {bench} bench did not run in this run" in prose
     assert "No bench of this run breaks the power down by block yet." in prose
 

@@ -173,11 +173,12 @@ def test_the_circuit_releases_preset_and_clocks_the_divider_from_clk_div(tmp_pat
     netlist.write_text("".join(f".subckt {cell} {ports}\n.ends {cell}\n" for cell, ports in (
         ("bias_ref", "vdd vss en ibias_pump ibias_vco"), ("vco_v2i", "vdd vss vtune ibias preset vbn vbp vr"),
         ("vco_ring", "vdd vss vbn vbp vr band4 band3 band2 band1 band0 osc"), ("vco_buf", "vdd vss osc clk clkb clk_div"),
-        ("clock_gate", "vdd vss i q ib qb gate_en gi gq gib gqb"), ("tspc23", "vdd vss ck p mod_in ext ck_out mod_out"),
+        ("clock_gate", "vdd vss i q ib qb gate_en preset gi gq gib gqb set"), ("tspc23", "vdd vss ck p mod_in ext ck_out mod_out"),
         ("out_buffer", "vdd vss in out"))))
     point = quad.Point(0.8, 0.65, 1.15e9, 0.85, {"vr": 1.3})
     text = quad.deck("header.spice", netlist, 5, point, 100, 8, 14, ("clk",), "run")
     assert "xquad vdd 0 clk clkb preset i q ib qb div2_quad" in text
+    assert "xgate vdd 0 i q ib qb gate_en 0 gi gq gib gqb gate_set clock_gate" in text
     assert "xfirst vdd 0 clk_div 0 vdd vdd first_out first_mod tspc23" in text
     release = float(text.split("vpreset preset 0 pwl(0 {vdd} ")[1].split()[0])
     assert release == pytest.approx(quad.PRESET_CYCLES / point.hertz, rel=1e-4)

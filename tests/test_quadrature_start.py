@@ -108,6 +108,7 @@ def test_mean_levels_of_a_stuck_divider():
 def test_deck_holds_preset_until_the_release():
     text = start.deck("header.spice", "cells.spice", 850e6, 1, 40e-9, "run", release=12e-9)
     assert "xquad vdd 0 clk clkb preset i q ib qb div2_quad" in text
+    assert "xgate vdd 0 i q ib qb gate_en 0 gi gq gib gqb gate_set clock_gate" in text
     assert "vpreset preset 0 pwl(0 {vdd} 1.2e-08 {vdd} 1.21e-08 0)" in text
     with pytest.raises(start.StartError):
         start.deck("header.spice", "cells.spice", 850e6, 1, 40e-9, "run", release=50e-9)

@@ -61,6 +61,13 @@ unit = "%"
 about = "shortest output high or low time through reference loss"
 
 [[spec]]
+name = "pulse_closing"
+figure = "closing.min_pulse_pct"
+min = 40
+unit = "%"
+about = "shortest output high or low time from lock into band search"
+
+[[spec]]
 name = "jitter"
 figure = "model.jitter_ps"
 max = 15

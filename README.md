@@ -70,7 +70,7 @@ The ring (vco_ring) is drawn, and every bench simulates it from its extracted la
 capacitance, with the parallel fingers that Magic writes one by one merged into one instance
 each. Every other block is its schematic with estimated wire loads. Each figure names its run,
 and "extracted ring" marks those that the drawn ring bears on. "loop", "model", "pump", "ring",
-"band_hold", "quadrature", "enable", "ratio_step" and "ref_loss" are `signoff sim signoff/omel.toml
+"band_hold", "quadrature", "enable", "ratio_step", "ref_loss", "closing" and "gate_arrivals" are `signoff sim signoff/omel.toml
 BENCH --corner C`, and "startup" the same with `signoff/sequences/omel_sequences.toml`, on this
 commit's circuits unless a commit is named, run one bench a corner with up to
 twenty ngspice runs sharing the machine's eight cores, so CPU times include that sharing. Limits marked (plan) are budgets of the
@@ -321,9 +321,11 @@ plot below comes from that run's samples (clean-clone CI run of commit a6ec6bd).
 
 ### Output sequences
 
-The enable, ratio_step and ref_loss benches run the whole transistor loop from the corner's lock
-point with omel_ctrl co-simulated in its locked state, and register writes or a reference gap
-scheduled in the run. Each prints the shortest high or low time of the four outputs as a share
+The enable, ratio_step, ref_loss and closing benches run the whole transistor loop from the
+corner's lock point with omel_ctrl co-simulated in its locked state, and register writes, a
+reference gap or a reference step scheduled in the run. closing leaves lock for band search
+twice, by a commit 2% from the searched ratio and by a loss of lock, where gate_en falls and
+preset rises on the same reference edge. Each prints the shortest high or low time of the four outputs as a share
 of the output period, over the run while the outputs are enabled (a held low time is left out).
 The Output sequences note in `doc/` describes the sequences, the measurement and the rules for
 pump_en and the phase order.
@@ -336,9 +338,33 @@ pump_en and the phase order.
 | phase order errors, pump_en low where it must be high | 0 | 0, 0 ns | 0, 0 ns | 0, 0 ns | all three |
 | CPU minutes of the bench (bench_cpu_min) | | 6.5, 11.8, 17.6 | 6.0, 10.6, 17.0 | 7.0, 13.1, 20.8 | enable, ratio_step, ref_loss |
 
-The table comes from the clean-clone CI run of commit a6ec6bd.
+The table comes from the clean-clone CI run of commit a6ec6bd. The closing bench came later, and
+its figures are from `signoff sim` at each corner on this revision's circuits:
 
-The sign-off run measures the three benches at tt, ss and ff, so CI judges the pulse rows.
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| shortest high or low time, far commit and loss of lock into band search (`pulse_closing`) | 40% | 47.68% | 48.43% | 47.49% | closing, extracted ring |
+| late crossings, outputs high at the end, order errors (`closing_rules`) | 0 | 0 | 0 | 0 | closing |
+| latest output stop after gate_en falls | 4 periods | 2.04 | 2.40 | 2.05 | closing |
+| CPU minutes of the bench | | 14.7 | 14.0 | 14.5 | closing |
+
+The sign-off run measures the four benches at tt, ss and ff, so CI judges the pulse rows.
+
+preset reaches clock_gate as well as the filter and the V-to-I. It closes the gate through the
+synchroniser, and the gate sets div2_quad from an RC delay of 37 to 55 ns, after every output has
+stopped in its own low phase, and holds its own dynamic nodes closed while that set is high. The
+gate arrivals bench drives the gate and the divider from a clock source and closes the gate with
+every order of gate_en and preset, at three phases and two frequencies, then reopens it:
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| shortest high or low time (`gate_arrival_pulse`, tt in CI) | 40% | 48.92% | 49.81% | 48.66% | gate_arrivals, schematic |
+| cases that break a rule (`gate_arrival_misses`, tt in CI) | 0 | 0 | 0 | 0 | gate_arrivals |
+| set after preset | 25 ns | 46.0 ns | 55.0 ns | 36.7 ns | gate_arrivals |
+| latest output stop after the close | 4 periods | 2.62 | 2.53 | 2.56 | gate_arrivals |
+| CPU minutes of the bench | | 11.0 | 9.6 | 11.3 | gate_arrivals |
+
+The Output sequences note in `doc/` gives the cases and rules of both benches.
 
 The ref_loss runs end 0.3 us after the return, before relock reopens the gate, because a
 transistor run is capped at 2.5 us; the gate's opening is run in the enable bench
@@ -349,6 +375,8 @@ transistor run is capped at 2.5 us; the gate's opening is run in the enable benc
 ![Ratio steps at tt](doc/sequence_ratio_step.png)
 
 ![Reference loss at tt](doc/sequence_ref_loss.png)
+
+![Far commit and loss of lock at tt](doc/sequence_closing.png)
 
 ### Blocks
 
@@ -386,7 +414,7 @@ transistor run is capped at 2.5 us; the gate's opening is run in the enable benc
 The plots are generated: `make loop` writes the settling run's lock transient at tt,
 `make phase_noise` the phase noise by source at ss, `make ring` the tuning curves at tt and
 `make pump` the pump's ripple at ss, `make quadrature` the spacing and duty over mismatch, and
-`make sequences` the three output sequences at tt. Every other row of the specification is open and stands in
+`make sequences` the four output sequences at tt. Every other row of the specification is open and stands in
 `signoff/pending` with its reason.
 
 ## Using it
@@ -423,7 +451,8 @@ virtual environment that `.ci/run` makes, and each runs one bench:
 | `make quadrature` | the quadrature row's 20 samples at tt, ss and ff, with the systematic and mismatch parts and their plot |
 | `make quadrature_points` | the quadrature bench's nominal search at tt, ss and ff, which writes the band and vtune that the samples run at (`omel/quadrature_points.json`) |
 | `make crossings` | each block's shortest bench at the four crossings of the corners' ranges, outside CI, with a table of figures, rows and CPU minutes in `build/crossings/table.md` (Corner crossings notes) |
-| `make sequences` | the enable, ratio_step and ref_loss benches at tt (`SEQUENCE_CORNERS`), outside CI, with their plots (`make -j3` runs them side by side) |
+| `make sequences` | the enable, ratio_step, ref_loss and closing benches at tt (`SEQUENCE_CORNERS`), outside CI, with their plots (`make -j4` runs them side by side) |
+| `make gate_arrivals` | the gate arrivals bench at tt, ss and ff (CI runs tt) |
 | `make layout` | the ring drawn by Magic from `layout/vco_ring.tcl`, and its extracted netlist with the fingers merged |
 | `make layout_plot` | the plot of the drawn ring, `doc/vco_ring_layout.png` |
 | `make flow` | omel_ctrl through the stock OpenROAD flow on sky130hd and OpenSTA at ss, tt and ff, which writes `omel/control_delays.json` |

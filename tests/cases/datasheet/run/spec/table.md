@@ -5,6 +5,7 @@
 | shortest output high or low time while the output is enabled | at least 40 |  | % |  |  |  | not measured |
 | shortest output high or low time through a 1% step | at least 40 |  | % |  |  |  | not measured |
 | shortest output high or low time through reference loss | at least 40 |  | % |  |  |  | not measured |
+| shortest output high or low time from lock into band search | at least 40 |  | % |  |  |  | not measured |
 | integrated jitter | at most 15 | 57.69 | ps | ss | 57.69 | 57.69 | missed on the schematic |
 | jitter_stretch | at most 12 | 57.69 | ps | ss | 57.69 | 57.69 | missed on the schematic (stretch) |
 | supply power in lock | at most 70 | 4.895 | mW | tt | 4.895 | 4.895 | met on the schematic |
