@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, edges, sequence
+from . import blocks, edges, quadrature, sequence
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUTS = sequence.OUTPUTS
@@ -160,11 +160,7 @@ def deck(header, netlist, case):
     else:
         start = {"i": "{vdd}", "q": "{vdd}", "ib": "0", "qb": "0", "xgate.delay": "0"}
     lines = [
-        f"output gate arrivals, {case.name}",
-        f".include {Path(header).resolve()}",
-        f".include {Path(netlist).resolve()}",
-        f".include {ROOT / 'spice' / 'div2_quad.spice'}",
-        "",
+        *quadrature.header_lines(f"output gate arrivals, {case.name}", header, netlist),
         "* SUPPLY AND CLOCK SOURCE",
         "vsupply vdd 0 {vdd}",
         clock_source(case),

@@ -413,6 +413,13 @@ def loss_rules(result, setup):
     return figures
 
 
+def both(figures, tags):
+    """The worse pulse figure and the summed counts and CPU time of two runs whose figures carry tags."""
+    figures["min_pulse_pct"] = min(figures[f"{tag}_min_pulse_pct"] for tag in tags)
+    for key in ("phase_order_errors", "rule_breaks", "cpu_min"):
+        figures[key] = sum(figures[f"{tag}_{key}"] for tag in tags)
+
+
 def ref_loss(setup, vstart, settled, first, release, target, jobs=JOBS):
     start = LOSS_AT
     if start < release + 20e-9:
@@ -431,10 +438,7 @@ def ref_loss(setup, vstart, settled, first, release, target, jobs=JOBS):
         found = run_figures(result, setup, 2 / target)
         found.update(loss_rules(result, setup))
         figures.update({f"{tag}_{key}": value for key, value in found.items()})
-    figures["min_pulse_pct"] = min(figures["high_min_pulse_pct"], figures["low_min_pulse_pct"])
-    figures["phase_order_errors"] = figures["high_phase_order_errors"] + figures["low_phase_order_errors"]
-    figures["rule_breaks"] = figures["high_rule_breaks"] + figures["low_rule_breaks"]
-    figures["cpu_min"] = figures["high_cpu_min"] + figures["low_cpu_min"]
+    both(figures, ("high", "low"))
     print(f"note: pump_en must fall after {TRISTATE_EMPTY} feedback periods in a row without a reference edge, "
           f"gate_en after {LOSS_EMPTY}, and pump_en rise after {RETURN_PRESENT} with one; *_ns give each control's "
           f"delay from that feedback edge, which must lie within 0 to {control_delay(setup) * 1e9:.1f} ns. pump_en must be "
@@ -488,9 +492,7 @@ def closing(setup, vstart, settled, first, release, target, jobs=JOBS):
         found["rule_breaks"] = found["late_crossings"] + found["high_at_end"] + found["phase_order_errors"]
         figures.update({f"{tag}_{key}": value for key, value in found.items()})
     figures["ratio_far"] = far[0] + far[1] / mash.MODULUS
-    figures["min_pulse_pct"] = min(figures["far_min_pulse_pct"], figures["lock_min_pulse_pct"])
-    figures["rule_breaks"] = figures["far_rule_breaks"] + figures["lock_rule_breaks"]
-    figures["cpu_min"] = figures["far_cpu_min"] + figures["lock_cpu_min"]
+    both(figures, ("far", "lock"))
     print(f"note: far_commit commits a mean ratio {FAR_STEP:.0%} from the searched one and lock_loss steps the "
           f"reference to {LOSS_FACTOR:g} times its frequency, so lock_detect declares the loss; both enter PRESET. "
           f"Every output must stop in its own low phase within {STOP_PERIODS} output periods of gate_en's fall and "

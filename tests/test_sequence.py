@@ -263,3 +263,15 @@ def test_the_reference_runs_faster_from_its_step():
         loop.reference_with_step(VDD, 3e-9, 100e-9, 0, 400e-9)
     with pytest.raises(loop.BenchError):
         loop.stimulus(VDD, 3e-9, gap=(100e-9, 200e-9, 0, 400e-9), step=(100e-9, 1.25, 400e-9))
+
+
+@pytest.mark.parametrize("tags", [("far", "lock"), ("lock", "far")])
+def test_two_runs_give_the_worse_pulse_and_summed_counts(tags):
+    figures = {"far_min_pulse_pct": 47.5, "lock_min_pulse_pct": 49.0, "far_phase_order_errors": 1,
+               "lock_phase_order_errors": 0, "far_rule_breaks": 2, "lock_rule_breaks": 3, "far_cpu_min": 1.5,
+               "lock_cpu_min": 2.5}
+    sequence.both(figures, tags)
+    assert figures["min_pulse_pct"] == 47.5
+    assert (figures["phase_order_errors"], figures["rule_breaks"], figures["cpu_min"]) == (1, 5, 4.0)
+    with pytest.raises(KeyError):
+        sequence.both({"far_min_pulse_pct": 40.0}, ("far", "lock"))
