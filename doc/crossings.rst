@@ -232,6 +232,61 @@ Results
      - 1.000, met
      - 1.000, met
 
+Output gate and divide-by-two
+-----------------------------
+
+After clock_gate took preset, the benches that hold it (gate_arrivals, div2_start, quadrature) ran
+again at the four crossings on the circuits of commit 5c67d82, as ``.venv/bin/python
+benches/crossings.py --jobs 7 --bench gate_arrivals,div2_start,quadrature``. The sweep took 47.5
+CPU minutes. The gate arrivals rows are judged there, the other two nominally.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 15 15 15 17
+
+   * - bench
+     - figure
+     - ss_cold
+     - ff_hot
+     - ss_rc_low
+     - ff_rc_high
+   * - gate_arrivals
+     - shortest high or low time (``gate_arrival_pulse``, at least 40%)
+     - 46.58%, met
+     - 49.72%, met
+     - 49.74%, met
+     - 48.70%, met
+   * - gate_arrivals
+     - cases that break a rule (``gate_arrival_misses``, at most 0)
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+   * - gate_arrivals
+     - set after preset, latest stop after the close
+     - 59.7 ns, 2.53 periods
+     - 35.8 ns, 2.61 periods
+     - 33.1 ns, 2.69 periods
+     - 61.9 ns, 2.57 periods
+   * - gate_arrivals
+     - stuck cases that left i = ib before set rose
+     - 0
+     - 1
+     - 0
+     - 2
+   * - div2_start
+     - latest start from i = ib (nominal)
+     - 1013.9 ns, not in order
+     - 10.90 ns
+     - 11.02 ns
+     - 10.86 ns
+   * - quadrature
+     - largest departure from 90 deg (nominal)
+     - 0.37 deg
+     - 0.39 deg
+     - 0.31 deg
+     - 0.34 deg
+
 Blocks that stop working or miss a row
 --------------------------------------
 
@@ -258,6 +313,14 @@ Blocks that stop working or miss a row
   The search's first run now starts vr at 0.75 of vdd, as the loop bench does, and ss_cold gives
   2.90 deg nominally. The runs from the corner's nominal points, which CI makes, carry vr in their
   start already.
+- **div2_quad stays at i = ib at ss_cold, 1150 MHz.** The div2_start case that starts i and ib
+  high and releases preset at 10.435 ns ends its 1 us run with i and ib both near 0.07 V and q
+  and qb near 1.41 V, so the outputs never toggle in quadrature (14 rising edges over all
+  phases in the first 40 ns). The 850 MHz cases at ss_cold start in 10.1 and 10.7 ns, and the
+  bench stops before its last case (1150 MHz, i and ib low). The same
+  case on the circuits of commit 7dee326, before the gate took preset, gives the same 1013.9 ns,
+  so it belongs to the equal latches, whose crossings had not been run since they landed. It is
+  listed in signoff/pending (``crossing_div2_start``) and has not been worked on.
 - **The divider's count at ss_rc_low is met now.** With the routed control at 1.81 ns and the top
   test clock at 1660 MHz, 5% above the ring's fastest point, no division is miscounted. The former
   miss (55 of 134 at 1688 MHz, control at 2.0 ns, commit aa2110c) is not seen again.
@@ -278,4 +341,4 @@ Not run at the crossings
 ------------------------
 
 The sampled rows (quadrature and div2_start over mismatch) were run nominally only, and the
-start-up and sequence benches were not run at the crossings.
+start-up and sequence benches, the closing bench among them, were not run at the crossings.
