@@ -389,6 +389,13 @@ Clock path
   set state, and a retry checks vr, vbn and vbp as well. Every one of the 20 samples gives a
   figure, with 11 fallbacks in 167 runs. These figures are from quadrature runs at tt, ss and
   ff on commit f18faa0 (extracted ring, 20 samples a corner).
+- **A transient start left the ring 11% slow at ff.** In the clean-clone CI run of commit be15075
+  one of 60 samples (ff, sample 10) gave no figure: its second held run of the high band fell
+  back to ngspice's transient start, which left vr 49 mV and vbn 19 mV low on average and xbuf.a
+  at 0.30 V against 0.83 V, and band 14 ran at 1019.6 MHz against 1150 MHz. The retry took only starts
+  more than 50 mV off. Fix: a fell-back start more than 30 mV off is run again, still well
+  above a sample's own spread of about 20 mV. The same sample then gave 1147.5 MHz and
+  1.09 deg, with two retries (the bench run outside sign-off on that sample's header and netlist).
 
 Feedback divider
 ----------------

@@ -55,9 +55,10 @@ MEASURE_CYCLES = 6  # output cycles
 BIAS_NODES = ("xbias.pbias", "xbias.nbias", "xbias.pvco", "xbias.sense", "ibias_vco")
 SLOW_NODES = ("vr", "vbn", "vbp", "xbuf.a", *BIAS_NODES)
 FREE_NODES = ("xbuf.a",)  # nodeset only
-BIAS_SHIFT = 0.05  # V from the forced start, where a sample's own bias lies within about 20 mV
+BIAS_SHIFT = 0.03  # V from the forced start, where a sample's own bias lies within about 20 mV
 # A transient start can also leave the ring's supply and bias off (vr 68 mV low and the ring 16% slow
-# in one ff sample), so those are checked after it as well. Runs that start well settle within 8 mV.
+# in one ff sample, 49 mV and 11% in another), so those are checked after it as well. Runs that start
+# well settle within 8 mV.
 STARTED_NODES = (*BIAS_NODES, "vr", "vbn", "vbp")
 START_RETRIES = 3
 START_NUDGE = 0.5e-3  # V of ctl
