@@ -432,8 +432,8 @@ were added on a second reading. Rows whose test is not built yet name their row 
      - 60 minutes of CI cannot hold every row and fault.
      - high
      - CI within 90 minutes on 8 cores with a per-bench CPU table.
-     - As U7: 78 min 37 s on eight cores with every row and fault (clean-clone CI run of
-       commit a6ec6bd), and the README's CPU table by bench and corner from that run. Each
+     - As U7: 84 min 38 s on eight cores with every row and fault (clean-clone CI run of
+       commit 6417cb7), and the README's CPU table by bench and corner from that run. Each
        sequence run stays within 2.5 us of transistor run.
    * - V4
      - Growing div2_latch for matching loads clk and clkb.

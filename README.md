@@ -24,15 +24,15 @@ mismatch cannot fold quantisation noise into the band.
 ## Results
 
 <!-- results table: written by doc/datasheet.py --readme from the run named below; do not edit -->
-Sign-off run of 'omel' at commit a6ec6bd: FAIL.
+Sign-off run of 'omel' at commit 6417cb7: PASS.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | vco_low | at most 850 MHz | 550.4 | 421.4 | 746.4 | extracted ring | met |
 | vco_high | at least 1150 MHz | 1479 | 1235 | 1830 | extracted ring | met |
 | band_overlap | at least 10 % | 78.02 | 73.4 | 81.07 | extracted ring | met |
-| quadrature | at most 5 deg | -0.2751 to 1.812 (3sigma of 20 samples) | -0.3128 to 2.319 (3sigma of 20 samples) | -0.2944 to 1.514 (3sigma of 20 samples) | extracted ring | met |
-| pulse_enable | at least 40 % | 49.14 | 49.92 | 48.95 | extracted ring | met |
+| quadrature | at most 5 deg | 0.03281 to 1.441 (3sigma of 20 samples) | 0.1233 to 1.804 (3sigma of 20 samples) | -0.05161 to 1.197 (3sigma of 20 samples) | extracted ring | met |
+| pulse_enable | at least 40 % | 49.14 | 49.92 | 48.92 | extracted ring | met |
 | pulse_ratio_step | at least 40 % | 48.55 | 49.34 | 48.37 | extracted ring | met |
 | pulse_ref_loss | at least 40 % | 49.14 | 49.92 | 48.99 | extracted ring | met |
 | relock | at most 20 us | 3.5 | 3.9 | 3.15 | model, extracted ring | met |
@@ -42,9 +42,9 @@ Sign-off run of 'omel' at commit a6ec6bd: FAIL.
 | ref_spur | at most -35 dBc |  | -54.79 |  | extracted ring | met |
 | power | at most 70 mW | 5.391 |  |  | extracted ring | met |
 | logic_power | at most 70 mW | 8.069 |  |  | RTL | met |
-| lock_typical | at most 100 ps | 31.98 |  |  | extracted ring | met |
-| lock | at most 100 ps | 31.98 | 30.66 | 27.33 | extracted ring | met |
-| model_agreement | at most 20 % | 3.164 | 3.785 | 3.231 | extracted ring | met |
+| lock_typical | at most 100 ps | 32.15 |  |  | extracted ring | met |
+| lock | at most 100 ps | 32.15 | 30.64 | 27.24 | extracted ring | met |
+| model_agreement | at most 20 % | 3.163 | 3.781 | 3.285 | extracted ring | met |
 | logic_bench | at most 0 | 0 |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | RTL | met |
 | logic_setup | at least 0 ns | 0.1948 |  |  | RTL | met |
@@ -55,12 +55,16 @@ Sign-off run of 'omel' at commit a6ec6bd: FAIL.
 | bias_start | at most 2 us | 0.6361 | 0.8314 | 0.4729 | schematic | met |
 | pump_start | at least 0.9 | 1 | 1 | 1 | schematic | met |
 | band_hold | at least 0 V | 0.0532 | 0.0357 | 0.1186 | extracted ring | met |
+| pulse_closing | at least 40 % | 47.68 | 48.43 | 47.49 | extracted ring | met |
+| closing_rules | at most 0 | 0 | 0 | 0 | extracted ring | met |
+| gate_arrival_pulse | at least 40 % | 48.92 |  |  | schematic | met |
+| gate_arrival_misses | at most 0 | 0 |  |  | schematic | met |
 <!-- end of the results table -->
 
-That run's FAIL came from its spec check alone, which failed only because five rows still stood
-in `signoff/pending` (model_agreement, quadrature and the three pulse rows) while the run met
-them; they are off the list since. Its faults check caught all three of its planted faults, and
-signoff/vco_ring.toml gave its own verdict in the same CI run. div2_start is judged at tt only.
+That run is the clean-clone CI run of commit 6417cb7 (84 min 38 s on eight cores). Every row was
+met, its faults check caught all three of its planted faults, and signoff/vco_ring.toml also gave
+SIGNOFF PASS in the same CI run. div2_start and the gate arrival rows are judged at tt only. The
+open items of `signoff/pending` are parts and plan figures, which the verdict does not judge.
 
 The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, registers and start-up
 sequence, and every row over the corners from one whole sign-off run. `make datasheet RUN=FOLDER
@@ -483,24 +487,26 @@ all three in 879 s:
 ### CPU minutes by bench
 
 Each command bench prints bench_cpu_min, its own CPU time and that of the simulations it waited
-for. The clean-clone CI run of commit a6ec6bd took 78 min 37 s of wall time on eight cores,
-59 minutes of it in the rows and 15 in the faults.
+for (the flow prints cpu_minutes). The clean-clone CI run of commit 6417cb7 took 84 min 38 s of
+wall time on eight cores, 64 minutes of it in the rows and 17 in the faults.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 5.0 | 4.6 | 6.0 |
-| band_hold | 17.9 | 17.2 | 18.4 |
-| model | 11.2 | 15.9 | 12.9 |
-| loop | 22.5 | 20.8 | 25.4 |
-| enable | 6.5 | 6.0 | 7.0 |
-| ratio_step | 11.8 | 10.6 | 13.1 |
-| ref_loss | 17.6 | 17.0 | 20.8 |
-| quadrature, 20 samples | 18.3 | 18.9 | 24.5 |
-| divider | 4.5 | 4.4 | 4.7 |
-| pump | | 1.0 | |
-| div2_start, 20 samples | 6.2 | | |
-| flow | 10.9 | | |
-| logic | 1.9 | | |
+| ring | 5.3 | 5.0 | 5.9 |
+| band_hold | 18.2 | 17.0 | 18.5 |
+| model | 11.7 | 16.6 | 14.0 |
+| loop | 25.5 | 23.6 | 27.5 |
+| enable | 7.3 | 6.7 | 8.2 |
+| ratio_step | 13.4 | 11.7 | 14.8 |
+| ref_loss | 20.9 | 19.5 | 23.9 |
+| closing | 14.6 | 13.5 | 15.3 |
+| quadrature, 20 samples | 19.7 | 16.6 | 27.7 |
+| divider | 4.3 | 4.3 | 4.5 |
+| pump | | 1.2 | |
+| div2_start, 20 samples | 6.7 | | |
+| gate_arrivals | 10.2 | | |
+| flow | 11.0 | | |
+| logic | 2.2 | | |
 
 bias_start and pump_start are ngspice decks with no command of their own, so they print no CPU
 time.
