@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from omel import gate_arrivals as arrivals, spice  # noqa: E402
+from omel import gate_arrivals as arrivals, loop, spice  # noqa: E402
 
 
 def simulate(header, netlist, folder, case):
@@ -93,6 +93,6 @@ if __name__ == "__main__":
     try:
         main()
         spice.report_cpu()
-    except (arrivals.ArrivalError, spice.SimulationError, ValueError, OSError) as error:
+    except (arrivals.ArrivalError, loop.BenchError, spice.SimulationError, ValueError, OSError) as error:
         print(f"gate_arrivals bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -108,9 +108,10 @@ pump_en is read at the pump's input and gate_en at the gate's, after their kit b
   ``pump_en_rise_ns``), and pump_en must be high from the release to the tristate and after its
   rise.
 
-- closing: every output must stop within 4 output periods of gate_en's fall, and no output may
-  cross mid-supply after that or stand high at the end of the run (``stop_periods``,
-  ``late_crossings``, ``high_at_end``). The last falling edges must come in the phase order
+- closing: every output must stop within 4 output periods of gate_en's fall, where its stop is
+  the falling edge that begins its first low time of over one period. No output may cross
+  mid-supply after its own stop or after those 4 periods, or stand high at the end of the run
+  (``stop_periods``, ``late_crossings``, ``high_at_end``). The last falling edges must come in the phase order
   above. Each run goes on for at least 0.25 us after the close with preset held.
 
 ``rule_breaks`` counts what departs from these rules. In enable, ratio_step and ref_loss it is

@@ -5,14 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, edges, quadrature, sequence
+from . import blocks, edges, loop, quadrature, quadrature_start, sequence
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUTS = sequence.OUTPUTS
-GATED = {"clk_0": "gi", "clk_90": "gq", "clk_180": "gib", "clk_270": "gqb"}
-PHASES = ("i", "q", "ib", "qb")
+GATED = quadrature.GATED
+PHASES = quadrature_start.PHASES
 SAVED = (*OUTPUTS, "gate_en", "preset", "quad_set", *PHASES)
-OUTPUT_LOAD = "100f"
 ROUTES = ("i", "q", "ib", "qb", "quad_set", "gi", "gq", "gib", "gqb")  # 2 fF each, as in omel_pll
 
 # SOURCES
@@ -183,7 +182,7 @@ def deck(header, netlist, case):
     ]
     for name in OUTPUTS:
         lines += [cell(f"xout_{name}", "out_buffer", **{"in": GATED[name]}, out=name),
-                  f"cload_{name} {name} 0 {OUTPUT_LOAD}"]
+                  f"cload_{name} {name} 0 {quadrature.OUTPUT_LOAD}"]
     lines += [
         "",
         "* CONTROLS",
@@ -270,53 +269,18 @@ def set_timing(time, preset, held, level, after=0.0):
             "held": released - set_at}
 
 
-def closing(time, waves, level, period, closed_at, reopened_at):
-    """Each output's last falling edge at the close, and its crossings from there to the reopening.
-
-    The last falling edge is the one that begins the output's first low time of over one period after
-    closed_at; an output without one before reopened_at has none (nan). Crossings count from the last falling
-    edge, or from CLOSE_PERIODS after closed_at where that comes first, so an output that runs on is counted.
-    """
-    if not time[0] < closed_at < reopened_at <= time[-1]:
-        raise ArrivalError(f"the close at {closed_at * 1e9:.3f} ns and reopening at {reopened_at * 1e9:.3f} ns "
-                           "are not in order within the run")
-    found = {}
-    for name in OUTPUTS:
-        wave = waves[name]
-        holds = sequence.holds_of(time, wave, level, period, closed_at, time[-1])
-        falls = [fall for fall, _ in holds if fall < reopened_at]
-        fall = falls[0] if falls else np.nan
-        moments = np.concatenate([edges.crossings(time, wave, level), edges.crossings(time, wave, level, rising=False)])
-        since = min(fall, closed_at + CLOSE_PERIODS * period) if falls else closed_at + CLOSE_PERIODS * period
-        found[name] = (fall, int(np.sum((moments > since) & (moments <= reopened_at))))
-    return found
-
-
-def in_order(moments, period):
-    """True when the moments of OUTPUTS come in that order, each within half a period of the one before."""
-    moments = np.asarray(moments, float)
-    if moments.shape != (len(OUTPUTS),):
-        raise ArrivalError(f"{moments.size} moments for {len(OUTPUTS)} outputs")
-    gaps = np.diff(moments)
-    return bool(np.all(np.isfinite(moments)) and np.all(gaps > 0) and np.all(gaps < period / 2))
-
-
 def first_rises(time, waves, level, after):
     return np.array([sequence.first_crossing(time, waves[name], level, after, rising=True) for name in OUTPUTS])
 
 
 def shortest_pulse(time, waves, level, period, start, stop):
     """Shortest high or low time of the four outputs from start to stop in percent of the period, leaving out
-    the gate's holds, with its output; an output with too few pulses gives nan."""
-    worst = (np.inf, None)
-    for name in OUTPUTS:
-        try:
-            found = sequence.pulses(time, waves[name], level, start, stop)
-            high, low, _, _ = sequence.shortest(found, period)
-        except ValueError:
-            return np.nan, name
-        worst = min(worst, (min(high, low), name), key=lambda pair: pair[0])
-    return worst
+    the gate's holds, with its output; where an output has too few pulses, nan with the reason."""
+    try:
+        figures, worst, _ = sequence.pulse_figures(time, waves, level, period, start, stop)
+    except loop.BenchError as error:
+        return np.nan, str(error)
+    return figures["min_pulse_pct"], worst[1]
 
 
 def arrival_figures(time, waves, supply, f_osc):
@@ -330,7 +294,9 @@ def arrival_figures(time, waves, supply, f_osc):
     if not np.all(np.isfinite([opened, closed, reopened, timing["released"]])):
         raise ArrivalError("gate_en does not rise, fall and rise again, or preset is not released")
     closed_at = min(closed, timing["raised"])
-    found = closing(time, waves, level, period, closed_at, reopened)
+    if not closed_at < reopened:
+        raise ArrivalError(f"the close at {closed_at * 1e9:.3f} ns does not come before the reopening")
+    found = sequence.output_stops(time, waves, level, period, closed_at, reopened)
     falls = np.array([found[name][0] for name in OUTPUTS])
     started, restarted = first_rises(time, waves, level, opened), first_rises(time, waves, level, reopened)
     pulse, pulse_output = shortest_pulse(time, waves, level, period, opened, time[-1])
@@ -339,8 +305,8 @@ def arrival_figures(time, waves, supply, f_osc):
         "close_ns": (np.max(falls) - closed_at) * 1e9,
         "close_periods": (np.max(falls) - closed_at) / period,
         "hold_edges": sum(count for _, count in found.values()),
-        "close_order": int(in_order(falls, period)),
-        "reopen_order": int(in_order(restarted, period)),
+        "close_order": int(sequence.in_order(falls, period)),
+        "reopen_order": int(sequence.in_order(restarted, period)),
         "set_delay_ns": timing["set"] * 1e9,
         "set_held_ns": timing["held"] * 1e9,
         "release_ns": timing["release"] * 1e9,
@@ -349,7 +315,9 @@ def arrival_figures(time, waves, supply, f_osc):
         "last_run_periods": (time[-1] - np.max(restarted)) / period,
     }
     misses = []
-    if not pulse >= MIN_PULSE_PCT:
+    if np.isnan(pulse):
+        misses.append(f"no pulse figure: {pulse_output}")
+    elif pulse < MIN_PULSE_PCT:
         misses.append(f"{pulse_output} has a pulse of {pulse:.1f}% of the period")
     if not figures["close_periods"] <= CLOSE_PERIODS:
         stuck_open = [name for name in OUTPUTS if np.isnan(found[name][0])]
@@ -416,7 +384,9 @@ def held_figures(time, waves, supply, f_osc, clock_stop=None, stuck=False):
         opened = sequence.first_crossing(time, waves["clk_0"], level, 0.0, rising=True)
         pulse, pulse_output = shortest_pulse(time, waves, level, period, opened, clock_stop)
         figures["min_pulse_pct"] = pulse
-        if not pulse >= MIN_PULSE_PCT:
+        if np.isnan(pulse):
+            misses.append(f"no pulse figure before the clock stopped: {pulse_output}")
+        elif pulse < MIN_PULSE_PCT:
             misses.append(f"{pulse_output} has a pulse of {pulse:.1f}% of the period before the clock stopped")
     return figures, misses
 

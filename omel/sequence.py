@@ -151,6 +151,15 @@ def holds_of(time, wave, level, period, start, stop):
     return found
 
 
+def in_order(moments, period):
+    """True when the moments of OUTPUTS come in that order, each within half a period of the one before."""
+    moments = np.asarray(moments, float)
+    if moments.shape != (len(OUTPUTS),):
+        raise loop.BenchError(f"{moments.size} moments for {len(OUTPUTS)} outputs")
+    steps = np.diff(moments)
+    return bool(np.all(np.isfinite(moments)) and np.all(steps > 0) and np.all(steps < period / 2))
+
+
 def phase_order(time, waves, level, period, start, stop):
     """Edges of the four outputs where the gate stops and starts them, and how many are out of order.
 
@@ -167,37 +176,49 @@ def phase_order(time, waves, level, period, start, stop):
             moments = np.array([found[index][column] for found in holds])
             if np.all(np.isnan(moments)):
                 continue
-            steps = np.diff(moments)
-            good = bool(np.all(np.isfinite(moments)) and np.all(steps > 0) and np.all(steps < period / 2))
+            good = in_order(moments, period)
             errors += not good
             events.append((kind, moments, good))
     return events, errors
 
 
 # CLOSING
-def close_figures(time, waves, level, period, closed_at):
-    """How the four outputs stop after gate_en falls at closed_at: the latest last falling edge in output
-    periods after it, crossings of the level later than STOP_PERIODS after it, and outputs high at the end."""
+def output_stops(time, waves, level, period, closed_at, end):
+    """Each output's stop after the gate closes at closed_at, and its crossings of level from there to end.
+
+    The stop is the falling edge that begins the output's first low time of over one period after
+    closed_at (nan where none begins before end). Crossings count from the stop, or from STOP_PERIODS
+    after closed_at where that comes first, so an output that runs on is counted.
+    """
     time = np.asarray(time, float)
-    if not time[0] < closed_at < time[-1] - STOP_PERIODS * period:
-        raise loop.BenchError(f"gate_en falls at {closed_at * 1e6:.4f} us, too late in the run to see the outputs stop")
+    if not time[0] < closed_at < closed_at + STOP_PERIODS * period < end <= time[-1]:
+        raise loop.BenchError(f"a close at {closed_at * 1e6:.4f} us leaves too little of the run up to "
+                              f"{end * 1e6:.4f} us to see the outputs stop")
     settled = closed_at + STOP_PERIODS * period
-    latest, late, high = -np.inf, 0, 0
+    found = {}
     for name in OUTPUTS:
         if name not in waves:
             raise loop.BenchError(f"no wave for {name}")
         wave = np.asarray(waves[name], float)
         if wave.shape != time.shape or not np.all(np.isfinite(wave)):
             raise loop.BenchError(f"{name} needs finite samples, as many as its times")
-        rising = edges.crossings(time, wave, level)
-        falling = edges.crossings(time, wave, level, rising=False)
-        falling_after = falling[falling > closed_at]
-        if falling_after.size:
-            latest = max(latest, falling_after[-1])
-        late += int(np.sum(rising > settled) + np.sum(falling > settled))
-        high += int(wave[-1] > level)
-    stop = (latest - closed_at) / period if np.isfinite(latest) else np.nan
-    return {"stop_periods": stop, "late_crossings": late, "high_at_end": high}
+        stops = [fall for fall, _ in holds_of(time, wave, level, period, closed_at, end)]
+        stop = stops[0] if stops else np.nan
+        since = min(stop, settled) if stops else settled
+        moments = np.concatenate([edges.crossings(time, wave, level), edges.crossings(time, wave, level, rising=False)])
+        found[name] = (stop, int(np.sum((moments > since) & (moments <= end))))
+    return found
+
+
+def close_figures(time, waves, level, period, closed_at):
+    """How the four outputs stop after gate_en falls at closed_at, to the end of the run: the latest stop
+    in output periods after it (nan where an output never stops), crossings after the stops, and outputs
+    high at the end."""
+    found = output_stops(time, waves, level, period, closed_at, np.asarray(time, float)[-1])
+    stops = np.array([stop for stop, _ in found.values()])
+    return {"stop_periods": (np.max(stops) - closed_at) / period,
+            "late_crossings": sum(count for _, count in found.values()),
+            "high_at_end": sum(int(np.asarray(waves[name], float)[-1] > level) for name in OUTPUTS)}
 
 
 # RULES
@@ -496,7 +517,8 @@ def closing(setup, vstart, settled, first, release, target, jobs=JOBS):
     print(f"note: far_commit commits a mean ratio {FAR_STEP:.0%} from the searched one and lock_loss steps the "
           f"reference to {LOSS_FACTOR:g} times its frequency, so lock_detect declares the loss; both enter PRESET. "
           f"Every output must stop in its own low phase within {STOP_PERIODS} output periods of gate_en's fall and "
-          "stay low to the end, with preset held; a crossing later than that or an output high at the end breaks a rule")
+          "stay low to the end, with preset held; a crossing after an output's own stop or later than that, or an "
+          "output high at the end, breaks a rule")
     return figures, results
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from omel import gate_arrivals as arrivals
+from omel import gate_arrivals as arrivals, loop, sequence
 
 VDD = 1.8
 LEVEL = VDD / 2
@@ -114,7 +114,7 @@ def test_a_set_that_never_rises_is_nan_and_no_preset_raises():
 
 # CLOSE AND REOPENING
 def test_closing_finds_each_last_falling_edge():
-    found = arrivals.closing(TIME, gated(), LEVEL, PERIOD, 60e-9, 180e-9)
+    found = sequence.output_stops(TIME, gated(), LEVEL, PERIOD, 60e-9, 180e-9)
     for index, name in enumerate(arrivals.OUTPUTS):
         fall, count = found[name]
         assert fall == pytest.approx(63e-9 + (index + 1) * PERIOD / 4 + RAMP / 2, abs=STEP)
@@ -124,22 +124,22 @@ def test_closing_finds_each_last_falling_edge():
 def test_an_output_that_runs_through_the_hold_has_no_last_edge():
     waves = gated()
     waves["clk_90"] = clock(TIME, PERIOD / 2)
-    found = arrivals.closing(TIME, waves, LEVEL, PERIOD, 60e-9, 180e-9)
+    found = sequence.output_stops(TIME, waves, LEVEL, PERIOD, 60e-9, 180e-9)
     assert np.isnan(found["clk_90"][0])
     # rises at 69.025 to 179.025 ns and falls at 68.025 to 178.025 ns, from the close's 8 ns allowance on
     assert found["clk_90"][1] == 2 * 56
-    with pytest.raises(arrivals.ArrivalError):
-        arrivals.closing(TIME, waves, LEVEL, PERIOD, 180e-9, 60e-9)
+    with pytest.raises(loop.BenchError):
+        sequence.output_stops(TIME, waves, LEVEL, PERIOD, 180e-9, 60e-9)
 
 
 def test_order_of_the_outputs():
     moments = np.array([1, 1.5, 2, 2.5]) * 1e-9
-    assert arrivals.in_order(moments, PERIOD)
-    assert not arrivals.in_order(moments[[0, 2, 1, 3]], PERIOD)
-    assert not arrivals.in_order(np.array([1, 2.1, 3.2, 4.3]) * 1e-9, PERIOD)
-    assert not arrivals.in_order(np.array([1, 1.5, np.nan, 2.5]) * 1e-9, PERIOD)
-    with pytest.raises(arrivals.ArrivalError):
-        arrivals.in_order(moments[:3], PERIOD)
+    assert sequence.in_order(moments, PERIOD)
+    assert not sequence.in_order(moments[[0, 2, 1, 3]], PERIOD)
+    assert not sequence.in_order(np.array([1, 2.1, 3.2, 4.3]) * 1e-9, PERIOD)
+    assert not sequence.in_order(np.array([1, 1.5, np.nan, 2.5]) * 1e-9, PERIOD)
+    with pytest.raises(loop.BenchError):
+        sequence.in_order(moments[:3], PERIOD)
 
 
 # WHOLE CASE
