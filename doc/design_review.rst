@@ -72,10 +72,13 @@ First review
      - high
      - The enable is synchronised on clk_0 and retimed phase by phase, each retime and latch
        within that phase's low time.
-     - The ``pulse_enable`` and ``pulse_ref_loss`` rows (enable and ref_loss benches, whole
-       transistor loop at 515 MHz, tt, ss and ff), which also print the order of the phases'
-       last and first edges. The gate at 425 and 575 MHz is not run (``gate_frequency_range``
-       in ``signoff/pending``).
+     - The ``pulse_enable``, ``pulse_ref_loss`` and ``pulse_closing`` rows (enable, ref_loss and
+       closing benches, whole transistor loop at 515 MHz, tt, ss and ff), which also print the
+       order of the phases' last and first edges. The gate arrivals bench closes and reopens the
+       gate at 425 and 575 MHz from a clock source, with the stop and start order checked, at tt,
+       ss, ff and the four crossings (``gate_arrival_misses`` 0 everywhere). No bench prints each
+       latch's margin, and the whole loop does not run the gate at 425 and 575 MHz
+       (``gate_frequency_range`` in ``signoff/pending``).
    * - R6
      - Nothing checked the divider's control timing. A combinational n_int + c path takes
        3.2 to 5 ns at ss against a 2.6 ns window, and a late bit turns 7 to 8 into 11.
@@ -367,7 +370,9 @@ were added on a second reading. Rows whose test is not built yet name their row 
        figure, against 4.61, 7.49 and 2.76 deg before the change (quadrature bench, extracted
        ring, 20 samples a corner, signoff sim on commit f18faa0; before, the clean-clone CI run of
        commit a092561). The systematic part is -0.33 deg at each corner, and the largest 3 sigma of
-       one pair is 2.09 deg at ss.
+       one pair is 2.09 deg at ss. After the gate took over the divider's set, the clean-clone CI
+       run of commit 6417cb7 gave 1.44, 1.80 and 1.20 deg with all 60 samples (the bench drives
+       the set from its own source).
    * - U5
      - At ss, 1.71 V, -40 C band 1's lock window reaches 0.39 V, where the V-to-I has no gain.
      - high
